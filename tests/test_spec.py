@@ -1,0 +1,151 @@
+"""orvet.spec against the shared specification page and the kit's corner files."""
+
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from orvet import spec as S
+
+
+def _md_text() -> str:
+    p = S.spec_md_path()
+    # A missing page is a failure, never a skip.
+    assert p.is_file(), f"specification page not found at {p} (set ORVET_SPEC_MD)"
+    return p.read_text(encoding="utf-8")
+
+
+def test_spec_py_matches_specification_md():
+    parsed = S.parse_specification_md()
+    diffs = S.compare_with_md(parsed)
+    assert diffs == [], "\n".join(diffs)
+
+
+def test_every_id_of_the_page_is_in_spec_py():
+    parsed = S.parse_specification_md()
+    ids = set(parsed["rows"]) | set(parsed["items"])
+    expected = ({f"R{i}" for i in range(1, 7)} | {f"S{i}" for i in range(1, 4)}
+                | {f"K{i}" for i in range(1, 8)} | {f"T{i}" for i in range(1, 6)}
+                | {f"L{i}" for i in range(1, 7)} | {f"F{i}" for i in range(1, 9)}
+                | {f"G{i}" for i in range(1, 5)} | {f"V{i}" for i in range(1, 5)}
+                | {"X1", "X2"})
+    assert ids == expected
+    assert set(S.ROW_BY_ID) | set(S.ITEM_BY_ID) == expected | {"C1"}
+    assert parsed["acceptance"]["C1"]["runs"] == S.MC_RUNS == 30
+
+
+def test_binding_limits_exact():
+    r = S.ROW_BY_ID
+    assert (r["R1"].lo, r["R1"].hi, r["R1"].unit) == (0.597, 0.603, "V")
+    assert (r["R2"].lo, r["R2"].hi, r["R2"].unit) == (None, 60.0, "ppm/C")
+    assert r["R2"].temperature_range == (-40.0, 125.0)
+    assert (r["R3"].lo, r["R3"].hi, r["R3"].unit) == (None, 20.0, "uA")
+    assert (r["R4"].lo, r["R4"].hi, r["R4"].unit) == (None, 3.0, "mV/V")
+    assert (r["R5"].lo, r["R5"].hi, r["R5"].unit) == (50.0, None, "dB")
+    assert (r["R6"].lo, r["R6"].hi, r["R6"].unit) == (None, 50.0, "us")
+    assert all(not x.binding and x.lo is None and x.hi is None for x in S.STRETCH_ROWS)
+    assert [x.id for x in S.BINDING_ROWS] == ["R1", "R2", "R3", "R4", "R5", "R6"]
+
+
+GARBLES = [
+    ("<= 20 uA", "<= 21 uA"),
+    ("<= 20 uA", "<= 20 mA"),
+    ("0.600 V +-0.5 %", "0.600 V +-0.6 %"),
+    ("0.600 V +-0.5 %", "0.601 V +-0.5 %"),
+    ("<= 60 ppm/C", "<= 61 ppm/C"),
+    ("<= 3 mV/V", "<= 3.5 mV/V"),
+    (">= 50 dB", ">= 49 dB"),
+    (">= 50 dB", "<= 50 dB"),
+    ("| 50 us |", "| 40 us |"),
+    ("-40 to 125 C", "-40 to 120 C"),
+    ("at tt, ss and ff", "at tt, sf and ff"),
+    ("VDD 1.08 to 1.32 V", "VDD 1.08 to 1.30 V"),
+    ("PSRR at 100 Hz", "PSRR at 1000 Hz"),
+    ("in 10 us", "in 20 us"),
+    ("within 1 %", "within 2 %"),
+    ("| supply current | <= 20 uA | binding |", "| supply current | <= 20 uA | stretch |"),
+    ("| area | measured | stretch |", "| area | <= 1 mm2 | stretch |"),
+    ("30 fixed-seed", "20 fixed-seed"),
+    ("cornerRES and cornerCAP", "cornerRES and cornerDIO"),
+    ("| K6 | a make target that runs 500 Monte Carlo samples |",
+     "| K6 | a make target that runs 50 Monte Carlo samples |"),
+    ("| X2 | switched-capacitor variants of the filter |\n", ""),
+    ("| X2 | switched-capacitor variants of the filter |",
+     "| X2 | switched-capacitor variants of the filter |\n| X3 | a new item |"),
+]
+
+
+@pytest.mark.parametrize("old,new", GARBLES, ids=[f"{i}:{o[:20]}" for i, (o, n) in
+                                                   enumerate(GARBLES)])
+def test_garbled_copy_of_the_page_fails_the_comparison(tmp_path, old, new):
+    text = _md_text()
+    assert text.count(old) == 1, f"garble anchor {old!r} not unique on the page"
+    bad = tmp_path / "specification.md"
+    bad.write_text(text.replace(old, new), encoding="utf-8")
+    try:
+        diffs = S.compare_with_md(S.parse_specification_md(bad))
+    except S.SpecParseError as e:   # an unparsable page also fails the comparison
+        diffs = [str(e)]
+    assert diffs, f"garbling {old!r} -> {new!r} went unnoticed"
+
+
+def test_missing_page_raises(tmp_path):
+    with pytest.raises(S.SpecParseError, match="nowhere.md"):
+        S.parse_specification_md(tmp_path / "nowhere.md")
+
+
+def test_env_override_names_the_page(monkeypatch, tmp_path):
+    monkeypatch.setenv("ORVET_SPEC_MD", str(tmp_path / "x.md"))
+    assert S.spec_md_path() == tmp_path / "x.md"
+    monkeypatch.delenv("ORVET_SPEC_MD")
+    assert S.spec_md_path() == Path(S.__file__).resolve().parents[2] / "shared" / \
+        "specification.md"
+
+
+def test_bad_table_line_names_file_and_line(tmp_path):
+    text = _md_text()
+    lines = text.splitlines()
+    n = next(i for i, l in enumerate(lines) if l.startswith("| R3 |"))
+    lines[n] = "| R3 | supply current | <= 20 uA |"
+    bad = tmp_path / "spec.md"
+    bad.write_text("\n".join(lines), encoding="utf-8")
+    with pytest.raises(S.SpecParseError, match=rf"spec.md:{n + 1}:"):
+        S.parse_specification_md(bad)
+
+
+def test_parse_limit_forms():
+    assert S.parse_limit("0.600 V +-0.5 %") == S.Limit("band", 0.597, 0.603, "V")
+    assert S.parse_limit("<= 60 ppm/C") == S.Limit("max", None, 60.0, "ppm/C")
+    assert S.parse_limit(">= 50 dB") == S.Limit("min", 50.0, None, "dB")
+    assert S.parse_limit("50 us") == S.Limit("deadline", None, 50.0, "us")
+    assert S.parse_limit("measured") == S.Limit("measured", None, None, None)
+    for bad in ("about 50 dB", "50 dB", "== 3 V", ""):
+        with pytest.raises(S.SpecParseError):
+            S.parse_limit(bad)
+
+
+def test_corner_sections_exist_in_the_kit():
+    root = os.environ.get("PDK_ROOT")
+    assert root, "PDK_ROOT is not set: cannot check the corner sections"
+    models = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    for cset, sections in S.CORNER_SETS.items():
+        lib = models / f"{cset}.lib"
+        assert lib.is_file(), f"{lib} missing"
+        found = set(re.findall(r"^\.LIB\s+(\S+)", lib.read_text(), flags=re.M | re.I))
+        plain = {s for s in found if not s.endswith(("_mismatch", "_stat"))}
+        assert plain == set(sections), f"{cset}: kit has {sorted(plain)}"
+        assert S.TYPICAL[cset] in sections
+        assert set(S.EXTREMES[cset]) <= set(sections)
+
+
+def test_condition_sets_per_row():
+    for row in S.BINDING_ROWS:
+        names = [c.name for c in S.condition_sets(row)]
+        assert names == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP"]
+    assert S.condition_set(S.ROW_BY_ID["R1"], "own").depends_on == ("T1", "C1")
+    assert S.condition_set(S.ROW_BY_ID["R1"], "own").distinct == ("mc_seed", 30)
+    # R6 "at every corner": every section of every set
+    assert len(S.ROW_BY_ID["R6"].own.needs) == sum(len(v) for v in S.CORNER_SETS.values())
+    with pytest.raises(KeyError):
+        S.condition_set(S.ROW_BY_ID["R3"], "cornerDIO")
