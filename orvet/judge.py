@@ -1,0 +1,904 @@
+"""The one judge: every figure against ``orvet.spec``, and the one unmet list.
+
+Inputs:
+
+* results JSON files, one per view (schematic, extracted), written by the
+  runner; ``load_results`` validates them and names file and line on any
+  fault;
+* ``blocks/bgr/built.yaml``: the one committed place that says which items are
+  built and which condition sets each row has been built to be judged over;
+* ``blocks/bgr/met_rows.yaml``: rows met once; a recorded row that is now
+  missed or undecided fails the judge.
+
+Verdicts per row and view: ``met``, ``missed``, ``undecided``, ``not built``
+(binding rows) and ``measured`` (stretch rows, which gate nothing).  A row is
+reduced to its worst sample against each side of its limit (greatest against
+an upper limit, least against a lower one, both for a band); any sample past a
+limit makes the row missed, else any NaN/None value, missing curve, or a
+declared condition not covered makes it undecided.  Only a complete, finite,
+inside-the-limit set is met.
+"""
+
+from __future__ import annotations
+
+import json
+import json.decoder
+import json.scanner
+import math
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any
+
+import yaml
+
+from . import spec as S
+from .stats import box_tc
+
+REPO = Path(__file__).resolve().parents[1]
+BUILT_YAML = REPO / "blocks" / "bgr" / "built.yaml"
+MET_YAML = REPO / "blocks" / "bgr" / "met_rows.yaml"
+
+REQUIRED_TOP = ("block", "view", "path", "command", "commit", "date", "parameters")
+TC_TOLERANCE_REL = 0.01   # reported TC vs box_tc of its own curve
+TC_TOLERANCE_ABS = 1e-3   # ppm/C
+
+
+class ResultsError(ValueError):
+    """A results file is missing, garbled or breaks the schema (message names it)."""
+
+
+class DeclarationError(ValueError):
+    """built.yaml or met_rows.yaml is missing, garbled or inconsistent."""
+
+
+class JudgeFailure(RuntimeError):
+    """A recorded row regressed, or a row met at schematic misses when extracted."""
+
+    def __init__(self, failures: list[str]):
+        super().__init__("\n".join(failures))
+        self.failures = failures
+
+
+# --------------------------------------------------------------------------
+# JSON with line numbers
+# --------------------------------------------------------------------------
+
+def _json_with_lines(text: str) -> tuple[Any, dict[int, int]]:
+    """json.loads that also returns {id(container): line} for every object and
+    array, so schema errors can name a line.  The pure-Python scanner is used
+    because the C scanner does not call back per container."""
+    lines: dict[int, int] = {}
+
+    def line_at(s: str, pos: int) -> int:
+        return s.count("\n", 0, pos) + 1
+
+    def parse_object(s_and_end, *args, **kw):
+        obj, end = json.decoder.JSONObject(s_and_end, *args, **kw)
+        lines[id(obj)] = line_at(s_and_end[0], s_and_end[1] - 1)
+        return obj, end
+
+    def parse_array(s_and_end, scan_once):
+        arr, end = json.decoder.JSONArray(s_and_end, scan_once)
+        lines[id(arr)] = line_at(s_and_end[0], s_and_end[1] - 1)
+        return arr, end
+
+    dec = json.JSONDecoder()
+    dec.parse_object = parse_object
+    dec.parse_array = parse_array
+    dec.scan_once = json.scanner.py_make_scanner(dec)
+    return dec.decode(text), lines
+
+
+# --------------------------------------------------------------------------
+# Results files
+# --------------------------------------------------------------------------
+
+@dataclass
+class Sample:
+    conditions: dict[str, Any]
+    value: float | None              # None when the file holds null/NaN/inf
+    curve: list[tuple[float, float]] | None = None  # vref_vs_temp
+    line: int = 0
+
+    @property
+    def finite(self) -> bool:
+        return self.value is not None
+
+
+@dataclass
+class Parameter:
+    name: str
+    row: str
+    unit: str
+    samples: list[Sample]
+    line: int = 0
+
+
+@dataclass
+class Results:
+    file: Path
+    block: str
+    view: str
+    path: str          # "cace" | "ngspice"
+    command: str
+    commit: str
+    date: str
+    parameters: dict[str, Parameter]
+    raw: dict = field(repr=False, default_factory=dict)
+
+    def by_row(self) -> dict[str, Parameter]:
+        return {p.row: p for p in self.parameters.values()}
+
+    @property
+    def run(self) -> str:
+        return f"{self.path}: `{self.command}` at {self.commit[:12]}"
+
+
+def _num_or_none(x: Any) -> tuple[bool, float | None]:
+    """(is_number_like, finite value or None). null, NaN and inf give None."""
+    if x is None:
+        return True, None
+    if isinstance(x, bool) or not isinstance(x, (int, float)):
+        return False, None
+    v = float(x)
+    return True, (v if math.isfinite(v) else None)
+
+
+def validate_results(data: Any, source: str | os.PathLike, lines: dict[int, int] | None = None
+                     ) -> Results:
+    """Check a parsed results document against the schema; return Results.
+
+    Raises ResultsError whose message starts with ``<file>:<line>:``.
+    """
+    lines = lines or {}
+    src = str(source)
+
+    def err(node: Any, where: str, msg: str) -> ResultsError:
+        ln = lines.get(id(node))
+        loc = f"{src}:{ln}" if ln else src
+        return ResultsError(f"{loc}: {where}: {msg}")
+
+    if not isinstance(data, dict):
+        raise err(data, "top level", "must be a JSON object")
+    for k in REQUIRED_TOP:
+        if k not in data:
+            raise err(data, "top level", f"section {k!r} missing")
+    for k in ("block", "view", "path", "command", "commit", "date"):
+        if not isinstance(data[k], str) or not data[k].strip():
+            raise err(data, k, f"must be a non-empty string, got {data[k]!r}")
+    if data["block"] not in S.BLOCK_CELLS:
+        raise err(data, "block", f"{data['block']!r} is not one of {S.BLOCK_CELLS}")
+    if data["view"] not in S.VIEWS:
+        raise err(data, "view", f"{data['view']!r} is not one of {S.VIEWS}")
+    if data["path"] not in S.PATHS:
+        raise err(data, "path", f"{data['path']!r} is not one of {S.PATHS}")
+    params = data["parameters"]
+    if not isinstance(params, dict):
+        raise err(data, "parameters", "must be an object")
+    out: dict[str, Parameter] = {}
+    rows_seen: dict[str, str] = {}
+    for name, p in params.items():
+        where = f"parameters.{name}"
+        if not isinstance(p, dict):
+            raise err(params, where, "must be an object")
+        for k in ("row", "unit", "samples"):
+            if k not in p:
+                raise err(p, where, f"{k!r} missing")
+        row = S.ROW_BY_ID.get(p["row"]) if isinstance(p["row"], str) else None
+        if row is None:
+            raise err(p, f"{where}.row", f"{p['row']!r} is not a row of the specification")
+        if p["row"] in rows_seen:
+            raise err(p, f"{where}.row", f"{p['row']} already given by parameter "
+                      f"{rows_seen[p['row']]!r}")
+        rows_seen[p["row"]] = name
+        if p["unit"] != row.unit:
+            raise err(p, f"{where}.unit", f"{p['unit']!r}, but {row.id} is judged in "
+                      f"{row.unit!r}")
+        if not isinstance(p["samples"], list):
+            raise err(p, f"{where}.samples", "must be a list")
+        samples = []
+        for i, s in enumerate(p["samples"]):
+            sw = f"{where}.samples[{i}]"
+            if not isinstance(s, dict):
+                raise err(p["samples"], sw, "must be an object")
+            if "conditions" not in s or "value" not in s:
+                raise err(s, sw, "needs 'conditions' and 'value'")
+            cond = s["conditions"]
+            if not isinstance(cond, dict):
+                raise err(s, f"{sw}.conditions", "must be an object")
+            for ck, cv in cond.items():
+                if ck not in S.CONDITION_KEYS:
+                    raise err(cond, f"{sw}.conditions", f"unknown condition {ck!r}; known: "
+                              f"{', '.join(S.CONDITION_KEYS)}")
+                if not isinstance(cv, (str, int, float)) or isinstance(cv, bool):
+                    raise err(cond, f"{sw}.conditions.{ck}", f"{cv!r} is not a scalar")
+            ok, val = _num_or_none(s["value"])
+            if not ok:
+                raise err(s, f"{sw}.value", f"{s['value']!r} is not a number or null")
+            curve = None
+            if "vref_vs_temp" in s:
+                c = s["vref_vs_temp"]
+                if not isinstance(c, list):
+                    raise err(s, f"{sw}.vref_vs_temp", "must be a list of [T, V] pairs")
+                curve = []
+                for j, pt in enumerate(c):
+                    if not (isinstance(pt, list) and len(pt) == 2):
+                        raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not a [T, V] pair")
+                    okt, t = _num_or_none(pt[0])
+                    okv, v = _num_or_none(pt[1])
+                    if not (okt and okv):
+                        raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not numeric")
+                    curve.append((t, v))   # None kept: box_tc refuses it later
+            samples.append(Sample(dict(cond), val, curve, lines.get(id(s), 0)))
+        out[name] = Parameter(name, p["row"], p["unit"], samples, lines.get(id(p), 0))
+    return Results(Path(src), data["block"], data["view"], data["path"], data["command"],
+                   data["commit"], data["date"], out, raw=data)
+
+
+def load_results(path: str | os.PathLike) -> Results:
+    """Read and validate one results JSON file (errors name the file and line)."""
+    p = Path(path)
+    try:
+        text = p.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise ResultsError(f"{p}: results file missing") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise ResultsError(f"{p}: cannot read results file: {e}") from e
+    try:
+        data, lines = _json_with_lines(text)
+    except json.JSONDecodeError as e:
+        raise ResultsError(f"{p}:{e.lineno}: not valid JSON: {e.msg} (column {e.colno})") from e
+    return validate_results(data, p, lines)
+
+
+def load_all(paths: list[str | os.PathLike]) -> list[Results]:
+    """Load several results files; one per view, all of one block."""
+    res = [load_results(p) for p in paths]
+    seen: dict[str, Path] = {}
+    for r in res:
+        if r.view in seen:
+            raise ResultsError(f"{r.file}: second results file for view {r.view!r} "
+                               f"(first: {seen[r.view]})")
+        seen[r.view] = r.file
+    blocks = {r.block for r in res}
+    if len(blocks) > 1:
+        raise ResultsError(f"{res[-1].file}: results mix blocks {sorted(blocks)}")
+    return res
+
+
+# --------------------------------------------------------------------------
+# YAML declarations (built.yaml, met_rows.yaml)
+# --------------------------------------------------------------------------
+
+def _yaml_with_lines(path: Path) -> tuple[Any, Any]:
+    try:
+        text = path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DeclarationError(f"{path}: file missing") from None
+    try:
+        node = yaml.compose(text, Loader=yaml.SafeLoader)
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        ln = f":{mark.line + 1}" if mark else ""
+        raise DeclarationError(f"{path}{ln}: not valid YAML: {e}") from e
+    return data, node
+
+
+def _yline(node: Any, *keys: Any) -> int:
+    """Line (1-based) of the YAML node reached by keys; the deepest found."""
+    line = node.start_mark.line + 1 if node is not None else 0
+    for k in keys:
+        nxt = None
+        if isinstance(node, yaml.MappingNode):
+            for kn, vn in node.value:
+                if kn.value == str(k):
+                    nxt = vn
+                    break
+        elif isinstance(node, yaml.SequenceNode) and isinstance(k, int) and k < len(node.value):
+            nxt = node.value[k]
+        if nxt is None:
+            break
+        node = nxt
+        line = node.start_mark.line + 1
+    return line
+
+
+@dataclass
+class Built:
+    """What is built: items by id (with evidence), condition sets per row,
+    views that must have results, and where each view's results file lives."""
+
+    file: Path
+    views: tuple[str, ...] = ()
+    results: dict[str, str] = field(default_factory=dict)
+    items: dict[str, str] = field(default_factory=dict)
+    rows: dict[str, tuple[str, ...]] = field(default_factory=dict)
+    notes: dict[str, str] = field(default_factory=dict)
+
+    def sets(self, row_id: str) -> tuple[str, ...]:
+        return self.rows.get(row_id, ())
+
+    def item_built(self, item_id: str) -> bool:
+        return item_id in self.items
+
+
+def validate_built(data: Any, file: Path, node: Any = None) -> Built:
+    def err(msg: str, *keys: Any) -> DeclarationError:
+        ln = _yline(node, *keys) if node is not None else 0
+        return DeclarationError(f"{file}{':' + str(ln) if ln else ''}: {msg}")
+
+    if not isinstance(data, dict):
+        raise err("must be a mapping")
+    unknown = set(data) - {"views", "results", "items", "rows", "notes"}
+    if unknown:
+        raise err(f"unknown keys {sorted(unknown)}", sorted(unknown)[0])
+    views = data.get("views") or []
+    if not isinstance(views, list) or any(v not in S.VIEWS for v in views):
+        raise err(f"views must be a list drawn from {S.VIEWS}", "views")
+    results = data.get("results") or {}
+    if not isinstance(results, dict) or any(k not in S.VIEWS or not isinstance(v, str)
+                                            for k, v in results.items()):
+        raise err("results must map a view to a file path", "results")
+    items = data.get("items") or {}
+    if not isinstance(items, dict):
+        raise err("items must map an item id to its evidence", "items")
+    for iid, ev in items.items():
+        if iid not in S.ITEM_BY_ID:
+            raise err(f"items: {iid!r} is not an item of the specification", "items", iid)
+        if not isinstance(ev, str) or not ev.strip():
+            raise err(f"items: {iid} needs a one-line evidence string", "items", iid)
+    rows = data.get("rows") or {}
+    if not isinstance(rows, dict):
+        raise err("rows must map a row id to a list of condition sets", "rows")
+    out_rows: dict[str, tuple[str, ...]] = {}
+    for rid, sets in rows.items():
+        row = S.ROW_BY_ID.get(rid)
+        if row is None:
+            raise err(f"rows: {rid!r} is not a row of the specification", "rows", rid)
+        if not isinstance(sets, list):
+            raise err(f"rows: {rid} needs a list of condition set names", "rows", rid)
+        known = {c.name: c for c in S.condition_sets(row)}
+        if not row.binding and sets not in ([], ["measured"]):
+            raise err(f"rows: stretch row {rid} takes [measured] or []", "rows", rid)
+        for n in sets:
+            if row.binding and n not in known:
+                raise err(f"rows: {rid} has no condition set {n!r} (known: {sorted(known)})",
+                          "rows", rid)
+            cs = known.get(n)
+            for dep in (cs.depends_on if cs else ()):
+                if dep not in items:
+                    raise err(f"rows: {rid} set {n!r} needs {dep} built first", "rows", rid)
+        out_rows[rid] = tuple(sets)
+    notes = data.get("notes") or {}
+    if not isinstance(notes, dict) or any(
+            (k not in S.ITEM_BY_ID and k not in S.ROW_BY_ID) or not isinstance(v, str)
+            for k, v in notes.items()):
+        raise err("notes must map a specification id to a one-line string", "notes")
+    return Built(file, tuple(views), dict(results), dict(items), out_rows, dict(notes))
+
+
+def load_built(path: str | os.PathLike | None = None) -> Built:
+    p = Path(path) if path is not None else BUILT_YAML
+    data, node = _yaml_with_lines(p)
+    return validate_built(data, p, node)
+
+
+@dataclass
+class MetEntry:
+    row: str
+    view: str
+    sets: tuple[str, ...]
+    conditions: list[dict[str, Any]]
+    value: str = ""
+    commit: str = ""
+
+    def as_yaml(self) -> dict:
+        return {"row": self.row, "view": self.view, "sets": list(self.sets),
+                "conditions": [dict(c) for c in self.conditions],
+                "value": self.value, "commit": self.commit}
+
+
+def load_met(path: str | os.PathLike | None = None) -> list[MetEntry]:
+    p = Path(path) if path is not None else MET_YAML
+    data, node = _yaml_with_lines(p)
+
+    def err(msg: str, *keys: Any) -> DeclarationError:
+        return DeclarationError(f"{p}:{_yline(node, *keys)}: {msg}")
+
+    if not isinstance(data, dict) or not isinstance(data.get("met"), list):
+        raise err("must be a mapping with a 'met' list")
+    out = []
+    seen = set()
+    for i, e in enumerate(data["met"]):
+        if not isinstance(e, dict):
+            raise err("each entry must be a mapping", "met", i)
+        rid, view = e.get("row"), e.get("view")
+        row = S.ROW_BY_ID.get(rid)
+        if row is None or not row.binding:
+            raise err(f"{rid!r} is not a binding row", "met", i)
+        if view not in S.VIEWS:
+            raise err(f"view {view!r} not one of {S.VIEWS}", "met", i)
+        if (rid, view) in seen:
+            raise err(f"{rid} [{view}] recorded twice", "met", i)
+        seen.add((rid, view))
+        sets = e.get("sets")
+        known = {c.name for c in S.condition_sets(row)}
+        if not isinstance(sets, list) or not sets or any(s not in known for s in sets):
+            raise err(f"{rid}: sets must be a non-empty list drawn from {sorted(known)}",
+                      "met", i)
+        conds = e.get("conditions")
+        if not isinstance(conds, list) or not conds or not all(isinstance(c, dict)
+                                                               for c in conds):
+            raise err(f"{rid}: conditions must be a non-empty list of mappings", "met", i)
+        out.append(MetEntry(rid, view, tuple(sets), [dict(c) for c in conds],
+                            str(e.get("value", "")), str(e.get("commit", ""))))
+    return out
+
+
+MET_HEADER = """\
+# Rows of the specification met once, per view and condition set.
+# The judge fails (CI fails) when any row listed here is missed or undecided,
+# or is no longer judged over every condition listed.  Entries are added by
+# `orvet judge --record` from a run where the row was met; CI never records.
+"""
+
+
+def write_met(path: str | os.PathLike, entries: list[MetEntry]) -> None:
+    p = Path(path)
+    body = yaml.safe_dump({"met": [e.as_yaml() for e in entries]}, sort_keys=False,
+                          default_flow_style=None, width=100)
+    p.write_text(MET_HEADER + body, encoding="utf-8")
+
+
+# --------------------------------------------------------------------------
+# Conditions
+# --------------------------------------------------------------------------
+
+def full_conditions(c: dict[str, Any]) -> dict[str, Any]:
+    out = dict(S.CONDITION_DEFAULTS)
+    out.update(c)
+    return out
+
+
+def _same(a: Any, b: Any) -> bool:
+    if isinstance(a, (int, float)) and isinstance(b, (int, float)) \
+            and not isinstance(a, bool) and not isinstance(b, bool):
+        return abs(float(a) - float(b)) <= 1e-9 * max(1.0, abs(float(a)), abs(float(b)))
+    return a == b
+
+
+def matches(need: S.Need, conditions: dict[str, Any]) -> bool:
+    full = full_conditions(conditions)
+    for k, v in need.match:
+        if k not in full:
+            return False
+        if v != S.ANY and not _same(full[k], v):
+            return False
+    return True
+
+
+def canonical(conditions: dict[str, Any]) -> tuple:
+    return tuple(sorted((k, float(v) if isinstance(v, int) else v)
+                        for k, v in full_conditions(conditions).items()))
+
+
+def format_conditions(c: dict[str, Any]) -> str:
+    """Short text for a condition set, e.g. 'mos_tt 27 C VDD 1.2 V'."""
+    parts = []
+    for k in S.CONDITION_KEYS:
+        if k not in c:
+            continue
+        v = c[k]
+        if k in ("corner", "hbt", "res", "cap"):
+            parts.append(str(v))
+        elif k == "temperature":
+            parts.append(f"{v:g} C" if isinstance(v, (int, float)) else f"{v} C")
+        elif k == "vdd":
+            parts.append(f"VDD {v} V")
+        elif k == "frequency":
+            parts.append(f"{v} Hz")
+        else:
+            parts.append(f"{k}={v}")
+    return " ".join(parts) or "(no conditions)"
+
+
+def covered(cs: S.ConditionSet, samples: list[Sample]) -> list[str]:
+    """What of a condition set the samples leave out (empty: fully covered)."""
+    gaps = []
+    for need in cs.needs:
+        if not any(matches(need, s.conditions) for s in samples):
+            gaps.append(need.label)
+    if cs.distinct:
+        key, count = cs.distinct
+        vals = {s.conditions[key] for s in samples if key in s.conditions}
+        if len(vals) < count:
+            gaps.append(f"{count} distinct {key} (have {len(vals)})")
+    return gaps
+
+
+# --------------------------------------------------------------------------
+# Judging
+# --------------------------------------------------------------------------
+
+@dataclass
+class Worst:
+    side: str                  # "max" | "min"
+    value: float
+    conditions: dict[str, Any]
+    limit: float | None
+    inside: bool
+
+
+@dataclass
+class RowVerdict:
+    row: S.Row
+    view: str
+    status: str                # met | missed | undecided | not built | measured
+    reason: str = ""
+    worst: list[Worst] = field(default_factory=list)
+    sets_judged: tuple[str, ...] = ()
+    sets_missing: tuple[str, ...] = ()
+    samples: list[Sample] = field(default_factory=list)
+    results: Results | None = None
+    figure_inside: bool | None = None   # the figure against the limit, even if not built
+
+    @property
+    def met(self) -> bool:
+        return self.status == "met"
+
+    def figure_text(self) -> str:
+        if not self.worst:
+            return "-"
+        if len({w.value for w in self.worst}) == 1:
+            return f"{self.worst[0].value:.6g} {self.row.unit}"
+        return " / ".join(f"{w.side} {w.value:.6g}" for w in self.worst) + f" {self.row.unit}"
+
+    def worst_at(self) -> str:
+        places = [format_conditions(w.conditions) for w in self.worst]
+        if len(set(places)) <= 1:
+            return places[0] if places else "-"
+        return "; ".join(f"{w.side}: {p}" for w, p in zip(self.worst, places))
+
+
+@dataclass
+class Shift:
+    row: S.Row
+    side: str
+    schematic: float
+    extracted: float
+    max_abs_per_condition: float | None   # over conditions present in both views
+
+    @property
+    def shift(self) -> float:
+        return self.extracted - self.schematic
+
+
+@dataclass
+class UnmetItem:
+    id: str
+    text: str
+
+    def __str__(self) -> str:
+        return self.text
+
+
+@dataclass
+class Judgement:
+    verdicts: list[RowVerdict]
+    shifts: list[Shift]
+    unmet: list[UnmetItem]
+    failures: list[str]
+    results: list[Results]
+    built: Built
+    met_record: list[MetEntry]
+
+    @property
+    def ok(self) -> bool:
+        return not self.failures
+
+    def verdict(self, row_id: str, view: str = "schematic") -> RowVerdict:
+        for v in self.verdicts:
+            if v.row.id == row_id and v.view == view:
+                return v
+        raise KeyError((row_id, view))
+
+
+def _sample_problem(row: S.Row, s: Sample) -> str | None:
+    """Why a sample cannot be held against the limit, or None."""
+    if s.value is None:
+        return f"value at {format_conditions(s.conditions)} is NaN/null"
+    if row.temperature_range is not None:
+        if s.curve is None:
+            return f"no vref_vs_temp curve at {format_conditions(s.conditions)}"
+        try:
+            tc = box_tc([t for t, _ in s.curve], [v for _, v in s.curve],
+                        t_range=row.temperature_range)
+        except ValueError as e:
+            return f"curve at {format_conditions(s.conditions)}: {e}"
+        if abs(tc - s.value) > TC_TOLERANCE_REL * abs(tc) + TC_TOLERANCE_ABS:
+            return (f"reported TC {s.value:.6g} at {format_conditions(s.conditions)} "
+                    f"disagrees with the box-method TC {tc:.6g} of its own curve")
+    return None
+
+
+def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> RowVerdict:
+    """Verdict of one row in one view."""
+    declared = built.sets(row.id)
+    own_built = (row.own is None) or ("own" in declared)
+    param = results.by_row().get(row.id) if results is not None else None
+    v = RowVerdict(row, view, "not built", results=results)
+    v.sets_missing = tuple(c.name for c in S.condition_sets(row) if c.name not in declared)
+    pending = (f"; {row.own.label} not built"
+               if row.own is not None and row.own.depends_on and not own_built else "")
+    if results is None:
+        if view in built.views and declared:
+            v.status, v.reason = "undecided", f"no {view} results file"
+        else:
+            v.reason = (f"{view} view not built" if declared else "bench not built") + pending
+        return v
+    if param is None:
+        if declared:
+            v.status, v.reason = "undecided", f"results {results.file} lack {row.id}"
+        else:
+            v.reason = "bench not built" + pending
+        return v
+    v.samples = param.samples
+    if not param.samples:
+        v.status, v.reason = ("undecided", f"{row.id} has no samples in {results.file}")
+        if not declared and row.binding:
+            v.status = "not built"
+        return v
+    problems = [p for p in (_sample_problem(row, s) for s in param.samples) if p]
+    good = [s for s in param.samples if _sample_problem(row, s) is None]
+    sides = row.sides or ("max",)
+    worst: list[Worst] = []
+    for side in sides:
+        if not good:
+            break
+        pick = max if side == "max" else min
+        s = pick(good, key=lambda x: x.value)  # first of ties kept by max/min
+        limit = row.hi if side == "max" else row.lo
+        inside = limit is None or (s.value <= limit if side == "max" else s.value >= limit)
+        worst.append(Worst(side, s.value, s.conditions, limit, inside))
+    v.worst = worst
+    outside = [w for w in worst if not w.inside]
+    gaps = []
+    for name in declared:
+        if name == "measured":
+            continue
+        g = covered(S.condition_set(row, name), param.samples)
+        if g:
+            gaps.append(f"{name}: no samples at {', '.join(g)}")
+    v.sets_judged = tuple(n for n in declared if n != "measured")
+    if outside:
+        v.figure_inside = False
+    elif problems or not good:
+        v.figure_inside = None
+    else:
+        v.figure_inside = True
+
+    if not row.binding:
+        if problems or not good:
+            v.status, v.reason = "undecided", "; ".join(problems)
+        else:
+            v.status, v.reason = "measured", "stretch: gates nothing"
+        return v
+    if not own_built:
+        v.status = "not built"
+        v.reason = (f"{row.own.label} not built" if row.own else "not declared built")
+        if problems:
+            v.reason += "; " + "; ".join(problems)
+        return v
+    if outside:
+        v.status = "missed"
+        v.reason = "; ".join(f"{w.side} {w.value:.6g} {row.unit} at "
+                             f"{format_conditions(w.conditions)} past {row.limit_text}"
+                             for w in outside)
+    elif problems or gaps or not good:
+        v.status = "undecided"
+        v.reason = "; ".join(problems + gaps)
+    else:
+        v.status = "met"
+        v.reason = f"within {row.limit_text}"
+    return v
+
+
+def _shifts(sch: list[RowVerdict], ext: list[RowVerdict]) -> list[Shift]:
+    out = []
+    by = {v.row.id: v for v in ext}
+    for a in sch:
+        b = by.get(a.row.id)
+        if b is None or not a.worst or not b.worst:
+            continue
+        per = {}
+        for s in a.samples:
+            if s.value is not None:
+                per[canonical(s.conditions)] = s.value
+        deltas = [abs(s.value - per[canonical(s.conditions)]) for s in b.samples
+                  if s.value is not None and canonical(s.conditions) in per]
+        for wa in a.worst:
+            wb = next((w for w in b.worst if w.side == wa.side), None)
+            if wb is not None:
+                out.append(Shift(a.row, wa.side, wa.value, wb.value,
+                                 max(deltas) if deltas else None))
+    return out
+
+
+def _row_unmet(row: S.Row, verdicts: list[RowVerdict], built: Built) -> list[UnmetItem]:
+    out: list[UnmetItem] = []
+    head = f"{row.id} {row.title}"
+    note = built.notes.get(row.id)
+    not_met = [v for v in verdicts if not v.met]
+    if not_met:
+        first = not_met[0]
+        if first.status == "not built":
+            with_fig = next((v for v in not_met if v.worst), None)
+            if with_fig is not None:
+                w = with_fig.worst
+                fig = (f"{w[0].value:.6g} {row.unit}" if len({x.value for x in w}) == 1
+                       else f"{w[0].value:.6g}..{w[-1].value:.6g} {row.unit}")
+                conds = sorted({format_conditions(s.conditions) for s in with_fig.samples})
+                at = conds[0] if len(conds) == 1 else f"{len(conds)} conditions"
+                what = row.figure_name or row.title
+                text = f"{row.id}: {what} {fig} measured at {at}; {first.reason}"
+            else:
+                text = f"{head}: {first.reason}"
+            out.append(UnmetItem(row.id, text + (f" ({note})" if note else "")))
+        else:
+            for v in not_met:
+                out.append(UnmetItem(row.id, f"{head} [{v.view}]: {v.status}, {v.reason}"))
+    missing = [n for n in (c.name for c in S.acceptance_sets(row)) if n not in built.sets(row.id)]
+    if missing:
+        out.append(UnmetItem(row.id, f"{row.id} at {'/'.join(missing)} extremes: not built"))
+    return out
+
+
+def judge(results: list[Results], built: Built | None = None,
+          met_record: list[MetEntry] | None = None) -> Judgement:
+    """Hold every figure of the results against the specification.
+
+    ``built`` defaults to blocks/bgr/built.yaml, ``met_record`` to
+    blocks/bgr/met_rows.yaml.  Never raises for a failing row: failures are
+    collected in ``Judgement.failures`` (see ``check``).
+    """
+    built = built if built is not None else load_built()
+    met_record = met_record if met_record is not None else load_met()
+    by_view = {r.view: r for r in results}
+    if len(by_view) != len(results):
+        raise ResultsError("two results files for one view: "
+                           + ", ".join(str(r.file) for r in results))
+    views = [v for v in S.VIEWS if v in by_view or v in built.views] or ["schematic"]
+    verdicts = [judge_row(row, view, by_view.get(view), built)
+                for view in views for row in S.ROWS]
+    failures: list[str] = []
+    # A recorded row must still be met, over every recorded set and condition.
+    for e in met_record:
+        try:
+            v = next(x for x in verdicts if x.row.id == e.row and x.view == e.view)
+        except StopIteration:
+            v = judge_row(S.ROW_BY_ID[e.row], e.view, None, built)
+        if not v.met:
+            failures.append(f"{e.row} [{e.view}] is recorded as met in met_rows.yaml and "
+                            f"is now {v.status}: {v.reason}")
+            continue
+        lost_sets = [s for s in e.sets if s not in v.sets_judged]
+        have = {canonical(s.conditions) for s in v.samples}
+        lost = [format_conditions(c) for c in e.conditions if canonical(c) not in have]
+        if lost_sets or lost:
+            failures.append(f"{e.row} [{e.view}] is recorded as met and is no longer judged "
+                            f"over {', '.join(lost_sets + lost)}")
+    # A row met at schematic level must hold when extracted.
+    if "schematic" in by_view and "extracted" in by_view:
+        for row in S.BINDING_ROWS:
+            a = next(x for x in verdicts if x.row is row and x.view == "schematic")
+            b = next(x for x in verdicts if x.row is row and x.view == "extracted")
+            if a.met and b.status in ("missed", "undecided", "not built"):
+                failures.append(f"{row.id} is met at schematic level and {b.status} at "
+                                f"extracted level: {b.reason}")
+    shifts = []
+    if "schematic" in by_view and "extracted" in by_view:
+        shifts = _shifts([v for v in verdicts if v.view == "schematic"],
+                         [v for v in verdicts if v.view == "extracted"])
+    unmet: list[UnmetItem] = []
+    for row in S.BINDING_ROWS:
+        unmet += _row_unmet(row, [v for v in verdicts if v.row is row], built)
+    for item in S.ITEMS + S.ACCEPTANCE_ITEMS:
+        if not built.item_built(item.id):
+            note = built.notes.get(item.id)
+            unmet.append(UnmetItem(item.id, f"{item.id} {item.title}: not built"
+                                   + (f" ({note})" if note else "")))
+    for row in S.STRETCH_ROWS:
+        vs = [v for v in verdicts if v.row is row]
+        if not any(v.status == "measured" for v in vs):
+            st = vs[0].status if vs else "not built"
+            why = vs[0].reason if vs and vs[0].status == "undecided" else ""
+            unmet.append(UnmetItem(row.id, f"{row.id} {row.title}: {st}"
+                                   + (f", {why}" if why else "") + " (stretch, gates nothing)"))
+    return Judgement(verdicts, shifts, unmet, failures, list(results), built, met_record)
+
+
+def check(j: Judgement) -> None:
+    """Raise JudgeFailure when the judgement holds a failure."""
+    if j.failures:
+        raise JudgeFailure(j.failures)
+
+
+def new_met_entries(j: Judgement) -> list[MetEntry]:
+    """The met record after adding every binding row met now (records only grow)."""
+    entries = [MetEntry(e.row, e.view, tuple(e.sets), list(e.conditions), e.value, e.commit)
+               for e in j.met_record]
+    index = {(e.row, e.view): e for e in entries}
+    for v in j.verdicts:
+        if not (v.row.binding and v.met):
+            continue
+        conds = [dict(s.conditions) for s in v.samples]
+        e = index.get((v.row.id, v.view))
+        if e is None:
+            e = MetEntry(v.row.id, v.view, v.sets_judged, conds, v.figure_text(),
+                         v.results.commit if v.results else "")
+            entries.append(e)
+            index[(v.row.id, v.view)] = e
+        else:
+            e.sets = tuple(list(e.sets) + [s for s in v.sets_judged if s not in e.sets])
+            have = {canonical(c) for c in e.conditions}
+            e.conditions += [c for c in conds if canonical(c) not in have]
+            e.value = v.figure_text()
+            e.commit = v.results.commit if v.results else e.commit
+    order = {r.id: i for i, r in enumerate(S.ROWS)}
+    entries.sort(key=lambda e: (order[e.row], S.VIEWS.index(e.view)))
+    return entries
+
+
+def record(j: Judgement, path: str | os.PathLike | None = None) -> list[MetEntry]:
+    """Add newly met rows to the met record file. Refused under CI."""
+    if os.environ.get("CI"):
+        raise DeclarationError("CI never records met rows: run `orvet judge --record` "
+                               "outside CI and commit blocks/bgr/met_rows.yaml")
+    entries = new_met_entries(j)
+    write_met(path if path is not None else MET_YAML, entries)
+    return entries
+
+
+# --------------------------------------------------------------------------
+# Printing
+# --------------------------------------------------------------------------
+
+def format_table(j: Judgement) -> str:
+    head = ("row", "view", "figure", "limit", "verdict", "worst at", "run")
+    lines = [head]
+    for v in j.verdicts:
+        run = v.results.run if (v.results and v.samples) else "-"
+        lines.append((v.row.id + ("" if v.row.binding else " (stretch)"), v.view,
+                      v.figure_text(), v.row.limit_text, v.status, v.worst_at(), run))
+    widths = [max(len(r[i]) for r in lines) for i in range(len(head) - 1)]
+    out = []
+    for r in lines:
+        out.append("  ".join(c.ljust(w) for c, w in zip(r, widths)) + "  " + r[-1])
+    for s in j.shifts:
+        per = (f", largest per-condition shift {s.max_abs_per_condition:.4g}"
+               if s.max_abs_per_condition is not None else "")
+        out.append(f"shift {s.row.id} {s.side}: schematic {s.schematic:.6g} -> extracted "
+                   f"{s.extracted:.6g} {s.row.unit} ({s.shift:+.4g}{per})")
+    return "\n".join(out)
+
+
+def format_unmet(j: Judgement) -> str:
+    lines = [f"UNMET LIST ({len(j.unmet)} items):"]
+    lines += [str(u) for u in j.unmet]
+    return "\n".join(lines)
+
+
+def format_failures(j: Judgement) -> str:
+    return "\n".join(f"JUDGE FAILURE: {f}" for f in j.failures)
+
+
+__all__ = [
+    "BUILT_YAML", "Built", "DeclarationError", "JudgeFailure", "Judgement", "MET_YAML",
+    "MetEntry", "Parameter", "Results", "ResultsError", "RowVerdict", "Sample", "Shift",
+    "UnmetItem", "Worst", "check", "covered", "format_conditions", "format_failures",
+    "format_table", "format_unmet", "judge", "judge_row", "load_all", "load_built",
+    "load_met", "load_results", "matches", "new_met_entries", "record", "validate_built",
+    "validate_results", "write_met",
+]

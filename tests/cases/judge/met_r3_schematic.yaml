@@ -1,0 +1,11 @@
+# Test record: R3 met at schematic level at tt, ss and ff.
+met:
+- row: R3
+  view: schematic
+  sets: [own]
+  conditions:
+  - {corner: mos_tt, temperature: 27, vdd: 1.2}
+  - {corner: mos_ss, temperature: 27, vdd: 1.2}
+  - {corner: mos_ff, temperature: 27, vdd: 1.2}
+  value: 13.1 uA
+  commit: 0123456789abcdef0123456789abcdef01234567

@@ -1,0 +1,563 @@
+"""orvet.judge: verdicts at each limit, removed/garbled input, met record, views, CLI."""
+
+import copy
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from orvet import cli
+from orvet import judge as J
+from orvet import spec as S
+
+CASES = Path(__file__).parent / "cases" / "judge"
+COMMIT = "0123456789abcdef0123456789abcdef01234567"
+
+
+# -- helpers ------------------------------------------------------------------
+
+def header(view="schematic", path="cace"):
+    return {"block": "bgr_core", "view": view, "path": path, "command": "make datasheet",
+            "commit": COMMIT, "date": "2025-01-01T00:00:00Z", "parameters": {}}
+
+
+def sample(value, **cond):
+    return {"conditions": cond, "value": value}
+
+
+def tc_sample(corner, tc, v27=0.6):
+    """A linear VREF(T) whose box-method TC is exactly ``tc``."""
+    temps = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
+    curve = [[t, v27 * (1 + tc * 1e-6 * (t - 27))] for t in temps]
+    return {"conditions": {"corner": corner}, "value": tc, "vref_vs_temp": curve}
+
+
+def doc(row_id, samples, view="schematic", name=None):
+    d = header(view)
+    row = S.ROW_BY_ID[row_id]
+    d["parameters"][name or row_id.lower()] = {"row": row_id, "unit": row.unit,
+                                               "samples": samples}
+    return d
+
+
+def res(d, name="mem.json"):
+    return J.validate_results(d, name)
+
+
+def built(rows, items=None, views=("schematic",)):
+    return J.Built(Path("test-built.yaml"), tuple(views), {}, dict(items or {}),
+                   {k: tuple(v) for k, v in rows.items()}, {})
+
+
+def verdict(d, rows, items=None, met=(), row=None, view="schematic"):
+    j = J.judge([res(d)], built(rows, items), list(met))
+    rid = row or next(iter(rows))
+    return j.verdict(rid, view), j
+
+
+def r1_samples(edge=None, at=0):
+    out = [sample(0.600, corner="mos_tt", temperature=27, trim_code=16, mc_seed=i)
+           for i in range(1, S.MC_RUNS + 1)]
+    if edge is not None:
+        out[at]["value"] = edge
+    return out
+
+
+def r6_samples(edge=None, at=0):
+    out = []
+    for need in S.ROW_BY_ID["R6"].own.needs:
+        out.append(sample(20.0, **dict(need.match)))
+    if edge is not None:
+        out[at]["value"] = edge
+    return out
+
+
+TRIM_BUILT = {"T1": "test", "C1": "test"}
+
+
+# -- limits: just past each side fails, just inside passes, in both orders -------
+
+LIMIT_CASES = [
+    # row, edge value, status
+    ("R1", 0.59699, "missed"), ("R1", 0.59701, "met"), ("R1", 0.597, "met"),
+    ("R1", 0.60301, "missed"), ("R1", 0.60299, "met"), ("R1", 0.603, "met"),
+    ("R3", 20.001, "missed"), ("R3", 19.999, "met"), ("R3", 20.0, "met"),
+    ("R4", 3.001, "missed"), ("R4", 2.999, "met"),
+    ("R5", 49.999, "missed"), ("R5", 50.001, "met"), ("R5", 50.0, "met"),
+    ("R6", 50.001, "missed"), ("R6", 49.999, "met"),
+]
+
+
+def _edge_doc(rid, edge, at):
+    if rid == "R1":
+        return doc("R1", r1_samples(edge, at))
+    if rid == "R6":
+        return doc("R6", r6_samples(edge, at))
+    cond = {"R3": {"corner": "mos_tt"},
+            "R4": {"corner": "mos_tt", "vdd_min": 1.08, "vdd_max": 1.32},
+            "R5": {"corner": "mos_tt", "frequency": 100}}[rid]
+    inside = {"R3": 10.0, "R4": 1.0, "R5": 70.0}[rid]
+    ss = dict(cond, corner="mos_ss")
+    samples = [sample(inside, **cond), sample(inside, **ss)]
+    samples[at] = sample(edge, **(cond if at == 0 else ss))
+    return doc(rid, samples)
+
+
+@pytest.mark.parametrize("at", [0, -1], ids=["edge-first", "edge-last"])
+@pytest.mark.parametrize("rid,edge,status", LIMIT_CASES,
+                         ids=[f"{r}-{e}-{s}" for r, e, s in LIMIT_CASES])
+def test_limit_edges(rid, edge, status, at):
+    d = _edge_doc(rid, edge, at)
+    v, j = verdict(d, {rid: ["own"]}, TRIM_BUILT if rid == "R1" else None)
+    assert v.status == status, v.reason
+    # the worst value reported is the edge sample, at its own condition
+    row = S.ROW_BY_ID[rid]
+    side = "min" if (row.lo is not None and (row.hi is None or edge < (row.lo + row.hi) / 2)) \
+        else "max"
+    w = next(w for w in v.worst if w.side == side)
+    assert w.value == edge
+    assert w.conditions == d["parameters"][rid.lower()]["samples"][at]["conditions"]
+
+
+@pytest.mark.parametrize("bad_corner", ["mos_tt", "mos_ss", "mos_ff"])
+@pytest.mark.parametrize("order", ["tt-ss-ff", "ff-ss-tt"])
+def test_tc_one_corner_just_past_fails(bad_corner, order):
+    corners = ["mos_tt", "mos_ss", "mos_ff"]
+    if order == "ff-ss-tt":
+        corners.reverse()
+    samples = [tc_sample(c, 60.001 if c == bad_corner else 59.999) for c in corners]
+    v, _ = verdict(doc("R2", samples), {"R2": ["own"]})
+    assert v.status == "missed", v.reason
+    assert v.worst[0].conditions == {"corner": bad_corner}
+    assert v.worst[0].value == 60.001
+
+
+def test_tc_all_corners_just_inside_met():
+    samples = [tc_sample(c, 59.999) for c in ("mos_tt", "mos_ss", "mos_ff")]
+    v, _ = verdict(doc("R2", samples), {"R2": ["own"]})
+    assert v.status == "met", v.reason
+
+
+def test_band_worst_both_sides_both_orders():
+    vals = [0.5985, 0.6021, 0.6002]
+    for order in (vals, vals[::-1]):
+        samples = r1_samples()
+        for i, x in enumerate(order):
+            samples[i]["value"] = x
+        v, _ = verdict(doc("R1", samples), {"R1": ["own"]}, TRIM_BUILT)
+        got = {w.side: w.value for w in v.worst}
+        assert got == {"min": 0.5985, "max": 0.6021}
+        assert v.status == "met"
+
+
+def test_worst_condition_named_in_both_orders():
+    s = [sample(11.8, corner="mos_tt"), sample(10.9, corner="mos_ss"),
+         sample(13.1, corner="mos_ff")]
+    for order in (s, s[::-1]):
+        v, _ = verdict(doc("R3", order), {"R3": ["own"]})
+        assert v.worst[0].value == 13.1
+        assert v.worst[0].conditions == {"corner": "mos_ff"}
+        assert v.worst_at() == "mos_ff"
+
+
+# -- removed and garbled input -----------------------------------------------
+
+def test_missing_results_file_names_it(tmp_path):
+    with pytest.raises(J.ResultsError, match="nothere.json.*missing"):
+        J.load_results(tmp_path / "nothere.json")
+
+
+def test_garbled_json_names_file_and_line():
+    with pytest.raises(J.ResultsError, match=r"garbled_truncated\.json:\d+: not valid JSON"):
+        J.load_results(CASES / "garbled_truncated.json")
+
+
+def test_missing_section_names_file():
+    with pytest.raises(J.ResultsError, match=r"no_commit_section\.json:1: .*'commit' missing"):
+        J.load_results(CASES / "no_commit_section.json")
+
+
+@pytest.mark.parametrize("mutate,match", [
+    (lambda d: d["parameters"]["idd"].__setitem__("unit", "mA"), "judged in 'uA'"),
+    (lambda d: d["parameters"]["idd"].__setitem__("row", "R9"), "not a row"),
+    (lambda d: d["parameters"]["idd"]["samples"][0]["conditions"].__setitem__("coner", "x"),
+     "unknown condition 'coner'"),
+    (lambda d: d["parameters"]["idd"]["samples"][0].__setitem__("value", "12"),
+     "not a number"),
+    (lambda d: d["parameters"]["idd"]["samples"][0].pop("value"), "needs 'conditions'"),
+    (lambda d: d["parameters"]["idd"].__setitem__("samples", {}), "must be a list"),
+    (lambda d: d.__setitem__("view", "layout"), "not one of"),
+    (lambda d: d.__setitem__("path", "spectre"), "not one of"),
+    (lambda d: d.__setitem__("block", "gmc"), "not one of"),
+    (lambda d: d.__setitem__("commit", ""), "non-empty string"),
+    (lambda d: d.pop("parameters"), "'parameters' missing"),
+    (lambda d: d["parameters"].__setitem__("idd2", copy.deepcopy(d["parameters"]["idd"])),
+     "already given"),
+    (lambda d: d["parameters"]["tc"]["samples"][0]["vref_vs_temp"].__setitem__(3, [1.0]),
+     "not a \\[T, V\\] pair"),
+])
+def test_schema_breaks_name_file_and_line(tmp_path, mutate, match):
+    d = json.loads((CASES / "results_schematic.json").read_text())
+    mutate(d)
+    p = tmp_path / "broken.json"
+    p.write_text(json.dumps(d, indent=1))
+    with pytest.raises(J.ResultsError, match=rf"broken\.json:\d+: .*{match}"):
+        J.load_results(p)
+
+
+def test_schema_error_line_points_at_the_sample(tmp_path):
+    d = json.loads((CASES / "results_schematic.json").read_text())
+    d["parameters"]["idd"]["samples"][2]["value"] = "bad"
+    p = tmp_path / "b.json"
+    text = json.dumps(d, indent=1)
+    p.write_text(text)
+    with pytest.raises(J.ResultsError) as e:
+        J.load_results(p)
+    line = int(str(e.value).split(":")[1])
+    assert '"value": "bad"' in "\n".join(text.splitlines()[line - 1:line + 6])
+
+
+def test_declared_parameter_missing_is_undecided():
+    d = doc("R3", [sample(10.0, corner="mos_tt")])
+    v, _ = verdict(d, {"R2": ["own"]}, row="R2")
+    assert v.status == "undecided" and "lack R2" in v.reason
+
+
+def test_empty_samples_undecided():
+    v, _ = verdict(doc("R3", []), {"R3": ["own"]})
+    assert v.status == "undecided" and "no samples" in v.reason
+
+
+@pytest.mark.parametrize("bad", [None, math.nan, math.inf])
+def test_nan_value_undecided(bad):
+    d = doc("R3", [sample(10.0, corner="mos_tt"), sample(bad, corner="mos_ss")])
+    v, _ = verdict(d, {"R3": ["own"]})
+    assert v.status == "undecided" and "NaN" in v.reason
+
+
+def test_nan_in_file_undecided(tmp_path):
+    p = tmp_path / "nan.json"
+    text = json.dumps(doc("R3", [sample(10.0, corner="mos_tt")]))
+    p.write_text(text.replace("10.0", "NaN"))
+    v = J.judge([J.load_results(p)], built({"R3": ["own"]}), []).verdict("R3")
+    assert v.status == "undecided"
+
+
+def test_a_sample_past_the_limit_beats_nan():
+    d = doc("R3", [sample(None, corner="mos_tt"), sample(25.0, corner="mos_ss")])
+    v, _ = verdict(d, {"R3": ["own"]})
+    assert v.status == "missed"
+
+
+def test_tc_at_two_of_three_corners_undecided():
+    r = J.load_results(CASES / "tc_two_corners.json")
+    v = J.judge([r], built({"R2": ["own"]}), []).verdict("R2")
+    assert v.status == "undecided" and "corner=mos_ff" in v.reason
+
+
+def test_tc_without_curve_undecided():
+    s = [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")]
+    del s[1]["vref_vs_temp"]
+    v, _ = verdict(doc("R2", s), {"R2": ["own"]})
+    assert v.status == "undecided" and "no vref_vs_temp" in v.reason
+
+
+def test_tc_curve_short_of_range_undecided():
+    s = [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")]
+    s[2]["vref_vs_temp"] = s[2]["vref_vs_temp"][:-1]   # stops at 110 C
+    v, _ = verdict(doc("R2", s), {"R2": ["own"]})
+    assert v.status == "undecided" and "does not cover" in v.reason
+
+
+def test_tc_value_disagreeing_with_its_curve_undecided():
+    s = [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")]
+    s[0]["value"] = 5.0   # reported below what its own curve gives
+    v, _ = verdict(doc("R2", s), {"R2": ["own"]})
+    assert v.status == "undecided" and "disagrees" in v.reason
+
+
+def test_declared_corner_set_not_covered_undecided():
+    d = doc("R3", [sample(10.0, corner="mos_tt"), sample(10.0, corner="mos_ss")])
+    v, _ = verdict(d, {"R3": ["own", "cornerMOSlv"]})
+    assert v.status == "undecided" and "corner=mos_ff" in v.reason
+    d2 = doc("R3", [sample(10.0, corner=c) for c in ("mos_tt", "mos_ss", "mos_ff")])
+    v2, _ = verdict(d2, {"R3": ["own", "cornerMOSlv"]})
+    assert v2.status == "met"
+
+
+def test_r1_monte_carlo_set_needs_30_seeds():
+    v, _ = verdict(doc("R1", r1_samples()[:29]), {"R1": ["own"]}, TRIM_BUILT)
+    assert v.status == "undecided" and "30 distinct mc_seed" in v.reason
+
+
+def test_built_view_without_results_undecided():
+    j = J.judge([], built({"R3": ["own"]}), [])
+    assert j.verdict("R3").status == "undecided"
+
+
+# -- not built, the unmet list -------------------------------------------------
+
+def test_untrimmed_vref_is_a_figure_not_a_met_row():
+    d = doc("R1", [sample(0.6012, corner="mos_tt", temperature=27)], name="vref")
+    j = J.judge([res(d)], built({}), [])
+    v = j.verdict("R1")
+    assert v.status == "not built" and v.figure_inside is True
+    lines = [str(u) for u in j.unmet]
+    assert ("R1: untrimmed VREF 0.6012 V measured at mos_tt 27 C; trim (T1) and "
+            "Monte Carlo set (C1) not built") in lines
+
+
+def test_r1_own_set_cannot_be_declared_before_trim_and_mc():
+    with pytest.raises(J.DeclarationError, match=r"built_r1_without_trim\.yaml:\d+: .*T1"):
+        J.load_built(CASES / "built_r1_without_trim.yaml")
+
+
+def test_unknown_id_in_declaration_names_file_and_line():
+    with pytest.raises(J.DeclarationError, match=r"built_unknown_id\.yaml:4: .*K9"):
+        J.load_built(CASES / "built_unknown_id.yaml")
+
+
+def test_unmet_list_holds_every_id_when_nothing_is_built():
+    j = J.judge([], built({}, views=()), [])
+    ids = {u.id for u in j.unmet}
+    assert ids == set(S.ROW_BY_ID) | set(S.ITEM_BY_ID)
+    texts = [str(u) for u in j.unmet]
+    assert "R4 line regulation: bench not built" in texts
+    assert "R2 at cornerMOSlv/cornerHBT/cornerRES/cornerCAP extremes: not built" in texts
+    assert all(len(t.splitlines()) == 1 for t in texts)
+    assert not j.failures
+
+
+def test_met_row_leaves_the_list_and_other_sets_stay():
+    d = doc("R3", [sample(10.0, corner="mos_tt")])
+    j = J.judge([res(d)], built({"R3": ["own"]}), [])
+    texts = [str(u) for u in j.unmet]
+    assert not any(t.startswith("R3 supply current") for t in texts)
+    assert "R3 at cornerMOSlv/cornerHBT/cornerRES/cornerCAP extremes: not built" in texts
+
+
+def test_missed_row_on_the_list_with_worst_and_condition():
+    d = doc("R3", [sample(10.0, corner="mos_tt"), sample(20.5, corner="mos_ff")])
+    j = J.judge([res(d)], built({"R3": ["own"]}), [])
+    line = next(str(u) for u in j.unmet if str(u).startswith("R3 supply current"))
+    assert "missed" in line and "20.5" in line and "mos_ff" in line
+
+
+def test_stretch_rows_printed_and_gate_nothing():
+    d = header()
+    d["parameters"]["noise"] = {"row": "S1", "unit": "uVrms",
+                                "samples": [sample(1e6, corner="mos_tt")]}
+    j = J.judge([res(d)], built({}), [])
+    v = j.verdict("S1")
+    assert v.status == "measured" and v.worst[0].value == 1e6
+    assert not j.failures
+    assert not any(u.id == "S1" for u in j.unmet)
+    assert "1e+06 uVrms" in J.format_table(j)
+
+
+def test_committed_declarations_load():
+    b = J.load_built()
+    m = J.load_met()
+    assert isinstance(b, J.Built) and isinstance(m, list)
+
+
+# -- the met record -------------------------------------------------------------
+
+def test_recorded_row_missed_fails():
+    met = J.load_met(CASES / "met_r3_schematic.yaml")
+    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=27, vdd=1.2),
+                   sample(10.0, corner="mos_ss", temperature=27, vdd=1.2),
+                   sample(20.001, corner="mos_ff", temperature=27, vdd=1.2)])
+    j = J.judge([res(d)], built({"R3": ["own"]}), met)
+    assert j.failures and "R3 [schematic]" in j.failures[0]
+    with pytest.raises(J.JudgeFailure):
+        J.check(j)
+
+
+def test_recorded_row_still_met_passes():
+    met = J.load_met(CASES / "met_r3_schematic.yaml")
+    r = J.load_results(CASES / "results_schematic.json")
+    j = J.judge([r], J.load_built(CASES / "built_r2_r3.yaml"), met)
+    assert j.ok, j.failures
+    J.check(j)
+
+
+def test_recorded_row_without_results_fails():
+    met = J.load_met(CASES / "met_r3_schematic.yaml")
+    d = doc("R2", [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")])
+    j = J.judge([res(d)], built({"R2": ["own"], "R3": ["own"]}), met)
+    assert any("R3" in f and "undecided" in f for f in j.failures)
+
+
+def test_recorded_row_losing_a_condition_fails():
+    met = J.load_met(CASES / "met_r3_schematic.yaml")
+    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=27, vdd=1.2)])
+    j = J.judge([res(d)], built({"R3": ["own"]}), met)
+    assert any("no longer judged" in f and "mos_ss" in f for f in j.failures)
+
+
+def test_recorded_row_undeclared_fails():
+    met = J.load_met(CASES / "met_r3_schematic.yaml")
+    r = J.load_results(CASES / "results_schematic.json")
+    j = J.judge([r], built({}), met)
+    assert any("R3" in f and "not built" in f for f in j.failures)
+
+
+def test_record_adds_met_rows_and_reloads(tmp_path, monkeypatch):
+    monkeypatch.delenv("CI", raising=False)
+    p = tmp_path / "met.yaml"
+    p.write_text("met: []\n")
+    r = J.load_results(CASES / "results_schematic.json")
+    j = J.judge([r], J.load_built(CASES / "built_r2_r3.yaml"), J.load_met(p))
+    entries = J.record(j, p)
+    assert [(e.row, e.view) for e in entries] == [("R2", "schematic"), ("R3", "schematic")]
+    again = J.load_met(p)
+    assert [(e.row, e.view, e.sets) for e in again] == [(e.row, e.view, e.sets)
+                                                        for e in entries]
+    assert len(again[1].conditions) == 3
+    # recording twice changes nothing
+    J.record(J.judge([r], J.load_built(CASES / "built_r2_r3.yaml"), again), p)
+    assert len(J.load_met(p)) == 2
+
+
+def test_record_refused_under_ci(tmp_path, monkeypatch):
+    monkeypatch.setenv("CI", "1")
+    p = tmp_path / "met.yaml"
+    p.write_text("met: []\n")
+    j = J.judge([], built({}), [])
+    with pytest.raises(J.DeclarationError, match="CI never records"):
+        J.record(j, p)
+    assert p.read_text() == "met: []\n"
+
+
+def test_garbled_met_record_names_file_and_line(tmp_path):
+    p = tmp_path / "met.yaml"
+    p.write_text("met:\n- row: R3\n  view: schematic\n  sets: [own]\n  conditions: [\n")
+    with pytest.raises(J.DeclarationError, match=r"met\.yaml:\d+: not valid YAML"):
+        J.load_met(p)
+    p.write_text("met:\n- row: R9\n  view: schematic\n")
+    with pytest.raises(J.DeclarationError, match=r"met\.yaml:2: .*R9"):
+        J.load_met(p)
+
+
+# -- two views -------------------------------------------------------------------
+
+def test_views_compared_with_shift():
+    a = J.load_results(CASES / "results_schematic.json")
+    b = J.load_results(CASES / "results_extracted.json")
+    j = J.judge([a, b], J.load_built(CASES / "built_r2_r3.yaml"), [])
+    assert j.ok, j.failures
+    sh = {(s.row.id, s.side): s for s in j.shifts}
+    assert sh[("R3", "max")].shift == pytest.approx(13.4 - 13.1)
+    assert sh[("R3", "max")].max_abs_per_condition == pytest.approx(0.3)
+    assert ("R1", "min") in sh and ("R2", "max") in sh
+
+
+def test_met_at_schematic_missed_when_extracted_fails():
+    a = doc("R3", [sample(19.0, corner="mos_tt")])
+    b = doc("R3", [sample(20.001, corner="mos_tt")], view="extracted")
+    j = J.judge([res(a, "s.json"), res(b, "e.json")], built({"R3": ["own"]}), [])
+    assert j.verdict("R3", "schematic").met
+    assert j.verdict("R3", "extracted").status == "missed"
+    assert any("met at schematic level and missed at extracted" in f for f in j.failures)
+
+
+def test_two_files_for_one_view_refused(tmp_path):
+    p1, p2 = tmp_path / "a.json", tmp_path / "b.json"
+    for p in (p1, p2):
+        p.write_text(json.dumps(doc("R3", [sample(1.0, corner="mos_tt")])))
+    with pytest.raises(J.ResultsError, match="b.json: second results file"):
+        J.load_all([p1, p2])
+
+
+# -- CLI -------------------------------------------------------------------------
+
+def _cli(argv, capsys):
+    rc = cli.main(argv)
+    out = capsys.readouterr()
+    return rc, out.out, out.err
+
+
+def test_cli_judge_prints_table_and_unmet(capsys):
+    rc, out, err = _cli(["judge", "--results", str(CASES / "results_schematic.json"),
+                         "--built", str(CASES / "built_r2_r3.yaml"),
+                         "--met", str(CASES / "met_r3_schematic.yaml")], capsys)
+    assert rc == 0, err
+    head, _, tail = out.partition("UNMET LIST (")
+    assert "R3" in head and "met" in head
+    n = int(tail.split(" ", 1)[0])
+    assert len(tail.strip().splitlines()) == n + 1
+
+
+def test_cli_judge_regression_exit_1(capsys, tmp_path):
+    d = json.loads((CASES / "results_schematic.json").read_text())
+    d["parameters"]["idd"]["samples"][1]["value"] = 20.001
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps(d))
+    rc, out, err = _cli(["judge", "--results", str(p), "--built",
+                         str(CASES / "built_r2_r3.yaml"), "--met",
+                         str(CASES / "met_r3_schematic.yaml")], capsys)
+    assert rc == 1 and "JUDGE FAILURE: R3" in err
+
+
+@pytest.mark.parametrize("case", ["garbled_truncated.json", "no_commit_section.json",
+                                  "does_not_exist.json"])
+def test_cli_judge_bad_results_exit_1(capsys, case):
+    rc, out, err = _cli(["judge", "--results", str(CASES / case), "--built",
+                         str(CASES / "built_r2_r3.yaml"), "--met",
+                         str(CASES / "met_empty.yaml")], capsys)
+    assert rc == 1 and case in err
+
+
+def test_cli_judge_default_results_from_declaration(capsys):
+    # built_r2_r3.yaml names tests/cases/judge/results_schematic.json for schematic
+    rc, out, err = _cli(["judge", "--built", str(CASES / "built_r2_r3.yaml"),
+                         "--met", str(CASES / "met_r3_schematic.yaml")], capsys)
+    assert rc == 0, err
+    assert "UNMET LIST" in out
+
+
+def test_cli_unmet_prints_only_the_list(capsys):
+    rc, out, err = _cli(["unmet", "--results", str(CASES / "results_schematic.json"),
+                         "--built", str(CASES / "built_r2_r3.yaml"),
+                         "--met", str(CASES / "met_empty.yaml")], capsys)
+    lines = out.strip().splitlines()
+    assert rc == 0 and lines[0].startswith("UNMET LIST (")
+    assert int(lines[0].split("(")[1].split()[0]) == len(lines) - 1
+
+
+def test_cli_record(capsys, tmp_path, monkeypatch):
+    monkeypatch.delenv("CI", raising=False)
+    met = tmp_path / "met.yaml"
+    met.write_text("met: []\n")
+    rc, out, err = _cli(["judge", "--record", "--results",
+                         str(CASES / "results_schematic.json"), "--built",
+                         str(CASES / "built_r2_r3.yaml"), "--met", str(met)], capsys)
+    assert rc == 0, err
+    assert [e.row for e in J.load_met(met)] == ["R2", "R3"]
+
+
+def test_cli_unknown_subcommand(capsys):
+    rc, out, err = _cli(["frobnicate"], capsys)
+    assert rc == 2 and "unknown subcommand" in err
+
+
+def test_cli_subcommand_table_is_extendable(capsys):
+    cli.SUBCOMMANDS["echo-test"] = lambda argv: len(argv)
+    try:
+        assert cli.main(["echo-test", "a", "b"]) == 2
+    finally:
+        del cli.SUBCOMMANDS["echo-test"]
+
+
+def test_console_entry_point_runs():
+    # the installed entry point, as CI calls it
+    p = subprocess.run([sys.executable, "-m", "orvet.cli", "unmet", "--built",
+                        str(CASES / "built_r2_r3.yaml"), "--met",
+                        str(CASES / "met_empty.yaml")],
+                       capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.startswith("UNMET LIST (")
