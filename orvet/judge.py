@@ -718,9 +718,12 @@ def _shifts(sch: list[RowVerdict], ext: list[RowVerdict]) -> list[Shift]:
                 per[canonical(s.conditions)] = s.value
         deltas = [abs(s.value - per[canonical(s.conditions)]) for s in b.samples
                   if s.value is not None and canonical(s.conditions) in per]
+        seen = set()
         for wa in a.worst:
             wb = next((w for w in b.worst if w.side == wa.side), None)
-            if wb is not None:
+            # a band row with one sample has min == max: show it once
+            if wb is not None and (wa.value, wb.value) not in seen:
+                seen.add((wa.value, wb.value))
                 out.append(Shift(a.row, wa.side, wa.value, wb.value,
                                  max(deltas) if deltas else None))
     return out

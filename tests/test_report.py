@@ -1,0 +1,130 @@
+"""orvet.report: the generated datasheet and its TC plot."""
+
+import json
+from pathlib import Path
+
+import pytest
+
+from orvet import cli
+from orvet import judge as J
+from orvet import report as R
+
+CASES = Path(__file__).parent / "cases" / "judge"
+
+
+def _render(tmp_path, names=("results_schematic.json", "results_extracted.json"),
+            built="built_r2_r3.yaml", met="met_r3_schematic.yaml"):
+    results = J.load_all([CASES / n for n in names])
+    md = R.render_datasheet(results, tmp_path / "docs" / "bgr_core_datasheet.md",
+                            built=J.load_built(CASES / built), met=J.load_met(CASES / met))
+    return md, md.read_text()
+
+
+@pytest.fixture(scope="module")
+def two_views(tmp_path_factory):
+    """One render of both views, shared by the read-only checks below."""
+    return _render(tmp_path_factory.mktemp("ds"))
+
+
+def test_datasheet_names_path_and_run_behind_each_figure(two_views):
+    md, text = two_views
+    # the path that ran, per view, and the run (command and commit)
+    assert "| schematic | CACE | `make datasheet` | 0123456789abcdef" in text
+    assert "| extracted | plain ngspice (CACE fallback, K2) | `orvet run --view extracted` |" \
+        in text
+    fig = text.split("## Figures against the specification")[1].split("## Stretch")[0]
+    rows = [l for l in fig.splitlines() if l.startswith("| R")]
+    assert len(rows) == 12     # R1..R6 in two views
+    for l in rows:
+        cells = [c.strip() for c in l.strip("|").split("|")]
+        if cells[3] != "-":    # every figure names its run
+            assert "`" in cells[7] and "0123456789ab" in cells[7], l
+    assert "| R3 | supply current | schematic | 13.1 uA | <= 20 uA | met | mos_ff 27 C VDD 1.2 V" \
+        in text
+    assert "| R2 | temperature coefficient | schematic | 20.0688 ppm/C | <= 60 ppm/C | met |" \
+        in text
+
+
+def test_datasheet_schematic_vs_extracted_and_unmet(two_views):
+    md, text = two_views
+    sec = text.split("## Schematic against extracted")[1].split("## Temperature")[0]
+    assert "| R3 | max | 13.1 uA | 13.4 uA | +0.3 |" in sec
+    n = int(text.split("## Unmet list (")[1].split()[0])
+    items = text.split("## Unmet list (")[1].splitlines()[2:]
+    assert len([l for l in items if l.startswith("- ")]) == n
+    assert any("R1: untrimmed VREF 0.6012 V" in l for l in items)
+    assert "*CMOS Voltage References*, Section 2.1.2" in text
+
+
+def test_tc_plot_written_small_beside_the_markdown(two_views):
+    md, text = two_views
+    png = md.parent / "bgr_core_tc.png"
+    assert png.is_file() and png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert png.stat().st_size < 100_000
+    assert "![VREF against temperature](bgr_core_tc.png)" in text
+
+
+def test_no_machine_paths_in_datasheet(two_views):
+    md, text = two_views
+    assert str(md.parent) not in text and "/tmp/" not in text
+    assert "/work/" not in text and "/root/" not in text and "/home/" not in text
+    assert "tests/cases/judge/results_schematic.json" in text   # repo-relative
+
+
+def test_single_view_says_no_shifts(tmp_path):
+    md, text = _render(tmp_path, names=("results_schematic.json",))
+    assert "Only the schematic view ran: no shifts to show." in text
+
+
+def test_judge_failures_shown(tmp_path):
+    d = json.loads((CASES / "results_schematic.json").read_text())
+    d["parameters"]["idd"]["samples"][0]["value"] = 20.5
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps(d))
+    results = J.load_all([p])
+    md = R.render_datasheet(results, tmp_path / "ds.md",
+                            built=J.load_built(CASES / "built_r2_r3.yaml"),
+                            met=J.load_met(CASES / "met_r3_schematic.yaml"))
+    text = md.read_text()
+    assert "## Judge failures" in text and "R3 [schematic] is recorded as met" in text
+
+
+@pytest.mark.parametrize("section", ["command", "commit", "path", "parameters", "view"])
+def test_rendering_fails_on_results_lacking_a_section(tmp_path, section, capsys):
+    d = json.loads((CASES / "results_schematic.json").read_text())
+    del d[section]
+    p = tmp_path / "lacking.json"
+    p.write_text(json.dumps(d, indent=1))
+    out = tmp_path / "ds.md"
+    rc = cli.main(["report", "--results", str(p), "--out", str(out),
+                   "--built", str(CASES / "built_r2_r3.yaml"),
+                   "--met", str(CASES / "met_empty.yaml")])
+    err = capsys.readouterr().err
+    assert rc == 1 and "lacking.json" in err and repr(section) in err
+    assert not out.exists()
+
+
+def test_rendering_fails_without_tc_curves(tmp_path):
+    d = json.loads((CASES / "results_schematic.json").read_text())
+    del d["parameters"]["tc"]
+    p = tmp_path / "notc.json"
+    p.write_text(json.dumps(d))
+    with pytest.raises(R.ReportError, match="notc.json.*TC plot cannot be drawn"):
+        R.render_datasheet(J.load_all([p]), tmp_path / "ds.md",
+                           built=J.load_built(CASES / "built_r2_r3.yaml"), met=[])
+    assert not (tmp_path / "ds.md").exists()
+
+
+def test_rendering_fails_without_results(tmp_path):
+    with pytest.raises(R.ReportError, match="no results"):
+        R.render_datasheet([], tmp_path / "ds.md", built=J.load_built(CASES / "built_r2_r3.yaml"),
+                           met=[])
+
+
+def test_cli_report_writes_datasheet(tmp_path, capsys):
+    out = tmp_path / "bgr_core_datasheet.md"
+    rc = cli.main(["report", "--results", str(CASES / "results_schematic.json"),
+                   "--out", str(out), "--built", str(CASES / "built_r2_r3.yaml"),
+                   "--met", str(CASES / "met_empty.yaml")])
+    assert rc == 0, capsys.readouterr().err
+    assert out.is_file() and (tmp_path / "bgr_core_tc.png").is_file()
