@@ -64,6 +64,10 @@ class JudgeFailure(RuntimeError):
 # JSON with line numbers
 # --------------------------------------------------------------------------
 
+class _DuplicateKey(Exception):
+    pass
+
+
 def _json_with_lines(text: str) -> tuple[Any, dict[int, int]]:
     """json.loads that also returns {id(container): line} for every object and
     array, so schema errors can name a line.  The pure-Python scanner is used
@@ -73,8 +77,22 @@ def _json_with_lines(text: str) -> tuple[Any, dict[int, int]]:
     def line_at(s: str, pos: int) -> int:
         return s.count("\n", 0, pos) + 1
 
-    def parse_object(s_and_end, *args, **kw):
-        obj, end = json.decoder.JSONObject(s_and_end, *args, **kw)
+    def no_duplicates(pairs):
+        keys = [k for k, _ in pairs]
+        dup = next((k for k in keys if keys.count(k) > 1), None)
+        if dup is not None:
+            raise _DuplicateKey(dup)
+        return dict(pairs)
+
+    def parse_object(s_and_end, strict, scan_once, object_hook, object_pairs_hook, *rest):
+        try:
+            obj, end = json.decoder.JSONObject(s_and_end, strict, scan_once, object_hook,
+                                               no_duplicates, *rest)
+        except _DuplicateKey as e:
+            ln = line_at(s_and_end[0], s_and_end[1] - 1)
+            raise json.JSONDecodeError(f"key {e.args[0]!r} given twice in the object "
+                                       f"starting on line {ln}", s_and_end[0],
+                                       s_and_end[1] - 1) from None
         lines[id(obj)] = line_at(s_and_end[0], s_and_end[1] - 1)
         return obj, end
 

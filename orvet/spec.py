@@ -20,7 +20,7 @@ vdd            V                                          1.2
 vdd_min        V, low end of a supply sweep (R4)          none
 vdd_max        V, high end of a supply sweep (R4)         none
 frequency      Hz, PSRR frequency (R5)                    none
-mc_seed        Monte Carlo seed of the sample             none (no MC)
+iterations     Monte Carlo run number, also its seed      none (no MC)
 trim_code      trim code applied (T1)                     none (untrimmed)
 =============  =========================================  ============
 """
@@ -77,7 +77,7 @@ CONDITION_DEFAULTS: dict[str, object] = {
 }
 CONDITION_KEYS = (
     "corner", "hbt", "res", "cap", "temperature", "vdd", "vdd_min", "vdd_max",
-    "frequency", "mc_seed", "trim_code",
+    "frequency", "iterations", "trim_code",
 )
 
 NOMINAL_TEMPERATURE_C = 27.0
@@ -207,7 +207,7 @@ ROWS: tuple[Row, ...] = (
         own=ConditionSet(
             "own", "trim (T1) and Monte Carlo set (C1)",
             needs=(Need((("corner", "mos_tt"), ("temperature", 27), ("trim_code", ANY))),),
-            distinct=("mc_seed", MC_RUNS), depends_on=("T1", "C1")),
+            distinct=("iterations", MC_RUNS), depends_on=("T1", "C1")),
         figure_name="untrimmed VREF", section=S_UC1),
     Row("R2", "temperature coefficient, box method, -40 to 125 C, at tt, ss and ff",
         "<= 60 ppm/C", "binding", "temperature coefficient", "ppm/C", hi=60.0,
@@ -334,7 +334,10 @@ STRETCH_ROWS: tuple[Row, ...] = tuple(r for r in ROWS if not r.binding)
 
 def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
     """The acceptance rule's condition sets for a binding row: typical is in the
-    row's own set; here the two extremes of each corner set."""
+    row's own set; here the two extremes of each corner set, leaving out a set
+    whose every condition the row's own set already holds (R2's ss and ff,
+    R6's every corner)."""
+    own = set(row.own.needs) if row.own is not None else set()
     out = []
     for cset, (a, b) in EXTREMES.items():
         key = CORNER_KEY[cset]
@@ -343,7 +346,8 @@ def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
         else:
             needs = (Need((("corner", "mos_tt"), (key, a))),
                      Need((("corner", "mos_tt"), (key, b))))
-        out.append(ConditionSet(cset, f"{cset} extremes", needs=needs))
+        if not set(needs) <= own:
+            out.append(ConditionSet(cset, f"{cset} extremes", needs=needs))
     return tuple(out)
 
 

@@ -59,7 +59,7 @@ def verdict(d, rows, items=None, met=(), row=None, view="schematic"):
 
 
 def r1_samples(edge=None, at=0):
-    out = [sample(0.600, corner="mos_tt", temperature=27, trim_code=16, mc_seed=i)
+    out = [sample(0.600, corner="mos_tt", temperature=27, trim_code=16, iterations=i)
            for i in range(1, S.MC_RUNS + 1)]
     if edge is not None:
         out[at]["value"] = edge
@@ -290,7 +290,7 @@ def test_declared_corner_set_not_covered_undecided():
 
 def test_r1_monte_carlo_set_needs_30_seeds():
     v, _ = verdict(doc("R1", r1_samples()[:29]), {"R1": ["own"]}, TRIM_BUILT)
-    assert v.status == "undecided" and "30 distinct mc_seed" in v.reason
+    assert v.status == "undecided" and "30 distinct iterations" in v.reason
 
 
 def test_built_view_without_results_undecided():
@@ -326,7 +326,8 @@ def test_unmet_list_holds_every_id_when_nothing_is_built():
     assert ids == set(S.ROW_BY_ID) | set(S.ITEM_BY_ID)
     texts = [str(u) for u in j.unmet]
     assert "R4 line regulation: bench not built" in texts
-    assert "R2 at cornerMOSlv/cornerHBT/cornerRES/cornerCAP extremes: not built" in texts
+    assert "R2 at cornerHBT/cornerRES/cornerCAP extremes: not built" in texts
+    assert not any(t.startswith("R6 at ") for t in texts)
     assert all(len(t.splitlines()) == 1 for t in texts)
     assert not j.failures
 
@@ -561,3 +562,13 @@ def test_console_entry_point_runs():
                        capture_output=True, text=True, timeout=120)
     assert p.returncode == 0, p.stderr
     assert p.stdout.startswith("UNMET LIST (")
+
+
+def test_duplicate_key_names_file_and_line(tmp_path):
+    p = tmp_path / "dup.json"
+    text = json.dumps(doc("R3", [sample(10.0, corner="mos_tt")]), indent=1)
+    text = text.replace('"value": 10.0', '"value": 10.0, "value": 25.0')
+    p.write_text(text)
+    with pytest.raises(J.ResultsError, match=r"dup\.json:\d+: not valid JSON: key 'value' "
+                                             r"given twice"):
+        J.load_results(p)

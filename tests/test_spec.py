@@ -140,11 +140,14 @@ def test_corner_sections_exist_in_the_kit():
 
 
 def test_condition_sets_per_row():
-    for row in S.BINDING_ROWS:
-        names = [c.name for c in S.condition_sets(row)]
-        assert names == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP"]
+    names = {r.id: [c.name for c in S.condition_sets(r)] for r in S.BINDING_ROWS}
+    for rid in ("R1", "R3", "R4", "R5"):
+        assert names[rid] == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP"]
+    # R2's own set holds ss and ff; R6's own set holds every corner
+    assert names["R2"] == ["own", "cornerHBT", "cornerRES", "cornerCAP"]
+    assert names["R6"] == ["own"]
     assert S.condition_set(S.ROW_BY_ID["R1"], "own").depends_on == ("T1", "C1")
-    assert S.condition_set(S.ROW_BY_ID["R1"], "own").distinct == ("mc_seed", 30)
+    assert S.condition_set(S.ROW_BY_ID["R1"], "own").distinct == ("iterations", 30)
     # R6 "at every corner": every section of every set
     assert len(S.ROW_BY_ID["R6"].own.needs) == sum(len(v) for v in S.CORNER_SETS.values())
     with pytest.raises(KeyError):
