@@ -1,0 +1,69 @@
+# CACE datasheet of bgr_core, the untrimmed sub-1V bandgap core (rows R1-R3 of
+# the specification).  Run it with `orvet run blocks/bgr/cace/bgr_core.yaml`:
+# orvet.run gives CACE a copy with its paths moved under build/ and the bench
+# copied away from bgr_core.sym (beside the DUT's own symbol, xschem would
+# netlist the DUT inside the bench as well as CACE's .include of it).
+name: bgr_core
+description: Untrimmed sub-1V current-mode bandgap core, 0.600 V from 1.2 V (CMOS Voltage References, Section 6.3)
+PDK: ihp-sg13g2
+cace_format: 5.2
+authorship:
+  designer: Orvet
+  license: Apache-2.0
+paths:
+  root: ..
+  schematic: xschem
+  templates: xschem
+  netlist: ../../build/cace/bgr_core/netlist
+  runs: ../../build/cace/bgr_core/runs
+pins:
+  VDD: {display: VDD, description: supply, type: power, direction: inout, Vmin: 1.08, Vmax: 1.32}
+  VREF: {display: VREF, description: reference voltage output, type: signal, direction: output}
+  VSS: {display: VSS, description: ground, type: ground, direction: inout}
+default_conditions:
+  corner: {display: MOS corner, description: cornerMOSlv.lib section, typical: mos_tt}
+  hbt: {display: HBT corner, description: cornerHBT.lib section, typical: hbt_typ}
+  res: {display: resistor corner, description: cornerRES.lib section, typical: res_typ}
+  cap: {display: capacitor corner, description: cornerCAP.lib section, typical: cap_typ}
+  temperature: {display: Temperature, unit: "°C", typical: 27}
+  vdd: {display: VDD, unit: V, typical: 1.2}
+parameters:
+  vref:
+    display: VREF at 27 C, mos_tt
+    description: settled VREF after the supply ramp (mean over 190-200 us)
+    unit: V
+    spec:
+      vref:
+        display: VREF
+        minimum: {value: 0.597}
+        typical: {value: 0.600, fail: false}
+        maximum: {value: 0.603}
+    tool:
+      ngspice:
+        template: tb_bgr_core_tran.sch
+        format: ascii
+        suffix: .data
+        variables: [vref, idd]
+    conditions:
+      corner: {enumerate: [mos_tt]}
+      temperature: {enumerate: [27]}
+  tc:
+    display: VREF and supply current over temperature and MOS corner
+    description: one settled transient per (corner, temperature); the box-method TC is computed by orvet from the raw VREF values
+    spec:
+      vref: {display: VREF, unit: V, typical: {value: any, fail: false}}
+      idd: {display: supply current, unit: uA, maximum: {value: 20}}
+    tool:
+      ngspice:
+        template: tb_bgr_core_tran.sch
+        format: ascii
+        suffix: .data
+        variables: [vref, idd]
+    conditions:
+      corner: {enumerate: [mos_tt, mos_ss, mos_ff]}
+      temperature: {enumerate: [-40, -20, 0, 27, 50, 75, 100, 125]}
+orvet:
+  results:
+    vref: {row: R1, unit: V, parameter: vref, variable: vref}
+    tc: {row: R2, unit: ppm/C, parameter: tc, variable: vref, method: tc_box, over: temperature, range: [-40, 125]}
+    idd: {row: R3, unit: uA, parameter: tc, variable: idd}

@@ -1,0 +1,549 @@
+"""Load and check a CACE datasheet (cace_format 5.2) for Orvet.
+
+One reader for both run paths: CACE reads the same file itself, and the plain
+ngspice path (orvet.run) expands the same conditions from it.  Every error
+names the file and the line (``DatasheetError``), because a datasheet that
+cannot be read must stop the run before any simulation is started.
+
+Besides CACE's own keys the datasheet carries one Orvet section, ignored by
+CACE::
+
+    orvet:
+      results:
+        vref: {row: R1, unit: V, parameter: vref, variable: vref}
+        tc:   {row: R2, unit: ppm/C, parameter: tc, variable: vref,
+               method: tc_box, over: temperature, range: [-40, 125]}
+        idd:  {row: R3, unit: uA, parameter: tc, variable: idd}
+
+It says which figure of the results file comes from which parameter's raw
+result column, in which unit, and for which specification row.
+
+Condition expansion follows CACE 2.13.0 (parameter_ngspice.py and
+parameter.py, read for this module): the conditions are the ``CACE\\{name\\}``
+placeholders found in the bench, in order of first appearance; a
+``default_conditions`` entry replaces the bench default; a parameter's
+``conditions`` entry replaces the values; the condition sets are the product
+of all values with the first condition varying fastest; a value whose
+condition has a unit is scaled to SI (``20`` with ``uA`` becomes ``2e-05``).
+"""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Any
+
+import yaml
+
+SUPPORTED_FORMAT = 5.2
+SUPPORTED_PDK = "ihp-sg13g2"
+
+# Names CACE fills itself; a condition with one of these names gets CACE's
+# value, never a datasheet value.
+RESERVED = (
+    "filename", "templates", "root", "simpath", "DUT_name", "netlist_source",
+    "jobs", "N", "DUT_path", "PDK_ROOT", "PDK", "include_DUT", "random",
+)
+
+RESULT_METHODS = ("value", "tc_box")
+
+# Multipliers from the unit of a results entry to the SI value in the raw
+# result file: a figure in "uA" is the raw ampere value times 1e6.
+UNIT_FROM_SI = {
+    "V": 1.0, "mV": 1e3, "uV": 1e6,
+    "A": 1.0, "mA": 1e3, "uA": 1e6, "nA": 1e9,
+    "s": 1.0, "ms": 1e3, "us": 1e6, "ns": 1e9,
+    "dB": 1.0, "ohm": 1.0, "Hz": 1.0,
+    "mV/V": 1e3, "V/V": 1.0,
+}
+
+
+class DatasheetError(Exception):
+    """A datasheet that cannot be used; the message starts with file:line."""
+
+
+class _LineDict(dict):
+    """A mapping that remembers the line of each key (1-based)."""
+
+    line: int = 0
+
+    def __init__(self, *a, **k):
+        super().__init__(*a, **k)
+        self.lines: dict[Any, int] = {}
+
+
+class _LineList(list):
+    line: int = 0
+
+    def __init__(self, *a, **k):
+        super().__init__(*a, **k)
+        self.lines: list[int] = []
+
+
+class _DuplicateKey(Exception):
+    def __init__(self, key, line):
+        super().__init__(key, line)
+        self.key, self.line = key, line
+
+
+class _LineLoader(yaml.SafeLoader):
+    pass
+
+
+def _construct_mapping(loader, node):
+    loader.flatten_mapping(node)
+    out = _LineDict()
+    out.line = node.start_mark.line + 1
+    for key_node, value_node in node.value:
+        key = loader.construct_object(key_node, deep=True)
+        line = key_node.start_mark.line + 1
+        if key in out:
+            raise _DuplicateKey(key, line)
+        out[key] = loader.construct_object(value_node, deep=True)
+        out.lines[key] = line
+    return out
+
+
+def _construct_sequence(loader, node):
+    out = _LineList()
+    out.line = node.start_mark.line + 1
+    for item in node.value:
+        out.append(loader.construct_object(item, deep=True))
+        out.lines.append(item.start_mark.line + 1)
+    return out
+
+
+_LineLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_MAPPING_TAG, _construct_mapping)
+_LineLoader.add_constructor(yaml.resolver.BaseResolver.DEFAULT_SEQUENCE_TAG, _construct_sequence)
+
+
+def read_yaml_with_lines(path: Path) -> Any:
+    """Parse a YAML file; mappings and lists remember their lines.
+
+    Syntax errors and duplicate keys (which plain PyYAML keeps silently, the
+    last one winning) raise DatasheetError naming file and line.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise DatasheetError(f"{path}:0: cannot read the datasheet: {e.strerror}") from e
+    try:
+        return yaml.load(text, Loader=_LineLoader)  # noqa: S506 (SafeLoader subclass)
+    except _DuplicateKey as e:
+        raise DatasheetError(f"{path}:{e.line}: key {e.key!r} appears twice in one mapping") from e
+    except yaml.MarkedYAMLError as e:
+        mark = e.problem_mark or e.context_mark
+        line = mark.line + 1 if mark else 0
+        col = f":{mark.column + 1}" if mark else ""
+        what = e.problem or e.context or "YAML syntax error"
+        raise DatasheetError(f"{path}:{line}{col}: YAML syntax error: {what}") from e
+    except yaml.YAMLError as e:
+        raise DatasheetError(f"{path}:0: YAML error: {e}") from e
+
+
+# ---------------------------------------------------------------- conditions
+
+_PREFIX = {
+    "T": 1e12, "G": 1e9, "M": 1e6, "MEG": 1e6, "meg": 1e6, "k": 1e3, "K": 1e3,
+    "m": 1e-3, "u": 1e-6, "\u00b5": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+    "ppm": 1e-6, "%": 1e-2,
+}
+_BASE_UNITS = ("F", "V", "A", "s", "Hz", "H", "W", "ohm", "Ohm", "\u03a9", "m")
+_UNSCALED = re.compile(r"^[\u00b0]*[CcKk]$|^$")
+
+
+def to_si(unit: str, value: Any) -> str:
+    """A condition value as CACE writes it into the bench: scaled to SI when
+    the unit has a prefix (``uA``, ``mV``), else the value's own text.
+
+    Temperatures (``C``, ``°C``, ``K``) and unknown units are passed as they are,
+    as CACE does.
+    """
+    unit = str(unit)
+    if "/" in unit:
+        num, den = unit.split("/", 1)
+        return repr(float(to_si(num, value)) / float(to_si(den, "1.0")))
+    if _UNSCALED.match(unit) or unit in _BASE_UNITS:
+        return str(value)
+    for base in _BASE_UNITS:
+        if unit.endswith(base) and unit[: -len(base)] in _PREFIX:
+            return repr(float(value) * _PREFIX[unit[: -len(base)]])
+    return str(value)
+
+
+def _linseq(start: float, stop: float, step: float):
+    a = start
+    while a < stop + step:
+        yield stop if a > stop else a
+        a += step
+
+
+def _logseq(start: float, stop: float, step: float):
+    a = start
+    while a < stop * step:
+        yield stop if a > stop else a
+        a *= step
+
+
+@dataclass
+class Condition:
+    name: str
+    spec: dict = field(default_factory=dict)
+    unit: str | None = None
+
+    def values(self) -> list:
+        s = self.spec
+        out = []
+        if "enumerate" in s:
+            out.extend(s["enumerate"])
+        if "step" in s:
+            if "typical" in s:
+                out.append(s["typical"])
+            step = s["step"]
+            if step == "linear":
+                out.extend(_linseq(float(s["minimum"]), float(s["maximum"]),
+                                   float(s.get("stepsize", 1))))
+            elif step == "logarithmic":
+                out.extend(_logseq(float(s["minimum"]), float(s["maximum"]),
+                                   float(s.get("stepsize", 2))))
+        else:
+            for key in ("minimum", "typical", "maximum"):
+                if key in s:
+                    out.append(s[key])
+        return out
+
+
+_VAREX_ESC = re.compile(r"CACE\\\{([^ \}\t]+)\\\}")
+_VECTOR = re.compile(r"([^\[]+)\[([0-9:]+)\]")
+
+
+def template_conditions(text: str) -> dict[str, Condition]:
+    """The conditions a bench schematic uses, in order of first appearance.
+
+    ``CACE\\{name=default\\}`` gives a default; as in CACE, a later use of the
+    same name without a default drops an earlier default.
+    """
+    found: dict[str, Condition] = {}
+    for line in text.splitlines():
+        for m in _VAREX_ESC.finditer(line):
+            pattern = m.group(1)
+            default = None
+            if "=" in pattern:
+                pattern, default = pattern.split("=", 1)
+            if "|" in pattern:
+                pattern = pattern.split("|", 1)[0]
+            vm = _VECTOR.match(pattern)
+            if vm:
+                pattern = vm.group(1)
+            cond = Condition(pattern)
+            if default is not None:
+                cond.spec["typical"] = default
+            found[pattern] = cond
+    return found
+
+
+@dataclass
+class RunPoint:
+    """One simulation: CACE's run folder run_<index>[/run_<collate_index>]."""
+
+    index: int
+    collate_index: int | None
+    conditions: dict  # name -> str (as substituted) or None (undefined)
+    max_digits: int
+
+    @property
+    def reldir(self) -> Path:
+        p = Path(f"run_{self.index:0{self.max_digits}d}")
+        if self.collate_index is not None:
+            p = p / f"run_{self.collate_index:0{self.max_digits}d}"
+        return p
+
+
+# ---------------------------------------------------------------- datasheet
+
+@dataclass
+class Parameter:
+    name: str
+    line: int
+    template: str
+    template_path: Path
+    variables: list
+    collate: str | None
+    suffix: str
+    conditions: dict
+    spec: dict
+    unit: str | None
+
+
+@dataclass
+class ResultSpec:
+    name: str
+    line: int
+    row: str
+    unit: str
+    parameter: str
+    variable: str
+    method: str
+    over: str
+    range: tuple[float, float] | None
+
+
+@dataclass
+class Datasheet:
+    path: Path
+    name: str
+    pdk: str
+    root: Path
+    schematic_dir: Path
+    templates_dir: Path
+    default_conditions: dict
+    parameters: dict[str, Parameter]
+    results: dict[str, ResultSpec]
+    raw: Any
+
+    def where(self, line: int) -> str:
+        return f"{self.path}:{line}"
+
+    def declared_conditions(self, pname: str) -> set[str]:
+        """Condition names the datasheet itself declares for a parameter."""
+        return set(self.default_conditions) | set(self.parameters[pname].conditions)
+
+    def merged_conditions(self, pname: str) -> dict[str, Condition]:
+        """The conditions of one parameter's bench after CACE's merge."""
+        param = self.parameters[pname]
+        conds = template_conditions(param.template_path.read_text())
+        for name in list(conds):
+            if name in self.default_conditions:
+                conds[name] = _condition(name, self.default_conditions[name])
+            if name in param.conditions:
+                pc = _condition(name, param.conditions[name])
+                if pc.unit:
+                    conds[name].unit = pc.unit
+                if pc.spec:
+                    conds[name].spec = pc.spec
+        return conds
+
+    def expand(self, pname: str) -> list[RunPoint]:
+        """The simulations CACE 2.13.0 runs for one parameter, in its order."""
+        param = self.parameters[pname]
+        conds = self.merged_conditions(pname)
+        values = {n: c.values() for n, c in conds.items()}
+        collate_values = None
+        if param.collate:
+            cname = param.collate
+            vm = _VECTOR.match(cname)
+            if vm:
+                cname = vm.group(1)
+            if cname not in conds:
+                raise DatasheetError(
+                    f"{self.where(param.line)}: parameter {pname!r} collates on "
+                    f"{cname!r}, which its bench {param.template} does not use")
+            collate_values = values.pop(cname)
+            conds.pop(cname)
+        names = list(conds)
+        sizes = [max(len(values[n]), 1) for n in names]
+        total = math.prod(sizes)
+        digits = len(str(total))
+        points = []
+        for index in range(total):
+            rest, cset = index, {}
+            for n, size in zip(names, sizes):
+                k, rest = rest % size, rest // size
+                if not values[n]:
+                    cset[n] = None
+                elif conds[n].unit:
+                    cset[n] = to_si(conds[n].unit, values[n][k])
+                else:
+                    cset[n] = str(values[n][k])
+            if collate_values is None:
+                points.append(RunPoint(index, None, cset, digits))
+            else:
+                for ci, cv in enumerate(collate_values):
+                    points.append(RunPoint(index, ci, dict(cset, **{cname: cv}), digits))
+        return points
+
+
+def _condition(name: str, spec: Any) -> Condition:
+    c = Condition(name)
+    for k, v in (spec or {}).items():
+        if k in ("description", "display"):
+            continue
+        if k == "unit":
+            c.unit = v
+        else:
+            c.spec[k] = v
+    return c
+
+
+def _need(mapping: Any, key: str, where: str, what: str, kind=None):
+    if not isinstance(mapping, dict) or key not in mapping:
+        raise DatasheetError(f"{where}: {what} has no '{key}'")
+    value = mapping[key]
+    if kind is not None and not isinstance(value, kind):
+        line = mapping.lines.get(key, 0) if isinstance(mapping, _LineDict) else 0
+        where = where.rsplit(":", 1)[0] + f":{line}" if line else where
+        names = kind.__name__ if isinstance(kind, type) else "/".join(k.__name__ for k in kind)
+        raise DatasheetError(f"{where}: '{key}' of {what} must be a {names}, not {type(value).__name__}")
+    return value
+
+
+def load_datasheet(path: str | Path) -> Datasheet:
+    """Read and check a CACE 5.2 datasheet.  Raises DatasheetError."""
+    path = Path(path).resolve()
+    raw = read_yaml_with_lines(path)
+    if not isinstance(raw, _LineDict):
+        raise DatasheetError(f"{path}:1: the datasheet is not a YAML mapping")
+
+    def at(mapping, key=None):
+        line = mapping.line if key is None else mapping.lines.get(key, mapping.line)
+        return f"{path}:{line}"
+
+    top = f"{path}:{raw.line}"
+    for key in ("name", "description", "PDK", "cace_format", "paths", "parameters"):
+        _need(raw, key, top, "the datasheet")
+    name = _need(raw, "name", top, "the datasheet", str)
+    pdk = raw["PDK"]
+    if pdk != SUPPORTED_PDK:
+        raise DatasheetError(f"{at(raw, 'PDK')}: PDK {pdk!r} is not the kit Orvet runs ({SUPPORTED_PDK})")
+    if raw["cace_format"] != SUPPORTED_FORMAT:
+        raise DatasheetError(
+            f"{at(raw, 'cace_format')}: cace_format {raw['cace_format']!r}; Orvet reads {SUPPORTED_FORMAT} "
+            "(CACE\\{...\\} placeholders)")
+
+    paths = _need(raw, "paths", top, "the datasheet", dict)
+    root = (path.parent / str(paths.get("root", "."))).resolve()
+    for key in ("schematic", "templates"):
+        _need(paths, key, at(raw, "paths"), "paths")
+    schematic_dir = (root / str(paths["schematic"])).resolve()
+    templates_dir = (root / str(paths["templates"])).resolve()
+    for key, d in (("schematic", schematic_dir), ("templates", templates_dir)):
+        if not d.is_dir():
+            raise DatasheetError(f"{at(paths, key)}: paths.{key} {d} is not a folder")
+    for suffix in (".sch", ".sym"):
+        f = schematic_dir / f"{name}{suffix}"
+        if not f.is_file():
+            raise DatasheetError(f"{at(paths, 'schematic')}: the DUT {f.name} is not in {schematic_dir}")
+
+    default_conditions = raw.get("default_conditions") or _LineDict()
+    if not isinstance(default_conditions, dict):
+        raise DatasheetError(f"{at(raw, 'default_conditions')}: default_conditions must be a mapping")
+    for cname, cspec in default_conditions.items():
+        _check_condition(cname, cspec, f"{at(default_conditions, cname)}")
+
+    params_raw = _need(raw, "parameters", top, "the datasheet", dict)
+    if not params_raw:
+        raise DatasheetError(f"{at(raw, 'parameters')}: no parameters")
+    parameters: dict[str, Parameter] = {}
+    for pname, p in params_raw.items():
+        where = at(params_raw, pname)
+        if not isinstance(p, dict):
+            raise DatasheetError(f"{where}: parameter {pname!r} must be a mapping")
+        tool = _need(p, "tool", where, f"parameter {pname!r}")
+        if isinstance(tool, str) or not isinstance(tool, dict) or len(tool) != 1:
+            raise DatasheetError(f"{at(p, 'tool')}: parameter {pname!r}: tool must be one mapping entry 'ngspice: {{...}}'")
+        toolname = next(iter(tool))
+        if toolname != "ngspice":
+            raise DatasheetError(f"{at(tool, toolname)}: parameter {pname!r}: tool {toolname!r}; Orvet runs only 'ngspice' parameters")
+        ng = tool["ngspice"]
+        twhere = at(tool, "ngspice")
+        if not isinstance(ng, dict):
+            raise DatasheetError(f"{twhere}: parameter {pname!r}: ngspice settings must be a mapping")
+        template = _need(ng, "template", twhere, f"parameter {pname!r} ngspice", str)
+        if not template.endswith(".sch"):
+            raise DatasheetError(f"{at(ng, 'template')}: template {template!r} is not an xschem .sch bench")
+        tpath = templates_dir / template
+        if not tpath.is_file():
+            raise DatasheetError(f"{at(ng, 'template')}: bench {tpath} not found")
+        variables = _need(ng, "variables", twhere, f"parameter {pname!r} ngspice", list)
+        if not variables or not all(v is None or isinstance(v, str) for v in variables):
+            raise DatasheetError(f"{at(ng, 'variables')}: variables must be a non-empty list of names (or null)")
+        if ng.get("format", "ascii") != "ascii":
+            raise DatasheetError(f"{at(ng, 'format')}: only format 'ascii' is read")
+        if ng.get("script") is not None:
+            raise DatasheetError(f"{at(ng, 'script')}: parameter {pname!r}: user scripts are not run by Orvet's ngspice path")
+        conds = p.get("conditions") or _LineDict()
+        if not isinstance(conds, dict):
+            raise DatasheetError(f"{at(p, 'conditions')}: conditions of {pname!r} must be a mapping")
+        for cname, cspec in conds.items():
+            _check_condition(cname, cspec, at(conds, cname))
+        spec = p.get("spec") or {}
+        if not isinstance(spec, dict):
+            raise DatasheetError(f"{at(p, 'spec')}: spec of {pname!r} must be a mapping")
+        parameters[pname] = Parameter(
+            name=pname, line=params_raw.lines[pname], template=template, template_path=tpath,
+            variables=list(variables), collate=ng.get("collate"),
+            suffix=str(ng.get("suffix", ".data")), conditions=conds, spec=spec, unit=p.get("unit"))
+
+    results = _load_results(raw, parameters, path)
+
+    ds = Datasheet(path=path, name=name, pdk=pdk, root=root, schematic_dir=schematic_dir,
+                   templates_dir=templates_dir, default_conditions=default_conditions,
+                   parameters=parameters, results=results, raw=raw)
+    for pname in parameters:
+        ds.expand(pname)  # raises on a collate condition the bench lacks
+    for r in results.values():
+        if r.method == "tc_box":
+            used = template_conditions(parameters[r.parameter].template_path.read_text())
+            if r.over not in used:
+                raise DatasheetError(
+                    f"{path}:{r.line}: result {r.name!r} sweeps {r.over!r}, which bench "
+                    f"{parameters[r.parameter].template} does not use")
+    return ds
+
+
+def _check_condition(cname, cspec, where):
+    if not isinstance(cspec, dict):
+        raise DatasheetError(f"{where}: condition {cname!r} must be a mapping")
+    if "enumerate" in cspec and not isinstance(cspec["enumerate"], list):
+        raise DatasheetError(f"{where}: condition {cname!r}: enumerate must be a list")
+    if "step" in cspec:
+        if cspec["step"] not in ("linear", "logarithmic"):
+            raise DatasheetError(f"{where}: condition {cname!r}: step must be linear or logarithmic")
+        for k in ("minimum", "maximum"):
+            if k not in cspec:
+                raise DatasheetError(f"{where}: condition {cname!r}: a step needs '{k}'")
+
+
+def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
+    top = f"{path}:{raw.line}"
+    orvet = _need(raw, "orvet", top, "the datasheet (section telling which figures to report)", dict)
+    res = _need(orvet, "results", f"{path}:{raw.lines['orvet']}", "the orvet section", dict)
+    if not res:
+        raise DatasheetError(f"{path}:{orvet.lines['results']}: orvet.results is empty")
+    out = {}
+    for rname, r in res.items():
+        line = res.lines[rname]
+        where = f"{path}:{line}"
+        if not isinstance(r, dict):
+            raise DatasheetError(f"{where}: result {rname!r} must be a mapping")
+        for key in ("row", "unit", "parameter", "variable"):
+            _need(r, key, where, f"result {rname!r}")
+        pname = r["parameter"]
+        if pname not in parameters:
+            raise DatasheetError(f"{path}:{r.lines['parameter']}: result {rname!r}: no parameter {pname!r} in the datasheet")
+        var = r["variable"]
+        if var not in parameters[pname].variables:
+            raise DatasheetError(
+                f"{path}:{r.lines['variable']}: result {rname!r}: parameter {pname!r} has no variable {var!r} "
+                f"(its variables: {parameters[pname].variables})")
+        method = r.get("method", "value")
+        if method not in RESULT_METHODS:
+            raise DatasheetError(f"{path}:{r.lines['method']}: result {rname!r}: method {method!r} is not one of {RESULT_METHODS}")
+        unit = str(r["unit"])
+        if method == "value" and unit not in UNIT_FROM_SI:
+            raise DatasheetError(f"{path}:{r.lines['unit']}: result {rname!r}: unit {unit!r} is not one of {sorted(UNIT_FROM_SI)}")
+        if method == "tc_box" and unit != "ppm/C":
+            raise DatasheetError(f"{path}:{r.lines['unit']}: result {rname!r}: a box-method TC is in ppm/C, not {unit!r}")
+        rng = r.get("range")
+        if rng is not None:
+            if (not isinstance(rng, list) or len(rng) != 2
+                    or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in rng)):
+                raise DatasheetError(f"{path}:{r.lines['range']}: result {rname!r}: range must be [low, high]")
+            rng = (float(rng[0]), float(rng[1]))
+        out[rname] = ResultSpec(name=rname, line=line, row=str(r["row"]), unit=unit, parameter=pname,
+                                variable=var, method=method, over=str(r.get("over", "temperature")),
+                                range=rng)
+    return out

@@ -1,0 +1,537 @@
+"""Run a CACE datasheet: through CACE 2.13.0, or through plain batch ngspice.
+
+``run_datasheet`` runs every parameter of one datasheet and writes one results
+JSON per view.  Two paths give the same runs from the same file and benches:
+
+* ``cace``: CACE 2.13.0 in a subprocess (it changes the working folder and
+  environment of the process that calls it).  Orvet then reads CACE's raw
+  per-run result files (``parameters/<p>/run_N/<bench>_N.data``) and the
+  ``conditions.yaml`` beside each, never ``simulation_summary.csv`` (rounded
+  to 3 digits) nor CACE's "typical" (a median over all conditions).
+* ``ngspice``: Orvet expands the same conditions (orvet.datasheet), fills the
+  same bench placeholders (orvet.netlist), netlists each bench with xschem and
+  runs ``ngspice -b`` itself, jobs in parallel by count.
+
+``auto`` tries CACE and falls back to ngspice when CACE is missing, fails, or
+leaves results that cannot be read; the results name the path that ran and
+why (``path``, ``path_reason``).  A time-out never falls back: it fails.
+
+Any failure raises RunError (or DatasheetError for a bad datasheet) and writes
+no results file: a run that did not finish never yields a figure.
+"""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures as cf
+import datetime
+import json
+import os
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import yaml
+
+from orvet.datasheet import (RESERVED, UNIT_FROM_SI, Datasheet, DatasheetError, RunPoint,
+                             load_datasheet)
+from orvet.netlist import (BenchError, ToolMissing, ToolTimeout, check_bench_netlist,
+                           netlist_schematic, primitive_symbol, run_tool, stage_extracted,
+                           subckt_ports, substitute, xschem_home, xschemrc)
+from orvet.stats import box_tc
+
+VIEWS = ("schematic", "extracted")
+PATHS = ("auto", "cace", "ngspice")
+DEFAULT_JOBS = 2
+DEFAULT_TIMEOUT_S = 3000.0
+
+CACE_EXIT = {0: "pass", 1: "error", 2: "spec fail", 3: "unknown", 4: "cancelled"}
+# CACE exits 2 when a limit in its own spec is missed: the runs finished and
+# their results are read; Orvet's judge, not CACE, rules on limits.
+CACE_EXIT_WITH_RESULTS = (0, 2)
+
+EXTRACTED_ON_CACE = (
+    "CACE 2.13.0 takes no supplied extracted netlist: its '-s rcx' extracts one with Magic from "
+    "paths.layout, and keeps an existing <netlist>/rcx/<name>.spice only when that file is newer "
+    "than the layout file")
+
+
+class RunError(Exception):
+    """The datasheet could not be run to the end; no results were written."""
+
+
+class _CaceUnusable(Exception):
+    """CACE is missing, failed, or left results that cannot be read."""
+
+
+@dataclass
+class RunRecord:
+    point: RunPoint
+    values: dict  # variable -> list of floats (SI, as written by the bench)
+
+
+# ---------------------------------------------------------------- public API
+
+def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=None,
+                  path: str = "auto", jobs: int = DEFAULT_JOBS,
+                  timeout_s: float = DEFAULT_TIMEOUT_S, run_dir=None,
+                  results_path=None) -> dict:
+    """Run one datasheet for one view and return (and write) the results.
+
+    ``run_dir`` defaults to build/run/<datasheet file stem> under the current folder; the
+    results go to ``results_path`` (default <run_dir>/results_<view>.json).
+    ``timeout_s`` bounds the whole call, both paths included.
+    """
+    if view not in VIEWS:
+        raise RunError(f"view {view!r} is not one of {VIEWS}")
+    if path not in PATHS:
+        raise RunError(f"path {path!r} is not one of {PATHS}")
+    if not isinstance(jobs, int) or jobs < 1:
+        raise RunError(f"jobs must be a whole number >= 1, not {jobs!r}")
+    if not timeout_s or timeout_s <= 0:
+        raise RunError(f"timeout must be a positive number of seconds, not {timeout_s!r}")
+    if view == "extracted" and not extracted_netlist:
+        raise RunError("the extracted view needs an extracted netlist")
+    if view == "schematic" and extracted_netlist:
+        raise RunError("an extracted netlist was given for the schematic view")
+    deadline = time.monotonic() + float(timeout_s)
+
+    stem = Path(datasheet_path).stem
+    run_dir = Path(run_dir) if run_dir else Path("build") / "run" / stem
+    run_dir = run_dir.resolve()
+    results_path = Path(results_path).resolve() if results_path else run_dir / f"results_{view}.json"
+    # A stale results file must not survive a failed run, not even one that
+    # stops at the datasheet.
+    if results_path.exists():
+        results_path.unlink()
+    ds = load_datasheet(datasheet_path)
+    view_dir = run_dir / view
+    if view_dir.exists():
+        shutil.rmtree(view_dir)
+    view_dir.mkdir(parents=True)
+    log = _Log(view_dir / "run.log")
+
+    extracted = Path(extracted_netlist).resolve() if extracted_netlist else None
+    if extracted is not None and not extracted.is_file():
+        raise RunError(f"extracted netlist {extracted} not found")
+    env = _tool_env(ds, view_dir / "home")
+    commit = _git_commit(ds.path.parent)
+    command = _command_line(ds.path, view, extracted, path, jobs, timeout_s)
+    log.write(f"command: {command}\ncommit: {commit}")
+
+    reasons = []
+    runs = None
+    ran = None
+    if path in ("auto", "cace"):
+        if view == "extracted":
+            if path == "cace":
+                raise RunError(EXTRACTED_ON_CACE)
+            reasons.append(EXTRACTED_ON_CACE)
+        else:
+            try:
+                runs = _run_cace(ds, jobs, deadline, view_dir / "cace", env, log)
+                ran = "cace"
+            except ToolTimeout as e:
+                raise RunError(f"time-out after {timeout_s:g} s on the CACE path: {e}") from e
+            except _CaceUnusable as e:
+                if path == "cace":
+                    raise RunError(f"CACE path failed: {e}") from e
+                reasons.append(f"CACE path failed: {e}")
+                log.write(f"falling back to ngspice: {e}")
+    if ran is None:
+        try:
+            runs = _run_ngspice(ds, view, extracted, jobs, deadline, view_dir / "ngspice", env, log)
+        except ToolTimeout as e:
+            raise RunError(f"time-out after {timeout_s:g} s on the ngspice path: {e}") from e
+        except (BenchError, _ReadError) as e:
+            msg = f"ngspice path failed: {e}"
+            if reasons:
+                msg += f" (after: {'; '.join(reasons)})"
+            raise RunError(msg) from e
+        ran = "ngspice"
+        reason = "; ".join(reasons) if reasons else "requested (path='ngspice')"
+    else:
+        reason = f"CACE 2.13.0 ran ({'requested' if path == 'cace' else 'auto'})"
+
+    results = build_results(ds, runs, view=view, ran=ran, reason=reason, command=command,
+                            commit=commit)
+    results_path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = results_path.with_suffix(".json.part")
+    tmp.write_text(json.dumps(results, indent=1) + "\n")
+    tmp.replace(results_path)
+    log.write(f"results: {results_path} (path {ran}: {reason})")
+    return results
+
+
+# ---------------------------------------------------------------- results
+
+def _number(text):
+    """Condition text as written in the bench -> int, float or str."""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return text
+    s = str(text)
+    try:
+        return int(s)
+    except ValueError:
+        pass
+    try:
+        return float(s)
+    except ValueError:
+        return s
+
+
+def _report_conditions(ds: Datasheet, pname: str, point: RunPoint) -> dict:
+    declared = ds.declared_conditions(pname)
+    return {k: _number(v) for k, v in point.conditions.items()
+            if k in declared and k not in RESERVED}
+
+
+def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str,
+                  command: str, commit: str) -> dict:
+    """The results document (see the module doc of orvet.judge for its use)."""
+    params = {}
+    for rname, r in ds.results.items():
+        records = runs[r.parameter]
+        samples = []
+        if r.method == "value":
+            scale = UNIT_FROM_SI[r.unit]
+            for rec in records:
+                cond = _report_conditions(ds, r.parameter, rec.point)
+                for v in rec.values[r.variable]:
+                    samples.append({"conditions": cond, "value": v * scale})
+        elif r.method == "tc_box":
+            groups: dict = {}
+            for rec in records:
+                cond = _report_conditions(ds, r.parameter, rec.point)
+                if r.over not in cond:
+                    raise RunError(f"result {rname}: run {rec.point.reldir} has no {r.over!r} condition")
+                key = tuple(sorted((k, str(v)) for k, v in cond.items() if k != r.over))
+                g = groups.setdefault(key, ({k: v for k, v in cond.items() if k != r.over}, []))
+                vals = rec.values[r.variable]
+                if len(vals) != 1:
+                    raise RunError(f"result {rname}: run {rec.point.reldir} gave {len(vals)} values of "
+                                   f"{r.variable}; a TC needs one per temperature")
+                g[1].append((cond[r.over], vals[0]))
+            for gcond, pts in groups.values():
+                pts.sort(key=lambda tv: float(tv[0]))
+                temps = [float(t) for t, _ in pts]
+                try:
+                    tc = box_tc(temps, [v for _, v in pts], t_range=r.range)
+                except ValueError as e:
+                    raise RunError(f"result {rname} at {gcond}: {e}") from e
+                samples.append({"conditions": gcond, "value": tc,
+                                "vref_vs_temp": [[t, v] for t, v in pts]})
+        if not samples:
+            raise RunError(f"result {rname}: no samples")
+        params[rname] = {"row": r.row, "unit": r.unit, "samples": samples}
+    return {
+        "block": ds.name, "view": view, "path": ran, "path_reason": reason,
+        "command": command, "commit": commit,
+        "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
+        "parameters": params,
+    }
+
+
+# ---------------------------------------------------------------- reading runs
+
+class _ReadError(Exception):
+    pass
+
+
+def parse_data_file(path: Path, variables: list) -> dict:
+    """Read one ascii result file as CACE does (space separated, one column
+    per variable, ``null`` variables skipped), but strictly: every row must
+    hold exactly one finite number per variable."""
+    if not path.is_file():
+        raise _ReadError(f"{path}: no result file (the bench wrote no data)")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not rows:
+        raise _ReadError(f"{path}: result file is empty")
+    out = {v: [] for v in variables if v is not None}
+    for n, row in enumerate(rows, 1):
+        if len(row) != len(variables):
+            raise _ReadError(f"{path}:{n}: {len(row)} fields, expected {len(variables)} ({variables})")
+        for var, field in zip(variables, row):
+            if var is None:
+                continue
+            try:
+                x = float(field)
+            except ValueError:
+                raise _ReadError(f"{path}:{n}: {var} = {field!r} is not a number") from None
+            if x != x or x in (float("inf"), float("-inf")):
+                raise _ReadError(f"{path}:{n}: {var} = {field} is not finite")
+            out[var].append(x)
+    return out
+
+
+def read_parameter_runs(ds: Datasheet, pname: str, param_dir: Path) -> list[RunRecord]:
+    """Read every run of one parameter from a CACE-shaped folder.
+
+    The runs expected are Orvet's own expansion of the datasheet; each run's
+    conditions.yaml must match it, and its bench deck must include (not
+    define) the DUT.
+    """
+    param = ds.parameters[pname]
+    stem = Path(param.template).stem
+    points = ds.expand(pname)
+    if not param_dir.is_dir():
+        raise _ReadError(f"{param_dir}: no folder for parameter {pname}")
+    expected_dirs = {p.reldir.parts[0] for p in points}
+    found_dirs = {d.name for d in param_dir.glob("run_*") if d.is_dir()}
+    if found_dirs != expected_dirs:
+        raise _ReadError(f"{param_dir}: run folders {sorted(found_dirs)} differ from the "
+                         f"{len(expected_dirs)} expected from the datasheet")
+    declared = ds.declared_conditions(pname)
+    records = []
+    for p in points:
+        d = param_dir / p.reldir
+        cfile = d / "conditions.yaml"
+        if not cfile.is_file():
+            raise _ReadError(f"{cfile}: missing")
+        got = yaml.safe_load(cfile.read_text()) or {}
+        for k, v in p.conditions.items():
+            if k in declared and k not in RESERVED and str(got.get(k)) != str(v):
+                raise _ReadError(f"{cfile}: {k} = {got.get(k)!r}, the datasheet gives {v!r}")
+        deck = d / f"{stem}.spice"
+        if not deck.is_file():
+            raise _ReadError(f"{deck}: no bench netlist")
+        try:
+            check_bench_netlist(deck.read_text(), ds.name, str(deck))
+        except BenchError as e:
+            raise _ReadError(str(e)) from e
+        values = parse_data_file(d / f"{stem}_{p.index}{param.suffix}", param.variables)
+        records.append(RunRecord(p, values))
+    return records
+
+
+# ---------------------------------------------------------------- CACE path
+
+def _run_cace(ds: Datasheet, jobs: int, deadline: float, work: Path, env: dict, log) -> dict:
+    work.mkdir(parents=True, exist_ok=True)
+    probe = run_tool([sys.executable, "-c", "import cace, tkinter"], work, env, deadline, work / "import")
+    if probe.returncode != 0:
+        last = (probe.stderr or "").strip().splitlines()[-1:] or ["no message"]
+        raise _CaceUnusable(f"CACE not importable by {sys.executable}: {last[0]}")
+
+    stage = work / "stage"
+    templates = stage / "templates"
+    templates.mkdir(parents=True)
+    # The benches are copied away from the DUT's symbol: CACE adds the
+    # templates folder to xschem's search path, and when the DUT's own .sym
+    # sits there xschem netlists the DUT inside the bench besides CACE's
+    # .include of it (seen with CACE 2.13.0 and xschem 3.4.7).
+    for p in ds.parameters.values():
+        shutil.copyfile(p.template_path, templates / p.template)
+    plain = yaml.safe_load(ds.path.read_text())
+    paths = plain["paths"]
+    root = ds.root
+    for key, value in list(paths.items()):
+        if key == "root":
+            continue
+        paths[key] = str((root / str(value)).resolve())
+    paths["root"] = "."
+    paths["templates"] = str(templates)
+    paths["netlist"] = str(work / "netlist")
+    paths["runs"] = str(work / "runs")
+    paths.pop("documentation", None)  # CACE writes documentation there on a pass
+    staged = stage / ds.path.name
+    staged.write_text(yaml.safe_dump(plain, sort_keys=False, allow_unicode=True))
+
+    cmd = [sys.executable, "-m", "cace", str(staged), "-s", "schematic", "-j", str(jobs),
+           "--parallel-parameters", "1", "--no-plot", "--no-progress-bar",
+           "--run-path", str(work / "runs"), "-l", "INFO"]
+    log.write("cace: " + " ".join(cmd))
+    res = run_tool(cmd, stage, env, deadline, work / "cace")
+    if res.returncode not in CACE_EXIT_WITH_RESULTS:
+        raise _CaceUnusable(f"CACE exited {res.returncode} ({CACE_EXIT.get(res.returncode, '?')}); "
+                            f"log {work / 'cace.stdout'}")
+    run_dirs = sorted((work / "runs").glob("RUN_*"))
+    if len(run_dirs) != 1:
+        raise _CaceUnusable(f"expected one CACE run folder in {work / 'runs'}, found {len(run_dirs)}")
+    runs = {}
+    for pname in ds.parameters:
+        try:
+            runs[pname] = read_parameter_runs(ds, pname, run_dirs[0] / "parameters" / pname)
+        except _ReadError as e:
+            raise _CaceUnusable(f"results unreadable: {e}") from e
+    log.write(f"cace exit {res.returncode} ({CACE_EXIT.get(res.returncode)}); read {run_dirs[0]}")
+    return runs
+
+
+# ---------------------------------------------------------------- ngspice path
+
+def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, deadline: float,
+                 work: Path, env: dict, log) -> dict:
+    for tool in ("xschem", "ngspice"):
+        if shutil.which(tool, path=env.get("PATH")) is None:
+            raise ToolMissing(f"{tool} not found on PATH; the ngspice path needs it")
+    work.mkdir(parents=True, exist_ok=True)
+    pdk_root = env["PDK_ROOT"]
+    rc = xschemrc(pdk_root, ds.pdk)
+    spiceinit = Path(pdk_root) / ds.pdk / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise BenchError(f"the kit's .spiceinit is missing: {spiceinit}")
+
+    sch_netlist = netlist_schematic(ds.schematic_dir / f"{ds.name}.sch", work / "netlist" / "schematic",
+                                    f"{ds.name}.spice", env, deadline, rc, subckt=True)
+    subckt_ports(sch_netlist.read_text(), ds.name, str(sch_netlist))
+    dut_path, source = sch_netlist, "schematic"
+    if view == "extracted":
+        dut_path, source = work / "netlist" / "rcx" / f"{ds.name}.spice", "rcx"
+        for note in stage_extracted(extracted, ds.name, sch_netlist, dut_path):
+            log.write(note)
+    prim = primitive_symbol((ds.schematic_dir / f"{ds.name}.sym").read_text())
+
+    tasks = []
+    for pname, param in ds.parameters.items():
+        text = param.template_path.read_text()
+        specs = {n: c.spec for n, c in ds.merged_conditions(pname).items()}
+        for point in ds.expand(pname):
+            tasks.append((pname, param, text, specs, point))
+
+    def one(task):
+        pname, param, text, specs, point = task
+        d = work / "parameters" / pname / point.reldir
+        d.mkdir(parents=True, exist_ok=True)
+        stem = Path(param.template).stem
+        reserved = {
+            "filename": stem, "templates": str(ds.templates_dir), "root": str(ds.root),
+            "simpath": str(d), "DUT_name": ds.name, "netlist_source": source, "jobs": "1",
+            "N": str(point.index), "DUT_path": str(dut_path), "PDK_ROOT": pdk_root,
+            "PDK": ds.pdk, "include_DUT": str(dut_path),
+            "random": str(int(time.time() * 1000) & 0x7FFFFFFF),
+        }
+        values = {k: (reserved[k] if k in reserved else v) for k, v in point.conditions.items()}
+        (d / "conditions.yaml").write_text(yaml.safe_dump(values, allow_unicode=True))
+        bench = d / param.template
+        bench.write_text(substitute(text, values, specs, f"{param.template_path} ({pname} {point.reldir})"))
+        (d / f"{ds.name}.sym").write_text(prim)
+        deck = netlist_schematic(bench, d, f"{stem}.spice", env, deadline, rc)
+        check_bench_netlist(deck.read_text(), ds.name, str(deck))
+        shutil.copyfile(spiceinit, d / ".spiceinit")
+        res = run_tool(["ngspice", "-b", deck.name], d, env, deadline, d / "ngspice")
+        if res.returncode != 0:
+            tail = " | ".join((res.stdout + res.stderr).strip().splitlines()[-3:])
+            raise BenchError(f"ngspice exited {res.returncode} in {d}: {tail}")
+
+    log.write(f"ngspice: {len(tasks)} runs, {jobs} at a time, DUT netlist {dut_path}")
+    pool = cf.ThreadPoolExecutor(max_workers=jobs)
+    try:
+        futures = [pool.submit(one, t) for t in tasks]
+        for fut in cf.as_completed(futures):
+            fut.result()
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    pool.shutdown(wait=True)
+
+    runs = {}
+    for pname in ds.parameters:
+        runs[pname] = read_parameter_runs(ds, pname, work / "parameters" / pname)
+    return runs
+
+
+# ---------------------------------------------------------------- helpers
+
+class _Log:
+    def __init__(self, path: Path):
+        self.path = path
+
+    def write(self, text: str) -> None:
+        with self.path.open("a") as f:
+            f.write(text.rstrip() + "\n")
+
+
+def _tool_env(ds: Datasheet, home: Path) -> dict:
+    env = dict(os.environ)
+    pdk_root = env.get("PDK_ROOT")
+    if not pdk_root:
+        raise RunError("PDK_ROOT is not set (export PDK_ROOT to the folder holding ihp-sg13g2)")
+    if not (Path(pdk_root) / ds.pdk).is_dir():
+        raise RunError(f"{ds.pdk} is not installed under PDK_ROOT={pdk_root}")
+    # The kit's .spiceinit builds its OSDI paths from $PDK.
+    env["PDK"] = ds.pdk
+    env["HOME"] = str(xschem_home(home))
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def _git_commit(folder: Path) -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=folder, capture_output=True,
+                              text=True, timeout=60)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder,
+                               capture_output=True, text=True, timeout=60)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        raise RunError(f"cannot read the git commit in {folder}: {e}") from e
+    if head.returncode != 0 or dirty.returncode != 0:
+        raise RunError(f"cannot read the git commit in {folder}: {(head.stderr or dirty.stderr).strip()}")
+    return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
+
+
+def _repo_relative(p: Path) -> str:
+    try:
+        top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=p.parent,
+                             capture_output=True, text=True, timeout=60).stdout.strip()
+        if top:
+            return str(p.resolve().relative_to(Path(top).resolve()))
+    except (OSError, ValueError, subprocess.TimeoutExpired):
+        pass
+    return str(p)
+
+
+def _command_line(ds_path: Path, view, extracted, path, jobs, timeout_s) -> str:
+    cmd = f"orvet run {_repo_relative(ds_path)} --view {view}"
+    if extracted is not None:
+        cmd += f" --extracted-netlist {_repo_relative(extracted)}"
+    return cmd + f" --path {path} --jobs {jobs} --timeout {timeout_s:g}"
+
+
+# ---------------------------------------------------------------- CLI
+
+def add_run_arguments(parser: argparse.ArgumentParser) -> argparse.ArgumentParser:
+    """The options of ``orvet run`` (for orvet.cli)."""
+    parser.add_argument("datasheet", help="CACE datasheet (YAML, cace_format 5.2)")
+    parser.add_argument("--view", choices=VIEWS, default="schematic")
+    parser.add_argument("--extracted-netlist", default=None,
+                        help="extracted DUT netlist (needed by --view extracted)")
+    parser.add_argument("--path", choices=PATHS, default="auto",
+                        help="auto: CACE, falling back to plain ngspice (default)")
+    parser.add_argument("--jobs", type=int, default=DEFAULT_JOBS,
+                        help=f"simulations at a time, one thread each (default {DEFAULT_JOBS})")
+    parser.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S,
+                        help=f"limit for the whole run in seconds (default {DEFAULT_TIMEOUT_S:g})")
+    parser.add_argument("--run-dir", default=None, help="work folder (default build/run/<datasheet stem>)")
+    parser.add_argument("--out", default=None, help="results JSON (default <run-dir>/results_<view>.json)")
+    return parser
+
+
+def cli_run(args: argparse.Namespace) -> int:
+    """Entry point for ``orvet run``: 0 when results were written, 1 otherwise.
+
+    Exit 0 means the figures exist, not that they meet the specification:
+    that is the judge's ruling.
+    """
+    try:
+        res = run_datasheet(args.datasheet, view=args.view, extracted_netlist=args.extracted_netlist,
+                            path=args.path, jobs=args.jobs, timeout_s=args.timeout,
+                            run_dir=args.run_dir, results_path=args.out)
+    except (RunError, DatasheetError) as e:
+        print(f"orvet run: FAILED: {e}", file=sys.stderr)
+        return 1
+    n = sum(len(p["samples"]) for p in res["parameters"].values())
+    print(f"orvet run: {res['block']} {res['view']}: {n} samples via {res['path']} "
+          f"({res['path_reason']})")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = add_run_arguments(argparse.ArgumentParser(prog="orvet run"))
+    return cli_run(parser.parse_args(argv))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
