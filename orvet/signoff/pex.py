@@ -1,0 +1,808 @@
+"""RC parasitic extraction gate (specification item L5): KLayout-PEX on the IHP SG13G2 kit.
+
+Flow (see extract_rc):
+  1. ensure_kpex()  - a Python 3.12 venv at .venv-kpex (repo root) with klayout-pex==0.6.12.
+  2. the kpex LVS deck, copied into the run folder and patched (patch_kpex_deck): the deck
+     joins the npn13G2 emitter to Metal1 through EmWind (33/0), a layer kpex's tech data
+     lacks, and kpex's RC mode stops on it; the copy joins the emitter pin to Metal1 directly.
+  3. `klayout -b -r sg13g2.lvs ...` writes the LVS database; `kpex extract --lvsdb ...
+     --2.5D --mode RC --blackbox true` extracts wire R and C from it.
+  4. convert_kpex_netlist(): kpex's SPICE file -> an ngspice subcircuit with plain names,
+     ports in the schematic's order, kit device calls (X lines) checked against the kit's
+     subcircuit pin counts.
+  5. check_rc_netlist(): our own reading of the converted netlist: every device terminal
+     reaches another device's terminal or a port through the resistor network (a floating
+     npn emitter simulates without an error, so only this check catches it), device counts
+     by kit model equal the schematic's, and any line it can't read is a failure naming the
+     file and line.
+
+Command line: python -m orvet.signoff.pex GDS CELL SCHEMATIC RUN_DIR [--timeout S]
+(exit 0 only when the extraction ran and every check passed).
+"""
+from __future__ import annotations
+
+import argparse
+import collections
+import fcntl
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KPEX_VERSION = "0.6.12"
+REPO_ROOT = Path(__file__).resolve().parents[2]
+KPEX_VENV = REPO_ROOT / ".venv-kpex"
+KPEX_REQUIREMENTS = Path(__file__).resolve().parent / "kpex-requirements.txt"
+_VENV_DONE_MARK = "orvet-kpex-installed"
+
+# The two lines of kpex's rule_decks/bjt_connections.lvs that join the emitter through
+# EmWind, and the line that replaces them.
+DECK_EMWIND_LINES = ("connect(npn13G2_e_pin, emwind_drw)", "connect(emwind_drw, metal1_con)")
+DECK_EMITTER_LINE = "connect(npn13G2_e_pin, metal1_con)"
+
+# Script parameters kpex 0.6.12 itself passes to this deck (klayout_pex/klayout/lvs_runner.py,
+# LVSRunner.SCRIPT_PARAMETERS), so the LVS database is the one kpex would have made.
+DECK_PARAMETERS = {
+    "run_mode": "deep",
+    "spice_net_names": "true",
+    "spice_comments": "false",
+    "scale": "false",
+    "schematic_simplify": "false",
+    "net_only": "false",
+    "top_lvl_pins": "true",
+    "combine": "false",
+    "combine_devices": "false",
+    "purge": "false",
+    "purge_nets": "false",
+    "no_simplify": "true",
+    "verbose": "false",
+}
+
+# Kit subcircuits (ngspice models in $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models) and
+# their pin counts. Lower case: ngspice and the LVS netlists differ in case.
+KIT_PINS = {
+    "sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "sg13_hv_nmos": 4, "sg13_hv_pmos": 4,
+    "npn13g2": 4, "npn13g2l": 4, "npn13g2v": 4, "pnpmpa": 3,
+    "rppd": 3, "rsil": 3, "rhigh": 3,
+    "cap_cmim": 2, "cap_rfcmim": 3,
+    "ptap1": 2, "ntap1": 2,
+    "dantenna": 2, "dpantenna": 2,
+}
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
+NPN_MODELS = {"npn13g2", "npn13g2l", "npn13g2v"}
+SUBSTRATE_NET = "sub!"
+
+# What this extraction leaves out, stated for every run. The kpex warnings of the run
+# itself (layers it skipped, terminals without a resistor node) are added to the report.
+LEFT_OUT = [
+    "diffusion (source/drain, npn collector and base) and well sheet resistance: the 2.5D engine "
+    "builds resistor networks on poly, contacts, vias and metals only",
+    "substrate: one ideal node (sub!), which the bench ties to VSS; no substrate resistance or "
+    "coupling network",
+    "npn13G2 contact resistance: the collector and base Cont of the npn cell are not in kpex's "
+    "tech data, and the patched deck joins the emitter pin straight to Metal1 (no EmWind contact)",
+    "device-internal parasitics are left to the kit models (cap_cmim is black-boxed; MOS lines keep "
+    "the model default pre_layout=1, i.e. the kit's own overlap estimate)",
+    "inductance",
+    "ptap1/ntap1 lines carry no size, so the kit subcircuit's default R (262.8 ohm) applies",
+    "MOS fingers come out as separate ng=1 devices (the deck runs without combining devices)",
+    "rppd ps=0 written by the deck is dropped, so the model default ps=0.18u (the PCell's) applies "
+    "(it only matters for bent resistors, b>0)",
+]
+
+
+class PexError(RuntimeError):
+    """The extraction could not run or its output could not be read: the gate fails."""
+
+
+# --------------------------------------------------------------------------------------
+# kpex environment
+# --------------------------------------------------------------------------------------
+
+def _python312() -> str:
+    """Absolute path of a Python 3.12 interpreter, found through PATH (pyenv shims).
+
+    A pyenv shim for python3.12 only runs when a 3.12 version is selected, so when the
+    plain call fails, the installed 3.12.x versions that `pyenv versions --bare` lists
+    are tried through PYENV_VERSION (3.12.1 first).
+    """
+    probe = [ "-c", "import sys; print(sys.version_info[:2] == (3, 12)); print(sys.executable)"]
+    attempts = [dict(os.environ)]
+    pyenv = shutil.which("pyenv")
+    if pyenv is None and os.environ.get("PYENV_ROOT"):
+        candidate = Path(os.environ["PYENV_ROOT"]) / "bin" / "pyenv"
+        pyenv = str(candidate) if candidate.exists() else None
+    if pyenv:
+        listed = subprocess.run([pyenv, "versions", "--bare"], capture_output=True, text=True)
+        versions = [v.strip() for v in listed.stdout.split() if re.fullmatch(r"3\.12\.\d+", v.strip())]
+        versions.sort(key=lambda v: (v != "3.12.1", v))
+        for version in versions:
+            attempts.append(dict(os.environ, PYENV_VERSION=version))
+    if shutil.which("python3.12") is None:
+        raise PexError("python3.12 is not on PATH: install Python 3.12 (pyenv 3.12.1) for KLayout-PEX")
+    for env in attempts:
+        run = subprocess.run(["python3.12", *probe], capture_output=True, text=True, env=env)
+        lines = run.stdout.split("\n")
+        if run.returncode == 0 and lines[0] == "True":
+            return lines[1].strip()
+    raise PexError("python3.12 is on PATH but no Python 3.12 interpreter runs through it "
+                   "(pyenv lists no 3.12.x version): install pyenv's 3.12.1 for KLayout-PEX")
+
+
+def kpex_exe(venv: Path = KPEX_VENV) -> Path:
+    return venv / "bin" / "kpex"
+
+
+def kpex_version(venv: Path = KPEX_VENV) -> str:
+    run = subprocess.run([str(kpex_exe(venv)), "--version"], capture_output=True, text=True, timeout=120)
+    match = re.search(r"kpex\s+(\S+)", run.stdout + run.stderr)
+    if run.returncode != 0 or not match:
+        raise PexError(f"{kpex_exe(venv)} --version gave no version (exit {run.returncode}): "
+                       f"{(run.stdout + run.stderr).strip()[-400:]}")
+    return match.group(1)
+
+
+def ensure_kpex(venv: Path = KPEX_VENV, timeout_s: float = 900) -> Path:
+    """Make (once) the KLayout-PEX venv and return the kpex executable.
+
+    The venv counts as installed only when the mark file written after a complete install
+    exists and kpex reports version KPEX_VERSION; otherwise it is made again from nothing.
+    A lock file serialises concurrent callers.
+    """
+    venv = Path(venv)
+    venv.parent.mkdir(parents=True, exist_ok=True)
+    with open(venv.parent / (venv.name + ".lock"), "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (venv / _VENV_DONE_MARK).exists() and kpex_exe(venv).exists():
+            if kpex_version(venv) == KPEX_VERSION:
+                return kpex_exe(venv)
+        if venv.exists():
+            shutil.rmtree(venv)
+        python = _python312()
+        deadline = time.monotonic() + timeout_s
+        steps = [
+            [python, "-m", "venv", str(venv)],
+            [str(venv / "bin" / "python"), "-m", "pip", "install", "--quiet", "--disable-pip-version-check",
+             "-r", str(KPEX_REQUIREMENTS)],
+        ]
+        for cmd in steps:
+            try:
+                run = subprocess.run(cmd, capture_output=True, text=True,
+                                     timeout=max(1.0, deadline - time.monotonic()))
+            except subprocess.TimeoutExpired:
+                raise PexError(f"kpex install timed out after {timeout_s:.0f} s: {' '.join(cmd)}")
+            if run.returncode != 0:
+                raise PexError(f"kpex install step failed (exit {run.returncode}): {' '.join(cmd)}\n"
+                               f"{(run.stdout + run.stderr)[-2000:]}")
+        found = kpex_version(venv)
+        if found != KPEX_VERSION:
+            raise PexError(f"{kpex_exe(venv)} reports version {found}, expected {KPEX_VERSION}")
+        (venv / _VENV_DONE_MARK).write_text(f"klayout-pex {KPEX_VERSION}\n")
+        return kpex_exe(venv)
+
+
+def kpex_deck_dir(venv: Path = KPEX_VENV) -> Path:
+    found = sorted(venv.glob("lib/python3.12/site-packages/klayout_pex/pdk/ihp-sg13g2/libs.tech/kpex"))
+    if len(found) != 1 or not (found[0] / "sg13g2.lvs").is_file():
+        raise PexError(f"kpex's ihp-sg13g2 LVS deck not found in {venv} (looked for "
+                       "lib/python3.12/site-packages/klayout_pex/pdk/ihp-sg13g2/libs.tech/kpex/sg13g2.lvs)")
+    return found[0]
+
+
+def patch_kpex_deck(src: Path, dst: Path) -> str:
+    """Copy kpex's LVS deck folder src to dst and join the npn13G2 emitter pin to Metal1.
+
+    Returns a one-line description of the change. Fails if the deck no longer holds the
+    two EmWind lines exactly once each (a new kpex version needs a new look).
+    """
+    src, dst = Path(src), Path(dst)
+    if dst.exists():
+        shutil.rmtree(dst)
+    shutil.copytree(src, dst)
+    target = dst / "rule_decks" / "bjt_connections.lvs"
+    lines = target.read_text().split("\n")
+    found = [i for i, line in enumerate(lines) if line.strip() in DECK_EMWIND_LINES]
+    if sorted(lines[i].strip() for i in found) != sorted(DECK_EMWIND_LINES):
+        raise PexError(f"{src / 'rule_decks' / 'bjt_connections.lvs'}: expected the lines "
+                       f"{DECK_EMWIND_LINES} once each, found {[lines[i].strip() for i in found]}")
+    lines[found[0]] = DECK_EMITTER_LINE
+    del lines[found[1]]
+    target.write_text("\n".join(lines))
+    return (f"rule_decks/bjt_connections.lvs: '{DECK_EMWIND_LINES[0]}' and '{DECK_EMWIND_LINES[1]}' "
+            f"replaced by '{DECK_EMITTER_LINE}'")
+
+
+# --------------------------------------------------------------------------------------
+# SPICE reading
+# --------------------------------------------------------------------------------------
+
+_SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with an optional scale suffix ('2.6k', '0.19f', '5e-06'); ValueError otherwise."""
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    scale = match.group(2)
+    return value * _SPICE_SCALE[scale.lower()] if scale else value
+
+
+def _logical_lines(path: Path) -> list[tuple[int, str]]:
+    """(first line number, text) of each SPICE statement: '+' lines joined, comments dropped."""
+    out: list[tuple[int, str]] = []
+    for number, raw in enumerate(path.read_text(errors="replace").split("\n"), start=1):
+        line = raw.rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not out:
+                raise PexError(f"{path}:{number}: continuation line with nothing to continue")
+            out[-1] = (out[-1][0], out[-1][1] + " " + stripped[1:].strip())
+            continue
+        out.append((number, stripped))
+    return out
+
+
+def _params(tokens: list[str]) -> dict[str, str]:
+    params = {}
+    for token in tokens:
+        key, sep, value = token.partition("=")
+        if sep and key and value:
+            params[key.lower()] = value
+    return params
+
+
+def _device_units(model: str, params: dict[str, str], where: str) -> float:
+    """How many kit device units a line stands for: m, times ng for MOS (the deck extracts each
+    finger as its own device), times Nx for npn (the LVS form writes m=Nx for one Nx device)."""
+    try:
+        units = spice_number(params.get("m", "1"))
+        if model in MOS_MODELS:
+            units *= spice_number(params.get("ng", "1"))
+        if model in NPN_MODELS:
+            units *= spice_number(params.get("nx", "1"))
+    except ValueError as exc:
+        raise PexError(f"{where}: {exc}")
+    return units
+
+
+def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Counter]:
+    """Ports and kit device units by model of `cell` in a SPICE/CDL netlist, sub-cells flattened.
+
+    Reads the LVS form (M/Q/R/C element letters, rppd model as $[rppd]) and the simulation
+    form (X calls of the kit subcircuits) alike.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise PexError(f"{path}: schematic netlist not found")
+    subckts: dict[str, tuple[list[str], list[tuple[str, float, str]]]] = {}
+    current = None
+    for number, line in _logical_lines(path):
+        where = f"{path}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if len(tokens) < 2:
+                raise PexError(f"{where}: .subckt without a name")
+            current = tokens[1]
+            subckts[current] = ([t for t in tokens[2:] if "=" not in t], [])
+            continue
+        if head == ".ends":
+            current = None
+            continue
+        if head.startswith(".") or current is None:
+            continue
+        if head[0] not in "mqrcx":
+            raise PexError(f"{where}: element '{tokens[0]}' is not a kit device or a sub-cell call "
+                           "(M, Q, R, C, X)")
+        words = [t for t in tokens[1:] if "=" not in t]
+        model = None
+        for word in words:
+            name = word[2:-1] if word.startswith("$[") and word.endswith("]") else word
+            if name.lower() in KIT_PINS:
+                model = name.lower()
+                break
+        params = _params(tokens[1:])
+        if model is not None:
+            subckts[current][1].append((model, _device_units(model, params, where), where))
+        elif head[0] == "x":
+            subckts[current][1].append(("@" + words[-1], _device_units("", params, where), where))
+        else:
+            raise PexError(f"{where}: device '{tokens[0]}' names no kit model ({', '.join(sorted(KIT_PINS))})")
+    if cell not in subckts:
+        raise PexError(f"{path}: no .subckt {cell}")
+
+    def flatten(name: str, depth: int) -> collections.Counter:
+        if depth > 50:
+            raise PexError(f"{path}: sub-cell calls nest deeper than 50 (a loop?) at {name}")
+        counts: collections.Counter = collections.Counter()
+        for model, units, where in subckts[name][1]:
+            if model.startswith("@"):
+                sub = model[1:]
+                if sub not in subckts:
+                    raise PexError(f"{where}: calls '{sub}', which is neither a kit model nor a .subckt in the file")
+                for sub_model, sub_units in flatten(sub, depth + 1).items():
+                    counts[sub_model] += units * sub_units
+            else:
+                counts[model] += units
+        return counts
+
+    return subckts[cell][0], flatten(cell, 0)
+
+
+# --------------------------------------------------------------------------------------
+# The extracted RC netlist (converted form) and its checks
+# --------------------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name: str
+    model: str
+    nodes: list[str]
+    params: dict[str, str]
+    line: int
+
+
+@dataclass
+class RcNetlist:
+    path: Path
+    cell: str
+    ports: list[str]
+    devices: list[Device] = field(default_factory=list)
+    resistors: list[tuple[str, str, float, int]] = field(default_factory=list)
+    capacitors: list[tuple[str, str, float, int]] = field(default_factory=list)
+
+    def cap_counts(self) -> tuple[int, int]:
+        """(coupling, to ground): a capacitor to the substrate node or to node 0 is to ground."""
+        ground = {SUBSTRATE_NET, "0"}
+        to_ground = sum(1 for a, b, _, _ in self.capacitors if a in ground or b in ground)
+        return len(self.capacitors) - to_ground, to_ground
+
+    def device_counts(self) -> collections.Counter:
+        counts: collections.Counter = collections.Counter()
+        for device in self.devices:
+            counts[device.model] += _device_units(device.model, device.params, f"{self.path}:{device.line}")
+        return counts
+
+
+def read_rc_netlist(path: Path, cell: str) -> RcNetlist:
+    """Read the converted extraction of `cell`; any line it does not understand is an error
+    naming the file and line."""
+    path = Path(path)
+    if not path.is_file():
+        raise PexError(f"{path}: extracted netlist not found")
+    if path.stat().st_size == 0:
+        raise PexError(f"{path}: extracted netlist is empty")
+    netlist = None
+    ended = False
+    for number, line in _logical_lines(path):
+        where = f"{path}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if netlist is not None:
+                raise PexError(f"{where}: a second .subckt; the extraction holds one cell")
+            if len(tokens) < 3 or tokens[1] != cell:
+                raise PexError(f"{where}: expected '.subckt {cell} <ports>', read '{line}'")
+            netlist = RcNetlist(path=path, cell=cell, ports=tokens[2:])
+            continue
+        if netlist is None or ended:
+            raise PexError(f"{where}: '{line[:60]}' outside the .subckt {cell} ... .ends block")
+        if head == ".ends":
+            ended = True
+            continue
+        if head[0] in "rc" and not any("=" in t for t in tokens):
+            if len(tokens) != 4:
+                raise PexError(f"{where}: expected '{tokens[0]} node node value', read '{line[:80]}'")
+            try:
+                value = spice_number(tokens[3])
+            except ValueError:
+                raise PexError(f"{where}: value '{tokens[3]}' of {tokens[0]} is not a number")
+            if not value > 0:
+                raise PexError(f"{where}: {tokens[0]} has a value {value} that is not positive")
+            element = (tokens[1], tokens[2], value, number)
+            (netlist.resistors if head[0] == "r" else netlist.capacitors).append(element)
+            continue
+        if head[0] == "x":
+            words = [t for t in tokens[1:] if "=" not in t]
+            if not words or words[-1].lower() not in KIT_PINS:
+                raise PexError(f"{where}: device '{tokens[0]}' does not call a kit model "
+                               f"({', '.join(sorted(KIT_PINS))})")
+            model = words[-1].lower()
+            nodes = words[:-1]
+            if len(nodes) != KIT_PINS[model]:
+                raise PexError(f"{where}: {tokens[0]} ({model}) has {len(nodes)} nodes, the kit's "
+                               f"{model} has {KIT_PINS[model]}")
+            for token in tokens[1 + len(words):]:
+                if "=" not in token or token.startswith("=") or token.endswith("="):
+                    raise PexError(f"{where}: parameter '{token}' of {tokens[0]} is not name=value")
+            netlist.devices.append(Device(tokens[0], model, nodes, _params(tokens[1:]), number))
+            continue
+        raise PexError(f"{where}: unreadable line '{line[:80]}'")
+    if netlist is None:
+        raise PexError(f"{path}: no '.subckt {cell}' in the extracted netlist")
+    if not ended:
+        raise PexError(f"{path}: .subckt {cell} has no .ends (file cut short?)")
+    if not netlist.devices:
+        raise PexError(f"{path}: .subckt {cell} holds no devices")
+    return netlist
+
+
+def dead_terminals(netlist: RcNetlist) -> list[str]:
+    """Device terminals whose net, joined through the extracted resistors, reaches no other
+    device's terminal and no port. Capacitors do not join nets: a node held only by
+    capacitors is floating at DC."""
+    parent: dict[str, str] = {}
+
+    def find(node: str) -> str:
+        parent.setdefault(node, node)
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for a, b, _, _ in netlist.resistors:
+        parent[find(a)] = find(b)
+    ports = {find(p) for p in netlist.ports}
+    owners: dict[str, set[str]] = collections.defaultdict(set)
+    for device in netlist.devices:
+        for node in device.nodes:
+            owners[find(node)].add(device.name)
+    dead = []
+    for device in netlist.devices:
+        for index, node in enumerate(device.nodes):
+            group = find(node)
+            if group in ports or owners[group] - {device.name}:
+                continue
+            dead.append(f"{netlist.path}:{device.line}: {device.name} ({device.model}) terminal "
+                        f"{index + 1} on net '{node}' reaches no other device and no port")
+    return dead
+
+
+def count_mismatches(extracted: collections.Counter, schematic: collections.Counter) -> list[str]:
+    problems = []
+    for model in sorted(set(extracted) | set(schematic)):
+        if abs(extracted.get(model, 0) - schematic.get(model, 0)) > 1e-9:
+            problems.append(f"device count {model}: schematic {schematic.get(model, 0):g}, "
+                            f"extracted {extracted.get(model, 0):g}")
+    return problems
+
+
+@dataclass
+class RcCheck:
+    ok: bool
+    problems: list[str]
+    netlist: RcNetlist | None = None
+    n_res: int = 0
+    n_cap_coupling: int = 0
+    n_cap_ground: int = 0
+    devices: dict[str, float] = field(default_factory=dict)
+    schematic_devices: dict[str, float] = field(default_factory=dict)
+
+
+def check_rc_netlist(netlist_path: Path, cell: str, schematic_netlist: Path) -> RcCheck:
+    """The gate's own checks on a converted extracted netlist (see the module docstring)."""
+    try:
+        netlist = read_rc_netlist(netlist_path, cell)
+        schematic_ports, schematic_counts = schematic_devices(schematic_netlist, cell)
+    except PexError as exc:
+        return RcCheck(ok=False, problems=[str(exc)])
+    problems = []
+    missing_ports = [p for p in schematic_ports if p not in netlist.ports]
+    if missing_ports:
+        problems.append(f"{netlist_path}: schematic ports {missing_ports} are not ports of the extraction "
+                        f"{netlist.ports}")
+    try:
+        extracted_counts = netlist.device_counts()
+    except PexError as exc:
+        return RcCheck(ok=False, problems=[str(exc)], netlist=netlist)
+    problems += count_mismatches(extracted_counts, schematic_counts)
+    problems += dead_terminals(netlist)
+    if not netlist.resistors:
+        problems.append(f"{netlist_path}: no parasitic resistors (RC mode extracts wire resistance)")
+    if not netlist.capacitors:
+        problems.append(f"{netlist_path}: no parasitic capacitors")
+    coupling, ground = netlist.cap_counts()
+    return RcCheck(ok=not problems, problems=problems, netlist=netlist, n_res=len(netlist.resistors),
+                   n_cap_coupling=coupling, n_cap_ground=ground, devices=dict(extracted_counts),
+                   schematic_devices=dict(schematic_counts))
+
+
+# --------------------------------------------------------------------------------------
+# kpex output -> ngspice subcircuit
+# --------------------------------------------------------------------------------------
+
+def _plain_node(name: str) -> str:
+    # kpex writes KLayout's internal net names escaped ('\$4', '\$I1') and sub-node names
+    # with '$' ('B.$16.Metal1'); '$' starts a variable in ngspice .control expressions.
+    return name.replace("\\", "").replace("$", "_")
+
+
+def convert_kpex_netlist(raw: Path, out: Path, cell: str, port_order: list[str]) -> list[str]:
+    """Write kpex's SPICE netlist `raw` as an ngspice subcircuit `out`; return its ports.
+
+    - ports: the schematic's ports in the schematic's order, then the extraction's other
+      ports (the substrate sub!);
+    - node names: '\\' dropped, '$' -> '_' (a collision, case-insensitive as ngspice reads
+      names, is an error);
+    - devices: 'X$<n>' -> 'X<letter><n>' (M mos, Q npn/pnp, R resistor/tap, C cap, D diode),
+      the kit subcircuit call kept; rppd 'ps=0' dropped (see LEFT_OUT);
+    - one element per line.
+    """
+    raw, out = Path(raw), Path(out)
+    if not raw.is_file():
+        raise PexError(f"{raw}: kpex wrote no netlist")
+    if raw.stat().st_size == 0:
+        raise PexError(f"{raw}: kpex netlist is empty")
+    header, body, ports = [], [], None
+    renamed: dict[str, str] = {}
+
+    def node(name: str, where: str) -> str:
+        plain = _plain_node(name)
+        for other, mapped in renamed.items():
+            if mapped.lower() == plain.lower() and other != name:
+                raise PexError(f"{where}: nodes '{other}' and '{name}' both become '{plain}'")
+        renamed[name] = plain
+        return plain
+
+    letters = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
+               "npn13g2": "Q", "npn13g2l": "Q", "npn13g2v": "Q", "pnpmpa": "Q",
+               "rppd": "R", "rsil": "R", "rhigh": "R", "ptap1": "R", "ntap1": "R",
+               "cap_cmim": "C", "cap_rfcmim": "C", "dantenna": "D", "dpantenna": "D"}
+    for raw_line in raw.read_text(errors="replace").split("\n"):
+        if raw_line.startswith("*") and not body and ports is None:
+            header.append(raw_line)
+    ended = False
+    for number, line in _logical_lines(raw):
+        where = f"{raw}:{number}"
+        tokens = line.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            if ports is not None:
+                raise PexError(f"{where}: a second .subckt in kpex's netlist")
+            if len(tokens) < 2 or tokens[1] != cell:
+                raise PexError(f"{where}: expected '.subckt {cell}', read '{line[:80]}'")
+            extracted_ports = [node(p, where) for p in tokens[2:]]
+            missing = [p for p in port_order if p not in extracted_ports]
+            if missing:
+                raise PexError(f"{where}: schematic ports {missing} are not ports of the extraction "
+                               f"{extracted_ports} (pin labels missing in the layout?)")
+            ports = list(port_order) + [p for p in extracted_ports if p not in port_order]
+            continue
+        if ports is None:
+            raise PexError(f"{where}: '{line[:60]}' before '.subckt {cell}'")
+        if head == ".ends":
+            ended = True
+            body.append(f".ends {cell}")
+            continue
+        if ended:
+            raise PexError(f"{where}: '{line[:60]}' after .ends")
+        if head[0] == "x":
+            words = [t for t in tokens[1:] if "=" not in t]
+            model = words[-1].lower() if words else ""
+            if model not in KIT_PINS:
+                raise PexError(f"{where}: device '{tokens[0]}' calls '{model}', not a kit model")
+            number_part = re.sub(r"[^0-9A-Za-z_]", "", tokens[0][1:]) or str(number)
+            name = f"X{letters[model]}{number_part}"
+            nodes = [node(n, where) for n in words[:-1]]
+            params = [t for t in tokens[1 + len(words):]]
+            if model == "rppd":
+                params = [p for p in params if p.lower() not in ("ps=0", "ps=0u")]
+            body.append(" ".join([name, *nodes, words[-1], *params]))
+            continue
+        if head[0] in "rc":
+            if len(tokens) != 4:
+                raise PexError(f"{where}: expected '{tokens[0]} node node value', read '{line[:80]}'")
+            body.append(" ".join([tokens[0], node(tokens[1], where), node(tokens[2], where), tokens[3]]))
+            continue
+        raise PexError(f"{where}: unreadable line '{line[:80]}'")
+    if ports is None:
+        raise PexError(f"{raw}: no '.subckt {cell}' in kpex's netlist")
+    if not ended:
+        raise PexError(f"{raw}: no .ends in kpex's netlist (cut short?)")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    text = [f"* {cell}: RC extraction by KLayout-PEX {KPEX_VERSION} (2.5D, --mode RC, --blackbox true),",
+            f"* converted for ngspice by orvet.signoff.pex from {raw.name}.",
+            f"* The port {SUBSTRATE_NET} is the substrate: tie it to VSS in the bench.",
+            *header, f".subckt {cell} {' '.join(ports)}", *body, ""]
+    out.write_text("\n".join(text))
+    return ports
+
+
+# --------------------------------------------------------------------------------------
+# The run
+# --------------------------------------------------------------------------------------
+
+@dataclass
+class ExtractResult:
+    ok: bool
+    cell: str
+    netlist: Path | None                 # the converted ngspice subcircuit
+    raw_netlist: Path | None             # kpex's own SPICE output
+    ports: list[str]
+    n_res: int
+    n_cap_coupling: int
+    n_cap_ground: int
+    devices: dict[str, float]
+    schematic_devices: dict[str, float]
+    problems: list[str]
+    lvs_match: bool | None               # verdict of the PEX-LVS comparison (informational)
+    kpex_version: str
+    times_s: dict[str, float]
+    report: str
+    report_path: Path | None
+
+
+def _run(cmd: list[str], log: Path, deadline: float, env: dict, what: str, cwd: Path) -> subprocess.CompletedProcess:
+    remaining = deadline - time.monotonic()
+    if remaining <= 0:
+        raise PexError(f"{what}: no time left of the extraction timeout")
+    try:
+        run = subprocess.run(cmd, capture_output=True, text=True, timeout=remaining, env=env, cwd=cwd)
+    except subprocess.TimeoutExpired:
+        raise PexError(f"{what} timed out ({' '.join(cmd)})")
+    log.write_text(f"$ {' '.join(cmd)}\n# exit {run.returncode}\n{run.stdout}\n{run.stderr}")
+    return run
+
+
+_LOG_LEVEL_LINE = re.compile(r"^(?:\[[\d:]+\])?\s*(DEBUG|INFO|WARNING|ERROR|CRITICAL|SUBPROCESS)\s+(.*)$")
+
+
+def _kpex_warnings(log_text: str) -> list[str]:
+    """kpex's WARNING messages (rich log lines, wrapped over indented lines) as plain text."""
+    blocks: list[list[str]] = []
+    current: list[str] | None = None
+    for line in log_text.split("\n"):
+        level = _LOG_LEVEL_LINE.match(line)
+        if level:
+            current = None
+            if level.group(1) == "WARNING":
+                current = [re.sub(r"\s+\S+\.py:\d+\s*$", "", level.group(2)).strip()]
+                blocks.append(current)
+        elif current is not None and line.startswith(" ") and line.strip():
+            current.append(line.strip())
+        else:
+            current = None
+    return [" ".join(b) for b in blocks]
+
+
+def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, timeout_s: float = 600) -> ExtractResult:
+    """RC-extract `cell` of `gds` with KLayout-PEX and check the result (see module docstring).
+
+    Everything is written under run_dir (build/ only). Never raises for a failed extraction:
+    the result has ok=False and problems naming what failed.
+    """
+    gds, schematic_netlist, run_dir = Path(gds).resolve(), Path(schematic_netlist).resolve(), Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    start = time.monotonic()
+    deadline = start + timeout_s
+    times: dict[str, float] = {}
+    problems: list[str] = []
+    version, deck_patch, lvs_match = "", "", None
+    raw = out = None
+    ports: list[str] = []
+    check = RcCheck(ok=False, problems=[])
+    warnings: list[str] = []
+    # COLUMNS: kpex logs through rich, which wraps at 80 columns without a terminal
+    env = dict(os.environ, PDK="ihp-sg13g2", COLUMNS="160")
+    try:
+        if not gds.is_file():
+            raise PexError(f"{gds}: layout not found")
+        if not os.environ.get("PDK_ROOT"):
+            raise PexError("PDK_ROOT is not set")
+        schematic_ports, _ = schematic_devices(schematic_netlist, cell)
+        exe = ensure_kpex(timeout_s=max(60.0, deadline - time.monotonic()))
+        times["kpex_install_or_check"] = time.monotonic() - start
+        version = kpex_version()
+        if shutil.which("klayout") is None:
+            raise PexError("klayout is not on PATH")
+
+        t0 = time.monotonic()
+        deck = run_dir / "kpex_deck"
+        deck_patch = patch_kpex_deck(kpex_deck_dir(), deck)
+        lvsdb = run_dir / f"{cell}.lvsdb.gz"
+        lvs_netlist = run_dir / f"{cell}_lvs_extracted.cir"
+        for stale in (lvsdb, lvs_netlist):
+            stale.unlink(missing_ok=True)
+        cmd = ["klayout", "-b", "-r", str(deck / "sg13g2.lvs"),
+               "-rd", f"input={gds}", "-rd", f"topcell={cell}", "-rd", f"report={lvsdb}",
+               "-rd", f"target_netlist={lvs_netlist}", "-rd", f"schematic={schematic_netlist}",
+               "-rd", "thr=2"]
+        for name, value in DECK_PARAMETERS.items():
+            cmd += ["-rd", f"{name}={value}"]
+        lvs = _run(cmd, run_dir / "pex_lvs.log", deadline, env, "PEX LVS (klayout)", run_dir)
+        times["pex_lvs"] = time.monotonic() - t0
+        lvs_text = lvs.stdout + lvs.stderr
+        if lvs.returncode != 0 or not lvsdb.is_file():
+            raise PexError(f"PEX LVS failed (exit {lvs.returncode}, database {'written' if lvsdb.is_file() else 'missing'}); "
+                           f"see {run_dir / 'pex_lvs.log'}: {lvs_text.strip()[-600:]}")
+        if "Congratulations! Netlists match." in lvs_text:
+            lvs_match = True
+        elif "Netlists don't match" in lvs_text:
+            lvs_match = False
+        else:
+            raise PexError(f"PEX LVS log holds no verdict line; see {run_dir / 'pex_lvs.log'}")
+
+        t0 = time.monotonic()
+        kpex_out = run_dir / "kpex"
+        if kpex_out.exists():
+            shutil.rmtree(kpex_out)
+        cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--lvsdb", str(lvsdb), "--cell", cell,
+               "--2.5D", "--mode", "RC", "--blackbox", "true", "--out-dir", str(kpex_out), "--threads", "2"]
+        kpex = _run(cmd, run_dir / "kpex_extract.log", deadline, env, "kpex extract", run_dir)
+        times["kpex_extract"] = time.monotonic() - t0
+        warnings = _kpex_warnings(kpex.stdout + kpex.stderr)
+        found = sorted(kpex_out.glob(f"*/{cell}_k25d_pex_netlist.spice"))
+        if kpex.returncode != 0:
+            raise PexError(f"kpex extract failed (exit {kpex.returncode}); see {run_dir / 'kpex_extract.log'}: "
+                           f"{(kpex.stdout + kpex.stderr).strip()[-800:]}")
+        if len(found) != 1:
+            raise PexError(f"{kpex_out}: expected one */{cell}_k25d_pex_netlist.spice, found {[str(f) for f in found]}")
+        raw = found[0]
+        out = run_dir / f"{cell}_rc.spice"
+        out.unlink(missing_ok=True)
+        ports = convert_kpex_netlist(raw, out, cell, schematic_ports)
+        check = check_rc_netlist(out, cell, schematic_netlist)
+        problems += check.problems
+    except PexError as exc:
+        problems.append(str(exc))
+    times["total"] = time.monotonic() - start
+    ok = not problems and check.ok
+    result = ExtractResult(ok=ok, cell=cell, netlist=out if out and out.is_file() else None, raw_netlist=raw,
+                           ports=ports, n_res=check.n_res, n_cap_coupling=check.n_cap_coupling,
+                           n_cap_ground=check.n_cap_ground, devices=check.devices,
+                           schematic_devices=check.schematic_devices, problems=problems, lvs_match=lvs_match,
+                           kpex_version=version, times_s=times, report="", report_path=None)
+    result.report = format_report(result, gds, schematic_netlist, deck_patch, warnings)
+    result.report_path = run_dir / f"{cell}_pex_report.txt"
+    result.report_path.write_text(result.report)
+    return result
+
+
+def format_report(result: ExtractResult, gds: Path, schematic: Path, deck_patch: str, warnings: list[str]) -> str:
+    lines = [f"RC extraction of {result.cell}: {'PASS' if result.ok else 'FAIL'}",
+             f"tool: KLayout-PEX {result.kpex_version or '(not run)'}, engine 2.5D, --mode RC, --blackbox true "
+             f"(cap_cmim kept as the kit device), PDK ihp-sg13g2",
+             f"layout: {gds}", f"schematic: {schematic}",
+             f"LVS deck: kpex's own, copied and patched: {deck_patch or '(not reached)'}",
+             "PEX-LVS comparison (informational; the deck runs without combining MOS fingers, so ng>1 "
+             "devices do not match there): " + {True: "match", False: "no match", None: "(not reached)"}[result.lvs_match],
+             f"netlist: {result.netlist or '(none)'}", f"ports: {' '.join(result.ports)}",
+             f"parasitics: {result.n_res} R, {result.n_cap_coupling + result.n_cap_ground} C "
+             f"({result.n_cap_coupling} coupling, {result.n_cap_ground} to the substrate)",
+             "devices (extracted / schematic units): " + ", ".join(
+                 f"{m} {result.devices.get(m, 0):g}/{result.schematic_devices.get(m, 0):g}"
+                 for m in sorted(set(result.devices) | set(result.schematic_devices))),
+             "times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result.times_s.items()),
+             "left out:"] + [f"  - {item}" for item in LEFT_OUT]
+    if warnings:
+        lines += ["kpex warnings of this run:"] + [f"  - {w}" for w in warnings]
+    if result.problems:
+        lines += ["problems:"] + [f"  - {p}" for p in result.problems]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="RC extraction gate (KLayout-PEX) for one cell")
+    parser.add_argument("gds")
+    parser.add_argument("cell")
+    parser.add_argument("schematic")
+    parser.add_argument("run_dir")
+    parser.add_argument("--timeout", type=float, default=600)
+    args = parser.parse_args(argv)
+    result = extract_rc(Path(args.gds), args.cell, Path(args.schematic), Path(args.run_dir), args.timeout)
+    sys.stdout.write(result.report)
+    return 0 if result.ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
