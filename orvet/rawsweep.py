@@ -251,7 +251,7 @@ def summary(sweeps: dict[str, CornerSweep]) -> dict:
 TOL_VREF_V = 0.5e-3          # VREF at 27 C
 TOL_CURVE_V = 0.5e-3         # VREF(T) at each bench temperature
 TOL_TC_REL, TOL_TC_ABS = 0.2, 1.5     # ppm/C
-TOL_IDD_REL = 0.03
+TOL_IDD_REL = 0.005        # the corners' currents differ by about 2.5 %
 
 
 def compare(results: dict, raw: dict) -> list[str]:
