@@ -133,6 +133,8 @@ SUBCOMMANDS: dict[str, Subcommand] = {
     "judge": cmd_judge,
     "unmet": cmd_unmet,
     "report": cmd_report,
+    "run": lazy("orvet.run", "main", "run a CACE datasheet (CACE, or plain ngspice) and write results"),
+    "rawsweep": lazy("orvet.rawsweep", "main", "independent raw sweep of bgr_core; --compare a results file"),
 }
 
 
