@@ -544,14 +544,13 @@ def convert_kpex_netlist(raw: Path, out: Path, cell: str, port_order: list[str])
     if raw.stat().st_size == 0:
         raise PexError(f"{raw}: kpex netlist is empty")
     header, body, ports = [], [], None
-    renamed: dict[str, str] = {}
+    source_of: dict[str, str] = {}   # lower-case new name -> kpex name
 
     def node(name: str, where: str) -> str:
         plain = _plain_node(name)
-        for other, mapped in renamed.items():
-            if mapped.lower() == plain.lower() and other != name:
-                raise PexError(f"{where}: nodes '{other}' and '{name}' both become '{plain}'")
-        renamed[name] = plain
+        other = source_of.setdefault(plain.lower(), name)
+        if other != name:
+            raise PexError(f"{where}: nodes '{other}' and '{name}' both become '{plain}' for ngspice")
         return plain
 
     letters = {"sg13_lv_nmos": "M", "sg13_lv_pmos": "M", "sg13_hv_nmos": "M", "sg13_hv_pmos": "M",
@@ -559,8 +558,9 @@ def convert_kpex_netlist(raw: Path, out: Path, cell: str, port_order: list[str])
                "rppd": "R", "rsil": "R", "rhigh": "R", "ptap1": "R", "ntap1": "R",
                "cap_cmim": "C", "cap_rfcmim": "C", "dantenna": "D", "dpantenna": "D"}
     for raw_line in raw.read_text(errors="replace").split("\n"):
-        if raw_line.startswith("*") and not body and ports is None:
-            header.append(raw_line)
+        if not raw_line.startswith("*"):
+            break
+        header.append(raw_line)
     ended = False
     for number, line in _logical_lines(raw):
         where = f"{raw}:{number}"

@@ -1,0 +1,255 @@
+"""RC extraction gate (L5): KLayout-PEX on the pextest cell, and the gate's own checks.
+
+One module-scoped run draws pextest, installs the kpex venv if needed and extracts it; the
+other tests read the committed fixture tests/cases/pex/pextest_rc.spice or copies of it
+damaged by the deliberate test bugs tests/faults/pex_*.patch.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from orvet.signoff import pex
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "pex"
+FAULTS = REPO / "tests" / "faults"
+FIXTURE_REL = "tests/cases/pex/pextest_rc.spice"
+FIXTURE = REPO / FIXTURE_REL
+SCHEMATIC = CASES / "pextest.cdl"
+CELL = "pextest"
+
+
+def kit_env() -> dict:
+    if not os.environ.get("PDK_ROOT"):
+        raise RuntimeError("PDK_ROOT is not set: the kit is needed for this test")
+    return dict(os.environ, PDK="ihp-sg13g2")
+
+
+def apply_fault(name: str, tmp_path: Path) -> Path:
+    """Copy the fixture into tmp_path (same relative path) and apply tests/faults/<name> to the copy."""
+    root = tmp_path / "copy"
+    (root / FIXTURE_REL).parent.mkdir(parents=True)
+    shutil.copy(FIXTURE, root / FIXTURE_REL)
+    patch = FAULTS / name
+    assert patch.read_text().startswith("# deliberate test bug"), f"{patch}: first line must say 'deliberate test bug'"
+    # GIT_CEILING_DIRECTORIES: apply to the copy, never to a repository above it
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))
+    run = subprocess.run(["git", "apply", str(patch)], cwd=root, capture_output=True, text=True, env=env)
+    assert run.returncode == 0, f"git apply {patch} failed: {run.stderr}"
+    return root / FIXTURE_REL
+
+
+# ----------------------------------------------------------------------------------------------
+# the real run (one per module)
+# ----------------------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def kpex_run(tmp_path_factory):
+    env = kit_env()
+    work = tmp_path_factory.mktemp("pex")
+    gds = work / "pextest.gds"
+    env_draw = dict(env, KLAYOUT_PATH=f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", PEXTEST_GDS=str(gds))
+    draw = subprocess.run(["klayout", "-zz", "-r", str(CASES / "pextest_layout.py")], env=env_draw,
+                          capture_output=True, text=True, timeout=300)
+    assert draw.returncode == 0 and gds.is_file(), f"drawing pextest failed: {draw.stdout}{draw.stderr}"
+    result = pex.extract_rc(gds, CELL, SCHEMATIC, work / "run", timeout_s=1200)
+    return result, work
+
+
+def test_extraction_runs_and_passes(kpex_run):
+    result, _ = kpex_run
+    assert result.ok, result.report
+    assert result.kpex_version == pex.KPEX_VERSION
+    assert result.ports == ["VDD", "B", "VSS", "sub!"]
+    assert result.devices == {"cap_cmim": 1, "npn13g2": 3, "ntap1": 1, "ptap1": 1, "rppd": 1,
+                              "sg13_lv_nmos": 2, "sg13_lv_pmos": 2}
+    assert result.devices == result.schematic_devices
+    assert result.n_res > 50 and result.n_cap_coupling > 50 and result.n_cap_ground > 50, result.report
+    assert result.lvs_match is not None
+    assert "KLayout-PEX 0.6.12, engine 2.5D, --mode RC" in result.report
+    assert "left out:" in result.report and result.report_path.read_text() == result.report
+
+
+def test_fresh_extraction_matches_fixture_devices(kpex_run):
+    """The committed fixture must stay what the flow writes today (device lines and port line)."""
+    result, _ = kpex_run
+
+    def device_lines(path: Path) -> list[str]:
+        return [l for l in path.read_text().split("\n") if l.startswith(("X", ".subckt"))]
+
+    assert device_lines(result.netlist) == device_lines(FIXTURE)
+
+
+def test_deck_patch_applied(kpex_run):
+    _, work = kpex_run
+    text = (work / "run" / "kpex_deck" / "rule_decks" / "bjt_connections.lvs").read_text()
+    assert pex.DECK_EMITTER_LINE in text
+    lines = [l.strip() for l in text.split("\n")]
+    assert not any(l in pex.DECK_EMWIND_LINES for l in lines)
+
+
+def test_extracted_netlist_simulates_with_kit_models(kpex_run, tmp_path):
+    """op of the extracted cell in ngspice with the kit models: every npn carries current."""
+    result, _ = kpex_run
+    env = kit_env()
+    shutil.copy(Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    npns = [d.name.lower() for d in pex.read_rc_netlist(result.netlist, CELL).devices if d.model == "npn13g2"]
+    assert len(npns) == 3
+    prints = "\n".join(f"print @q.x1.{n}.qnpn13g2[ic] @q.x1.{n}.qnpn13g2[ie]" for n in npns)
+    (tmp_path / "tb.cir").write_text(f"""* op of the extracted pextest
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {result.netlist}
+X1 vdd b 0 0 {CELL}
+Vdd vdd 0 1.2
+.control
+set num_threads=1
+op
+{prints}
+print v(b) i(vdd)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=tmp_path, env=env, capture_output=True, text=True,
+                         timeout=120)
+    out = run.stdout + run.stderr
+    assert run.returncode == 0, out
+    assert not re.search(r"^\s*error", out, re.I | re.M), out
+    values = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)$", out, re.M)}
+    for n in npns:
+        ic, ie = values[f"@q.x1.{n}.qnpn13g2[ic]"], values[f"@q.x1.{n}.qnpn13g2[ie]"]
+        assert 1e-7 < ic < 1e-3 and -1e-3 < ie < -1e-7, (n, ic, ie)
+    assert 0.5 < values["v(b)"] < 0.9
+
+
+# ----------------------------------------------------------------------------------------------
+# the checks on the committed fixture and its damaged copies
+# ----------------------------------------------------------------------------------------------
+
+def test_clean_fixture_passes():
+    check = pex.check_rc_netlist(FIXTURE, CELL, SCHEMATIC)
+    assert check.ok, check.problems
+    assert check.n_res == 165 and check.n_cap_coupling + check.n_cap_ground == 269
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("pex_device_removed.patch", r"device count npn13g2: schematic 3, extracted 2"),
+    ("pex_device_added.patch", r"device count npn13g2: schematic 3, extracted 4"),
+    ("pex_emitter_floating.patch", r"pextest_rc\.spice:\d+: XQ10 \(npn13g2\) terminal 3 on net 'E_float' "
+                                   r"reaches no other device and no port"),
+    ("pex_garbled_line.patch", r"pextest_rc\.spice:\d+: expected 'Rext_5 node node value'"),
+    ("pex_output_cut_short.patch", r"pextest_rc\.spice: \.subckt pextest has no \.ends"),
+    ("pex_output_missing.patch", r"pextest_rc\.spice: extracted netlist not found"),
+])
+def test_fault_fails(fault, message, tmp_path):
+    damaged = apply_fault(fault, tmp_path)
+    check = pex.check_rc_netlist(damaged, CELL, SCHEMATIC)
+    assert not check.ok
+    assert any(re.search(message, p) for p in check.problems), check.problems
+
+
+def test_garbled_line_names_its_line(tmp_path):
+    damaged = apply_fault("pex_garbled_line.patch", tmp_path)
+    number = next(i for i, l in enumerate(damaged.read_text().split("\n"), 1) if l.startswith("Rext_5 "))
+    check = pex.check_rc_netlist(damaged, CELL, SCHEMATIC)
+    assert any(p.startswith(f"{damaged}:{number}:") for p in check.problems), check.problems
+
+
+def test_emitter_floating_is_the_only_problem(tmp_path):
+    """The floating emitter passes every other check: only the dead-device check sees it."""
+    check = pex.check_rc_netlist(apply_fault("pex_emitter_floating.patch", tmp_path), CELL, SCHEMATIC)
+    assert len(check.problems) == 1 and "E_float" in check.problems[0], check.problems
+
+
+def test_empty_netlist_fails(tmp_path):
+    empty = tmp_path / "pextest_rc.spice"
+    empty.write_text("")
+    check = pex.check_rc_netlist(empty, CELL, SCHEMATIC)
+    assert not check.ok and check.problems == [f"{empty}: extracted netlist is empty"]
+
+
+def test_missing_kpex_output_fails_conversion(tmp_path):
+    raw = tmp_path / "pextest_k25d_pex_netlist.spice"
+    with pytest.raises(pex.PexError, match=re.escape(f"{raw}: kpex wrote no netlist")):
+        pex.convert_kpex_netlist(raw, tmp_path / "out.spice", CELL, ["VDD", "B", "VSS"])
+
+
+# ----------------------------------------------------------------------------------------------
+# the dead-device rule at its limit: one other device terminal, or a port, is enough
+# ----------------------------------------------------------------------------------------------
+
+MINI_SCHEMATIC = """.subckt mini A VSS
+Q1 A A E sub! npn13G2 le=900e-9 we=70.0n m=1
+R1 E VSS 1k $SUB=sub! $[rppd] w=1u l=10u b=0 m=1
+.ends
+"""
+
+
+def mini(tmp_path: Path, emitter_side: str, resistor_side: str, extra: str = "") -> pex.RcCheck:
+    (tmp_path / "mini.cdl").write_text(MINI_SCHEMATIC)
+    (tmp_path / "mini_rc.spice").write_text(f"""* hand-written case
+.subckt mini A VSS sub!
+XQ1 A A {emitter_side} sub! npn13G2 Nx=1
+XR1 VSS {resistor_side} sub! rppd w=1e-06 l=1e-05 b=0 m=1
+Rext_1 e1 e2 1.5
+Cext_1 e1 sub! 0.1f
+{extra}.ends mini
+""")
+    return pex.check_rc_netlist(tmp_path / "mini_rc.spice", "mini", tmp_path / "mini.cdl")
+
+
+def test_terminal_reaching_one_other_device_through_wire_passes(tmp_path):
+    check = mini(tmp_path, "e1", "e2")
+    assert check.ok, check.problems
+
+
+def test_terminal_reaching_only_a_capacitor_fails(tmp_path):
+    check = mini(tmp_path, "e1", "e3", extra="Cext_2 e1 e3 1f\n")
+    assert not check.ok
+    assert any("XQ1 (npn13g2) terminal 3 on net 'e1'" in p for p in check.problems), check.problems
+    assert any("XR1 (rppd) terminal 2 on net 'e3'" in p for p in check.problems), check.problems
+
+
+def test_terminal_reaching_only_a_port_passes(tmp_path):
+    check = mini(tmp_path, "e1", "e2", extra="Rext_2 e2 VSS 1.0\n")
+    assert check.ok, check.problems
+
+
+# ----------------------------------------------------------------------------------------------
+# inputs the gate can't use
+# ----------------------------------------------------------------------------------------------
+
+def test_schematic_unknown_device_names_file_and_line(tmp_path):
+    bad = tmp_path / "bad.cdl"
+    bad.write_text(".subckt pextest VDD B VSS\nM1 VDD VDD B sub! nokit_nmos w=2u l=1u\n.ends\n")
+    check = pex.check_rc_netlist(FIXTURE, CELL, bad)
+    assert not check.ok and check.problems[0].startswith(f"{bad}:2: device 'M1' names no kit model")
+
+
+def test_missing_layout_fails_without_running(tmp_path):
+    result = pex.extract_rc(tmp_path / "none.gds", CELL, SCHEMATIC, tmp_path / "run", timeout_s=60)
+    assert not result.ok and result.problems == [f"{tmp_path / 'none.gds'}: layout not found"]
+    assert "FAIL" in result.report_path.read_text()
+
+
+def test_deck_without_emwind_lines_is_refused(tmp_path):
+    src = tmp_path / "deck"
+    (src / "rule_decks").mkdir(parents=True)
+    (src / "rule_decks" / "bjt_connections.lvs").write_text("connect(npn13G2_e_pin, cont_drw)\n")
+    with pytest.raises(pex.PexError, match="expected the lines"):
+        pex.patch_kpex_deck(src, tmp_path / "copy")
+
+
+def test_no_python312_gives_a_clear_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    monkeypatch.delenv("PYENV_ROOT", raising=False)
+    with pytest.raises(pex.PexError, match="python3.12 is not on PATH"):
+        pex.ensure_kpex(venv=tmp_path / "venv")
