@@ -1,0 +1,34 @@
+"""Planting deliberate test bugs: copy repository files into a scratch folder and
+apply one patch of tests/faults/ to the copy (never to the repository).
+
+A fault patch is a git-style diff with repository-relative paths whose first
+line is a comment saying it is a deliberate test bug.
+"""
+
+from __future__ import annotations
+
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parent.parent
+FAULTS = REPO / "tests" / "faults"
+
+
+def apply_fault(name: str, files: list[str], tmp_path: Path) -> Path:
+    """Copy ``files`` (repo-relative) under tmp_path/copy, apply tests/faults/<name>
+    there, and return the copy's root.  Fails if the patch does not apply."""
+    root = tmp_path / "copy"
+    for rel in files:
+        (root / rel).parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(REPO / rel, root / rel)
+    patch = FAULTS / name
+    first = patch.read_text().splitlines()[0].lower()
+    assert first.startswith("# deliberate test bug"), f"{patch}: first line must say 'deliberate test bug'"
+    # GIT_CEILING_DIRECTORIES: apply to the copy, never to a repository above it
+    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))
+    run = subprocess.run(["git", "apply", "--unidiff-zero", str(patch)], cwd=root,
+                         capture_output=True, text=True, env=env)
+    assert run.returncode == 0, f"git apply {patch} failed: {run.stderr}"
+    return root
