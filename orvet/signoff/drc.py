@@ -1,0 +1,332 @@
+"""DRC sign-off gate: the kit's full KLayout DRC deck, judged from its .lyrdb.
+
+Runs `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py`
+with `--run_mode=deep --no_density` and nothing else switched off: the main
+deck, the extra "maximal" deck (no --disable_extra_rules), the recommended
+rules and the offgrid/angle/forbidden/pin tables all run. Density and fill
+rules are left out because they fire on any unfilled block; they belong to a
+finished tile. Antenna rules (--antenna, off by default in the kit script)
+are not run here.
+
+The verdict never comes from the exit code (1 on any violation and also on a
+crash). It comes from the merged results database `<gds>_<top>_full.lyrdb`:
+every category's items are counted and the gate passes only with zero items,
+a non-empty category list, every rule name of the maximal deck present, and
+the completion line of both decks in their logs. A missing, truncated or
+unparsable database, a crash or a time-out is a FAIL.
+"""
+
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import signal
+import subprocess
+import time
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass, field
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+DRC_REL = Path("libs.tech/klayout/tech/drc")
+DEFAULT_TIMEOUT_S = 900.0
+
+# Completion lines the two decks write at their very end (kit deck source:
+# ihp-sg13g2.drc and rule_decks/sg13g2_maximal.drc). Both must be present.
+MAIN_DONE_RE = re.compile(r"KLayout DRC run for tables 'main' completed")
+MAXIMAL_DONE_RE = re.compile(r"KLayout DRC run for maximum ruleSet completed")
+
+
+class SignoffInputError(Exception):
+    """Bad or missing input to a sign-off gate (names the file, and line when known)."""
+
+
+@dataclass
+class ToolRun:
+    cmd: list[str]
+    returncode: int | None
+    wall_s: float
+    timed_out: bool
+    stdout_path: Path
+
+
+@dataclass
+class DrcResult:
+    passed: bool
+    gds: Path
+    topcell: str
+    run_dir: Path
+    lyrdb: Path | None
+    report: Path
+    wall_s: float
+    exit_code: int | None
+    counts: dict[str, int] = field(default_factory=dict)  # rule -> items, rules with items only
+    descriptions: dict[str, str] = field(default_factory=dict)
+    n_categories: int = 0
+    n_items: int = 0
+    reasons: list[str] = field(default_factory=list)  # why it failed; empty on a pass
+
+    @property
+    def violated_rules(self) -> list[str]:
+        return sorted(self.counts)
+
+
+# --------------------------------------------------------------------------
+# running the kit's scripts
+
+
+def kit_environment() -> tuple[dict[str, str], Path, str]:
+    """Environment for the kit's scripts, PDK_ROOT and the Python that has klayout.
+
+    Raises SignoffInputError when PDK_ROOT or PYTHON_EXE is unset or wrong.
+    """
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not (Path(pdk_root) / KIT).is_dir():
+        raise SignoffInputError(f"PDK_ROOT must point at a folder holding {KIT} (got {pdk_root!r})")
+    py = os.environ.get("PYTHON_EXE")
+    if not py or not shutil.which(py):
+        raise SignoffInputError(
+            f"PYTHON_EXE must name a Python that imports klayout (got {py!r})"
+        )
+    env = dict(os.environ)
+    env["PDK_ROOT"] = pdk_root
+    # The machine default PDK names another kit; the kit scripts read PDK.
+    env["PDK"] = KIT
+    env.setdefault("KLAYOUT_PATH", str(Path(pdk_root) / KIT / "libs.tech/klayout"))
+    return env, Path(pdk_root), py
+
+
+def run_kit_tool(cmd: list[str], cwd: Path, env: dict[str, str], log_path: Path,
+                 timeout_s: float) -> ToolRun:
+    """Run one tool in its own process group; on time-out end that group only."""
+    t0 = time.monotonic()
+    with open(log_path, "w") as out:
+        proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT,
+                                start_new_session=True)
+        try:
+            rc = proc.wait(timeout=timeout_s)
+            timed_out = False
+        except subprocess.TimeoutExpired:
+            timed_out = True
+            try:
+                os.killpg(proc.pid, signal.SIGTERM)
+                proc.wait(timeout=10)
+            except (subprocess.TimeoutExpired, ProcessLookupError):
+                try:
+                    os.killpg(proc.pid, signal.SIGKILL)
+                except ProcessLookupError:
+                    pass
+                proc.wait()
+            rc = None
+    return ToolRun(cmd=cmd, returncode=rc, wall_s=time.monotonic() - t0, timed_out=timed_out,
+                   stdout_path=log_path)
+
+
+def build_layout(script: str | os.PathLike, gds: str | os.PathLike,
+                 timeout_s: float = 300.0, **defines: str) -> Path:
+    """Run a KLayout Python layout script (`klayout -zz -r SCRIPT -rd out=GDS`).
+
+    SG13_dev PCells load through KLAYOUT_PATH (set from PDK_ROOT when unset).
+    Raises SignoffInputError, naming the script and its log, when the script
+    fails, times out or writes no GDS.
+    """
+    script, gds = Path(script).resolve(), Path(gds).resolve()
+    if not script.is_file():
+        raise SignoffInputError(f"{script}: layout script missing")
+    env, _, _ = kit_environment()
+    klayout = shutil.which("klayout", path=env.get("PATH"))
+    if klayout is None:
+        raise SignoffInputError("klayout is not on PATH")
+    gds.parent.mkdir(parents=True, exist_ok=True)
+    if gds.exists():
+        gds.unlink()
+    cmd = [klayout, "-zz", "-r", str(script), "-rd", f"out={gds}"]
+    for key, value in defines.items():
+        cmd += ["-rd", f"{key}={value}"]
+    log = gds.with_suffix(".layout.log")
+    run = run_kit_tool(cmd, gds.parent, env, log, timeout_s)
+    if run.timed_out:
+        raise SignoffInputError(f"{script}: layout script timed out after {timeout_s:.0f} s ({log})")
+    if run.returncode != 0 or not gds.is_file() or gds.stat().st_size == 0:
+        raise SignoffInputError(
+            f"{script}: layout script failed (exit {run.returncode}, GDS written: "
+            f"{gds.is_file()}); see {log}")
+    return gds
+
+
+# --------------------------------------------------------------------------
+# reading the results database
+
+
+@dataclass
+class Lyrdb:
+    categories: dict[str, str]  # full name -> description
+    counts: dict[str, int]  # full name -> number of items (all categories, zeros included)
+    n_items: int
+    top_cell: str | None
+
+
+def _collect_categories(parent: ET.Element, prefix: str, out: dict[str, str]) -> None:
+    for cat in parent.findall("category"):
+        name = cat.findtext("name")
+        if name is None or not name.strip():
+            raise SignoffInputError("category without a name")
+        full = f"{prefix}{name.strip()}"
+        out[full] = (cat.findtext("description") or "").strip()
+        sub = cat.find("categories")
+        if sub is not None:
+            _collect_categories(sub, full + ".", out)
+
+
+def read_lyrdb(path: Path) -> Lyrdb:
+    """Parse a KLayout report database; raise SignoffInputError if it is unusable."""
+    path = Path(path)
+    if not path.is_file():
+        raise SignoffInputError(f"{path}: results database missing")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as exc:
+        line = exc.position[0] if exc.position else "?"
+        raise SignoffInputError(f"{path}:{line}: results database is not valid XML ({exc})") from exc
+    if root.tag != "report-database":
+        raise SignoffInputError(f"{path}:1: root element is <{root.tag}>, not <report-database>")
+    cats_el = root.find("categories")
+    if cats_el is None:
+        raise SignoffInputError(f"{path}: no <categories> list")
+    categories: dict[str, str] = {}
+    try:
+        _collect_categories(cats_el, "", categories)
+    except SignoffInputError as exc:
+        raise SignoffInputError(f"{path}: {exc}") from exc
+    if not categories:
+        raise SignoffInputError(f"{path}: the category list is empty")
+    items_el = root.find("items")
+    if items_el is None:
+        raise SignoffInputError(f"{path}: no <items> list")
+    counts = {name: 0 for name in categories}
+    n_items = 0
+    for i, item in enumerate(items_el.findall("item")):
+        ref = item.findtext("category")
+        if ref is None:
+            raise SignoffInputError(f"{path}: item {i} names no category")
+        # Item categories are written quoted ('M1.b'), dotted for sub-categories.
+        name = ".".join(part.strip().strip("'\"") for part in ref.strip().split("'.'"))
+        name = name.strip("'\"")
+        if name not in counts:
+            raise SignoffInputError(f"{path}: item {i} names unknown category {ref!r}")
+        counts[name] += 1
+        n_items += 1
+    return Lyrdb(categories=categories, counts=counts, n_items=n_items,
+                 top_cell=root.findtext("top-cell"))
+
+
+def maximal_rule_names(pdk_root: Path) -> set[str]:
+    """Rule names the maximal deck writes (literal output("NAME", ...) calls)."""
+    deck = pdk_root / KIT / DRC_REL / "rule_decks" / "sg13g2_maximal.drc"
+    text = deck.read_text()
+    return set(re.findall(r'\.output\("([^"]+)"', text))
+
+
+# --------------------------------------------------------------------------
+# the gate
+
+
+def judge_drc_run(run_dir: Path, gds: Path, topcell: str, pdk_root: Path,
+                  lyrdb_path: Path | None = None) -> tuple[Lyrdb | None, list[str]]:
+    """Read a finished run folder; return the database and the reasons to fail."""
+    reasons: list[str] = []
+    stem = Path(gds).stem
+    lyrdb_path = lyrdb_path or run_dir / f"{stem}_{topcell}_full.lyrdb"
+    for deck, pattern in (("main", MAIN_DONE_RE), ("sg13g2_maximal", MAXIMAL_DONE_RE)):
+        log = run_dir / f"{stem}_{topcell}_{deck}.log"
+        if not log.is_file():
+            reasons.append(f"{log}: deck log missing (the {deck} deck did not run)")
+        elif not pattern.search(log.read_text(errors="replace")):
+            reasons.append(f"{log}: no completion line, the {deck} deck did not finish")
+    db: Lyrdb | None = None
+    try:
+        db = read_lyrdb(lyrdb_path)
+    except SignoffInputError as exc:
+        reasons.append(str(exc))
+    if db is not None:
+        if db.top_cell != topcell:
+            reasons.append(f"{lyrdb_path}: top cell is {db.top_cell!r}, expected {topcell!r}")
+        missing = sorted(maximal_rule_names(pdk_root) - set(db.categories))
+        if missing:
+            reasons.append(
+                f"{lyrdb_path}: {len(missing)} rules of the maximal deck absent "
+                f"(e.g. {', '.join(missing[:5])}): that deck's results were not merged"
+            )
+        for rule, n in sorted(db.counts.items()):
+            if n:
+                reasons.append(f"{rule}: {n} violation(s): {db.categories.get(rule, '')}")
+    return db, reasons
+
+
+def run_drc(gds: str | os.PathLike, topcell: str, run_dir: str | os.PathLike,
+            timeout_s: float = DEFAULT_TIMEOUT_S) -> DrcResult:
+    """Run the kit's full DRC deck on `topcell` of `gds` in `run_dir` and judge it.
+
+    The run folder is emptied first so an old database can never be read.
+    Returns a DrcResult; result.passed is True only with zero items in a
+    complete database. A text report is written to run_dir/drc_report.txt.
+    """
+    gds = Path(gds).resolve()
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    report = run_dir / "drc_report.txt"
+    result = DrcResult(passed=False, gds=gds, topcell=topcell, run_dir=run_dir, lyrdb=None,
+                       report=report, wall_s=0.0, exit_code=None)
+    try:
+        if not gds.is_file() or gds.stat().st_size == 0:
+            raise SignoffInputError(f"{gds}: layout missing or empty")
+        env, pdk_root, py = kit_environment()
+    except SignoffInputError as exc:
+        result.reasons.append(str(exc))
+        write_drc_report(result)
+        return result
+
+    script = pdk_root / KIT / DRC_REL / "run_drc.py"
+    cmd = [py, str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
+           "--run_mode=deep", "--no_density"]
+    run = run_kit_tool(cmd, run_dir, env, run_dir / "run_drc.stdout", timeout_s)
+    result.wall_s = run.wall_s
+    result.exit_code = run.returncode
+    if run.timed_out:
+        result.reasons.append(f"DRC timed out after {timeout_s:.0f} s (run ended, no verdict)")
+    db, reasons = judge_drc_run(run_dir, gds, topcell, pdk_root)
+    result.reasons.extend(reasons)
+    if db is not None:
+        result.lyrdb = run_dir / f"{gds.stem}_{topcell}_full.lyrdb"
+        result.n_categories = len(db.categories)
+        result.n_items = db.n_items
+        result.counts = {k: v for k, v in db.counts.items() if v}
+        result.descriptions = {k: db.categories[k] for k in result.counts}
+    result.passed = not result.reasons and db is not None
+    write_drc_report(result)
+    return result
+
+
+def write_drc_report(result: DrcResult) -> None:
+    lines = [
+        f"DRC sign-off: {'PASS' if result.passed else 'FAIL'}",
+        f"layout: {result.gds}",
+        f"top cell: {result.topcell}",
+        "deck: kit run_drc.py, full deck (main + maximal, recommended rules on), run_mode=deep",
+        "not run: density and fill rules (--no_density; they belong to a finished, filled tile),",
+        "         antenna rules (kit switch --antenna, off).",
+        f"wall time: {result.wall_s:.1f} s; kit exit code {result.exit_code} (not used for the verdict)",
+        f"results database: {result.lyrdb}",
+        f"categories checked: {result.n_categories}; items: {result.n_items}",
+    ]
+    if result.counts:
+        lines.append("violations per rule:")
+        for rule in sorted(result.counts):
+            lines.append(f"  {rule}: {result.counts[rule]}  {result.descriptions.get(rule, '')}")
+    if result.reasons:
+        lines.append("reasons for FAIL:")
+        lines.extend(f"  - {r}" for r in result.reasons)
+    result.report.write_text("\n".join(lines) + "\n")
