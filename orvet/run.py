@@ -311,6 +311,12 @@ def read_parameter_runs(ds: Datasheet, pname: str, param_dir: Path) -> list[RunR
 
 def _run_cace(ds: Datasheet, jobs: int, deadline: float, work: Path, env: dict, log) -> dict:
     work.mkdir(parents=True, exist_ok=True)
+    # CACE 2.13.0 hangs when ngspice is missing: the simulation thread dies on
+    # FileNotFoundError still holding its job slot, and the other simulations
+    # wait for that slot for ever.  So the tools are looked for first.
+    for tool in ("xschem", "ngspice"):
+        if shutil.which(tool, path=env.get("PATH")) is None:
+            raise _CaceUnusable(f"{tool} not found on PATH (CACE 2.13.0 would hang without it)")
     probe = run_tool([sys.executable, "-c", "import cace, tkinter"], work, env, deadline, work / "import")
     if probe.returncode != 0:
         last = (probe.stderr or "").strip().splitlines()[-1:] or ["no message"]

@@ -1,0 +1,136 @@
+"""orvet.datasheet: loading a CACE 5.2 datasheet, its errors (file and line),
+and the condition expansion that must match CACE 2.13.0's."""
+
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from orvet.datasheet import (Condition, DatasheetError, load_datasheet, template_conditions,
+                             to_si)
+
+REPO = Path(__file__).resolve().parents[1]
+RUN_CASES = REPO / "tests" / "cases" / "run"
+DS_CASES = REPO / "tests" / "cases" / "datasheet"
+MARK = "<- error expected"
+
+DAMAGED = sorted(p.name for p in DS_CASES.glob("*.yaml"))
+
+
+def test_damaged_cases_present():
+    # The parametrised test below must not silently shrink to nothing.
+    assert len(DAMAGED) >= 8, DAMAGED
+
+
+@pytest.mark.parametrize("name", DAMAGED)
+def test_damaged_datasheet_names_file_and_line(name):
+    path = DS_CASES / name
+    lines = [i for i, line in enumerate(path.read_text().splitlines(), 1) if MARK in line
+             and not line.lstrip().startswith("#")]
+    assert len(lines) == 1, f"{name}: one marked line expected"
+    with pytest.raises(DatasheetError) as e:
+        load_datasheet(path)
+    msg = str(e.value)
+    assert re.match(rf"^{re.escape(str(path.resolve()))}:{lines[0]}(:\d+)?: ", msg), msg
+
+
+def test_missing_file_names_the_file(tmp_path):
+    with pytest.raises(DatasheetError, match=re.escape(str(tmp_path / "none.yaml"))):
+        load_datasheet(tmp_path / "none.yaml")
+
+
+def test_wrong_kit_is_refused_with_its_name():
+    with pytest.raises(DatasheetError, match="nokit"):
+        load_datasheet(DS_CASES / "wrong_pdk.yaml")
+
+
+def test_good_datasheet_loads():
+    ds = load_datasheet(RUN_CASES / "divider.yaml")
+    assert ds.name == "divider_core" and ds.pdk == "ihp-sg13g2"
+    assert list(ds.parameters) == ["vout", "tc"]
+    assert ds.parameters["tc"].variables == ["vref", "idd"]
+    assert {r: (s.row, s.unit, s.method) for r, s in ds.results.items()} == {
+        "vref": ("R1", "V", "value"), "tc": ("R2", "ppm/C", "tc_box"), "idd": ("R3", "uA", "value")}
+    assert ds.results["tc"].range == (-40.0, 125.0)
+
+
+def test_expansion_follows_cace_order():
+    """First condition in the bench varies fastest (CACE's generate_condition_sets);
+    the bench uses vdd, corner, DUT_path, temperature, seed, simpath, filename, N in
+    that order.  test_run checks the same expansion against CACE's own run folders."""
+    ds = load_datasheet(RUN_CASES / "divider.yaml")
+    pts = ds.expand("tc")
+    assert [(p.conditions["corner"], p.conditions["temperature"]) for p in pts] == [
+        ("mos_tt", "-40"), ("mos_ff", "-40"), ("mos_tt", "27"), ("mos_ff", "27"),
+        ("mos_tt", "125"), ("mos_ff", "125")]
+    assert [str(p.reldir) for p in pts] == [f"run_{i}" for i in range(6)]
+    assert all(p.conditions["vdd"] == "1.2" and p.conditions["seed"] == "12345" for p in pts)
+    # Reserved names are conditions with no datasheet value; the runner fills them.
+    assert pts[0].conditions["simpath"] is None and pts[0].conditions["N"] is None
+    assert [p.conditions["temperature"] for p in ds.expand("vout")] == ["27"]
+
+
+def test_bgr_core_datasheet_expands_to_25_runs():
+    ds = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
+    assert len(ds.expand("vref")) == 1
+    pts = ds.expand("tc")
+    assert len(pts) == 24
+    assert {p.conditions["corner"] for p in pts} == {"mos_tt", "mos_ss", "mos_ff"}
+    assert sorted({int(p.conditions["temperature"]) for p in pts}) == [-40, -20, 0, 27, 50, 75, 100, 125]
+    assert {(p.conditions["hbt"], p.conditions["res"], p.conditions["cap"]) for p in pts} == {
+        ("hbt_typ", "res_typ", "cap_typ")}
+    assert [str(p.reldir) for p in pts][:2] == ["run_00", "run_01"]
+    assert {r.row for r in ds.results.values()} == {"R1", "R2", "R3"}
+
+
+def test_collate_expansion(tmp_path):
+    """collate: one run folder per condition set, one sub-folder per collated value."""
+    text = (RUN_CASES / "divider.yaml").read_text()
+    text = text.replace("root: .\n", f"root: {RUN_CASES}\n")
+    text = text.replace("        template: tb_divider_tran.sch\n        variables: [vref, idd]",
+                        "        template: tb_divider_tran.sch\n        collate: temperature\n"
+                        "        variables: [vref, idd]")
+    p = tmp_path / "collate.yaml"
+    p.write_text(text)
+    pts = load_datasheet(p).expand("tc")
+    assert [str(x.reldir) for x in pts] == ["run_0/run_0", "run_0/run_1", "run_0/run_2",
+                                           "run_1/run_0", "run_1/run_1", "run_1/run_2"]
+    assert [x.conditions["temperature"] for x in pts[:3]] == [-40, 27, 125]  # raw, as CACE
+    assert {x.index for x in pts[:3]} == {0}
+
+
+def test_collate_on_unused_condition_fails(tmp_path):
+    text = (RUN_CASES / "divider.yaml").read_text().replace("root: .\n", f"root: {RUN_CASES}\n")
+    text = text.replace("        template: tb_divider_tran.sch\n        variables: [vref, idd]",
+                        "        template: tb_divider_tran.sch\n        collate: iterations\n"
+                        "        variables: [vref, idd]")
+    p = tmp_path / "collate.yaml"
+    p.write_text(text)
+    with pytest.raises(DatasheetError, match=rf"{re.escape(str(p))}:\d+: .*iterations"):
+        load_datasheet(p)
+
+
+@pytest.mark.parametrize("unit,value,expected", [
+    ("V", 1.2, "1.2"), ("°C", -40, "-40"), ("C", 27, "27"), ("", "mos_tt", "mos_tt"),
+    ("uA", 20, "1.9999999999999998e-05"), ("mV", 5, "0.005"), ("kohm", 2, "2000.0"),
+])
+def test_unit_scaling_as_cace(unit, value, expected):
+    # Expected strings are what CACE 2.13.0's spice_unit_convert returns for these.
+    assert to_si(unit, value) == expected
+
+
+def test_condition_values():
+    assert Condition("t", {"enumerate": [1, 2]}).values() == [1, 2]
+    assert Condition("t", {"minimum": 0, "typical": 1, "maximum": 2}).values() == [0, 1, 2]
+    assert Condition("t", {"typical": 27, "step": "linear", "minimum": 0, "maximum": 20,
+                           "stepsize": 10}).values() == [27, 0.0, 10.0, 20.0]
+    assert Condition("t", {}).values() == []
+
+
+def test_template_conditions_order_and_defaults():
+    text = "a CACE\\{x\\} b CACE\\{y=3\\} CACE\\{x\\} CACE\\{z|maximum\\} CACE\\{v[2]\\}"
+    conds = template_conditions(text)
+    assert list(conds) == ["x", "y", "z", "v"]
+    assert conds["y"].spec == {"typical": "3"} and conds["x"].spec == {}
