@@ -193,12 +193,13 @@ R1 E VSS 1k $SUB=sub! $[rppd] w=1u l=10u b=0 m=1
 """
 
 
-def mini(tmp_path: Path, emitter_side: str, resistor_side: str, extra: str = "") -> pex.RcCheck:
+def mini(tmp_path: Path, emitter_side: str, resistor_side: str, extra: str = "",
+         r_sizes: str = "w=1e-06 l=1e-05 b=0") -> pex.RcCheck:
     (tmp_path / "mini.cdl").write_text(MINI_SCHEMATIC)
     (tmp_path / "mini_rc.spice").write_text(f"""* hand-written case
 .subckt mini A VSS sub!
 XQ1 A A {emitter_side} sub! npn13G2 Nx=1
-XR1 VSS {resistor_side} sub! rppd w=1e-06 l=1e-05 b=0 m=1
+XR1 VSS {resistor_side} sub! rppd {r_sizes} m=1
 Rext_1 e1 e2 1.5
 Cext_1 e1 sub! 0.1f
 {extra}.ends mini
@@ -221,6 +222,36 @@ def test_terminal_reaching_only_a_capacitor_fails(tmp_path):
 def test_terminal_reaching_only_a_port_passes(tmp_path):
     check = mini(tmp_path, "e1", "e2", extra="Rext_2 e2 VSS 1.0\n")
     assert check.ok, check.problems
+
+
+# ----------------------------------------------------------------------------------------------
+# the size rule at its limit (relative tolerance pex.SIZE_RTOL = 1e-3)
+# ----------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("r_sizes, ok", [
+    ("w=1e-06 l=1.0009e-05 b=0", True),
+    ("w=1e-06 l=1.0011e-05 b=0", False),
+    ("w=1e-06 l=0.9991e-05 b=0", True),
+    ("w=1e-06 l=0.9989e-05 b=0", False),
+    ("w=1e-06 l=1e-05 b=1", False),
+])
+def test_resistor_size_at_the_tolerance(tmp_path, r_sizes, ok):
+    check = mini(tmp_path, "e1", "e2", r_sizes=r_sizes)
+    assert check.ok == ok, check.problems
+    if not ok:
+        assert check.problems == [check.problems[0]] and check.problems[0].startswith(
+            "device sizes rppd (relative tolerance 0.001): schematic only rppd(w=1e-06 l=1e-05 b=0) x1;"), check.problems
+
+
+def test_mos_fingers_compare_per_finger(tmp_path):
+    """A schematic ng=2 w=2u device equals two extracted 1u fingers, not two 2u ones."""
+    (tmp_path / "m.cdl").write_text(".subckt m D G S\nM1 D G S sub! sg13_lv_nmos w=2u l=1u ng=2 m=1\n.ends\n")
+    for w, ok in (("1e-06", True), ("2e-06", False)):
+        (tmp_path / "m_rc.spice").write_text(
+            f".subckt m D G S sub!\nXM1 D G S sub! sg13_lv_nmos w={w} l=1e-06\n"
+            f"XM2 D G S sub! sg13_lv_nmos w={w} l=1e-06\nRext_1 D G 1.0\nCext_1 D sub! 1f\n.ends m\n")
+        check = pex.check_rc_netlist(tmp_path / "m_rc.spice", "m", tmp_path / "m.cdl")
+        assert check.ok == ok, (w, check.problems)
 
 
 # ----------------------------------------------------------------------------------------------

@@ -13,8 +13,9 @@ Flow (see extract_rc):
   5. check_rc_netlist(): our own reading of the converted netlist: every device terminal
      reaches another device's terminal or a port through the resistor network (a floating
      npn emitter simulates without an error, so only this check catches it), device counts
-     by kit model equal the schematic's, and any line it can't read is a failure naming the
-     file and line.
+     by kit model equal the schematic's, so do the device sizes (MOS w per finger and l,
+     resistor w, l and bends, cap_cmim sides; relative tolerance SIZE_RTOL), and any line it
+     can't read is a failure naming the file and line.
 
 Command line: python -m orvet.signoff.pex GDS CELL SCHEMATIC RUN_DIR [--timeout S]
 (exit 0 only when the extraction ran and every check passed).
@@ -275,8 +276,57 @@ def _device_units(model: str, params: dict[str, str], where: str) -> float:
     return units
 
 
+SIZE_RTOL = 1e-3
+_SIZED = {**{m: ("w", "l") for m in MOS_MODELS}, "rppd": ("w", "l", "b"), "rsil": ("w", "l", "b"),
+          "rhigh": ("w", "l", "b"), "cap_cmim": ("w", "l")}
+
+
+def _device_key(model: str, params: dict[str, str], where: str) -> tuple[str, tuple[float, ...]]:
+    """(model, sizes) of one device unit: MOS w per finger and l; resistor w, l, bends b;
+    cap_cmim its two sides in increasing order (the deck may swap w and l); other models
+    are only counted."""
+    names = _SIZED.get(model)
+    if names is None:
+        return model, ()
+    values = []
+    for name in names:
+        if name == "b" and name not in params:
+            values.append(0.0)
+            continue
+        if name not in params:
+            raise PexError(f"{where}: {model} without its size parameter {name}")
+        try:
+            values.append(spice_number(params[name]))
+        except ValueError as exc:
+            raise PexError(f"{where}: {exc}")
+    if model in MOS_MODELS:
+        try:
+            values[0] /= spice_number(params.get("ng", "1"))
+        except ValueError as exc:
+            raise PexError(f"{where}: {exc}")
+    if model == "cap_cmim":
+        values.sort()
+    return model, tuple(float(f"{v:.9g}") for v in values)
+
+
+def _format_key(key: tuple[str, tuple[float, ...]]) -> str:
+    model, sizes = key
+    names = _SIZED.get(model, ())
+    if model == "cap_cmim":
+        names = ("side", "side")
+    return model + "(" + " ".join(f"{n}={v:.6g}" for n, v in zip(names, sizes)) + ")"
+
+
+def by_model(devices: collections.Counter) -> collections.Counter:
+    counts: collections.Counter = collections.Counter()
+    for (model, _), units in devices.items():
+        counts[model] += units
+    return counts
+
+
 def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Counter]:
-    """Ports and kit device units by model of `cell` in a SPICE/CDL netlist, sub-cells flattened.
+    """Ports of `cell` in a SPICE/CDL netlist and its kit device units keyed by (model, sizes)
+    (see _device_key), sub-cells flattened.
 
     Reads the LVS form (M/Q/R/C element letters, rppd model as $[rppd]) and the simulation
     form (X calls of the kit subcircuits) alike.
@@ -284,7 +334,7 @@ def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Cou
     path = Path(path)
     if not path.is_file():
         raise PexError(f"{path}: schematic netlist not found")
-    subckts: dict[str, tuple[list[str], list[tuple[str, float, str]]]] = {}
+    subckts: dict[str, tuple[list[str], list[tuple[object, float, str]]]] = {}
     current = None
     for number, line in _logical_lines(path):
         where = f"{path}:{number}"
@@ -313,7 +363,8 @@ def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Cou
                 break
         params = _params(tokens[1:])
         if model is not None:
-            subckts[current][1].append((model, _device_units(model, params, where), where))
+            subckts[current][1].append((_device_key(model, params, where),
+                                        _device_units(model, params, where), where))
         elif head[0] == "x":
             subckts[current][1].append(("@" + words[-1], _device_units("", params, where), where))
         else:
@@ -325,15 +376,15 @@ def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Cou
         if depth > 50:
             raise PexError(f"{path}: sub-cell calls nest deeper than 50 (a loop?) at {name}")
         counts: collections.Counter = collections.Counter()
-        for model, units, where in subckts[name][1]:
-            if model.startswith("@"):
-                sub = model[1:]
+        for key, units, where in subckts[name][1]:
+            if isinstance(key, str):
+                sub = key[1:]
                 if sub not in subckts:
                     raise PexError(f"{where}: calls '{sub}', which is neither a kit model nor a .subckt in the file")
-                for sub_model, sub_units in flatten(sub, depth + 1).items():
-                    counts[sub_model] += units * sub_units
+                for sub_key, sub_units in flatten(sub, depth + 1).items():
+                    counts[sub_key] += units * sub_units
             else:
-                counts[model] += units
+                counts[key] += units
         return counts
 
     return subckts[cell][0], flatten(cell, 0)
@@ -367,10 +418,13 @@ class RcNetlist:
         to_ground = sum(1 for a, b, _, _ in self.capacitors if a in ground or b in ground)
         return len(self.capacitors) - to_ground, to_ground
 
-    def device_counts(self) -> collections.Counter:
+    def device_units(self) -> collections.Counter:
+        """Device units keyed by (model, sizes), as schematic_devices counts them."""
         counts: collections.Counter = collections.Counter()
         for device in self.devices:
-            counts[device.model] += _device_units(device.model, device.params, f"{self.path}:{device.line}")
+            where = f"{self.path}:{device.line}"
+            counts[_device_key(device.model, device.params, where)] += \
+                _device_units(device.model, device.params, where)
         return counts
 
 
@@ -469,11 +523,42 @@ def dead_terminals(netlist: RcNetlist) -> list[str]:
 
 
 def count_mismatches(extracted: collections.Counter, schematic: collections.Counter) -> list[str]:
+    """Device units by model (the Counters keyed by (model, sizes)) that differ."""
+    extracted, schematic = by_model(extracted), by_model(schematic)
     problems = []
     for model in sorted(set(extracted) | set(schematic)):
         if abs(extracted.get(model, 0) - schematic.get(model, 0)) > 1e-9:
             problems.append(f"device count {model}: schematic {schematic.get(model, 0):g}, "
                             f"extracted {extracted.get(model, 0):g}")
+    return problems
+
+
+def size_mismatches(extracted: collections.Counter, schematic: collections.Counter,
+                    rtol: float = SIZE_RTOL) -> list[str]:
+    """Device units of a model whose sizes have no partner within rtol on the other side
+    (only for models whose counts agree: a count difference is already reported)."""
+    counts_x, counts_s = by_model(extracted), by_model(schematic)
+    left_x = {k: v for k, v in extracted.items() if k[1]}
+    left_s = {k: v for k, v in schematic.items() if k[1]}
+
+    def close(a: tuple[float, ...], b: tuple[float, ...]) -> bool:
+        return all(abs(x - y) <= rtol * max(abs(x), abs(y)) for x, y in zip(a, b))
+
+    for key_s in sorted(left_s):
+        for key_x in sorted(left_x):
+            if key_x[0] == key_s[0] and left_x[key_x] > 0 and left_s[key_s] > 0 and close(key_x[1], key_s[1]):
+                taken = min(left_x[key_x], left_s[key_s])
+                left_x[key_x] -= taken
+                left_s[key_s] -= taken
+    problems = []
+    for model in sorted({k[0] for k in left_s} | {k[0] for k in left_x}):
+        if abs(counts_x.get(model, 0) - counts_s.get(model, 0)) > 1e-9:
+            continue
+        only_s = [f"{_format_key(k)} x{v:g}" for k, v in sorted(left_s.items()) if k[0] == model and v > 1e-9]
+        only_x = [f"{_format_key(k)} x{v:g}" for k, v in sorted(left_x.items()) if k[0] == model and v > 1e-9]
+        if only_s or only_x:
+            problems.append(f"device sizes {model} (relative tolerance {rtol:g}): schematic only "
+                            f"{', '.join(only_s) or '-'}; extracted only {', '.join(only_x) or '-'}")
     return problems
 
 
@@ -502,10 +587,11 @@ def check_rc_netlist(netlist_path: Path, cell: str, schematic_netlist: Path) -> 
         problems.append(f"{netlist_path}: schematic ports {missing_ports} are not ports of the extraction "
                         f"{netlist.ports}")
     try:
-        extracted_counts = netlist.device_counts()
+        extracted_counts = netlist.device_units()
     except PexError as exc:
         return RcCheck(ok=False, problems=[str(exc)], netlist=netlist)
     problems += count_mismatches(extracted_counts, schematic_counts)
+    problems += size_mismatches(extracted_counts, schematic_counts)
     problems += dead_terminals(netlist)
     if not netlist.resistors:
         problems.append(f"{netlist_path}: no parasitic resistors (RC mode extracts wire resistance)")
@@ -513,8 +599,8 @@ def check_rc_netlist(netlist_path: Path, cell: str, schematic_netlist: Path) -> 
         problems.append(f"{netlist_path}: no parasitic capacitors")
     coupling, ground = netlist.cap_counts()
     return RcCheck(ok=not problems, problems=problems, netlist=netlist, n_res=len(netlist.resistors),
-                   n_cap_coupling=coupling, n_cap_ground=ground, devices=dict(extracted_counts),
-                   schematic_devices=dict(schematic_counts))
+                   n_cap_coupling=coupling, n_cap_ground=ground, devices=dict(by_model(extracted_counts)),
+                   schematic_devices=dict(by_model(schematic_counts)))
 
 
 # --------------------------------------------------------------------------------------
