@@ -91,8 +91,15 @@ LEFT_OUT = [
     "inductance",
     "ptap1/ntap1 lines carry no size, so the kit subcircuit's default R (262.8 ohm) applies",
     "MOS fingers come out as separate ng=1 devices (the deck runs without combining devices)",
-    "rppd ps=0 written by the deck is dropped, so the model default ps=0.18u (the PCell's) applies "
-    "(it only matters for bent resistors, b>0)",
+]
+
+# How the deck measures devices, as found by running it; printed with every report.
+NOTES = [
+    "rppd with bends (b>0): the deck's l is the length of the edge next to a contact plus w. "
+    "For the SG13_dev rppd PCell drawn with w=0.5u l=19u it reads 19.5u (b=1), 19.915u (b=4), "
+    "20.095u (b=13), 20.125u (b=19), 20.13u (b=20); the kit model then adds its own bend length, "
+    "so such a resistor simulates 2.6 % (b=1) to 5.7 % (b=20) above the schematic's value. The "
+    "size check compares l with the schematic and fails on the difference.",
 ]
 
 
@@ -111,7 +118,7 @@ def _python312() -> str:
     plain call fails, the installed 3.12.x versions that `pyenv versions --bare` lists
     are tried through PYENV_VERSION (3.12.1 first).
     """
-    probe = [ "-c", "import sys; print(sys.version_info[:2] == (3, 12)); print(sys.executable)"]
+    probe = ["-c", "import sys; print(sys.version_info[:2] == (3, 12)); print(sys.executable)"]
     attempts = [dict(os.environ)]
     pyenv = shutil.which("pyenv")
     if pyenv is None and os.environ.get("PYENV_ROOT"):
@@ -621,7 +628,7 @@ def convert_kpex_netlist(raw: Path, out: Path, cell: str, port_order: list[str])
     - node names: '\\' dropped, '$' -> '_' (a collision, case-insensitive as ngspice reads
       names, is an error);
     - devices: 'X$<n>' -> 'X<letter><n>' (M mos, Q npn/pnp, R resistor/tap, C cap, D diode),
-      the kit subcircuit call kept; rppd 'ps=0' dropped (see LEFT_OUT);
+      the kit subcircuit call and its parameters kept as kpex wrote them;
     - one element per line.
     """
     raw, out = Path(raw), Path(out)
@@ -681,8 +688,6 @@ def convert_kpex_netlist(raw: Path, out: Path, cell: str, port_order: list[str])
             name = f"X{letters[model]}{number_part}"
             nodes = [node(n, where) for n in words[:-1]]
             params = [t for t in tokens[1 + len(words):]]
-            if model == "rppd":
-                params = [p for p in params if p.lower() not in ("ps=0", "ps=0u")]
             body.append(" ".join([name, *nodes, words[-1], *params]))
             continue
         if head[0] in "rc":
@@ -869,7 +874,7 @@ def format_report(result: ExtractResult, gds: Path, schematic: Path, deck_patch:
                  f"{m} {result.devices.get(m, 0):g}/{result.schematic_devices.get(m, 0):g}"
                  for m in sorted(set(result.devices) | set(result.schematic_devices))),
              "times: " + ", ".join(f"{k} {v:.1f} s" for k, v in result.times_s.items()),
-             "left out:"] + [f"  - {item}" for item in LEFT_OUT]
+             "left out:"] + [f"  - {item}" for item in LEFT_OUT] + ["notes:"] + [f"  - {n}" for n in NOTES]
     if warnings:
         lines += ["kpex warnings of this run:"] + [f"  - {w}" for w in warnings]
     if result.problems:
