@@ -98,8 +98,9 @@ NOTES = [
     "rppd with bends (b>0): the deck's l is the length of the edge next to a contact plus w. "
     "For the SG13_dev rppd PCell drawn with w=0.5u l=19u it reads 19.5u (b=1), 19.915u (b=4), "
     "20.095u (b=13), 20.125u (b=19), 20.13u (b=20); the kit model then adds its own bend length, "
-    "so such a resistor simulates 2.6 % (b=1) to 5.7 % (b=20) above the schematic's value. The "
-    "size check compares l with the schematic and fails on the difference.",
+    "so such a resistor simulates above the schematic's value (ngspice, res_typ, 27 C: +2.6 % at b=1, "
+    "+4.7 % at b=4, +5.7 % at b=20). The size check compares l with the schematic and fails on the "
+    "difference.",
 ]
 
 
