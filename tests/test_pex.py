@@ -169,6 +169,14 @@ def test_emitter_floating_is_the_only_problem(tmp_path):
     assert len(check.problems) == 1 and "E_float" in check.problems[0], check.problems
 
 
+def test_port_order_differs_from_schematic_fails(tmp_path):
+    swapped = tmp_path / "pextest_rc.spice"
+    swapped.write_text(FIXTURE.read_text().replace(".subckt pextest VDD B VSS sub!", ".subckt pextest B VDD VSS sub!"))
+    check = pex.check_rc_netlist(swapped, CELL, SCHEMATIC)
+    assert not check.ok and check.problems == [
+        f"{swapped}: port order ['B', 'VDD', 'VSS', 'sub!'] does not start with the schematic's ['VDD', 'B', 'VSS']"]
+
+
 def test_empty_netlist_fails(tmp_path):
     empty = tmp_path / "pextest_rc.spice"
     empty.write_text("")

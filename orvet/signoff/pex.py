@@ -594,6 +594,10 @@ def check_rc_netlist(netlist_path: Path, cell: str, schematic_netlist: Path) -> 
     if missing_ports:
         problems.append(f"{netlist_path}: schematic ports {missing_ports} are not ports of the extraction "
                         f"{netlist.ports}")
+    elif netlist.ports[:len(schematic_ports)] != schematic_ports:
+        # benches call the cell by position, so the order must be the schematic's
+        problems.append(f"{netlist_path}: port order {netlist.ports} does not start with the schematic's "
+                        f"{schematic_ports}")
     try:
         extracted_counts = netlist.device_units()
     except PexError as exc:
