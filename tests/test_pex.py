@@ -148,6 +148,8 @@ def test_clean_fixture_passes():
     ("pex_garbled_line.patch", r"pextest_rc\.spice:\d+: expected 'Rext_5 node node value'"),
     ("pex_output_cut_short.patch", r"pextest_rc\.spice: \.subckt pextest has no \.ends"),
     ("pex_output_missing.patch", r"pextest_rc\.spice: extracted netlist not found"),
+    ("pex_port_order_swapped.patch", r"pextest_rc\.spice: port order \['B', 'VDD', 'VSS', 'sub!'\] does not "
+                                     r"start with the schematic's \['VDD', 'B', 'VSS'\]"),
 ])
 def test_fault_fails(fault, message, tmp_path):
     damaged = apply_fault(fault, tmp_path)
@@ -167,14 +169,6 @@ def test_emitter_floating_is_the_only_problem(tmp_path):
     """The floating emitter passes every other check: only the dead-device check sees it."""
     check = pex.check_rc_netlist(apply_fault("pex_emitter_floating.patch", tmp_path), CELL, SCHEMATIC)
     assert len(check.problems) == 1 and "E_float" in check.problems[0], check.problems
-
-
-def test_port_order_differs_from_schematic_fails(tmp_path):
-    swapped = tmp_path / "pextest_rc.spice"
-    swapped.write_text(FIXTURE.read_text().replace(".subckt pextest VDD B VSS sub!", ".subckt pextest B VDD VSS sub!"))
-    check = pex.check_rc_netlist(swapped, CELL, SCHEMATIC)
-    assert not check.ok and check.problems == [
-        f"{swapped}: port order ['B', 'VDD', 'VSS', 'sub!'] does not start with the schematic's ['VDD', 'B', 'VSS']"]
 
 
 def test_empty_netlist_fails(tmp_path):

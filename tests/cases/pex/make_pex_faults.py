@@ -40,6 +40,11 @@ new = src[: idx("Rext_100 ")]
 patch("pex_output_cut_short.patch", ["deliberate test bug: the extracted netlist cut short in the resistor list, its .ends lost",
       "(as a run killed while writing leaves it). Reading the netlist must fail naming the file."], new)
 
+new = list(src); i = idx(".subckt pextest ")
+new[i] = ".subckt pextest B VDD VSS sub!\n"
+patch("pex_port_order_swapped.patch", ["deliberate test bug: ports VDD and B swapped in the extracted subcircuit line. A bench calls",
+      "the cell by position, so the port-order check must fail."], new)
+
 pathlib.Path("tests/faults/pex_output_missing.patch").write_text(
 """# deliberate test bug: the extracted netlist is not where the gate reads it (moved away, as
 # when the tool writes nothing or writes elsewhere). The check must fail naming the missing file.
