@@ -94,20 +94,20 @@ def test_deck_patch_applied(kpex_run):
     assert not any(l in pex.DECK_EMWIND_LINES for l in lines)
 
 
-def test_extracted_netlist_simulates_with_kit_models(kpex_run, tmp_path):
-    """op of the extracted cell in ngspice with the kit models: every npn carries current."""
-    result, _ = kpex_run
+def npn_op(netlist: Path, work: Path) -> dict[str, float]:
+    """ngspice op of `netlist` (the pextest subcircuit) with the kit models at 1.2 V: collector
+    and emitter current of each npn13G2, v(b) and i(vdd)."""
     env = kit_env()
-    shutil.copy(Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
-    npns = [d.name.lower() for d in pex.read_rc_netlist(result.netlist, CELL).devices if d.model == "npn13g2"]
+    shutil.copy(Path(env["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", work / ".spiceinit")
+    npns = [d.name.lower() for d in pex.read_rc_netlist(netlist, CELL).devices if d.model == "npn13g2"]
     assert len(npns) == 3
     prints = "\n".join(f"print @q.x1.{n}.qnpn13g2[ic] @q.x1.{n}.qnpn13g2[ie]" for n in npns)
-    (tmp_path / "tb.cir").write_text(f"""* op of the extracted pextest
+    (work / "tb.cir").write_text(f"""* op of the extracted pextest
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include {result.netlist}
+.include {netlist}
 X1 vdd b 0 0 {CELL}
 Vdd vdd 0 1.2
 .control
@@ -118,16 +118,35 @@ print v(b) i(vdd)
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=tmp_path, env=env, capture_output=True, text=True,
+    run = subprocess.run(["ngspice", "-b", "tb.cir"], cwd=work, env=env, capture_output=True, text=True,
                          timeout=120)
     out = run.stdout + run.stderr
     assert run.returncode == 0, out
     assert not re.search(r"^\s*error", out, re.I | re.M), out
     values = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\S+) = (\S+)$", out, re.M)}
+    result = {"v(b)": values["v(b)"], "i(vdd)": values["i(vdd)"]}
     for n in npns:
-        ic, ie = values[f"@q.x1.{n}.qnpn13g2[ic]"], values[f"@q.x1.{n}.qnpn13g2[ie]"]
-        assert 1e-7 < ic < 1e-3 and -1e-3 < ie < -1e-7, (n, ic, ie)
-    assert 0.5 < values["v(b)"] < 0.9
+        result[f"{n}.ic"] = values[f"@q.x1.{n}.qnpn13g2[ic]"]
+        result[f"{n}.ie"] = values[f"@q.x1.{n}.qnpn13g2[ie]"]
+    return result
+
+
+def test_extracted_netlist_simulates_with_kit_models(kpex_run, tmp_path):
+    """op of the fresh extraction in ngspice with the kit models: every npn carries current."""
+    result, _ = kpex_run
+    op = npn_op(result.netlist, tmp_path)
+    for n in ("xq9", "xq10", "xq11"):
+        assert 1e-7 < op[f"{n}.ic"] < 1e-3 and -1e-3 < op[f"{n}.ie"] < -1e-7, op
+    assert 0.5 < op["v(b)"] < 0.9, op
+
+
+def test_floating_emitter_simulates_silently(tmp_path):
+    """Why the dead-device check exists: ngspice runs the floating-emitter copy without an
+    error and simply reports no current in that npn."""
+    damaged = apply_fault("pex_emitter_floating.patch", tmp_path)
+    op = npn_op(damaged, tmp_path)
+    assert abs(op["xq10.ic"]) < 1e-12 and op["xq9.ic"] > 1e-7, op
+    assert not pex.check_rc_netlist(damaged, CELL, SCHEMATIC).ok
 
 
 # ----------------------------------------------------------------------------------------------
