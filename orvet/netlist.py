@@ -209,7 +209,8 @@ def netlist_schematic(sch: Path, out_dir: Path, name: str, env: dict, deadline: 
     text = target.read_text()
     missing = re.findall(r"([^ \t]+)[ \t]+IS MISSING", text)
     if missing:
-        raise BenchError(f"netlist of {sch} lacks subcircuit(s) {sorted(set(missing))}")
+        raise BenchError(f"netlist of {sch}: xschem marks {sorted(set(missing))} IS MISSING "
+                         "(a symbol or subcircuit it could not find)")
     for msg in (res.stderr or "").splitlines():
         if re.search(r"symbol.*not found|not found.*symbol|cannot open", msg, re.IGNORECASE):
             raise BenchError(f"xschem on {sch}: {msg.strip()}")

@@ -136,7 +136,7 @@ def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=Non
                 ran = "cace"
             except ToolTimeout as e:
                 raise RunError(f"time-out after {timeout_s:g} s on the CACE path: {e}") from e
-            except _CaceUnusable as e:
+            except (_CaceUnusable, BenchError) as e:
                 if path == "cace":
                     raise RunError(f"CACE path failed: {e}") from e
                 reasons.append(f"CACE path failed: {e}")

@@ -336,3 +336,8 @@ def test_build_results_refuses_a_short_sweep():
     runs = {"vout": _records(ds, "vout", v), "tc": _records(ds, "tc", v)}
     with pytest.raises(R.RunError, match="does not cover"):
         R.build_results(ds, runs, view="schematic", ran="ngspice", reason="r", command="c", commit="h")
+
+
+def test_bench_with_a_missing_symbol_fails(tmp_path):
+    with pytest.raises(R.RunError, match=r"xschem marks \['no_such_source'\] IS MISSING"):
+        _run(tmp_path, CASES / "divider_badsym.yaml", path="ngspice")
