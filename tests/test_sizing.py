@@ -35,6 +35,6 @@ def test_r3_one_size_up_is_caught(tmp_path):
 def test_schematic_without_r3_fails(tmp_path):
     sch = tmp_path / "bgr_core.sch"
     sch.write_text("\n".join(l for l in (REPO / "blocks/bgr/xschem/bgr_core.sch").read_text().splitlines()
-                             if "name=R3 " not in l))
+                             if "name=R3[" not in l))
     with pytest.raises(SZ.SizingError, match="R3"):
         SZ.schematic_resistors(sch)

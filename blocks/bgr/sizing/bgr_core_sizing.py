@@ -53,14 +53,21 @@ def rppd_ohms(w: float, l: float, b: int) -> float:
 
 
 def schematic_resistors(sch: Path = SCH) -> dict[str, float]:
-    """name -> ohms for every rppd instance drawn in the schematic."""
+    """name -> ohms for every rppd instance drawn in the schematic.  An instance
+    array ``name=R1A[20:0]`` is a series chain of 21 units (its pins carry the
+    chain's inner nets), so its resistance is 21 times the unit's."""
     out = {}
     for no, line in enumerate(sch.read_text().splitlines(), 1):
         if "sg13g2_pr/rppd.sym" not in line:
             continue
         attrs = dict(re.findall(r"(\w+)=(\S+)", line.split("{", 2)[-1].rstrip("}")))
         try:
-            out[attrs["name"]] = rppd_ohms(float(attrs["w"]), float(attrs["l"]), int(attrs["b"])) / float(attrs.get("m", 1))
+            name, count = attrs["name"], 1
+            m = re.fullmatch(r"(\w+)\[(\d+):(\d+)\]", name)
+            if m:
+                name, count = m.group(1), abs(int(m.group(2)) - int(m.group(3))) + 1
+            unit = rppd_ohms(float(attrs["w"]), float(attrs["l"]), int(attrs["b"])) / float(attrs.get("m", 1))
+            out[name] = count * unit
         except (KeyError, ValueError) as e:
             raise SizingError(f"{sch}:{no}: rppd instance without usable w/l/b ({e})")
     need = {"R1A", "R1B", "R2A", "R2B", "R3", "R4"}
