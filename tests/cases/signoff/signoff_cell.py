@@ -102,7 +102,7 @@ box(L_ACTIV, 4.90, -3.80, 5.90, -3.20)
 box(L_PSD, 4.75, -3.95, 6.05, -3.05)
 box(L_CONT, 5.07, -3.58, 5.23, -3.42)
 box(L_CONT, 5.57, -3.58, 5.73, -3.42)
-box(L_M1, 4.90, -3.81, 13.85, VSS_BUS_Y1)  # VSS bus
+box(L_M1, 1.90, -3.81, 13.85, VSS_BUS_Y1)  # VSS bus, from under the probe to the cap
 box(L_M1, 6.45, -3.20, 6.61, -0.50)  # nmos source strip down to the bus
 box(L_M5, 13.15, -3.81, 13.85, -2.10)  # bottom plate (Metal5) down to a via stack
 place("via_stack", {"b_layer": "Metal1", "t_layer": "Metal5"}, 13.5, -3.5)
