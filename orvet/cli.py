@@ -134,6 +134,7 @@ SUBCOMMANDS: dict[str, Subcommand] = {
     "unmet": cmd_unmet,
     "report": cmd_report,
     "run": lazy("orvet.run", "main", "run a CACE datasheet (CACE, or plain ngspice) and write results"),
+    "signoff": lazy("orvet.signoff.flow", "main", "layout, DRC, LVS and RC extraction of bgr_core"),
     "rawsweep": lazy("orvet.rawsweep", "main", "independent raw sweep of bgr_core; --compare a results file"),
 }
 

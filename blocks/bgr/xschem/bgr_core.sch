@@ -28,22 +28,22 @@ C {lab_pin.sym} 20 -680 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 -650 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {Core: Q1 (1 unit) at C; Q2..Q9 (8 units) behind R3 at D. Every resistor is a series chain of identical} -300 -545 0 0 0.3 0.3 {}
 T {straight rppd units, w=0.5u l=19u (R1A, R2A: 21; R1B, R2B: 14; R3: 5; R4: 20; RZ: 2), so ratios are integers} -300 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} -300 -420 0 0 {name=R1A[20:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -420 0 0 {name=R1A[20:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9903}
 C {lab_pin.sym} -300 -450 0 0 {name=l13 sig_type=std_logic lab=nc,r1a_[19:0]}
 C {lab_pin.sym} -300 -390 0 0 {name=l14 sig_type=std_logic lab=r1a_[19:0],na}
-C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=R1B[13:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 -300 0 0 {name=R1B[13:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9903}
 C {lab_pin.sym} -300 -330 0 0 {name=l15 sig_type=std_logic lab=na,r1b_[12:0]}
 C {lab_pin.sym} -300 -270 0 0 {name=l16 sig_type=std_logic lab=r1b_[12:0],VSS}
-C {sg13g2_pr/rppd.sym} -150 -420 0 0 {name=R2A[20:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -150 -420 0 0 {name=R2A[20:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9903}
 C {lab_pin.sym} -150 -450 0 0 {name=l17 sig_type=std_logic lab=nd,r2a_[19:0]}
 C {lab_pin.sym} -150 -390 0 0 {name=l18 sig_type=std_logic lab=r2a_[19:0],nb}
-C {sg13g2_pr/rppd.sym} -150 -300 0 0 {name=R2B[13:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -150 -300 0 0 {name=R2B[13:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9903}
 C {lab_pin.sym} -150 -330 0 0 {name=l19 sig_type=std_logic lab=nb,r2b_[12:0]}
 C {lab_pin.sym} -150 -270 0 0 {name=l20 sig_type=std_logic lab=r2b_[12:0],VSS}
-C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=R3[4:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -420 0 0 {name=R3[4:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9903}
 C {lab_pin.sym} 0 -450 0 0 {name=l21 sig_type=std_logic lab=nd,r3_[3:0]}
 C {lab_pin.sym} 0 -390 0 0 {name=l22 sig_type=std_logic lab=r3_[3:0],ne2}
-C {sg13g2_pr/rppd.sym} 150 -420 0 0 {name=R4[19:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 -420 0 0 {name=R4[19:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9903}
 C {lab_pin.sym} 150 -450 0 0 {name=l23 sig_type=std_logic lab=VREF,r4_[18:0]}
 C {lab_pin.sym} 150 -390 0 0 {name=l24 sig_type=std_logic lab=r4_[18:0],VSS}
 C {sg13g2_pr/npn13G2.sym} -300 -150 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 670 -650 0 1 {name=l88 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 800 -520 0 0 {name=CC model=cap_cmim w=15e-6 l=15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 800 -550 0 0 {name=l89 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 800 -490 0 0 {name=l90 sig_type=std_logic lab=xc}
-C {sg13g2_pr/rppd.sym} 800 -390 0 0 {name=RZ[1:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 -390 0 0 {name=RZ[1:0] w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9903}
 C {lab_pin.sym} 800 -420 0 0 {name=l91 sig_type=std_logic lab=xc,rz_[0:0]}
 C {lab_pin.sym} 800 -360 0 0 {name=l92 sig_type=std_logic lab=rz_[0:0],x}
 T {Bias chain for the second-stage load} 950 -760 0 0 0.3 0.3 {}
