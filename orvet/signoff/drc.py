@@ -97,6 +97,20 @@ def kit_environment() -> tuple[dict[str, str], Path, str]:
     return env, Path(pdk_root), py
 
 
+def fresh_run_dir(run_dir: Path, marker: str) -> None:
+    """Empty `run_dir` for a new run, so no old output can be read as new.
+
+    Only a folder that is empty or holds `marker` (the report an earlier run of
+    the same gate wrote) is removed; any other existing folder is refused.
+    """
+    if run_dir.exists():
+        if any(run_dir.iterdir()) and not (run_dir / marker).is_file():
+            raise SignoffInputError(
+                f"{run_dir}: exists and holds no {marker}; refusing to empty it for a run")
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+
+
 def run_kit_tool(cmd: list[str], cwd: Path, env: dict[str, str], log_path: Path,
                  timeout_s: float) -> ToolRun:
     """Run one tool in its own process group; on time-out end that group only."""
@@ -274,12 +288,13 @@ def run_drc(gds: str | os.PathLike, topcell: str, run_dir: str | os.PathLike,
     """
     gds = Path(gds).resolve()
     run_dir = Path(run_dir).resolve()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    fresh_run_dir(run_dir, "drc_report.txt")
     report = run_dir / "drc_report.txt"
     result = DrcResult(passed=False, gds=gds, topcell=topcell, run_dir=run_dir, lyrdb=None,
                        report=report, wall_s=0.0, exit_code=None)
+    result.reasons.append("run did not finish")
+    write_drc_report(result)  # until the run ends, the folder reads as a FAIL
+    result.reasons.clear()
     try:
         if not gds.is_file() or gds.stat().st_size == 0:
             raise SignoffInputError(f"{gds}: layout missing or empty")
@@ -330,3 +345,22 @@ def write_drc_report(result: DrcResult) -> None:
         lines.append("reasons for FAIL:")
         lines.extend(f"  - {r}" for r in result.reasons)
     result.report.write_text("\n".join(lines) + "\n")
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m orvet.signoff.drc GDS TOPCELL RUN_DIR`: exit 0 on PASS, 1 on FAIL."""
+    import argparse
+
+    ap = argparse.ArgumentParser(prog="python -m orvet.signoff.drc", description=main.__doc__)
+    ap.add_argument("gds")
+    ap.add_argument("topcell")
+    ap.add_argument("run_dir")
+    ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="seconds")
+    args = ap.parse_args(argv)
+    result = run_drc(args.gds, args.topcell, args.run_dir, timeout_s=args.timeout)
+    print(result.report.read_text(), end="")
+    return 0 if result.passed else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -54,7 +54,6 @@ from __future__ import annotations
 import json
 import os
 import re
-import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Iterable, Sequence
@@ -62,6 +61,7 @@ from typing import Iterable, Sequence
 from orvet.signoff.drc import (
     KIT,
     SignoffInputError,
+    fresh_run_dir,
     kit_environment,
     run_kit_tool,
 )
@@ -755,11 +755,12 @@ def run_lvs(gds: str | os.PathLike, cell: str, netlist: str | os.PathLike,
     gds = Path(gds).resolve()
     netlist_path = Path(netlist).resolve()
     run_dir = Path(run_dir).resolve()
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
+    fresh_run_dir(run_dir, "lvs_report.txt")
     result = LvsResult(passed=False, cell=cell, gds=gds, netlist=netlist_path, run_dir=run_dir,
                        report=run_dir / "lvs_report.txt")
+    result.reasons.append("run did not finish")
+    write_lvs_report(result)  # until the run ends, the folder reads as a FAIL
+    result.reasons.clear()
     wrap = cell + WRAP_SUFFIX
     try:
         if not gds.is_file() or gds.stat().st_size == 0:
@@ -863,3 +864,28 @@ def write_lvs_report(result: LvsResult) -> None:
         lines.append("reasons for FAIL:")
         lines.extend(f"  - {r}" for r in result.reasons)
     result.report.write_text("\n".join(lines) + "\n")
+
+
+def main(argv: list[str] | None = None) -> int:
+    """`python -m orvet.signoff.lvs GDS CELL NETLIST RUN_DIR (--symbol SYM | --pins A,B,..)`:
+    exit 0 on PASS, 1 on FAIL."""
+    import argparse
+
+    ap = argparse.ArgumentParser(prog="python -m orvet.signoff.lvs", description=main.__doc__)
+    ap.add_argument("gds")
+    ap.add_argument("cell")
+    ap.add_argument("netlist")
+    ap.add_argument("run_dir")
+    ap.add_argument("--symbol", help="xschem .sym whose pin order is the reference")
+    ap.add_argument("--pins", help="reference pin order, comma separated")
+    ap.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S, help="seconds")
+    args = ap.parse_args(argv)
+    pins = args.pins.split(",") if args.pins else None
+    result = run_lvs(args.gds, args.cell, args.netlist, args.run_dir, symbol=args.symbol,
+                     pins=pins, timeout_s=args.timeout)
+    print(result.report.read_text(), end="")
+    return 0 if result.passed else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
