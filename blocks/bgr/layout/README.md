@@ -35,11 +35,11 @@ $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
 * DRC, full deck (main plus `sg13g2_maximal`, density left out because this is a block):
   0 items in the `.lyrdb` (862 rule categories); about 43 s.
   The antenna deck (`--antenna_only`) also gave 0 items, in about 6 s.
-* LVS: "Congratulations! Netlists match." against a CDL written from the
-  design SPICE with every rppd as series units; about 10 s. Against the
-  xschem LVS netlist of `blocks/bgr/xschem/bgr_core.sch`, the same verdict came
-  only after the rppd value field was replaced by a number (see "Schematic
-  netlist" below).
+* LVS: "Congratulations! Netlists match." against the xschem LVS netlist of
+  `blocks/bgr/xschem/bgr_core.sch` as committed in c52c1f7. That netlist has
+  97 rppd units, 17 MOS, 9 npn and 1 cmim. The same verdict came against a CDL
+  written from the design SPICE with every rppd as series units. Each run took
+  about 10 to 15 s.
 * Size: 72.50 um x 100.05 um.
 
 ## What it draws
@@ -147,12 +147,20 @@ well or the substrate. The schematic must therefore contain no tap devices.
 
 ## Schematic netlist
 
-With `set lvs_netlist 1`, xschem writes the rppd value field as the symbol's
-unevaluated `expr_eng( ... )` expression, spread over several lines. The kit's
-SPICE reader then takes that text as the model name. The layout was checked
-against a copy of that netlist with the expression replaced by `9.79k`, and
-the netlists matched. The LVS reader ignores the value of a poly resistor. A
-numeric `value=` on the rppd instances in the schematic avoids the problem.
+Netlisted with:
+
+```sh
+HOME=<scratch folder with .xschem> xschem -n -s -q -x -r \
+  --rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/xschem/xschemrc \
+  --tcl 'set lvs_netlist 1; set top_is_subckt 1; set undo_type memory' \
+  -o OUTDIR -N bgr_core.cdl blocks/bgr/xschem/bgr_core.sch
+```
+
+The rppd instances need a numeric `value=`. Left at the symbol's default,
+xschem writes the value as the unevaluated `expr_eng( ... )` expression,
+spread over several lines. The kit's SPICE reader then took that text as the
+model name, and LVS failed on an earlier version of the schematic. The LVS
+reader ignores the value of a poly resistor.
 
 ## Not done
 
