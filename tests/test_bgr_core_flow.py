@@ -1,0 +1,75 @@
+"""bgr_core end to end: schematic figures through CACE, the independent raw sweep,
+layout sign-off (DRC, LVS, RC extraction), figures after extraction, and the judge.
+
+Each test reads a session fixture of tests/conftest.py, so every tool runs once.
+"""
+
+import json
+
+from orvet import judge as J
+from orvet import rawsweep as RS
+from tests.conftest import FLOW, JOBS, RESULTS
+
+
+# ---- schematic view --------------------------------------------------------------
+
+def test_schematic_figures_come_through_cace(schematic_run):
+    # K1: the CACE datasheet drives the xschem benches; a silent fall-back would hide a
+    # broken CACE path, so the schematic view must say CACE ran.
+    assert schematic_run["path"] == "cace", schematic_run.get("path_reason")
+    assert RESULTS["schematic"].is_file()
+
+
+def test_raw_sweep_agrees_with_the_datasheet(schematic_run):
+    # K4 (TC part): an independent 34-point settled-transient sweep of the netlisted core
+    sweeps = RS.sweep(FLOW / "rawsweep", jobs=JOBS)
+    summary = RS.summary(sweeps)
+    (FLOW / "rawsweep" / "rawsweep.json").write_text(json.dumps(summary, indent=1))
+    assert RS.compare(schematic_run, summary) == []
+
+
+# ---- sign-off ------------------------------------------------------------------
+
+def test_layout_is_drc_clean(signoff_run):
+    d = signoff_run.drc
+    assert d is not None and d.passed, d and d.reasons
+    assert d.n_items == 0 and d.n_categories > 800   # the full deck, maximal rules included
+
+
+def test_layout_matches_the_schematic(signoff_run):
+    lv = signoff_run.lvs
+    assert lv is not None and lv.passed, lv and lv.reasons
+    assert lv.log_verdict == "match"
+
+
+def test_rc_extraction_has_no_dead_device(signoff_run):
+    p = signoff_run.pex
+    assert p is not None and p.ok, p and p.problems
+    assert p.n_res > 0 and p.n_cap_coupling + p.n_cap_ground > 0
+    assert p.devices == p.schematic_devices
+    assert signoff_run.rc_netlist is not None and signoff_run.rc_netlist.is_file()
+
+
+def test_signoff_passes(signoff_run):
+    assert signoff_run.passed, signoff_run.problems
+
+
+# ---- extracted view and the judge ------------------------------------------------------
+
+def test_extracted_figures_name_their_path(extracted_run):
+    # CACE 2.13.0 takes no supplied extracted netlist: the same datasheet then runs
+    # through plain ngspice (K2), and the results say so.
+    assert extracted_run["view"] == "extracted"
+    assert extracted_run["path"] == "ngspice" and "CACE" in extracted_run["path_reason"]
+
+
+def test_judge_holds_every_recorded_row(schematic_run, extracted_run):
+    # K3: a row once met (blocks/bgr/met_rows.yaml) fails CI when it is missed, and a
+    # row met at schematic level must still hold after RC extraction.
+    j = J.judge(J.load_all([RESULTS["schematic"], RESULTS["extracted"]]))
+    assert j.failures == [], "\n".join(j.failures)
+    met = J.load_met()
+    assert met, "no row is recorded as met"
+    for e in met:
+        v = next(x for x in j.verdicts if x.row.id == e.row and x.view == e.view)
+        assert v.met, f"{e.row} [{e.view}]: {v.status}"
