@@ -661,7 +661,7 @@ def main():
     # klayout -rd out=DIR defines the global variable "out"
     out = globals().get("out")
     if not out:
-        raise SystemExit("bgr_core.py: give the output folder with -rd out=DIR")
+        raise RuntimeError("bgr_core.py: give the output folder with -rd out=DIR")
     os.makedirs(out, exist_ok=True)
     g = build()
     path = os.path.join(out, "bgr_core.gds")
