@@ -3,10 +3,10 @@
 The flow fixtures run the real thing once per session (ORVET_JOBS simulations at
 a time, one thread each): the datasheet on the schematic (CACE path), the sign-off
 (layout, DRC, LVS, RC extraction) and the datasheet on the extracted netlist.
-Their results go to build/ci/ (emptied at session start, so a figure of an
-earlier session can never be judged).  At the end of the session the judge holds
-whatever results this session produced against the specification and prints its
-table and the unmet list; a view that did not run shows its rows as undecided.
+Their results go to build/ci/.  At the end of the session the judge holds the
+results that this session's fixtures wrote (never a file left by an earlier
+session) against the specification and prints its table and the unmet list; a
+view that did not run shows its rows as undecided.
 """
 
 from __future__ import annotations
@@ -28,18 +28,17 @@ os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
 
 
-def pytest_sessionstart(session):
-    # Only the controlling process clears old figures (a figure must come from this session).
-    for p in RESULTS.values():
-        if p.exists():
-            p.unlink()
+# views whose results file a fixture of this session wrote
+WRITTEN: set[str] = set()
 
 
 @pytest.fixture(scope="session")
 def schematic_run():
     from orvet.run import run_datasheet
-    return run_datasheet(DATASHEET, view="schematic", path="auto", jobs=JOBS,
-                         run_dir=FLOW / "run_schematic", results_path=RESULTS["schematic"])
+    res = run_datasheet(DATASHEET, view="schematic", path="auto", jobs=JOBS,
+                        run_dir=FLOW / "run_schematic", results_path=RESULTS["schematic"])
+    WRITTEN.add("schematic")
+    return res
 
 
 @pytest.fixture(scope="session")
@@ -57,9 +56,11 @@ def extracted_run(signoff_run):
     if signoff_run.rc_netlist is None:
         raise RuntimeError("no extracted netlist: the sign-off run failed: "
                            + "; ".join(signoff_run.problems))
-    return run_datasheet(DATASHEET, view="extracted", extracted_netlist=signoff_run.rc_netlist,
-                         path="auto", jobs=JOBS, run_dir=FLOW / "run_extracted",
-                         results_path=RESULTS["extracted"])
+    res = run_datasheet(DATASHEET, view="extracted", extracted_netlist=signoff_run.rc_netlist,
+                        path="auto", jobs=JOBS, run_dir=FLOW / "run_extracted",
+                        results_path=RESULTS["extracted"])
+    WRITTEN.add("extracted")
+    return res
 
 
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
@@ -67,8 +68,8 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     from orvet import judge as J
     tr = terminalreporter
     tr.section("bgr_core: figures against the specification, and the unmet list")
-    paths = [p for p in RESULTS.values() if p.exists()]
-    missing = [v for v, p in RESULTS.items() if not p.exists()]
+    paths = [p for v, p in RESULTS.items() if v in WRITTEN and p.exists()]
+    missing = [v for v in RESULTS if v not in WRITTEN]
     if missing:
         tr.write_line(f"no results this session for view(s) {', '.join(missing)}: "
                       "their rows are undecided")
