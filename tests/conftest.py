@@ -47,7 +47,9 @@ def signoff_run():
     run_dir = FLOW / "signoff"
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    return signoff(run_dir, jobs=JOBS)
+    result = signoff(run_dir, jobs=JOBS)
+    WRITTEN.add("signoff")
+    return result
 
 
 @pytest.fixture(scope="session")
@@ -67,6 +69,11 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     """Print the judge's table and the one unmet list from this session's results."""
     from orvet import judge as J
     tr = terminalreporter
+    report = FLOW / "signoff" / "signoff_report.txt"
+    if "signoff" in WRITTEN and report.exists():
+        tr.section("bgr_core: sign-off gates")
+        for line in report.read_text().splitlines():
+            tr.write_line(line)
     tr.section("bgr_core: figures against the specification, and the unmet list")
     paths = [p for v, p in RESULTS.items() if v in WRITTEN and p.exists()]
     missing = [v for v in RESULTS if v not in WRITTEN]
