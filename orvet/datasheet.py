@@ -303,6 +303,7 @@ class Datasheet:
     parameters: dict[str, Parameter]
     results: dict[str, ResultSpec]
     raw: Any
+    rows: dict[str, dict] = field(default_factory=dict)   # orvet.rows: row id -> declaration
 
     def where(self, line: int) -> str:
         return f"{self.path}:{line}"
@@ -478,10 +479,11 @@ def load_datasheet(path: str | Path) -> Datasheet:
             suffix=str(ng.get("suffix", ".data")), conditions=conds, spec=spec, unit=p.get("unit"))
 
     results = _load_results(raw, parameters, path)
+    rows = _load_rows(raw, results, path)
 
     ds = Datasheet(path=path, name=name, pdk=pdk, root=root, schematic_dir=schematic_dir,
                    templates_dir=templates_dir, default_conditions=default_conditions,
-                   parameters=parameters, results=results, raw=raw)
+                   parameters=parameters, results=results, raw=raw, rows=rows)
     for pname in parameters:
         ds.expand(pname)  # raises on a collate condition the bench lacks
     for r in results.values():
@@ -505,6 +507,31 @@ def _check_condition(cname, cspec, where):
         for k in ("minimum", "maximum"):
             if k not in cspec:
                 raise DatasheetError(f"{where}: condition {cname!r}: a step needs '{k}'")
+
+
+def _load_rows(raw, results, path) -> dict[str, dict]:
+    """orvet.rows (optional): each declared row names the result that measures it
+    (``result:``, whose ``row`` must be that row) or says what is not built
+    (``not_built:``).  Which rows must be declared is the caller's check."""
+    orvet = raw["orvet"]
+    rows = orvet.get("rows")
+    if rows is None:
+        return {}
+    if not isinstance(rows, dict):
+        raise DatasheetError(f"{path}:{orvet.lines['rows']}: orvet.rows must be a mapping")
+    out = {}
+    for rid, decl in rows.items():
+        where = f"{path}:{rows.lines[rid]}"
+        if not isinstance(decl, dict) or (("result" in decl) == ("not_built" in decl)):
+            raise DatasheetError(f"{where}: row {rid!r} needs exactly one of 'result' or 'not_built'")
+        if "result" in decl:
+            r = results.get(decl["result"])
+            if r is None:
+                raise DatasheetError(f"{where}: row {rid!r}: no result {decl['result']!r} in orvet.results")
+            if r.row != str(rid):
+                raise DatasheetError(f"{where}: row {rid!r}: result {decl['result']!r} reports row {r.row}")
+        out[str(rid)] = dict(decl)
+    return out
 
 
 def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:

@@ -90,7 +90,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     tr.write_line("")
     for line in J.format_unmet(j).splitlines():
         tr.write_line(line)
-    if j.failures:
+    if j.failures and WRITTEN:
         tr.write_line("")
         for line in J.format_failures(j).splitlines():
             tr.write_line(line)

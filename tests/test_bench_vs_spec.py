@@ -104,3 +104,40 @@ def _garbled(tmp_path, edit) -> Path:
 def test_garbled_datasheet_fails_the_comparison(tmp_path, name, edit, expect):
     problems = bench_problems(_garbled(tmp_path, edit))
     assert any(expect in p for p in problems), f"{name}: {problems}"
+
+
+def row_declaration_problems(path: Path) -> list[str]:
+    """Every row of the specification, binding and stretch, must be declared in the
+    datasheet: measured by a result, or named as not built."""
+    ds = load_datasheet(path)
+    out = []
+    for row in S.ROWS:
+        d = ds.rows.get(row.id)
+        if d is None:
+            out.append(f"row {row.id} is not declared in orvet.rows")
+        elif "result" in d and ds.results[d["result"]].row != row.id:
+            out.append(f"row {row.id} is declared with result {d['result']} of another row")
+    for rid in ds.rows:
+        if rid not in S.ROW_BY_ID:
+            out.append(f"orvet.rows declares {rid}, which is no row of the specification")
+    for rname, r in ds.results.items():
+        if ds.rows.get(r.row, {}).get("result") != rname:
+            out.append(f"result {rname} (row {r.row}) is not the one orvet.rows names for {r.row}")
+    return out
+
+
+def test_datasheet_declares_every_row_of_the_specification():
+    assert row_declaration_problems(DATASHEET) == []
+
+
+@pytest.mark.parametrize("rid", ["R4", "R6", "S2"])
+def test_datasheet_without_a_row_fails(tmp_path, rid):
+    path = _garbled(tmp_path, lambda d: d["orvet"]["rows"].pop(rid))
+    assert any(f"row {rid} is not declared" in p for p in row_declaration_problems(path))
+
+
+def test_datasheet_row_with_both_result_and_not_built_fails(tmp_path):
+    from orvet.datasheet import DatasheetError
+    path = _garbled(tmp_path, lambda d: d["orvet"]["rows"]["R2"].update(not_built="x"))
+    with pytest.raises(DatasheetError, match=r"bgr_core\.yaml:\d+: row 'R2' needs exactly one"):
+        load_datasheet(path)

@@ -67,3 +67,15 @@ orvet:
     vref: {row: R1, unit: V, parameter: vref, variable: vref}
     tc: {row: R2, unit: ppm/C, parameter: tc, variable: vref, method: tc_box, over: temperature, range: [-40, 125]}
     idd: {row: R3, unit: uA, parameter: tc, variable: idd}
+  # Every row of the specification, binding and stretch: the result above that measures
+  # it, or the bench that is not built yet (those rows stand on the unmet list).
+  rows:
+    R1: {result: vref, note: "untrimmed VREF at 27 C, mos_tt; after trim over the Monte Carlo set not built"}
+    R2: {result: tc}
+    R3: {result: idd}
+    R4: {not_built: "line regulation bench, VDD 1.08 to 1.32 V"}
+    R5: {not_built: "PSRR bench, ac at 100 Hz"}
+    R6: {not_built: "start-up bench, VDD 0 to 1.2 V in 10 us, settling within 1 % by 50 us at every corner"}
+    S1: {not_built: "output noise 0.1 to 10 Hz from .noise"}
+    S2: {not_built: "untrimmed 3-sigma VREF spread over the Monte Carlo set"}
+    S3: {not_built: "area of bgr (bgr_core alone is reported by orvet signoff)"}
