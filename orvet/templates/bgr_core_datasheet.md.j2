@@ -12,6 +12,21 @@ Every figure is held against the specification by `orvet.judge`.
 | {{ r.view }} | {{ r.path | cell }} | `{{ r.command | cell }}` | {{ r.commit | cell }} | {{ r.date | cell }} | {{ r.file | cell }} |
 {% endfor %}
 
+## How the figures are measured
+
+VREF and the supply current at each corner and temperature come from a settled
+transient: VDD ramps 0 to 1.2 V in 10 us and VREF and the current drawn from VDD are
+averaged over 190-200 us (bench `tb_bgr_core_tran.sch`). Neither `op` nor `dc temp` is
+used: on this core a `dc temp` sweep started from a 27 C `op` settles in the
+low-current state (both npn nearly off) and misses the settled transients by hundreds
+of mV; `orvet rawsweep` runs both and prints that gap. The same script re-measures VREF,
+TC and current independently of CACE and of the bench (34 temperatures per corner) and
+CI requires its agreement with these figures.
+
+The extracted view runs the same bench on the core after RC extraction with
+KLayout-PEX (2.5D, RC; diffusion and well resistance, the substrate, the npn contact
+resistance and inductance are left out; the substrate node is tied to VSS).
+
 ## Figures against the specification
 
 Worst sample against each side of the limit; "worst at" names the condition
