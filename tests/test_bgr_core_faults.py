@@ -19,6 +19,12 @@ must pass.
       a gap at the minimum in the same copy is not flagged          (layout copy)
       a layout script with a syntax error fails naming the line, a schematic
       with a cut instance line fails LVS                            (copies)
+
+A schematic with one line of noise added is NOT refused today: xschem prints
+"SKIP RECORD" on stderr, skips the line and writes the clean netlist, and
+orvet.signoff.flow.lvs_netlist (orvet/netlist.py) does not read that message, so
+the chain would pass the file. test_schematic_with_a_noise_line_fails fails until
+the netlister treats xschem's skipped records as errors.
 """
 
 from __future__ import annotations
@@ -276,3 +282,21 @@ def test_schematic_with_a_cut_line_fails(runs):
     dev = _device_problems(r)
     assert len(dev) == 1 and re.search(r"device layout \S+ \(sg13_lv_pmos\) vs schematic \(\): "
                                        r"mismatch no counterpart", dev[0]), dev
+
+
+def test_schematic_with_a_noise_line_fails(work, clean):
+    folder = work / "sch_noise_line"
+    copy = _copy_and_patch("bgr_core_schematic_noise_line.patch", [SCH, SYM], folder)
+    try:
+        cdl = F.lvs_netlist(copy / SCH, folder / "netlist")
+    except F.SignoffError as e:
+        assert "bgr_core.sch" in str(e)
+        return
+    body = cdl.read_text().splitlines()[1:]
+    clean_body = clean[1].read_text().splitlines()[1:]
+    stderr = (folder / "netlist" / "bgr_core.xschem.stderr").read_text(errors="replace")
+    skipped = [ln for ln in stderr.splitlines() if "SKIP" in ln]
+    if body == clean_body:
+        pytest.fail("a schematic holding a line xschem cannot read was netlisted without an "
+                    f"error: xschem skipped it (stderr: {skipped[:2]}) and wrote the clean "
+                    "netlist, so LVS would pass it")
