@@ -214,7 +214,39 @@ def netlist_schematic(sch: Path, out_dir: Path, name: str, env: dict, deadline: 
     for msg in (res.stderr or "").splitlines():
         if re.search(r"symbol.*not found|not found.*symbol|cannot open", msg, re.IGNORECASE):
             raise BenchError(f"xschem on {sch}: {msg.strip()}")
+        # xschem skips a record it cannot read and still writes a netlist without it:
+        # that netlist is of another circuit, so it is an error, located here ourselves
+        # (xschem's message gives no line number).
+        if re.search(r"SKIP RECORD|SKIPPING|missing fields for", msg):
+            line = unreadable_schematic_line(sch)
+            at = f"{sch}:{line[0]}: {line[1]!r}" if line else str(sch)
+            raise BenchError(f"{at}: xschem could not read this record and skipped it "
+                             f"({msg.strip()})")
     return target
+
+
+_SCH_RECORD = re.compile(r"^[vGKVSELBPATNC\[\]]( |\{|$)")
+
+
+def unreadable_schematic_line(sch: Path) -> tuple[int, str] | None:
+    """(line number, text) of the first line of an xschem file that starts no known
+    record outside braces, or None when every line does.  Attribute text inside
+    braces (it may span lines) is skipped, with backslash escapes honoured."""
+    depth = 0
+    for no, line in enumerate(sch.read_text(errors="replace").splitlines(), 1):
+        if depth == 0 and line.strip() and not _SCH_RECORD.match(line):
+            return no, line
+        esc = False
+        for ch in line:
+            if esc:
+                esc = False
+            elif ch == "\\":
+                esc = True
+            elif ch == "{":
+                depth += 1
+            elif ch == "}":
+                depth = max(0, depth - 1)
+    return None
 
 
 def check_bench_netlist(text: str, dut: str, where: str) -> None:

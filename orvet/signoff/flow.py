@@ -73,6 +73,7 @@ def build_gds(out_dir: Path, script: Path = LAYOUT_SCRIPT, timeout_s: float = 60
     klayout = shutil.which("klayout", path=env.get("PATH"))
     if klayout is None:
         raise SignoffError("klayout is not on PATH")
+    out_dir = Path(out_dir).resolve()   # klayout runs inside out_dir: a relative path would nest
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{CELL}.gds"
     if gds.exists():
