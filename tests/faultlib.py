@@ -2,7 +2,8 @@
 apply one patch of tests/faults/ to the copy (never to the repository).
 
 A fault patch is a git-style diff with repository-relative paths whose first
-line is a comment saying it is a deliberate test bug.
+line is a comment saying it is a deliberate test bug (or, for a control copy
+that must pass, a deliberate test edit).
 """
 
 from __future__ import annotations
@@ -25,7 +26,10 @@ def apply_fault(name: str, files: list[str], tmp_path: Path) -> Path:
         shutil.copy(REPO / rel, root / rel)
     patch = FAULTS / name
     first = patch.read_text().splitlines()[0].lower()
-    assert first.startswith("# deliberate test bug"), f"{patch}: first line must say 'deliberate test bug'"
+    # a planted fault says "deliberate test bug"; a control copy that must pass says
+    # "deliberate test edit" (it is no bug, and its header must not call it one)
+    assert first.startswith(("# deliberate test bug", "# deliberate test edit")), \
+        f"{patch}: first line must say 'deliberate test bug' (or 'deliberate test edit' for a control)"
     # GIT_CEILING_DIRECTORIES: apply to the copy, never to a repository above it
     env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))
     run = subprocess.run(["git", "apply", "--unidiff-zero", str(patch)], cwd=root,

@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from orvet.signoff.drc import build_layout, judge_drc_run, kit_environment, run_drc
+from tests.faultlib import apply_fault
 
 REPO = Path(__file__).resolve().parents[1]
 CASE = REPO / "tests/cases/signoff"
@@ -27,12 +28,9 @@ def patched_case(patch_name: str, dest: Path) -> Path:
     """Copy tests/cases/signoff under `dest` and apply one fault patch to the copy."""
     if dest.exists():
         shutil.rmtree(dest)
-    shutil.copytree(CASE, dest / "tests/cases/signoff")
-    patch = FAULTS / patch_name
-    proc = subprocess.run(["patch", "--batch", "--forward", "-p1", "-d", str(dest), "-i", str(patch)],
-                          capture_output=True, text=True)
-    assert proc.returncode == 0, f"{patch} did not apply: {proc.stdout}{proc.stderr}"
-    return dest / "tests/cases/signoff"
+    files = [str(p.relative_to(REPO)) for p in sorted(CASE.rglob("*")) if p.is_file()]
+    root = apply_fault(patch_name, files, dest)
+    return root / "tests/cases/signoff"
 
 
 @pytest.fixture(scope="module")

@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from orvet.signoff import pex
+from tests import faultlib
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "pex"
@@ -33,16 +34,7 @@ def kit_env() -> dict:
 
 def apply_fault(name: str, tmp_path: Path) -> Path:
     """Copy the fixture into tmp_path (same relative path) and apply tests/faults/<name> to the copy."""
-    root = tmp_path / "copy"
-    (root / FIXTURE_REL).parent.mkdir(parents=True)
-    shutil.copy(FIXTURE, root / FIXTURE_REL)
-    patch = FAULTS / name
-    assert patch.read_text().startswith("# deliberate test bug"), f"{patch}: first line must say 'deliberate test bug'"
-    # GIT_CEILING_DIRECTORIES: apply to the copy, never to a repository above it
-    env = dict(os.environ, GIT_CEILING_DIRECTORIES=str(tmp_path))
-    run = subprocess.run(["git", "apply", str(patch)], cwd=root, capture_output=True, text=True, env=env)
-    assert run.returncode == 0, f"git apply {patch} failed: {run.stderr}"
-    return root / FIXTURE_REL
+    return faultlib.apply_fault(name, [str(FIXTURE_REL)], tmp_path) / FIXTURE_REL
 
 
 # ----------------------------------------------------------------------------------------------
