@@ -38,6 +38,8 @@ datasheet: setup
 	$(PY) -m orvet signoff --jobs $(JOBS)
 	$(PY) -m orvet run $(DATASHEET) --view extracted --extracted-netlist $(BUILD)/signoff/pex/bgr_core_rc.spice \
 	    --jobs $(JOBS) --out $(RESULTS)/bgr_core_extracted.json
+	$(PY) -m orvet rawsweep --points --netlist $(BUILD)/signoff/pex/bgr_core_rc.spice \
+	    --run-dir $(BUILD)/rawsweep/extracted --jobs $(JOBS) --compare $(RESULTS)/bgr_core_extracted.json
 	$(PY) -m orvet judge --results $(RESULTS)/bgr_core_schematic.json $(RESULTS)/bgr_core_extracted.json
 	$(PY) -m orvet report --results $(RESULTS)/bgr_core_schematic.json $(RESULTS)/bgr_core_extracted.json
 

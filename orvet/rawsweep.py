@@ -326,6 +326,40 @@ def compare(results: dict, raw: dict) -> list[str]:
     return problems
 
 
+# The extracted view is checked at fewer points: one extracted transient costs about
+# 40 s of CPU, so the full 34 x 3 grid would cost over an hour on CI's 2 cores.
+EXTRACTED_CORNERS = ("mos_tt",)
+EXTRACTED_TEMPS = (-40, 27, 125)
+
+
+def compare_points(results: dict, raw: dict) -> list[str]:
+    """Problems comparing a results JSON with a raw sweep taken at a few points only
+    (the extracted view): VREF at every raw (corner, temperature) point against the
+    datasheet's VREF(T) curve there, and the supply current at the same points.
+    Every raw point must find its datasheet figure; a missing one is a problem."""
+    problems: list[str] = []
+    params = results.get("parameters") or {}
+    curves = {(s.get("conditions") or {}).get("corner"): s.get("vref_vs_temp") or []
+              for s in (params.get("tc") or {}).get("samples") or []}
+    idd = {((s.get("conditions") or {}).get("corner"), float((s.get("conditions") or {}).get("temperature", "nan"))):
+           float(s["value"]) for s in (params.get("idd") or {}).get("samples") or []}
+    if not raw:
+        problems.append("the raw sweep has no points")
+    for corner, r in raw.items():
+        curve = {float(t): float(v) for t, v in curves.get(corner, [])}
+        for t, v, i in zip(r["temps"], r["vref"], r["idd_ua"]):
+            if t not in curve:
+                problems.append(f"datasheet has no VREF at {corner}, {t} C")
+            elif abs(curve[t] - v) > TOL_CURVE_V:
+                problems.append(f"VREF at {corner}, {t} C: datasheet {curve[t]:.5f} V, raw sweep {v:.5f} V")
+            if (corner, t) not in idd:
+                problems.append(f"datasheet has no supply current at {corner}, {t} C")
+            elif abs(idd[(corner, t)] - i) > TOL_IDD_REL * max(abs(i), abs(idd[(corner, t)])):
+                problems.append(f"supply current at {corner}, {t} C: datasheet {idd[(corner, t)]:.3f} uA, "
+                                f"raw sweep {i:.3f} uA")
+    return problems
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="orvet rawsweep", description=__doc__.splitlines()[0])
     ap.add_argument("--run-dir", default=str(REPO / "build" / "rawsweep" / "schematic"))
@@ -333,17 +367,21 @@ def main(argv=None) -> int:
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--timeout", type=float, default=900, help="seconds per ngspice run")
     ap.add_argument("--compare", help="results JSON of the datasheet run to compare with")
+    ap.add_argument("--points", action="store_true",
+                    help="sweep only mos_tt at -40, 27, 125 C and compare point by point "
+                         "(the extracted view)")
     args = ap.parse_args(argv)
+    corners, temps = (EXTRACTED_CORNERS, EXTRACTED_TEMPS) if args.points else (CORNERS, TEMPS)
     try:
         sw = sweep(Path(args.run_dir), Path(args.netlist) if args.netlist else None,
-                   jobs=args.jobs, timeout_s=args.timeout)
+                   corners=corners, temps=temps, jobs=args.jobs, timeout_s=args.timeout)
     except (RawSweepError, Exception) as e:   # any failure is a failure, never a pass
         print(f"raw sweep FAILED: {e}", file=sys.stderr)
         return 1
     summ = summary(sw)
     out = Path(args.run_dir) / "rawsweep.json"
     out.write_text(json.dumps(summ, indent=1))
-    print(f"raw sweep ({len(TEMPS)} temperatures per corner, settled transients), {out}:")
+    print(f"raw sweep ({len(temps)} temperatures per corner, settled transients), {out}:")
     for c, s in summ.items():
         gap = "n/a" if s["dc_gap_mv"] is None else f"{s['dc_gap_mv']:.3f} mV"
         print(f"  {c}: VREF(27 C) {s['vref_27']:.5f} V  TC {s['tc_ppm']:.2f} ppm/C  "
@@ -351,7 +389,7 @@ def main(argv=None) -> int:
               f"largest |dc temp - transient| {gap}")
     if args.compare:
         results = json.loads(Path(args.compare).read_text())
-        problems = compare(results, summ)
+        problems = (compare_points if args.points else compare)(results, summ)
         if problems:
             print("raw sweep DISAGREES with the datasheet:")
             for p in problems:

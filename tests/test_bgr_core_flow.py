@@ -63,6 +63,14 @@ def test_extracted_figures_name_their_path(extracted_run):
     assert extracted_run["path"] == "ngspice" and "CACE" in extracted_run["path_reason"]
 
 
+def test_raw_sweep_agrees_with_the_extracted_figures(extracted_run, signoff_run):
+    # the extracted figures against the raw sweep's own decks on the same extracted core,
+    # at mos_tt, -40 / 27 / 125 C (see rawsweep.EXTRACTED_TEMPS for why only there)
+    sweeps = RS.sweep(FLOW / "rawsweep_extracted", core_netlist=signoff_run.rc_netlist,
+                      corners=RS.EXTRACTED_CORNERS, temps=RS.EXTRACTED_TEMPS, jobs=JOBS)
+    assert RS.compare_points(extracted_run, RS.summary(sweeps)) == []
+
+
 def test_judge_holds_every_recorded_row(schematic_run, extracted_run):
     # K3: a row once met (blocks/bgr/met_rows.yaml) fails CI when it is missed, and a
     # row met at schematic level must still hold after RC extraction.

@@ -179,3 +179,50 @@ def test_box_tc_uses_max_minus_min_in_both_orders(order):
     t = [-40.0, 27.0, 125.0][::order]
     v = [0.600, 0.606, 0.603][::order]
     assert RS.box_tc_ppm(t, v) == pytest.approx((0.606 - 0.600) / (0.606 * 165) * 1e6)
+
+
+# ---- point-by-point comparison (the extracted view) -------------------------------------
+
+def _points_raw():
+    t = [float(x) for x in RS.EXTRACTED_TEMPS]
+    return {"mos_tt": {"temps": t, "vref": [0.6040, 0.6044, 0.6048], "idd_ua": [13.25, 13.10, 12.95],
+                       "tc_ppm": 0.0, "vref_27": 0.6044, "slope_mv": 0.8, "idd_max_ua": 13.25}}
+
+
+def _points_results(raw):
+    r = raw["mos_tt"]
+    return {"parameters": {
+        "tc": {"samples": [{"conditions": {"corner": "mos_tt"},
+                            "vref_vs_temp": [[t, v] for t, v in zip(r["temps"], r["vref"])]}]},
+        "idd": {"samples": [{"conditions": {"corner": "mos_tt", "temperature": t}, "value": i}
+                            for t, i in zip(r["temps"], r["idd_ua"])]}}}
+
+
+def test_points_agree():
+    raw = _points_raw()
+    assert RS.compare_points(_points_results(raw), raw) == []
+
+
+def test_points_vref_factor_of_two_is_caught():
+    raw = _points_raw()
+    res = _points_results(raw)
+    res["parameters"]["tc"]["samples"][0]["vref_vs_temp"][1][1] *= 2
+    assert any("VREF at mos_tt, 27.0 C" in p for p in RS.compare_points(res, raw))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_points_swapped_temperature_ends_are_caught(order):
+    # the cold and hot currents exchanged (a swapped edge), in both orders of input
+    raw = _points_raw()
+    res = _points_results(raw)
+    s = res["parameters"]["idd"]["samples"][::order]
+    s[0]["value"], s[-1]["value"] = s[-1]["value"], s[0]["value"]
+    assert any("supply current at mos_tt" in p for p in RS.compare_points(res, raw))
+
+
+def test_points_missing_figure_fails():
+    raw = _points_raw()
+    res = _points_results(raw)
+    res["parameters"]["idd"]["samples"].pop()
+    assert any("no supply current" in p for p in RS.compare_points(res, raw))
+    assert RS.compare_points(res, {}) == ["the raw sweep has no points"]
