@@ -209,7 +209,7 @@ R1 E VSS 1k $SUB=sub! $[rppd] w=1u l=10u b=0 m=1
 def mini(tmp_path: Path, emitter_side: str, resistor_side: str, extra: str = "",
          r_sizes: str = "w=1e-06 l=1e-05 b=0") -> pex.RcCheck:
     (tmp_path / "mini.cdl").write_text(MINI_SCHEMATIC)
-    (tmp_path / "mini_rc.spice").write_text(f"""* hand-written case
+    (tmp_path / "mini_rc.spice").write_text(f"""* case written directly as text
 .subckt mini A VSS sub!
 XQ1 A A {emitter_side} sub! npn13G2 Nx=1
 XR1 VSS {resistor_side} sub! rppd {r_sizes} m=1

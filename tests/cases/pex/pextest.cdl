@@ -1,4 +1,4 @@
-* Hand-written LVS schematic of the pextest cell (tests/cases/pex/pextest_layout.py).
+* LVS schematic, written directly as text, of the pextest cell (tests/cases/pex/pextest_layout.py).
 * sub! is the substrate and NW the pmos NWell: the kit's LVS extracts each tap (ptap1 R2, ntap1 R3)
 * as a device between the tie's metal and the substrate or well.
 .subckt pextest VDD B VSS

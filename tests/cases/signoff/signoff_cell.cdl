@@ -1,4 +1,4 @@
-* Hand-written LVS netlist of the sign-off test cell (tests/cases/signoff/signoff_cell.py).
+* LVS netlist, written directly as text, of the sign-off test cell (tests/cases/signoff/signoff_cell.py).
 * Element lines follow the kit's xschem lvs_format for each device (M/R/Q/C letters).
 .subckt signoff_cell VDD VIN VOUT VSS
 MM1 VOUT VIN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1
