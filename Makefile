@@ -55,7 +55,7 @@ judge unmet: setup
 
 # CI's command (README): every gate, every planted fault, the unmet list.
 test: setup
-	ORVET_JOBS=$(JOBS) $(PY) -m pytest -v -rfE tests
+	ORVET_JOBS=$(JOBS) $(PY) -m pytest -v -rfE --durations=15 tests
 
 mc500 release:
 	@echo "make $@: not built yet (K6 / K7 stand on the unmet list)"; exit 1
