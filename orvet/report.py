@@ -62,12 +62,15 @@ def tc_plot(results: list[J.Results], out_png: Path) -> Path:
             if s.curve:
                 pts = [(t, v) for t, v in s.curve if t is not None and v is not None]
                 if pts:
-                    curves.append((r.view, J.format_conditions(s.conditions), pts))
+                    # label by what varies between curves (the MOS corner here); the
+                    # full condition set is in the figures table
+                    label = s.conditions.get("corner") or J.format_conditions(s.conditions)
+                    curves.append((r.view, label, pts))
     if not curves:
         raise ReportError("no VREF-vs-temperature curve (R2 vref_vs_temp) in "
                           + (", ".join(_show_path(r.file) for r in results) or "no results")
                           + ": the datasheet's TC plot cannot be drawn")
-    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     colours: dict[str, str] = {}   # one colour per condition, line style per view
     for view, label, pts in curves:
         pts = sorted(pts)
@@ -81,7 +84,7 @@ def tc_plot(results: list[J.Results], out_png: Path) -> Path:
     ax.set_ylabel("VREF (mV)")
     ax.set_title("bgr_core VREF against temperature")
     ax.grid(True, lw=0.4)
-    ax.legend(fontsize=7, loc="best", ncol=2)
+    ax.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.16), ncol=3, frameon=False)
     fig.tight_layout()
     out_png.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(out_png, format="png", metadata={"Software": None})
