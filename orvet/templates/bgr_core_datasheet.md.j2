@@ -16,7 +16,7 @@ Every figure is held against the specification by `orvet.judge`.
 
 VREF and the supply current at each corner and temperature come from a settled
 transient: VDD ramps 0 to 1.2 V in 10 us and VREF and the current drawn from VDD are
-averaged over 190-200 us (bench `tb_bgr_core_tran.sch`). Neither `op` nor `dc temp` is
+averaged over 90-100 us (bench `tb_bgr_core_tran.sch`; the raw sweep below settles for 200 us). Neither `op` nor `dc temp` is
 used: on this core a `dc temp` sweep started from a 27 C `op` settles in the
 low-current state (both npn nearly off) and misses the settled transients by hundreds
 of mV; `orvet rawsweep` runs both and prints that gap. The same script re-measures VREF,

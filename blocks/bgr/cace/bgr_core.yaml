@@ -30,7 +30,7 @@ default_conditions:
 parameters:
   vref:
     display: VREF at 27 C, mos_tt
-    description: settled VREF after the supply ramp (mean over 190-200 us)
+    description: settled VREF after the supply ramp (mean over 90-100 us)
     unit: V
     spec:
       vref:

@@ -65,7 +65,7 @@ The resistive-divided-VBE current-mode bandgap of *CMOS Voltage References*, Sec
 ## How figures are measured, and why
 
 VREF at each corner and temperature is a settled transient: VDD ramps 0 to 1.2 V in 10 us,
-VREF and the supply current are averaged over 190-200 us. Neither `op` nor `dc temp` is
+VREF and the supply current are averaged over 90-100 us (the raw sweep settles for 200 us and agrees). Neither `op` nor `dc temp` is
 used: on this core a `dc temp` sweep from a 27 C `op` lands in the low-current state and
 differs from the settled transients by up to about 0.42 V (measured by `orvet rawsweep`,
 which runs both and reports the gap). The TC is the box method of *CMOS Voltage
