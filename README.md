@@ -55,8 +55,10 @@ The resistive-divided-VBE current-mode bandgap of *CMOS Voltage References*, Sec
   PMOS-NMOS chain from the mirror gate.
 * Start-up: a weak PMOS pull-up and an NMOS whose gate is VREF; while VREF is low (off, or
   the low-current state in which both npn are nearly off, about 0.2 V) it pulls the mirror
-  gate down. The design transients showed the low-current state after a 1.32 to 1.08 V
-  supply step when the start-up sensed the bias current instead of VREF.
+  gate down. Why VREF and not the bias current: in a design-time transient (a 1.32 to
+  1.08 V supply step in 1 us, mos_tt, 27 C; a scratch deck, not one of the committed
+  benches) a start-up that sensed the bias current left the core in the low-current
+  state (VREF 0.17 V); sensing VREF, the same step recovered to 0.6048 V.
 * `blocks/bgr/sizing/bgr_core_sizing.py` simulates dVBE/dT of one npn13G2 under the core's
   PTAT bias (-1.31 mV/K) and gives R1/R3 = 7.32 from the first-order condition; the core
   has 7.00 (35:5 units), tuned for the box method over -40..125 C. `tests/test_sizing.py`
