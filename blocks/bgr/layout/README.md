@@ -168,6 +168,7 @@ reader ignores the value of a poly resistor.
   resistor units at the row ends. A dummy would be extracted as a device and
   would have to appear in the schematic too. Specification item L2 asks for
   npn dummies.
-* No parasitic extraction (L5) was run on this layout.
+* RC extraction of this layout runs in `orvet signoff` (KLayout-PEX; see the top
+  README); this file describes only the drawing and its DRC and LVS set-up.
 * The resistor rows are not interdigitated. R1A/R2A and R1B/R2B are side by
   side as blocks.
