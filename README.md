@@ -70,7 +70,7 @@ VREF at each corner and temperature is a settled transient: VDD ramps 0 to 1.2 V
 VREF and the supply current are averaged over 90-100 us (the raw sweep settles for 200 us and agrees). Neither `op` nor `dc temp` is
 used: on this core a `dc temp` sweep from a 27 C `op` lands in the low-current state and
 differs from the settled transients by up to about 0.42 V (measured by `orvet rawsweep`,
-which runs both and reports the gap). The TC is the box method of *CMOS Voltage
+which runs both and reports the gap; run named under "Figures"). The TC is the box method of *CMOS Voltage
 References*, Section 2.1.2, with VREF(27 C) as the nominal value.
 
 The raw sweep (`orvet/rawsweep.py`) re-measures VREF, TC and current with its own decks
@@ -99,4 +99,17 @@ factor of 2, a reversed temperature axis or min-for-max cannot pass).
 
 The generated datasheet `blocks/bgr/docs/bgr_core_datasheet.md` gives every figure with the
 command and commit of the run that made it, and the unmet list. CI prints the same table
-and list at the end of `make test`.
+and list at the end of `make test`. The figures below come from `make datasheet` at commit
+9bcde21 (schematic view through CACE, extracted view through plain ngspice):
+
+| row | figure | schematic | after RC extraction | limit |
+|---|---|---|---|---|
+| R1 (untrimmed, not the after-trim row) | VREF, 27 C, mos_tt | 0.603959 V | 0.604485 V | 0.600 V +-0.5 % after trim |
+| R2 | worst box-method TC over mos_tt/ss/ff, -40..125 C (mos_ff) | 13.30 ppm/C | 12.44 ppm/C | <= 60 ppm/C |
+| R3 | largest supply current over those runs (mos_ff, -40 C) | 13.43 uA | 13.41 uA | <= 20 uA |
+
+Same run: the raw sweep gave TC 4.85 / 3.72 / 13.30 ppm/C at mos_tt / ss / ff and a
+largest gap of 413.7 / 389.2 / 419.1 mV between `dc temp` and the settled transients;
+sign-off gave 0 DRC items over 862 rules, an LVS match, and 1192 R and 4171 C after
+extraction; the layout is 72.50 um x 100.05 um. The sizing figures in "The core" come from
+`python blocks/bgr/sizing/bgr_core_sizing.py` at the same commit.
