@@ -21,7 +21,10 @@ error if a PCell does not load (for example when `KLAYOUT_PATH` is not set) or
 if the router cannot find a free column for a terminal. The GDS is written
 without timestamps, so two runs give the same bytes.
 
-Checks as they were run on this layout (KLayout 0.30.8, on this machine):
+Checks as they were run on this layout while it was drawn (KLayout 0.30.8; the
+run times below are from those runs). `make signoff` runs the same checks through
+the gates; at commit 9bcde21 it gave 0 DRC items over 862 rules, an LVS match and
+72.50 um x 100.05 um.
 
 ```sh
 $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
