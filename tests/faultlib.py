@@ -36,3 +36,12 @@ def apply_fault(name: str, files: list[str], tmp_path: Path) -> Path:
                          capture_output=True, text=True, env=env)
     assert run.returncode == 0, f"git apply {patch} failed: {run.stderr}"
     return root
+
+
+def patched_folder(name: str, folder: str, dest: Path) -> Path:
+    """Copy every file of the repo folder ``folder`` under ``dest``, apply
+    tests/faults/<name> there, and return the patched copy of the folder."""
+    if dest.exists():
+        shutil.rmtree(dest)
+    files = [str(p.relative_to(REPO)) for p in sorted((REPO / folder).rglob("*")) if p.is_file()]
+    return apply_fault(name, files, dest) / folder

@@ -9,13 +9,12 @@ from __future__ import annotations
 
 import re
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from orvet.signoff.drc import build_layout, judge_drc_run, kit_environment, run_drc
-from tests.faultlib import apply_fault
+from tests.faultlib import patched_folder
 
 REPO = Path(__file__).resolve().parents[1]
 CASE = REPO / "tests/cases/signoff"
@@ -26,11 +25,7 @@ CELL = "signoff_cell"
 
 def patched_case(patch_name: str, dest: Path) -> Path:
     """Copy tests/cases/signoff under `dest` and apply one fault patch to the copy."""
-    if dest.exists():
-        shutil.rmtree(dest)
-    files = [str(p.relative_to(REPO)) for p in sorted(CASE.rglob("*")) if p.is_file()]
-    root = apply_fault(patch_name, files, dest)
-    return root / "tests/cases/signoff"
+    return patched_folder(patch_name, "tests/cases/signoff", dest)
 
 
 @pytest.fixture(scope="module")

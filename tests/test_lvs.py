@@ -9,7 +9,6 @@ are judged from copies of the baseline run.
 from __future__ import annotations
 
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -21,7 +20,7 @@ from orvet.signoff.lvs import (
     read_symbol_pins,
     run_lvs,
 )
-from tests.faultlib import apply_fault
+from tests.faultlib import patched_folder
 
 REPO = Path(__file__).resolve().parents[1]
 CASE = REPO / "tests/cases/signoff"
@@ -35,11 +34,7 @@ CDL = CASE / "signoff_cell.cdl"
 
 def patched_case(patch_name: str, dest: Path) -> Path:
     """Copy tests/cases/signoff under `dest` and apply one fault patch to the copy."""
-    if dest.exists():
-        shutil.rmtree(dest)
-    files = [str(p.relative_to(REPO)) for p in sorted(CASE.rglob("*")) if p.is_file()]
-    root = apply_fault(patch_name, files, dest)
-    return root / "tests/cases/signoff"
+    return patched_folder(patch_name, "tests/cases/signoff", dest)
 
 
 @pytest.fixture(scope="module")
