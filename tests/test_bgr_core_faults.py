@@ -5,12 +5,13 @@ Every fault is a patch of tests/faults/bgr_core_*.patch applied to a copy (the
 layout script, the schematic, or the LVS netlist generated from the committed
 schematic) under pytest's tmp_path; nothing in the repository is changed.
 
-The module builds one clean GDS and one clean LVS netlist, then runs each damaged
-copy once: the tool runs are started together in a module fixture, at most two at a
-time (ORVET_JOBS, capped at 2), and each test reads its own result.  The clean pair
-is not given an LVS run of its own: the W control just inside the tolerance is the
-clean layout against a netlist that differs only by that sub-tolerance W, and it
-must pass.
+The clean GDS and LVS netlist are the sign-off run's (the session fixture
+signoff_run of tests/conftest.py), so the block is drawn and netlisted once per
+session; each damaged copy then runs once: the tool runs are started together in
+a module fixture, at most two at a time (ORVET_JOBS, capped at 2), and each test
+reads its own result.  The clean pair's own LVS run is the sign-off's; the W
+control just inside the tolerance is the clean layout against a netlist that
+differs only by that sub-tolerance W, and it must pass too.
 
   F7  MP1 W just past the tolerance fails, just inside passes      (schematic copies)
   F8  VDD and VREF swapped in the .subckt line fails                (netlist copy)
@@ -20,11 +21,9 @@ must pass.
       a layout script with a syntax error fails naming the line, a schematic
       with a cut instance line fails LVS                            (copies)
 
-A schematic with one line of noise added is NOT refused today: xschem prints
-"SKIP RECORD" on stderr, skips the line and writes the clean netlist, and
-orvet.signoff.flow.lvs_netlist (orvet/netlist.py) does not read that message, so
-the chain would pass the file. test_schematic_with_a_noise_line_fails fails until
-the netlister treats xschem's skipped records as errors.
+A schematic with one line of noise added is refused when it is netlisted:
+xschem skips such a record and still writes a netlist, and orvet.netlist reads
+its "SKIP RECORD" message and names the schematic line itself.
 """
 
 from __future__ import annotations
@@ -109,11 +108,12 @@ def work(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def clean(work):
-    """One clean GDS and one clean LVS netlist, shared by every fault."""
-    gds = F.build_gds(work / "clean" / "gds")
-    cdl = F.lvs_netlist(F.SCHEMATIC, work / "clean" / "netlist")
-    return gds, cdl
+def clean(signoff_run):
+    """The sign-off run's clean GDS and LVS netlist, shared by every fault."""
+    if signoff_run.gds is None or signoff_run.cdl is None:
+        raise RuntimeError("the sign-off run made no GDS or netlist: "
+                           + "; ".join(signoff_run.problems))
+    return signoff_run.gds, signoff_run.cdl
 
 
 @pytest.fixture(scope="module")
@@ -284,19 +284,10 @@ def test_schematic_with_a_cut_line_fails(runs):
                                        r"mismatch no counterpart", dev[0]), dev
 
 
-def test_schematic_with_a_noise_line_fails(work, clean):
+def test_schematic_with_a_noise_line_fails(work):
+    # xschem skips the line and still writes a netlist; the netlister must refuse it and
+    # name the line (the patch inserts it as line 15)
     folder = work / "sch_noise_line"
     copy = _copy_and_patch("bgr_core_schematic_noise_line.patch", [SCH, SYM], folder)
-    try:
-        cdl = F.lvs_netlist(copy / SCH, folder / "netlist")
-    except F.SignoffError as e:
-        assert "bgr_core.sch" in str(e)
-        return
-    body = cdl.read_text().splitlines()[1:]
-    clean_body = clean[1].read_text().splitlines()[1:]
-    stderr = (folder / "netlist" / "bgr_core.xschem.stderr").read_text(errors="replace")
-    skipped = [ln for ln in stderr.splitlines() if "SKIP" in ln]
-    if body == clean_body:
-        pytest.fail("a schematic holding a line xschem cannot read was netlisted without an "
-                    f"error: xschem skipped it (stderr: {skipped[:2]}) and wrote the clean "
-                    "netlist, so LVS would pass it")
+    with pytest.raises(F.SignoffError, match=r"bgr_core\.sch:15: .*xschem could not read"):
+        F.lvs_netlist(copy / SCH, folder / "netlist")
