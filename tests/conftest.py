@@ -65,6 +65,15 @@ def extracted_run(signoff_run):
     return res
 
 
+@pytest.fixture(scope="session")
+def signoff_cell_gds():
+    """The GDS of the sign-off test cell (tests/cases/signoff), drawn once for the
+    DRC and the LVS tests."""
+    from orvet.signoff.drc import build_layout
+    return build_layout(REPO / "tests/cases/signoff/signoff_cell.py",
+                        REPO / "build/signoff/test_runs/signoff_cell.gds")
+
+
 def pytest_terminal_summary(terminalreporter, exitstatus, config):
     """Print the judge's table and the one unmet list from this session's results."""
     from orvet import judge as J

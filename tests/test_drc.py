@@ -23,19 +23,9 @@ RUNS = REPO / "build/signoff/test_runs/drc"
 CELL = "signoff_cell"
 
 
-def patched_case(patch_name: str, dest: Path) -> Path:
-    """Copy tests/cases/signoff under `dest` and apply one fault patch to the copy."""
-    return patched_folder(patch_name, "tests/cases/signoff", dest)
-
-
 @pytest.fixture(scope="module")
-def baseline_gds():
-    return build_layout(CASE / "signoff_cell.py", RUNS / "baseline/signoff_cell.gds")
-
-
-@pytest.fixture(scope="module")
-def baseline(baseline_gds):
-    result = run_drc(baseline_gds, CELL, RUNS / "baseline/drc")
+def baseline(signoff_cell_gds):
+    result = run_drc(signoff_cell_gds, CELL, RUNS / "baseline/drc")
     print(f"baseline DRC wall time {result.wall_s:.1f} s")
     return result
 
@@ -62,7 +52,7 @@ def test_baseline_probe_sits_at_the_rule_minimum():
 
 
 def test_spacing_cut_fails_and_names_the_rule(baseline):
-    case = patched_case("drc_m1_spacing.patch", RUNS / "m1_spacing/src")
+    case = patched_folder("drc_m1_spacing.patch", "tests/cases/signoff", RUNS / "m1_spacing/src")
     gds = build_layout(case / "signoff_cell.py", RUNS / "m1_spacing/signoff_cell.gds")
     result = run_drc(gds, CELL, RUNS / "m1_spacing/drc")
     print(f"spacing fault DRC wall time {result.wall_s:.1f} s")
@@ -132,8 +122,8 @@ def test_unfinished_deck_log_fails(baseline):
     assert any("did not finish" in r for r in reasons)
 
 
-def test_timeout_fails(baseline_gds):
-    result = run_drc(baseline_gds, CELL, RUNS / "timeout", timeout_s=1)
+def test_timeout_fails(signoff_cell_gds):
+    result = run_drc(signoff_cell_gds, CELL, RUNS / "timeout", timeout_s=1)
     assert not result.passed
     assert any("timed out after 1 s" in r for r in result.reasons)
 

@@ -32,19 +32,9 @@ SYM = CASE / "signoff_cell.sym"
 CDL = CASE / "signoff_cell.cdl"
 
 
-def patched_case(patch_name: str, dest: Path) -> Path:
-    """Copy tests/cases/signoff under `dest` and apply one fault patch to the copy."""
-    return patched_folder(patch_name, "tests/cases/signoff", dest)
-
-
 @pytest.fixture(scope="module")
-def baseline_gds():
-    return build_layout(CASE / "signoff_cell.py", RUNS / "baseline/signoff_cell.gds")
-
-
-@pytest.fixture(scope="module")
-def baseline(baseline_gds):
-    result = run_lvs(baseline_gds, CELL, CDL, RUNS / "baseline/lvs", symbol=SYM)
+def baseline(signoff_cell_gds):
+    result = run_lvs(signoff_cell_gds, CELL, CDL, RUNS / "baseline/lvs", symbol=SYM)
     print(f"baseline LVS wall time {result.wall_s:.1f} s")
     return result
 
@@ -72,9 +62,9 @@ def test_baseline_matches(baseline):
 # ---- device size at the tolerance ------------------------------------------
 
 @pytest.fixture(scope="module")
-def w_past(baseline_gds):
-    case = patched_case("lvs_w_past_tolerance.patch", RUNS / "w_past/src")
-    result = run_lvs(baseline_gds, CELL, case / "signoff_cell.cdl", RUNS / "w_past/lvs", symbol=SYM)
+def w_past(signoff_cell_gds):
+    case = patched_folder("lvs_w_past_tolerance.patch", "tests/cases/signoff", RUNS / "w_past/src")
+    result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "w_past/lvs", symbol=SYM)
     print(f"W past tolerance LVS wall time {result.wall_s:.1f} s")
     return result
 
@@ -89,18 +79,18 @@ def test_w_just_past_tolerance_fails(w_past):
     assert "W=1 vs 1.00000101" in device_problems[0]
 
 
-def test_w_just_inside_tolerance_passes(baseline_gds):
-    case = patched_case("lvs_w_inside_tolerance.patch", RUNS / "w_inside/src")
-    result = run_lvs(baseline_gds, CELL, case / "signoff_cell.cdl", RUNS / "w_inside/lvs", symbol=SYM)
+def test_w_just_inside_tolerance_passes(signoff_cell_gds):
+    case = patched_folder("lvs_w_inside_tolerance.patch", "tests/cases/signoff", RUNS / "w_inside/src")
+    result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "w_inside/lvs", symbol=SYM)
     print(f"W inside tolerance LVS wall time {result.wall_s:.1f} s")
     assert result.passed, result.report.read_text()
 
 
 # ---- port order -------------------------------------------------------------
 
-def test_port_swap_fails_by_both_checks(baseline_gds):
-    case = patched_case("lvs_port_swap.patch", RUNS / "port_swap/src")
-    result = run_lvs(baseline_gds, CELL, case / "signoff_cell.cdl", RUNS / "port_swap/lvs", symbol=SYM)
+def test_port_swap_fails_by_both_checks(signoff_cell_gds):
+    case = patched_folder("lvs_port_swap.patch", "tests/cases/signoff", RUNS / "port_swap/src")
+    result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "port_swap/lvs", symbol=SYM)
     print(f"port swap LVS wall time {result.wall_s:.1f} s")
     assert not result.passed
     # check 1: the direct comparison with the symbol's pin order
@@ -118,7 +108,7 @@ def test_port_swap_fails_by_both_checks(baseline_gds):
 # ---- layout faults ----------------------------------------------------------
 
 def test_layout_short_fails():
-    case = patched_case("lvs_layout_short.patch", RUNS / "short/src")
+    case = patched_folder("lvs_layout_short.patch", "tests/cases/signoff", RUNS / "short/src")
     gds = build_layout(case / "signoff_cell.py", RUNS / "short/signoff_cell.gds")
     result = run_lvs(gds, CELL, CDL, RUNS / "short/lvs", symbol=SYM)
     print(f"short LVS wall time {result.wall_s:.1f} s")
@@ -130,7 +120,7 @@ def test_layout_short_fails():
 
 
 def test_layout_open_fails():
-    case = patched_case("lvs_layout_open.patch", RUNS / "open/src")
+    case = patched_folder("lvs_layout_open.patch", "tests/cases/signoff", RUNS / "open/src")
     gds = build_layout(case / "signoff_cell.py", RUNS / "open/signoff_cell.gds")
     result = run_lvs(gds, CELL, CDL, RUNS / "open/lvs", symbol=SYM)
     print(f"open LVS wall time {result.wall_s:.1f} s")
@@ -144,35 +134,35 @@ def test_layout_open_fails():
 
 # ---- damaged or missing inputs (no tool run) --------------------------------
 
-def test_missing_netlist_fails(baseline_gds):
-    result = run_lvs(baseline_gds, CELL, RUNS / "nowhere/none.cdl", RUNS / "no_netlist", symbol=SYM)
+def test_missing_netlist_fails(signoff_cell_gds):
+    result = run_lvs(signoff_cell_gds, CELL, RUNS / "nowhere/none.cdl", RUNS / "no_netlist", symbol=SYM)
     assert not result.passed
     assert any("netlist missing" in r for r in result.reasons)
 
 
-def test_truncated_netlist_fails_naming_file_and_line(baseline_gds):
-    case = patched_case("lvs_netlist_truncated.patch", RUNS / "cdl_cut/src")
-    result = run_lvs(baseline_gds, CELL, case / "signoff_cell.cdl", RUNS / "cdl_cut/lvs", symbol=SYM)
+def test_truncated_netlist_fails_naming_file_and_line(signoff_cell_gds):
+    case = patched_folder("lvs_netlist_truncated.patch", "tests/cases/signoff", RUNS / "cdl_cut/src")
+    result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "cdl_cut/lvs", symbol=SYM)
     assert not result.passed
     assert any("signoff_cell.cdl:3: .subckt signoff_cell never closed" in r for r in result.reasons)
 
 
-def test_garbled_netlist_fails_naming_file_and_line(baseline_gds):
-    case = patched_case("lvs_netlist_garbled.patch", RUNS / "cdl_garbled/src")
-    result = run_lvs(baseline_gds, CELL, case / "signoff_cell.cdl", RUNS / "cdl_garbled/lvs",
+def test_garbled_netlist_fails_naming_file_and_line(signoff_cell_gds):
+    case = patched_folder("lvs_netlist_garbled.patch", "tests/cases/signoff", RUNS / "cdl_garbled/src")
+    result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "cdl_garbled/lvs",
                      symbol=SYM)
     assert not result.passed
     assert any("signoff_cell.cdl:6: unreadable line" in r for r in result.reasons)
 
 
-def test_no_reference_pin_order_fails(baseline_gds):
-    result = run_lvs(baseline_gds, CELL, CDL, RUNS / "no_reference")
+def test_no_reference_pin_order_fails(signoff_cell_gds):
+    result = run_lvs(signoff_cell_gds, CELL, CDL, RUNS / "no_reference")
     assert not result.passed
     assert any("port swap cannot be caught" in r for r in result.reasons)
 
 
-def test_timeout_fails(baseline_gds):
-    result = run_lvs(baseline_gds, CELL, CDL, RUNS / "timeout", symbol=SYM, timeout_s=1)
+def test_timeout_fails(signoff_cell_gds):
+    result = run_lvs(signoff_cell_gds, CELL, CDL, RUNS / "timeout", symbol=SYM, timeout_s=1)
     assert not result.passed
     assert any("timed out after 1 s" in r for r in result.reasons)
 
