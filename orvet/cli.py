@@ -59,6 +59,19 @@ def _load(args: argparse.Namespace):
     return J.load_all(paths), built, met
 
 
+def _judged(args: argparse.Namespace, prog: str):
+    """The judgement of the results named by ``args``, or None after printing why
+    the inputs could not be read."""
+    from . import judge as J
+
+    try:
+        results, built, met = _load(args)
+        return J.judge(results, built, met)
+    except (J.ResultsError, J.DeclarationError) as e:
+        print(f"{prog}: {e}", file=sys.stderr)
+        return None
+
+
 def cmd_judge(argv: list[str]) -> int:
     """Print the verdict table and the unmet list; exit 1 on a regression or bad input."""
     from . import judge as J
@@ -68,11 +81,8 @@ def cmd_judge(argv: list[str]) -> int:
     p.add_argument("--record", action="store_true",
                    help="add rows met now to the met-row record (refused under CI)")
     args = p.parse_args(argv)
-    try:
-        results, built, met = _load(args)
-        j = J.judge(results, built, met)
-    except (J.ResultsError, J.DeclarationError) as e:
-        print(f"orvet judge: {e}", file=sys.stderr)
+    j = _judged(args, "orvet judge")
+    if j is None:
         return 1
     print(J.format_table(j))
     print()
@@ -98,12 +108,8 @@ def cmd_unmet(argv: list[str]) -> int:
 
     p = argparse.ArgumentParser(prog="orvet unmet", description=cmd_unmet.__doc__)
     _results_args(p)
-    args = p.parse_args(argv)
-    try:
-        results, built, met = _load(args)
-        j = J.judge(results, built, met)
-    except (J.ResultsError, J.DeclarationError) as e:
-        print(f"orvet unmet: {e}", file=sys.stderr)
+    j = _judged(p.parse_args(argv), "orvet unmet")
+    if j is None:
         return 1
     print(J.format_unmet(j))
     return 0
