@@ -1,9 +1,10 @@
 """LVS gate (orvet.signoff.lvs) on the sign-off test cell.
 
 The kit's LVS runs once per case: the baseline (shared by the module), W just
-past and just inside the tolerance, the port swap, a layout short and a layout
-open. Damaged netlists fail before any tool runs; damaged logs and databases
-are judged from copies of the baseline run.
+past the tolerance and just inside it on each side (above and below the drawn
+1u), the port swap, a layout short and a layout open, a pin label left out and
+a pin label moved into a sub-cell. Damaged netlists fail before any tool runs;
+damaged logs and databases are judged from copies of the baseline run.
 """
 
 from __future__ import annotations
@@ -56,6 +57,7 @@ def test_baseline_matches(baseline):
     wrap = baseline.counts[f"{WRAP} / {WRAP.upper()}"]
     assert wrap["subcircuit"] == (1, 1)
     assert set(baseline.labels) == {"VDD", "VIN", "VOUT", "VSS"}
+    assert baseline.label_problems == []
     assert "LVS sign-off: PASS" in baseline.report.read_text()
 
 
@@ -84,6 +86,64 @@ def test_w_just_inside_tolerance_passes(signoff_cell_gds):
     result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "w_inside/lvs", symbol=SYM)
     print(f"W inside tolerance LVS wall time {result.wall_s:.1f} s")
     assert result.passed, result.report.read_text()
+
+
+def test_w_just_below_tolerance_fails(signoff_cell_gds):
+    case = patched_folder("lvs_w_below_tolerance.patch", "tests/cases/signoff", RUNS / "w_below/src")
+    result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "w_below/lvs", symbol=SYM)
+    print(f"W below tolerance LVS wall time {result.wall_s:.1f} s")
+    assert not result.passed
+    assert result.log_verdict == "mismatch"
+    device_problems = [r for r in result.reasons if " device " in r]
+    assert len(device_problems) == 1, device_problems  # only M1 is flagged
+    assert "M1 (sg13_lv_nmos)" in device_problems[0]
+    assert "W=1 vs 0.99999899" in device_problems[0]
+
+
+def test_w_just_inside_tolerance_low_passes(signoff_cell_gds):
+    case = patched_folder("lvs_w_inside_tolerance_low.patch", "tests/cases/signoff",
+                          RUNS / "w_inside_low/src")
+    result = run_lvs(signoff_cell_gds, CELL, case / "signoff_cell.cdl", RUNS / "w_inside_low/lvs",
+                     symbol=SYM)
+    print(f"W inside tolerance (low side) LVS wall time {result.wall_s:.1f} s")
+    assert result.passed, result.report.read_text()
+
+
+# ---- pin labels ---------------------------------------------------------------
+
+def _label_fault(patch: str, name: str):
+    case = patched_folder(patch, "tests/cases/signoff", RUNS / f"{name}/src")
+    gds = build_layout(case / "signoff_cell.py", RUNS / f"{name}/signoff_cell.gds")
+    result = run_lvs(gds, CELL, CDL, RUNS / f"{name}/lvs", symbol=SYM)
+    print(f"{name} LVS wall time {result.wall_s:.1f} s")
+    return result
+
+
+def test_missing_pin_label_fails_naming_the_pin():
+    result = _label_fault("lvs_pin_label_missing.patch", "label_missing")
+    assert not result.passed
+    assert set(result.labels) == {"VDD", "VOUT", "VSS"}
+    # the gate's own label check names the pin, and only that pin
+    assert len(result.label_problems) == 1, result.label_problems
+    assert "pin VIN of symbol" in result.label_problems[0]
+    assert "no text label on a */25 layer in the top cell signoff_cell" in result.label_problems[0]
+    # the kit fails it too (measured: it names the pin in the block circuit's log)
+    assert result.log_verdict == "mismatch"
+    assert any("No equivalent pin VIN from reference netlist" in e for e in result.log_errors)
+    pin_problems = [r for r in result.reasons if " pin " in r and "LVS error" not in r
+                    and r not in result.label_problems]
+    assert pin_problems == [f"circuit {CELL} / {CELL.upper()}: pin layout () vs schematic VIN: "
+                            "mismatch no counterpart"], pin_problems
+    assert result.port_order_problems == []
+
+
+def test_pin_label_only_in_a_subcell_fails_naming_the_pin():
+    result = _label_fault("lvs_pin_label_in_subcell.patch", "label_in_subcell")
+    assert not result.passed
+    assert len(result.label_problems) == 1, result.label_problems
+    assert "pin VIN of symbol" in result.label_problems[0]
+    assert "found only inside sub-cell(s) vin_text" in result.label_problems[0]
+    assert result.log_verdict == "mismatch"
 
 
 # ---- port order -------------------------------------------------------------

@@ -3,7 +3,8 @@
 The block is checked AS AN INSTANCE. In the run folder the gate builds
 
 * a wrapper layout cell `<cell>_lvs_wrap` that holds one instance of the block
-  and copies of the block's pin labels (text on the .../25 label layers), and
+  and copies of the pin labels of the block's top cell (text on the .../25
+  label layers), and
 * a wrapper schematic `.subckt <cell>_lvs_wrap <pins>` / `X0 <pins> <cell>` /
   `.ends` followed by the block's own netlist,
 
@@ -28,7 +29,9 @@ when all of these hold:
     splits into wrong fields),
   * the reference pin order is known (symbol with @pinlist format, or a list)
     and the .subckt port order equals it,
-  * every reference pin has a label in the layout,
+  * every reference pin has a text label in the block's own top cell (a
+    label only inside a sub-cell does not count; the kit fails a missing label
+    too, but this check names the pin without reading the kit's log),
   * the kit's log holds "Congratulations! Netlists match." and not
     "ERROR : Netlists don't match", shows the strict port mode, and ends
     with its run-time line,
@@ -461,11 +464,19 @@ def _circuits(section: _Node) -> dict[str, CircuitInfo]:
         if not pos or not isinstance(pos[0], str):
             continue
         info = CircuitInfo(pos[0], {}, {}, {}, {})
-        for kind, target in (("net", info.nets), ("pin", info.pins)):
-            for n in c.nodes(*KEYS[kind]):
-                p = n.positional()
-                if p and isinstance(p[0], str):
-                    target[p[0]] = _name_of(n) or f"${p[0]}"
+        for n in c.nodes(*KEYS["net"]):
+            p = n.positional()
+            if p and isinstance(p[0], str):
+                info.nets[p[0]] = _name_of(n) or f"${p[0]}"
+        # A pin entry `P(<net id> I(<name>))` carries the id of its NET; the pins
+        # themselves are numbered 0, 1, ... in the order they are listed, and the
+        # cross-reference names pins by that number (seen in the kit's .lvsdb: layout
+        # pins P(2 I(VSS)) P(3 I(VOUT)) P(4 I(VDD)) paired as pins 0, 1, 2).
+        for index, n in enumerate(c.nodes(*KEYS["pin"])):
+            p = n.positional()
+            net_id = p[0] if p and isinstance(p[0], str) else None
+            info.pins[str(index)] = (_name_of(n) or info.nets.get(net_id or "")
+                                     or f"$pin{index}")
         for n in c.nodes(*KEYS["device"]):
             p = n.positional()
             if p and isinstance(p[0], str):
@@ -681,22 +692,50 @@ if ly.cell(wrap) is not None:
 w = ly.create_cell(wrap)
 w.insert(db.CellInstArray(blk.cell_index(), db.Trans()))
 found = {}
+deeper = {}
 for li in ly.layer_indexes():
     info = ly.get_info(li)
     if info.datatype != LABEL_DATATYPE:
         continue
-    it = blk.begin_shapes_rec(li)
-    it.shape_flags = db.Shapes.STexts
-    while not it.at_end():
-        t = it.shape().text
+    # the block's own labels are its pins: they are copied to the wrapper
+    for shape in blk.shapes(li).each(db.Shapes.STexts):
+        t = shape.text
         key = t.string.upper()
         if key in pins:
-            w.shapes(li).insert(t.transformed(it.trans()))
+            w.shapes(li).insert(t)
             found.setdefault(pins[key], []).append("%d/%d" % (info.layer, info.datatype))
+    # a pin name deeper in the hierarchy is only reported
+    it = blk.begin_shapes_rec(li)
+    it.min_depth = 1
+    it.shape_flags = db.Shapes.STexts
+    while not it.at_end():
+        key = it.shape().text.string.upper()
+        if key in pins:
+            deeper.setdefault(pins[key], set()).add(it.cell().name)
         it.next()
 ly.write(out)
-print(json.dumps({"labels": found}))
+print(json.dumps({"labels": found, "deeper": {k: sorted(v) for k, v in deeper.items()}}))
 '''.replace("LABEL_DATATYPE", str(LABEL_DATATYPE))
+
+
+def check_pin_labels(gds: Path, cell: str, reference: Sequence[str], reference_source: str,
+                     top_labels: dict[str, list[str]], deeper: dict[str, list[str]]) -> list[str]:
+    """Every reference pin needs a text label in the block's own top cell.
+
+    Measured on tests/cases/signoff with the VIN label left out: the kit fails the
+    wrapper run ("No equivalent pin VIN from reference netlist found in netlist"),
+    and this check names the pin on its own, without the kit's log. A label only
+    inside a sub-cell is not a pin of the block: it is named, and fails.
+    """
+    problems = []
+    for p in reference:
+        if p in top_labels:
+            continue
+        where = (f"; the name is found only inside sub-cell(s) {', '.join(deeper[p])}"
+                 if deeper.get(p) else "")
+        problems.append(f"{gds}: pin {p} of {reference_source} has no text label on a "
+                        f"*/{LABEL_DATATYPE} layer in the top cell {cell}{where}")
+    return problems
 
 
 def write_wrapper_netlist(netlist: Netlist, cell: str, pins: Sequence[str], out: Path) -> None:
@@ -733,6 +772,7 @@ class LvsResult:
     subckt_ports: list[str] = field(default_factory=list)
     port_order_problems: list[str] = field(default_factory=list)
     labels: dict[str, list[str]] = field(default_factory=dict)
+    label_problems: list[str] = field(default_factory=list)  # reference pins without a label
     counts: dict[str, dict[str, tuple[int, int]]] = field(default_factory=dict)
     log_errors: list[str] = field(default_factory=list)
     log_warnings: list[str] = field(default_factory=list)
@@ -796,9 +836,9 @@ def run_lvs(gds: str | os.PathLike, cell: str, netlist: str | os.PathLike,
         write_lvs_report(result)
         return result
     result.labels = info["labels"]
-    for p in ref_pins:
-        if p not in result.labels:
-            result.reasons.append(f"{gds}: no label {p} on a */{LABEL_DATATYPE} layer in cell {cell}")
+    result.label_problems = check_pin_labels(gds, cell, ref_pins, source, result.labels,
+                                             info.get("deeper", {}))
+    result.reasons.extend(result.label_problems)
     wrap_cdl = run_dir / f"{wrap}.cdl"
     write_wrapper_netlist(net, cell, ref_pins, wrap_cdl)
 
@@ -849,7 +889,9 @@ def write_lvs_report(result: LvsResult) -> None:
         "port order check (direct): "
         + ("ok" if result.reference_pins and not result.port_order_problems else
            "; ".join(result.port_order_problems) or "not run"),
-        f"pin labels copied to the wrapper: {result.labels}",
+        f"pin labels of the top cell, copied to the wrapper: {result.labels}",
+        "pin label check: " + ("; ".join(result.label_problems) or
+                               ("ok" if result.labels else "not run")),
         "deck: kit run_lvs.py, run_mode=deep, strict top-level port check on",
         f"wall time: {result.wall_s:.1f} s; kit exit code {result.exit_code} (not used for the verdict)",
         f"kit log verdict: {result.log_verdict}",
