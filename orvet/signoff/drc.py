@@ -1,19 +1,25 @@
-"""DRC sign-off gate: the kit's full KLayout DRC deck, judged from its .lyrdb.
+"""DRC sign-off gate: the kit's full KLayout DRC deck, antenna rules included,
+judged from its .lyrdb.
 
 Runs `$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py`
-with `--run_mode=deep --no_density` and nothing else switched off: the main
-deck, the extra "maximal" deck (no --disable_extra_rules), the recommended
-rules and the offgrid/angle/forbidden/pin tables all run. Density and fill
+with `--run_mode=deep --no_density --antenna --mp=1`, in one run: the main
+deck, the antenna deck (rule_decks/antenna.drc: Ant.a to Ant.i, off unless
+--antenna is given), the extra "maximal" deck (no --disable_extra_rules), the
+recommended rules and the offgrid/angle/forbidden/pin tables all run, one after
+the other, and the kit script merges their databases into one. Density and fill
 rules are left out because they fire on any unfilled block; they belong to a
-finished tile. Antenna rules (--antenna, off by default in the kit script)
-are not run here.
+finished tile.
 
 The verdict never comes from the exit code (1 on any violation and also on a
 crash). It comes from the merged results database `<gds>_<top>_full.lyrdb`:
 every category's items are counted and the gate passes only with zero items,
-a non-empty category list, every rule name of the maximal deck present, and
-the completion line of both decks in their logs. A missing, truncated or
-unparsable database, a crash or a time-out is a FAIL.
+a non-empty category list, every rule name of the maximal deck and of the
+antenna deck present, and proof in the logs that each deck finished: the
+completion lines the main and maximal decks write, and for the antenna deck
+(which writes none) the line of its last rule in its own log plus the kit
+runner's "Completed running Antenna checks." (written only after that deck's
+KLayout process exited without error; --mp=1 keeps the runner on that path).
+A missing, truncated or unparsable database, a crash or a time-out is a FAIL.
 """
 
 from __future__ import annotations
@@ -36,6 +42,13 @@ DEFAULT_TIMEOUT_S = 900.0
 # ihp-sg13g2.drc and rule_decks/sg13g2_maximal.drc). Both must be present.
 MAIN_DONE_RE = re.compile(r"KLayout DRC run for tables 'main' completed")
 MAXIMAL_DONE_RE = re.compile(r"KLayout DRC run for maximum ruleSet completed")
+# The antenna deck (rule_decks/antenna.drc) writes no completion line. Its end is
+# proved by two lines: in its own log, the line of the last rule the deck runs
+# (read from the deck, see antenna_deck_facts), and in the kit runner's output,
+# the line run_drc.py logs after that deck's KLayout process returned 0 (a
+# non-zero return raises there instead, and no merged database is written).
+ANTENNA_DONE_RE = re.compile(r"Completed running Antenna checks\.")
+RUNNER_LOG = "run_drc.stdout"  # the kit runner's own output (stdout and stderr)
 
 
 class SignoffInputError(Exception):
@@ -65,6 +78,7 @@ class DrcResult:
     descriptions: dict[str, str] = field(default_factory=dict)
     n_categories: int = 0
     n_items: int = 0
+    n_antenna_categories: int = 0  # Ant.* categories of the antenna deck found in the database
     reasons: list[str] = field(default_factory=list)  # why it failed; empty on a pass
 
     @property
@@ -242,6 +256,50 @@ def maximal_rule_names(pdk_root: Path) -> set[str]:
     return set(re.findall(r'\.output\("([^"]+)"', text))
 
 
+_OUTPUT_NAME_RE = re.compile(r"""\.output\(\s*(['"])(.+?)\1""")
+_TEMPLATE_RE = re.compile(r"#\{(\w+)\}")
+_LAST_RULE_RE = re.compile(r"""logger\.info\(\s*['"](Executing rule [^'"]+)['"]\s*\)""")
+
+
+def antenna_deck_facts(pdk_root: Path) -> tuple[set[str], str]:
+    """Rule names the kit's antenna deck writes, and the log line of its last rule.
+
+    The deck writes some names literally (output('Ant.a', ...)) and builds the
+    cumulative ones from a layer table (output("Ant.b_#{met_name}", ...) over
+    `met_name: 'Metal1'` ...); both forms are read here, each template expanded
+    over the values its variable takes in the deck. Raises SignoffInputError,
+    naming the deck, when it is missing or in a form this reader does not know.
+    """
+    deck = pdk_root / KIT / DRC_REL / "rule_decks" / "antenna.drc"
+    try:
+        text = deck.read_text()
+    except OSError as exc:
+        raise SignoffInputError(f"{deck}: antenna deck unreadable ({exc})") from exc
+    names: set[str] = set()
+    for m in _OUTPUT_NAME_RE.finditer(text):
+        name = m.group(2)
+        variables = _TEMPLATE_RE.findall(name)
+        if not variables:
+            names.add(name)
+            continue
+        if len(set(variables)) != 1:
+            line = text.count("\n", 0, m.start()) + 1
+            raise SignoffInputError(f"{deck}:{line}: rule name {name!r} has more than one variable")
+        var = variables[0]
+        values = re.findall(rf"\b{var}:\s*'([^']+)'", text)
+        if not values:
+            line = text.count("\n", 0, m.start()) + 1
+            raise SignoffInputError(
+                f"{deck}:{line}: rule name {name!r}: no values of {var} found in the deck")
+        names.update(name.replace("#{" + var + "}", v) for v in values)
+    if not names or not all(n.startswith("Ant.") for n in names):
+        raise SignoffInputError(f"{deck}: no Ant.* rule names read ({sorted(names)[:5]})")
+    last = _LAST_RULE_RE.findall(text)
+    if not last:
+        raise SignoffInputError(f"{deck}: no 'Executing rule ...' log line found")
+    return names, last[-1]
+
+
 # --------------------------------------------------------------------------
 # the gate
 
@@ -258,6 +316,24 @@ def judge_drc_run(run_dir: Path, gds: Path, topcell: str, pdk_root: Path,
             reasons.append(f"{log}: deck log missing (the {deck} deck did not run)")
         elif not pattern.search(log.read_text(errors="replace")):
             reasons.append(f"{log}: no completion line, the {deck} deck did not finish")
+    antenna_rules: set[str] = set()
+    try:
+        antenna_rules, last_rule_line = antenna_deck_facts(pdk_root)
+    except SignoffInputError as exc:
+        reasons.append(f"antenna rules cannot be checked: {exc}")
+    else:
+        log = run_dir / f"{stem}_{topcell}_antenna.log"
+        if not log.is_file():
+            reasons.append(f"{log}: deck log missing (the antenna deck did not run)")
+        elif last_rule_line not in log.read_text(errors="replace"):
+            reasons.append(f"{log}: no '{last_rule_line}' line, the antenna deck did not "
+                           "reach its last rule")
+        runner = run_dir / RUNNER_LOG
+        if not runner.is_file():
+            reasons.append(f"{runner}: kit runner output missing")
+        elif not ANTENNA_DONE_RE.search(runner.read_text(errors="replace")):
+            reasons.append(f"{runner}: no 'Completed running Antenna checks.' line, the antenna "
+                           "deck did not finish")
     db: Lyrdb | None = None
     try:
         db = read_lyrdb(lyrdb_path)
@@ -270,6 +346,12 @@ def judge_drc_run(run_dir: Path, gds: Path, topcell: str, pdk_root: Path,
         if missing:
             reasons.append(
                 f"{lyrdb_path}: {len(missing)} rules of the maximal deck absent "
+                f"(e.g. {', '.join(missing[:5])}): that deck's results were not merged"
+            )
+        missing = sorted(antenna_rules - set(db.categories))
+        if missing:
+            reasons.append(
+                f"{lyrdb_path}: {len(missing)} rules of the antenna deck absent "
                 f"(e.g. {', '.join(missing[:5])}): that deck's results were not merged"
             )
         for rule, n in sorted(db.counts.items()):
@@ -306,8 +388,8 @@ def run_drc(gds: str | os.PathLike, topcell: str, run_dir: str | os.PathLike,
 
     script = pdk_root / KIT / DRC_REL / "run_drc.py"
     cmd = [py, str(script), f"--path={gds}", f"--topcell={topcell}", f"--run_dir={run_dir}",
-           "--run_mode=deep", "--no_density"]
-    run = run_kit_tool(cmd, run_dir, env, run_dir / "run_drc.stdout", timeout_s)
+           "--run_mode=deep", "--no_density", "--antenna", "--mp=1"]
+    run = run_kit_tool(cmd, run_dir, env, run_dir / RUNNER_LOG, timeout_s)
     result.wall_s = run.wall_s
     result.exit_code = run.returncode
     if run.timed_out:
@@ -320,6 +402,7 @@ def run_drc(gds: str | os.PathLike, topcell: str, run_dir: str | os.PathLike,
         result.n_items = db.n_items
         result.counts = {k: v for k, v in db.counts.items() if v}
         result.descriptions = {k: db.categories[k] for k in result.counts}
+        result.n_antenna_categories = sum(1 for k in db.categories if k.startswith("Ant."))
     result.passed = not result.reasons and db is not None
     write_drc_report(result)
     return result
@@ -330,12 +413,13 @@ def write_drc_report(result: DrcResult) -> None:
         f"DRC sign-off: {'PASS' if result.passed else 'FAIL'}",
         f"layout: {result.gds}",
         f"top cell: {result.topcell}",
-        "deck: kit run_drc.py, full deck (main + maximal, recommended rules on), run_mode=deep",
-        "not run: density and fill rules (--no_density; they belong to a finished, filled tile),",
-        "         antenna rules (kit switch --antenna, off).",
+        "deck: kit run_drc.py, full deck (main + antenna + maximal, recommended rules on), "
+        "run_mode=deep",
+        "not run: density and fill rules (--no_density; they belong to a finished, filled tile).",
         f"wall time: {result.wall_s:.1f} s; kit exit code {result.exit_code} (not used for the verdict)",
         f"results database: {result.lyrdb}",
-        f"categories checked: {result.n_categories}; items: {result.n_items}",
+        f"categories checked: {result.n_categories} ({result.n_antenna_categories} antenna); "
+        f"items: {result.n_items}",
     ]
     if result.counts:
         lines.append("violations per rule:")
