@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import argparse
 import importlib
+import os
 import sys
 from collections.abc import Callable
 from pathlib import Path
@@ -21,59 +22,90 @@ from pathlib import Path
 Subcommand = Callable[[list[str]], int]
 
 
+class SubcommandError(Exception):
+    """A subcommand that ended without an exit code."""
+
+
 def lazy(module: str, function: str, help: str = "") -> Subcommand:
-    """A subcommand that imports ``module`` and calls ``function(argv)``."""
+    """A subcommand that imports ``module`` and calls ``function(argv)``, which must
+    return its exit code: returning nothing is an error, never a success."""
 
     def call(argv: list[str]) -> int:
-        return int(getattr(importlib.import_module(module), function)(argv) or 0)
+        rc = getattr(importlib.import_module(module), function)(argv)
+        if isinstance(rc, bool) or not isinstance(rc, int):
+            raise SubcommandError(f"{module}.{function} returned {rc!r}, not an exit code")
+        return rc
 
     call.__doc__ = help or f"{module}.{function}"
     return call
 
 
 def _results_args(p: argparse.ArgumentParser) -> None:
+    p.add_argument("--block", metavar="DIR", help="block folder (default: [tool.orvet] block "
+                   "of pyproject.toml)")
     p.add_argument("--results", nargs="+", action="extend", metavar="FILE",
-                   help="results JSON file(s), one per view (default: the files "
-                        "blocks/bgr/built.yaml names for its built views)")
-    p.add_argument("--built", metavar="YAML", help="built declaration "
-                   "(default blocks/bgr/built.yaml)")
-    p.add_argument("--met", metavar="YAML", help="met-row record "
-                   "(default blocks/bgr/met_rows.yaml)")
+                   help="results JSON file(s), one per view (default: the block's results of "
+                        "each view its built.yaml declares); results of a datasheet run "
+                        "outside any block are judged on their own limits")
+    p.add_argument("--built", metavar="YAML", help="built declaration (default: the block's)")
+    p.add_argument("--met", metavar="YAML", help="met-row record (default: the block's)")
 
 
 def _load(args: argparse.Namespace):
-    """(results, built, met) or raise the loader's error."""
+    """(results, built, met, block) or raise the loader's error.  ``built`` and ``met``
+    are None for results of a datasheet run outside any block."""
     from . import judge as J
+    from .block import block_of_results, load_block
 
-    built = J.load_built(args.built)
-    met = J.load_met(args.met)
     if args.results:
-        paths = [Path(p) for p in args.results]
+        results = J.load_all([Path(p) for p in args.results])
+        block = None
+        if args.block is not None:
+            block = load_block(args.block)
+        elif results[0].block is not None:
+            block = block_of_results(results[0].file, results[0].block_dir)
+        if block is None:
+            if args.built or args.met:
+                raise J.DeclarationError("--built/--met given for results of a datasheet "
+                                         "run outside any block")
+            return results, None, None, None
+        if any(r.block not in (None, block.name) for r in results):
+            raise J.ResultsError(f"{results[0].file}: results of block {results[0].block!r}, "
+                                 f"judged against block {block.name!r} ({block.file})")
     else:
-        paths = []
-        for view in built.views:
-            if view not in built.results:
-                raise J.DeclarationError(f"{built.file}: view {view!r} is built but has "
-                                         "no results path")
-            paths.append(J.REPO / built.results[view])
-    return J.load_all(paths), built, met
+        block = load_block(args.block)
+        built = J.load_built(args.built or block.built)
+        paths = [block.results_path(view) for view in built.views]
+        if not paths:
+            raise J.DeclarationError(f"{block.built}: no view is declared built: nothing to judge")
+        results = J.load_all(paths)
+    built = J.load_built(args.built or block.built)
+    met = J.load_met(args.met or block.met)
+    return results, built, met, block
+
+
+def _load_errors() -> tuple:
+    from . import judge as J
+    from .block import BlockError
+    from .spec import SpecParseError
+    return (J.ResultsError, J.DeclarationError, BlockError, SpecParseError)
 
 
 def _judged(args: argparse.Namespace, prog: str):
-    """The judgement of the results named by ``args``, or None after printing why
-    the inputs could not be read."""
+    """(judgement, block) of the results named by ``args``, or (None, None) after
+    printing why the inputs could not be read."""
     from . import judge as J
 
     try:
-        results, built, met = _load(args)
-        return J.judge(results, built, met)
-    except (J.ResultsError, J.DeclarationError) as e:
+        results, built, met, block = _load(args)
+        return J.judge(results, built, met), block
+    except _load_errors() as e:
         print(f"{prog}: {e}", file=sys.stderr)
-        return None
+        return None, None
 
 
 def cmd_judge(argv: list[str]) -> int:
-    """Print the verdict table and the unmet list; exit 1 on a regression or bad input."""
+    """Print the verdict table and the unmet list; exit 1 on a failure or bad input."""
     from . import judge as J
 
     p = argparse.ArgumentParser(prog="orvet judge", description=cmd_judge.__doc__)
@@ -81,7 +113,7 @@ def cmd_judge(argv: list[str]) -> int:
     p.add_argument("--record", action="store_true",
                    help="add rows met now to the met-row record (refused under CI)")
     args = p.parse_args(argv)
-    j = _judged(args, "orvet judge")
+    j, block = _judged(args, "orvet judge")
     if j is None:
         return 1
     print(J.format_table(j))
@@ -92,43 +124,58 @@ def cmd_judge(argv: list[str]) -> int:
         print(J.format_failures(j), file=sys.stderr)
         rc = 1
     if args.record:
+        if block is None:
+            print("orvet judge: --record needs a block (results of a datasheet run outside "
+                  "any block have no met-row record)", file=sys.stderr)
+            return 1
         try:
-            entries = J.record(j, args.met)
+            entries = J.record(j, args.met or block.met)
         except J.DeclarationError as e:
             print(f"orvet judge: {e}", file=sys.stderr)
             return 1
-        print(f"met-row record now holds {len(entries)} entries "
-              f"({args.met or J.MET_YAML})")
+        print(f"met-row record now holds {len(entries)} entries ({args.met or block.met})")
     return rc
 
 
 def cmd_unmet(argv: list[str]) -> int:
-    """Print only the unmet list; exit 1 on bad input."""
+    """Print only the unmet list; exit 1 on a judge failure or bad input."""
     from . import judge as J
 
     p = argparse.ArgumentParser(prog="orvet unmet", description=cmd_unmet.__doc__)
     _results_args(p)
-    j = _judged(p.parse_args(argv), "orvet unmet")
+    j, _ = _judged(p.parse_args(argv), "orvet unmet")
     if j is None:
         return 1
     print(J.format_unmet(j))
+    if j.failures:
+        print(J.format_failures(j), file=sys.stderr)
+        return 1
     return 0
 
 
 def cmd_report(argv: list[str]) -> int:
-    """Render the markdown datasheet and its TC plot from results files."""
-    from . import judge as J
+    """Render the markdown datasheet and its plots from results files."""
     from . import report as R
 
     p = argparse.ArgumentParser(prog="orvet report", description=cmd_report.__doc__)
     _results_args(p)
-    p.add_argument("--out", metavar="MD", default=str(R.DEFAULT_MD),
-                   help="datasheet to write (default blocks/bgr/docs/bgr_core_datasheet.md)")
+    p.add_argument("--out", metavar="MD", default=None,
+                   help="datasheet to write (default: build/<block>/docs/<cell>_datasheet.md)")
+    p.add_argument("--publish", action="store_true",
+                   help="write the block's committed copy in its docs folder instead")
     args = p.parse_args(argv)
     try:
-        results, built, met = _load(args)
-        md = R.render_datasheet(results, Path(args.out), built=built, met=met)
-    except (J.ResultsError, J.DeclarationError, R.ReportError) as e:
+        results, built, met, block = _load(args)
+        out = args.out
+        if out is None:
+            if block is None:
+                raise R.ReportError("--out is needed for results of a datasheet run outside "
+                                    "any block")
+            out = block.committed_datasheet_md if args.publish else block.datasheet_md
+            if out is None:
+                raise R.ReportError(f"{block.file}: no docs folder to publish into")
+        md = R.render_datasheet(results, Path(out), built=built, met=met, block=block)
+    except _load_errors() + (R.ReportError,) as e:
         print(f"orvet report: {e}", file=sys.stderr)
         return 1
     print(f"wrote {md}")
@@ -139,9 +186,12 @@ SUBCOMMANDS: dict[str, Subcommand] = {
     "judge": cmd_judge,
     "unmet": cmd_unmet,
     "report": cmd_report,
-    "run": lazy("orvet.run", "main", "run a CACE datasheet (CACE, or plain ngspice) and write results"),
-    "signoff": lazy("orvet.signoff.flow", "main", "layout, DRC, LVS and RC extraction of bgr_core"),
-    "rawsweep": lazy("orvet.rawsweep", "main", "independent raw sweep of bgr_core; --compare a results file"),
+    "run": lazy("orvet.run", "main", "run a block's CACE datasheet (CACE, or plain ngspice) "
+                "and write results"),
+    "signoff": lazy("orvet.signoff.flow", "main", "layout, DRC, LVS and RC extraction of a "
+                    "block's cell"),
+    "rawsweep": lazy("orvet.rawsweep", "main", "independent raw sweep of a block's cell; "
+                     "--compare a results file"),
 }
 
 
@@ -164,7 +214,38 @@ def main(argv: list[str] | None = None) -> int:
     if f is None:
         print(f"orvet: unknown subcommand {name!r}\n{_usage()}", file=sys.stderr)
         return 2
-    return f(rest)
+    try:
+        return f(rest)
+    except SystemExit as e:   # argparse: its message is already printed
+        return e.code if isinstance(e.code, int) else 1
+    except KeyboardInterrupt:
+        print(f"orvet {name}: interrupted", file=sys.stderr)
+        return 1
+    except Exception as e:  # one line, never a traceback; ORVET_DEBUG=1 shows it
+        if os.environ.get("ORVET_DEBUG"):
+            raise
+        print(f"orvet {name}: {_one_line(e)}", file=sys.stderr)
+        return 1
+
+
+def _one_line(e: BaseException) -> str:
+    msg = " ".join(str(e).split()) or type(e).__name__
+    known = _known_errors()
+    if isinstance(e, known):
+        return msg
+    return f"internal error ({type(e).__name__}: {msg}); run with ORVET_DEBUG=1 for the traceback"
+
+
+def _known_errors() -> tuple:
+    out = [SubcommandError]
+    try:
+        out += list(_load_errors())
+        from .datasheet import DatasheetError
+        from .provenance import ProvenanceError
+        out += [DatasheetError, ProvenanceError]
+    except Exception:  # a module that does not import: every error is then internal
+        pass
+    return tuple(out)
 
 
 if __name__ == "__main__":

@@ -5,8 +5,20 @@ ngspice path (orvet.run) expands the same conditions from it.  Every error
 names the file and the line (``DatasheetError``), because a datasheet that
 cannot be read must stop the run before any simulation is started.
 
-Besides CACE's own keys the datasheet carries one Orvet section, ignored by
-CACE::
+Limits are CACE's: every ``spec`` entry of a parameter (``minimum``,
+``typical``, ``maximum`` with ``value``, ``fail``, ``calculation``, ``limit``)
+is read here into a ``SpecEntry`` whose value is scaled to SI by its unit as
+CACE 2.13.0 scales it (``20`` with ``uA`` is ``2e-05``, ``60`` with ``ppm/C`` is
+``6e-05``), and Orvet's judge holds the bench's raw values against it as CACE
+does, so that both give one verdict.  Paths CACE has defaults for may be left
+out (templates ``cace/templates``, scripts ``cace/scripts``, both under
+``root``, itself the datasheet's folder by default).  A parameter of another
+tool than ngspice (klayout_drc, magic_area, ...) is kept and listed as not run
+by Orvet.
+
+A datasheet may carry one Orvet section, ignored by CACE, that says which
+figures stand for which specification row (a datasheet without it is judged
+on its own limits only)::
 
     orvet:
       results:
@@ -16,7 +28,8 @@ CACE::
         idd:  {row: R3, unit: uA, parameter: tc, variable: idd}
 
 It says which figure of the results file comes from which parameter's raw
-result column, in which unit, and for which specification row.
+result column (or script variable), in which unit it is printed, and for which
+specification row; the figure's limits are the spec entries of that column.
 
 Condition expansion follows CACE 2.13.0 (parameter_ngspice.py and
 parameter.py, read for this module): the conditions are the ``CACE\\{name\\}``
@@ -48,6 +61,18 @@ RESERVED = (
 )
 
 RESULT_METHODS = ("value", "tc_box")
+SPEC_ENTRIES = ("minimum", "typical", "maximum")
+# CACE 2.13.0's defaults for an entry left without fail/calculation/limit
+# (parameter.py, evaluate_result).
+SPEC_DEFAULTS = {
+    "minimum": {"fail": True, "calculation": "minimum", "limit": "above"},
+    "typical": {"fail": False, "calculation": "median", "limit": "exact"},
+    "maximum": {"fail": True, "calculation": "maximum", "limit": "below"},
+}
+CALCULATIONS = ("minimum", "maximum", "median", "average")
+LIMIT_KINDS = ("above", "below", "exact")
+# CACE's default paths (parameter_manager.py), relative to root.
+DEFAULT_PATHS = {"templates": "cace/templates", "scripts": "cace/scripts"}
 
 # Multipliers from the unit of a results entry to the SI value in the raw
 # result file: a figure in "uA" is the raw ampere value times 1e6.
@@ -56,7 +81,7 @@ UNIT_FROM_SI = {
     "A": 1.0, "mA": 1e3, "uA": 1e6, "nA": 1e9,
     "s": 1.0, "ms": 1e3, "us": 1e6, "ns": 1e9,
     "dB": 1.0, "ohm": 1.0, "Hz": 1.0,
-    "mV/V": 1e3, "V/V": 1.0,
+    "mV/V": 1e3, "V/V": 1.0, "ppm/C": 1e6, "1/C": 1.0,
 }
 
 
@@ -174,6 +199,68 @@ def to_si(unit: str, value: Any) -> str:
     return str(value)
 
 
+# CACE 2.13.0's unit scaling of a spec limit (common/spiceunits.py, read for this
+# function): a prefix table and a unit table tried in order; "a/b" divides, an
+# unknown unit leaves the value as it is.  Unlike CACE, a value that is not a
+# number is an error here (CACE prints one and goes on with 0).
+_CACE_PREFIXES = (
+    ("T", 1e12), ("tera", 1e12), ("G", 1e9), ("giga", 1e9), ("M", 1e6), ("mega", 1e6),
+    ("MEG", 1e6), ("meg", 1e6), ("K", 1e3), ("kilo", 1e3), ("k", 1e3), ("D", 1e1),
+    ("deca", 1e1), ("d", 1e-1), ("deci", 1e-1), ("c", 1e-2), ("centi", 1e-2), ("%", 1e-2),
+    ("m", 1e-3), ("milli", 1e-3), ("u", 1e-6), ("micro", 1e-6), ("\u00b5", 1e-6),
+    ("ppm", 1e-6), ("n", 1e-9), ("nano", 1e-9), ("ppb", 1e-9), ("p", 1e-12),
+    ("pico", 1e-12), ("ppt", 1e-12), ("f", 1e-15), ("femto", 1e-15), ("a", 1e-18),
+    ("atto", 1e-18),
+)
+_CACE_UNITS = (
+    "[Ff]", "[Ff]arad[s]*", "\u03a9", "[Oo]hm[s]*", "[Vv]", "[Vv]olt[s]*", "[Aa]",
+    "[Aa]mp[s]*", "[Aa]mpere[s]*", "[Ss]", "[Ss]econd[s]*", "[Hh]", "[Hh]enry[s]*",
+    "[Hh]enries", "[Hh]z", "[Hh]ertz", "[Mm]", "[Mm]eter[s]*", "[\u00b0]*[Cc]",
+    "[\u00b0]*[Cc]elsius", "[\u00b0]*[Kk]", "[\u00b0]*[Kk]elvin", "[Ww]", "[Ww]att[s]*",
+    "[Vv]-rms", "[Vv]olt[s]*-rms", "'[bohd]", "",
+)
+
+
+def cace_number(value: Any) -> float:
+    """A spec value as a number; ValueError when it is not one (``"20uA"``)."""
+    if isinstance(value, bool):
+        raise ValueError(f"{value!r} is not a number")
+    if isinstance(value, (int, float)):
+        return float(value)
+    try:
+        return float(int(str(value)))
+    except ValueError:
+        return float(str(value))
+
+
+def cace_unit_to_si(unit: str | None, value: Any) -> float:
+    """The SI value CACE compares a bench's raw result with, for a spec value
+    written with ``unit``.  ValueError when the value is not a number."""
+    unit = "" if unit is None else str(unit)
+    if "/" in unit:
+        num, den = unit.split("/", 1)
+        return cace_unit_to_si(num, value) / cace_unit_to_si(den, "1.0")
+    if "\u22c5" in unit:
+        a, b = unit.split("\u22c5", 1)
+        return cace_unit_to_si(a, value) * cace_unit_to_si(b, "1.0")
+    if "\u00b2" in unit:
+        part = unit.split("\u00b2")[0]
+        return cace_unit_to_si(part, value) * cace_unit_to_si(part, "1.0")
+    v = cace_number(value)
+    if unit == "":
+        return v
+    for u in _CACE_UNITS:
+        if re.match("^" + u + "$", unit):
+            return v
+    for prefix, scale in _CACE_PREFIXES:
+        for u in _CACE_UNITS:
+            if re.match("^" + prefix + u + "$", unit):
+                return v * scale
+    if unit[0] == "%":
+        return v * 0.01
+    return v
+
+
 def _linseq(start: float, stop: float, step: float):
     a = start
     while a < stop + step:
@@ -265,6 +352,32 @@ class RunPoint:
 # ---------------------------------------------------------------- datasheet
 
 @dataclass
+class SpecEntry:
+    """One limit of a datasheet: parameter ``parameter``, named result ``result``,
+    entry minimum/typical/maximum, as CACE 2.13.0 evaluates it."""
+
+    parameter: str
+    result: str
+    entry: str              # minimum | typical | maximum
+    value: Any              # as written ("any" or a number)
+    si: float | None        # the value scaled to SI by ``unit``; None for "any"
+    unit: str | None
+    fail: bool
+    calculation: str        # minimum | maximum | median | average
+    limit: str              # above | below | exact
+    line: int
+
+    @property
+    def judged(self) -> bool:
+        """CACE checks an entry only when it fails on a miss and has a value."""
+        return self.fail and self.si is not None
+
+    def text(self) -> str:
+        sign = {"above": ">=", "below": "<=", "exact": "=="}[self.limit]
+        return f"{self.calculation} {sign} {self.value}{(' ' + self.unit) if self.unit else ''}"
+
+
+@dataclass
 class Parameter:
     name: str
     line: int
@@ -276,6 +389,23 @@ class Parameter:
     conditions: dict
     spec: dict
     unit: str | None
+    script: Path | None = None
+    script_variables: list = field(default_factory=list)
+    limits: list[SpecEntry] = field(default_factory=list)
+
+    @property
+    def named_results(self) -> list[str]:
+        return [v for v in list(self.variables) + list(self.script_variables) if v is not None]
+
+
+@dataclass
+class OtherTool:
+    """A parameter of a tool Orvet does not run (kept so that the report lists it)."""
+
+    name: str
+    line: int
+    tool: str
+    spec: dict
 
 
 @dataclass
@@ -289,6 +419,7 @@ class ResultSpec:
     method: str
     over: str
     range: tuple[float, float] | None
+    curve: str | None = None   # a variable whose values over the collate condition go with each sample
 
 
 @dataclass
@@ -304,6 +435,23 @@ class Datasheet:
     results: dict[str, ResultSpec]
     raw: Any
     rows: dict[str, dict] = field(default_factory=dict)   # orvet.rows: row id -> declaration
+    other_tools: dict[str, OtherTool] = field(default_factory=dict)
+    scripts_dir: Path | None = None
+
+    def inputs(self) -> list[Path]:
+        """Every file a run of this datasheet reads: the datasheet, the DUT schematic and
+        symbol, the benches and the post-processing scripts."""
+        files = [self.path, self.schematic_dir / f"{self.name}.sch",
+                 self.schematic_dir / f"{self.name}.sym"]
+        for p in self.parameters.values():
+            files.append(p.template_path)
+            if p.script is not None:
+                files.append(p.script)
+        out = []
+        for f in files:
+            if f not in out:
+                out.append(f)
+        return out
 
     def where(self, line: int) -> str:
         return f"{self.path}:{line}"
@@ -416,10 +564,12 @@ def load_datasheet(path: str | Path) -> Datasheet:
 
     paths = _need(raw, "paths", top, "the datasheet", dict)
     root = (path.parent / str(paths.get("root", "."))).resolve()
-    for key in ("schematic", "templates"):
-        _need(paths, key, at(raw, "paths"), "paths")
+    _need(paths, "schematic", at(raw, "paths"), "paths")
     schematic_dir = (root / str(paths["schematic"])).resolve()
-    templates_dir = (root / str(paths["templates"])).resolve()
+    templates_dir = (root / str(paths.get("templates", DEFAULT_PATHS["templates"]))).resolve()
+    scripts_dir = (root / str(paths.get("scripts", DEFAULT_PATHS["scripts"]))).resolve()
+    if "templates" not in paths:
+        paths.lines["templates"] = paths.line
     for key, d in (("schematic", schematic_dir), ("templates", templates_dir)):
         if not d.is_dir():
             raise DatasheetError(f"{at(paths, key)}: paths.{key} {d} is not a folder")
@@ -438,16 +588,24 @@ def load_datasheet(path: str | Path) -> Datasheet:
     if not params_raw:
         raise DatasheetError(f"{at(raw, 'parameters')}: no parameters")
     parameters: dict[str, Parameter] = {}
+    other_tools: dict[str, OtherTool] = {}
     for pname, p in params_raw.items():
         where = at(params_raw, pname)
         if not isinstance(p, dict):
             raise DatasheetError(f"{where}: parameter {pname!r} must be a mapping")
         tool = _need(p, "tool", where, f"parameter {pname!r}")
-        if isinstance(tool, str) or not isinstance(tool, dict) or len(tool) != 1:
-            raise DatasheetError(f"{at(p, 'tool')}: parameter {pname!r}: tool must be one mapping entry 'ngspice: {{...}}'")
-        toolname = next(iter(tool))
+        if isinstance(tool, str):
+            toolname = tool
+        elif isinstance(tool, dict) and len(tool) == 1:
+            toolname = next(iter(tool))
+        else:
+            raise DatasheetError(f"{at(p, 'tool')}: parameter {pname!r}: tool must be a tool name "
+                                 "or one mapping entry such as 'ngspice: {...}'")
         if toolname != "ngspice":
-            raise DatasheetError(f"{at(tool, toolname)}: parameter {pname!r}: tool {toolname!r}; Orvet runs only 'ngspice' parameters")
+            spec = p.get("spec") or {}
+            other_tools[pname] = OtherTool(pname, params_raw.lines[pname], str(toolname),
+                                           dict(spec) if isinstance(spec, dict) else {})
+            continue
         ng = tool["ngspice"]
         twhere = at(tool, "ngspice")
         if not isinstance(ng, dict):
@@ -463,8 +621,18 @@ def load_datasheet(path: str | Path) -> Datasheet:
             raise DatasheetError(f"{at(ng, 'variables')}: variables must be a non-empty list of names (or null)")
         if ng.get("format", "ascii") != "ascii":
             raise DatasheetError(f"{at(ng, 'format')}: only format 'ascii' is read")
+        script = None
+        script_vars = ng.get("script_variables") or []
         if ng.get("script") is not None:
-            raise DatasheetError(f"{at(ng, 'script')}: parameter {pname!r}: user scripts are not run by Orvet's ngspice path")
+            if not isinstance(ng["script"], str):
+                raise DatasheetError(f"{at(ng, 'script')}: script must be a file name under paths.scripts")
+            script = scripts_dir / ng["script"]
+            if not script.is_file():
+                raise DatasheetError(f"{at(ng, 'script')}: post-processing script {script} not found")
+        if not isinstance(script_vars, list) or not all(isinstance(v, str) for v in script_vars):
+            raise DatasheetError(f"{at(ng, 'script_variables')}: script_variables must be a list of names")
+        if script_vars and script is None:
+            raise DatasheetError(f"{at(ng, 'script_variables')}: script_variables without a script")
         conds = p.get("conditions") or _LineDict()
         if not isinstance(conds, dict):
             raise DatasheetError(f"{at(p, 'conditions')}: conditions of {pname!r} must be a mapping")
@@ -473,17 +641,24 @@ def load_datasheet(path: str | Path) -> Datasheet:
         spec = p.get("spec") or {}
         if not isinstance(spec, dict):
             raise DatasheetError(f"{at(p, 'spec')}: spec of {pname!r} must be a mapping")
-        parameters[pname] = Parameter(
+        param = Parameter(
             name=pname, line=params_raw.lines[pname], template=template, template_path=tpath,
             variables=list(variables), collate=ng.get("collate"),
-            suffix=str(ng.get("suffix", ".data")), conditions=conds, spec=spec, unit=p.get("unit"))
+            suffix=str(ng.get("suffix", ".data")), conditions=conds, spec=spec, unit=p.get("unit"),
+            script=script, script_variables=list(script_vars))
+        param.limits = _spec_entries(param, spec, path)
+        parameters[pname] = param
 
+    if not parameters:
+        raise DatasheetError(f"{at(raw, 'parameters')}: no ngspice parameter: Orvet has "
+                             f"nothing to run (other tools: {sorted(other_tools)})")
     results = _load_results(raw, parameters, path)
     rows = _load_rows(raw, results, path)
 
     ds = Datasheet(path=path, name=name, pdk=pdk, root=root, schematic_dir=schematic_dir,
                    templates_dir=templates_dir, default_conditions=default_conditions,
-                   parameters=parameters, results=results, raw=raw, rows=rows)
+                   parameters=parameters, results=results, raw=raw, rows=rows,
+                   other_tools=other_tools, scripts_dir=scripts_dir)
     for pname in parameters:
         ds.expand(pname)  # raises on a collate condition the bench lacks
     for r in results.values():
@@ -494,6 +669,52 @@ def load_datasheet(path: str | Path) -> Datasheet:
                     f"{path}:{r.line}: result {r.name!r} sweeps {r.over!r}, which bench "
                     f"{parameters[r.parameter].template} does not use")
     return ds
+
+
+def _spec_entries(param: Parameter, spec: dict, path: Path) -> list[SpecEntry]:
+    """The limits of one parameter, read and checked as CACE 2.13.0 reads them."""
+    out = []
+    for rname, rspec in spec.items():
+        line = spec.lines.get(rname, spec.line) if isinstance(spec, _LineDict) else param.line
+        where = f"{path}:{line}"
+        if rname not in param.named_results:
+            raise DatasheetError(f"{where}: spec {rname!r} of parameter {param.name!r} is none of "
+                                 f"its results {param.named_results} (CACE stops on it)")
+        if not isinstance(rspec, dict):
+            raise DatasheetError(f"{where}: spec {rname!r} must be a mapping")
+        unit = rspec.get("unit", param.unit)
+        for entry in SPEC_ENTRIES:
+            if entry not in rspec:
+                continue
+            e = rspec[entry]
+            eline = rspec.lines.get(entry, line) if isinstance(rspec, _LineDict) else line
+            ewhere = f"{path}:{eline}"
+            if not isinstance(e, dict) or "value" not in e:
+                raise DatasheetError(f"{ewhere}: {param.name}.{rname}.{entry} needs a 'value'")
+            d = SPEC_DEFAULTS[entry]
+            fail, calc, lim = (e.get("fail", d["fail"]), e.get("calculation", d["calculation"]),
+                               e.get("limit", d["limit"]))
+            if not isinstance(fail, bool):
+                raise DatasheetError(f"{ewhere}: fail must be true or false, not {fail!r}")
+            if calc not in CALCULATIONS:
+                raise DatasheetError(f"{ewhere}: calculation {calc!r} is not one of {CALCULATIONS}")
+            if lim not in LIMIT_KINDS:
+                raise DatasheetError(f"{ewhere}: limit {lim!r} is not one of {LIMIT_KINDS}")
+            value = e["value"]
+            si = None
+            if value != "any":
+                try:
+                    si = cace_unit_to_si(unit, value)
+                except ValueError:
+                    raise DatasheetError(
+                        f"{ewhere}: {param.name}.{rname}.{entry} value {value!r} is not a number "
+                        f"(write the number alone and the unit in 'unit'; CACE would compare "
+                        f"with 0)") from None
+                if not math.isfinite(si):
+                    raise DatasheetError(f"{ewhere}: value {value!r} is not finite")
+            out.append(SpecEntry(param.name, rname, entry, value, si,
+                                 None if unit is None else str(unit), fail, calc, lim, eline))
+    return out
 
 
 def _check_condition(cname, cspec, where):
@@ -513,7 +734,9 @@ def _load_rows(raw, results, path) -> dict[str, dict]:
     """orvet.rows (optional): each declared row names the result that measures it
     (``result:``, whose ``row`` must be that row) or says what is not built
     (``not_built:``).  Which rows must be declared is the caller's check."""
-    orvet = raw["orvet"]
+    orvet = raw.get("orvet")
+    if orvet is None:
+        return {}
     rows = orvet.get("rows")
     if rows is None:
         return {}
@@ -536,6 +759,8 @@ def _load_rows(raw, results, path) -> dict[str, dict]:
 
 def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
     top = f"{path}:{raw.line}"
+    if "orvet" not in raw:
+        return {}
     orvet = _need(raw, "orvet", top, "the datasheet (section telling which figures to report)", dict)
     res = _need(orvet, "results", f"{path}:{raw.lines['orvet']}", "the orvet section", dict)
     if not res:
@@ -552,7 +777,7 @@ def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
         if pname not in parameters:
             raise DatasheetError(f"{path}:{r.lines['parameter']}: result {rname!r}: no parameter {pname!r} in the datasheet")
         var = r["variable"]
-        if var not in parameters[pname].variables:
+        if var not in parameters[pname].named_results:
             raise DatasheetError(
                 f"{path}:{r.lines['variable']}: result {rname!r}: parameter {pname!r} has no variable {var!r} "
                 f"(its variables: {parameters[pname].variables})")
@@ -570,7 +795,15 @@ def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
                     or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in rng)):
                 raise DatasheetError(f"{path}:{r.lines['range']}: result {rname!r}: range must be [low, high]")
             rng = (float(rng[0]), float(rng[1]))
+        curve = r.get("curve")
+        if curve is not None:
+            param = parameters[pname]
+            if curve not in param.variables or not param.collate:
+                raise DatasheetError(
+                    f"{path}:{r.lines['curve']}: result {rname!r}: curve {curve!r} must be a variable "
+                    f"of parameter {pname!r}, collated over its collate condition (collate: "
+                    f"{param.collate!r})")
         out[rname] = ResultSpec(name=rname, line=line, row=str(r["row"]), unit=unit, parameter=pname,
                                 variable=var, method=method, over=str(r.get("over", "temperature")),
-                                range=rng)
+                                range=rng, curve=curve)
     return out

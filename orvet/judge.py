@@ -1,22 +1,28 @@
-"""The one judge: every figure against ``orvet.spec``, and the one unmet list.
+"""The one judge: every figure against its datasheet limit, and the one unmet list.
 
 Inputs:
 
 * results JSON files, one per view (schematic, extracted), written by the
   runner; ``load_results`` validates them and names file and line on any
-  fault;
-* ``blocks/bgr/built.yaml``: the one committed place that says which items are
-  built and which condition sets each row has been built to be judged over;
-* ``blocks/bgr/met_rows.yaml``: rows met once; a recorded row that is now
+  fault, and refuses a file whose run failed or whose inputs changed since;
+* the block's ``built.yaml``: the one committed place that says which items
+  are built and which condition sets each row has been built to be judged over;
+* the block's ``met_rows.yaml``: rows met once; a recorded row that is now
   missed or undecided fails the judge.
 
-Verdicts per row and view: ``met``, ``missed``, ``undecided``, ``not built``
-(binding rows) and ``measured`` (stretch rows, which gate nothing).  A row is
-reduced to its worst sample against each side of its limit (greatest against
-an upper limit, least against a lower one, both for a band); any sample past a
-limit makes the row missed, else any NaN/None value, missing curve, or a
-declared condition not covered makes it undecided.  Only a complete, finite,
-inside-the-limit set is met.
+Two verdicts are made from one results file.  Every limit of the CACE
+datasheet (its ``spec`` entries) is held against the raw values as CACE 2.13.0
+holds it (``figure_verdicts``), and when CACE ran, its own verdict from its
+summary is printed beside Orvet's: a disagreement is a judge failure.  Then
+each specification row the datasheet measures is judged with the limit its
+datasheet gives: ``met``, ``missed``, ``undecided``, ``not built`` (binding
+rows) and ``measured`` (stretch rows, which gate nothing).  A row is reduced to
+its worst sample against each side of its limit (greatest against an upper
+limit, least against a lower one, both for a band); any sample past a limit
+makes the row missed, else any NaN/None value, missing curve, or a declared
+condition not covered makes it undecided.  Only a complete, finite,
+inside-the-limit set is met.  A datasheet run outside any block is judged on its
+own limits only.
 """
 
 from __future__ import annotations
@@ -26,6 +32,7 @@ import json.decoder
 import json.scanner
 import math
 import os
+import statistics
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Any
@@ -33,13 +40,14 @@ from typing import Any
 import yaml
 
 from . import spec as S
+from .provenance import changed_inputs
 from .stats import box_tc
 
 REPO = Path(__file__).resolve().parents[1]
-BUILT_YAML = REPO / "blocks" / "bgr" / "built.yaml"
-MET_YAML = REPO / "blocks" / "bgr" / "met_rows.yaml"
 
-REQUIRED_TOP = ("block", "view", "path", "command", "commit", "date", "parameters")
+FORMAT = "orvet-results-2"
+REQUIRED_TOP = ("format", "status", "cell", "view", "path", "command", "commit", "date",
+                "inputs", "figures", "parameters")
 TC_TOLERANCE_REL = 0.01   # reported TC vs box_tc of its own curve
 TC_TOLERANCE_ABS = 1e-3   # ppm/C
 
@@ -126,17 +134,48 @@ class Sample:
 
 @dataclass
 class Parameter:
+    """One figure the datasheet's Orvet section maps to a specification row."""
+
     name: str
     row: str
     unit: str
     samples: list[Sample]
+    line: int = 0
+    lo: float | None = None          # limits from the datasheet, in ``unit``
+    hi: float | None = None
+    limit_source: str = ""           # datasheet file:line(s) the limits come from
+
+
+@dataclass
+class LimitEntry:
+    entry: str           # minimum | typical | maximum
+    value: Any           # as written in the datasheet
+    si: float | None
+    unit: str | None
+    fail: bool
+    calculation: str
+    limit: str           # above | below | exact
+    line: int
+
+
+@dataclass
+class Figure:
+    """One named result of one datasheet parameter with its limits (CACE's view)."""
+
+    parameter: str
+    result: str | None
+    tool: str
+    unit: str | None
+    limits: list[LimitEntry]
+    samples: list[Sample]
+    not_run: str = ""
     line: int = 0
 
 
 @dataclass
 class Results:
     file: Path
-    block: str
+    block: str | None
     view: str
     path: str          # "cace" | "ngspice"
     command: str
@@ -144,6 +183,11 @@ class Results:
     date: str
     parameters: dict[str, Parameter]
     raw: dict = field(repr=False, default_factory=dict)
+    cell: str = ""
+    block_dir: str | None = None
+    datasheet: str = ""
+    figures: list[Figure] = field(default_factory=list)
+    cace_summary: list[dict] | None = None
 
     def by_row(self) -> dict[str, Parameter]:
         return {p.row: p for p in self.parameters.values()}
@@ -163,11 +207,13 @@ def _num_or_none(x: Any) -> tuple[bool, float | None]:
     return True, (v if math.isfinite(v) else None)
 
 
-def validate_results(data: Any, source: str | os.PathLike, lines: dict[int, int] | None = None
-                     ) -> Results:
+def validate_results(data: Any, source: str | os.PathLike, lines: dict[int, int] | None = None,
+                     check_inputs: bool = True) -> Results:
     """Check a parsed results document against the schema; return Results.
 
-    Raises ResultsError whose message starts with ``<file>:<line>:``.
+    Raises ResultsError whose message starts with ``<file>:<line>:``.  A file whose
+    run did not end ("status" other than "ok") or whose recorded inputs changed since
+    (``check_inputs``) is refused.
     """
     lines = lines or {}
     src = str(source)
@@ -179,18 +225,42 @@ def validate_results(data: Any, source: str | os.PathLike, lines: dict[int, int]
 
     if not isinstance(data, dict):
         raise err(data, "top level", "must be a JSON object")
+    if data.get("status") not in (None, "ok"):
+        raise err(data, "status", f"the run that wrote this file did not finish "
+                  f"({data.get('status')}): {data.get('error', 'no error recorded')}")
     for k in REQUIRED_TOP:
         if k not in data:
             raise err(data, "top level", f"section {k!r} missing")
-    for k in ("block", "view", "path", "command", "commit", "date"):
+    if data["format"] != FORMAT:
+        raise err(data, "format", f"{data['format']!r}; this judge reads {FORMAT!r}")
+    for k in ("cell", "view", "path", "command", "commit", "date"):
         if not isinstance(data[k], str) or not data[k].strip():
             raise err(data, k, f"must be a non-empty string, got {data[k]!r}")
-    if data["block"] not in S.BLOCK_CELLS:
-        raise err(data, "block", f"{data['block']!r} is not one of {S.BLOCK_CELLS}")
+    for k in ("block", "block_dir"):
+        if data.get(k) is not None and (not isinstance(data[k], str) or not data[k].strip()):
+            raise err(data, k, f"must be a non-empty string or null, got {data[k]!r}")
     if data["view"] not in S.VIEWS:
         raise err(data, "view", f"{data['view']!r} is not one of {S.VIEWS}")
     if data["path"] not in S.PATHS:
         raise err(data, "path", f"{data['path']!r} is not one of {S.PATHS}")
+    inputs = data["inputs"]
+    if not isinstance(inputs, list) or not inputs or not all(
+            isinstance(i, dict) and isinstance(i.get("path"), str)
+            and isinstance(i.get("sha256"), str) for i in inputs):
+        raise err(data, "inputs", "must be a non-empty list of {path, sha256}")
+    if check_inputs:
+        stale = changed_inputs(inputs)
+        if stale:
+            raise err(inputs, "inputs", "stale results, run again: " + "; ".join(stale))
+    figures = [_figure(f, i, err) for i, f in enumerate(_need_list(data, "figures", err))]
+    summary = data.get("cace_summary")
+    if summary is not None:
+        if not isinstance(summary, list) or not all(
+                isinstance(r, dict) and isinstance(r.get("status"), str) and r.get("parameter")
+                for r in summary):
+            raise err(data, "cace_summary", "must be a list of {parameter, result, status}")
+    if data["path"] == "cace" and summary is None:
+        raise err(data, "cace_summary", "CACE ran but its own verdict is not recorded")
     params = data["parameters"]
     if not isinstance(params, dict):
         raise err(data, "parameters", "must be an object")
@@ -200,7 +270,7 @@ def validate_results(data: Any, source: str | os.PathLike, lines: dict[int, int]
         where = f"parameters.{name}"
         if not isinstance(p, dict):
             raise err(params, where, "must be an object")
-        for k in ("row", "unit", "samples"):
+        for k in ("row", "unit", "samples", "limits"):
             if k not in p:
                 raise err(p, where, f"{k!r} missing")
         row = S.ROW_BY_ID.get(p["row"]) if isinstance(p["row"], str) else None
@@ -211,50 +281,98 @@ def validate_results(data: Any, source: str | os.PathLike, lines: dict[int, int]
                       f"{rows_seen[p['row']]!r}")
         rows_seen[p["row"]] = name
         if p["unit"] != row.unit:
-            raise err(p, f"{where}.unit", f"{p['unit']!r}, but {row.id} is judged in "
+            raise err(p, f"{where}.unit", f"{p['unit']!r}, but {row.id} is printed in "
                       f"{row.unit!r}")
-        if not isinstance(p["samples"], list):
-            raise err(p, f"{where}.samples", "must be a list")
-        samples = []
-        for i, s in enumerate(p["samples"]):
-            sw = f"{where}.samples[{i}]"
-            if not isinstance(s, dict):
-                raise err(p["samples"], sw, "must be an object")
-            if "conditions" not in s or "value" not in s:
-                raise err(s, sw, "needs 'conditions' and 'value'")
-            cond = s["conditions"]
-            if not isinstance(cond, dict):
-                raise err(s, f"{sw}.conditions", "must be an object")
-            for ck, cv in cond.items():
-                if ck not in S.CONDITION_KEYS:
-                    raise err(cond, f"{sw}.conditions", f"unknown condition {ck!r}; known: "
-                              f"{', '.join(S.CONDITION_KEYS)}")
-                if not isinstance(cv, (str, int, float)) or isinstance(cv, bool):
-                    raise err(cond, f"{sw}.conditions.{ck}", f"{cv!r} is not a scalar")
-            ok, val = _num_or_none(s["value"])
-            if not ok:
-                raise err(s, f"{sw}.value", f"{s['value']!r} is not a number or null")
-            curve = None
-            if "vref_vs_temp" in s:
-                c = s["vref_vs_temp"]
-                if not isinstance(c, list):
-                    raise err(s, f"{sw}.vref_vs_temp", "must be a list of [T, V] pairs")
-                curve = []
-                for j, pt in enumerate(c):
-                    if not (isinstance(pt, list) and len(pt) == 2):
-                        raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not a [T, V] pair")
-                    okt, t = _num_or_none(pt[0])
-                    okv, v = _num_or_none(pt[1])
-                    if not (okt and okv):
-                        raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not numeric")
-                    curve.append((t, v))   # None kept: box_tc refuses it later
-            samples.append(Sample(dict(cond), val, curve, lines.get(id(s), 0)))
-        out[name] = Parameter(name, p["row"], p["unit"], samples, lines.get(id(p), 0))
-    return Results(Path(src), data["block"], data["view"], data["path"], data["command"],
-                   data["commit"], data["date"], out, raw=data)
+        lim = p["limits"]
+        if not isinstance(lim, dict) or not all(k in lim for k in ("lo", "hi", "entries")):
+            raise err(p, f"{where}.limits", "must be an object with lo, hi and entries")
+        bounds = []
+        for k in ("lo", "hi"):
+            ok, v = _num_or_none(lim[k])
+            if not ok or (lim[k] is not None and v is None):
+                raise err(lim, f"{where}.limits.{k}", f"{lim[k]!r} is not a number or null")
+            bounds.append(v)
+        limit_src = "; ".join(f"{data.get('datasheet') or 'datasheet'}:{e.get('line')} "
+                              f"({e.get('entry')})" for e in lim["entries"] if isinstance(e, dict))
+        samples = _samples(p, where, err)
+        out[name] = Parameter(name, p["row"], p["unit"], samples, lines.get(id(p), 0),
+                              bounds[0], bounds[1], limit_src)
+    return Results(Path(src), data.get("block"), data["view"], data["path"], data["command"],
+                   data["commit"], data["date"], out, raw=data, cell=data["cell"],
+                   block_dir=data.get("block_dir"), datasheet=str(data.get("datasheet") or ""),
+                   figures=figures, cace_summary=summary)
 
 
-def load_results(path: str | os.PathLike) -> Results:
+def _need_list(data: dict, key: str, err) -> list:
+    if not isinstance(data[key], list):
+        raise err(data, key, "must be a list")
+    return data[key]
+
+
+def _samples(p: dict, where: str, err) -> list[Sample]:
+    if not isinstance(p["samples"], list):
+        raise err(p, f"{where}.samples", "must be a list")
+    samples = []
+    for i, s in enumerate(p["samples"]):
+        sw = f"{where}.samples[{i}]"
+        if not isinstance(s, dict):
+            raise err(p["samples"], sw, "must be an object")
+        if "conditions" not in s or "value" not in s:
+            raise err(s, sw, "needs 'conditions' and 'value'")
+        cond = s["conditions"]
+        if not isinstance(cond, dict):
+            raise err(s, f"{sw}.conditions", "must be an object")
+        for ck, cv in cond.items():
+            if not isinstance(cv, (str, int, float)) or isinstance(cv, bool):
+                raise err(cond, f"{sw}.conditions.{ck}", f"{cv!r} is not a scalar")
+        ok, val = _num_or_none(s["value"])
+        if not ok:
+            raise err(s, f"{sw}.value", f"{s['value']!r} is not a number or null")
+        curve = None
+        if "vref_vs_temp" in s:
+            c = s["vref_vs_temp"]
+            if not isinstance(c, list):
+                raise err(s, f"{sw}.vref_vs_temp", "must be a list of [T, V] pairs")
+            curve = []
+            for j, pt in enumerate(c):
+                if not (isinstance(pt, list) and len(pt) == 2):
+                    raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not a [T, V] pair")
+                okt, t = _num_or_none(pt[0])
+                okv, v = _num_or_none(pt[1])
+                if not (okt and okv):
+                    raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not numeric")
+                curve.append((t, v))   # None kept: box_tc refuses it later
+        samples.append(Sample(dict(cond), val, curve, 0))
+    return samples
+
+
+def _figure(f: Any, i: int, err) -> Figure:
+    where = f"figures[{i}]"
+    if not isinstance(f, dict) or not isinstance(f.get("parameter"), str) \
+            or not isinstance(f.get("tool"), str):
+        raise err(f, where, "must be an object with parameter and tool")
+    if f.get("not_run"):
+        return Figure(f["parameter"], f.get("result"), f["tool"], None, [], [],
+                      not_run=str(f["not_run"]), line=int(f.get("line") or 0))
+    if not isinstance(f.get("result"), str) or "limits" not in f or "samples" not in f:
+        raise err(f, where, "needs result, limits and samples")
+    limits = []
+    for j, e in enumerate(f["limits"] if isinstance(f["limits"], list) else [None]):
+        if not isinstance(e, dict) or e.get("entry") not in ("minimum", "typical", "maximum") \
+                or e.get("limit") not in ("above", "below", "exact") \
+                or e.get("calculation") not in ("minimum", "maximum", "median", "average") \
+                or not isinstance(e.get("fail"), bool):
+            raise err(f, f"{where}.limits[{j}]", "needs entry, fail, calculation and limit")
+        ok, si = _num_or_none(e.get("si"))
+        if not ok or (e.get("value") != "any" and si is None):
+            raise err(e, f"{where}.limits[{j}].si", f"{e.get('si')!r} is not a number")
+        limits.append(LimitEntry(e["entry"], e.get("value"), si, e.get("unit"), e["fail"],
+                                 e["calculation"], e["limit"], int(e.get("line") or 0)))
+    return Figure(f["parameter"], f["result"], f["tool"], f.get("unit"), limits,
+                  _samples(f, where, err), line=int(f.get("line") or 0))
+
+
+def load_results(path: str | os.PathLike, check_inputs: bool = True) -> Results:
     """Read and validate one results JSON file (errors name the file and line)."""
     p = Path(path)
     try:
@@ -267,27 +385,35 @@ def load_results(path: str | os.PathLike) -> Results:
         data, lines = _json_with_lines(text)
     except json.JSONDecodeError as e:
         raise ResultsError(f"{p}:{e.lineno}: not valid JSON: {e.msg} (column {e.colno})") from e
-    return validate_results(data, p, lines)
+    return validate_results(data, p, lines, check_inputs=check_inputs)
 
 
-def load_all(paths: list[str | os.PathLike]) -> list[Results]:
-    """Load several results files; one per view, all of one block."""
-    res = [load_results(p) for p in paths]
+def load_all(paths: list[str | os.PathLike], check_inputs: bool = True) -> list[Results]:
+    """Load several results files; one per view, all of one cell and block."""
+    res = [load_results(p, check_inputs) for p in paths]
     seen: dict[str, Path] = {}
     for r in res:
         if r.view in seen:
             raise ResultsError(f"{r.file}: second results file for view {r.view!r} "
                                f"(first: {seen[r.view]})")
         seen[r.view] = r.file
-    blocks = {r.block for r in res}
-    if len(blocks) > 1:
-        raise ResultsError(f"{res[-1].file}: results mix blocks {sorted(blocks)}")
+    cells = {(r.block, r.cell) for r in res}
+    if len(cells) > 1:
+        raise ResultsError(f"{res[-1].file}: results mix blocks/cells {sorted(map(str, cells))}")
     return res
 
 
 # --------------------------------------------------------------------------
 # YAML declarations (built.yaml, met_rows.yaml)
 # --------------------------------------------------------------------------
+
+def _default_block():
+    from .block import BlockError, load_block
+    try:
+        return load_block()
+    except BlockError as e:
+        raise DeclarationError(str(e)) from None
+
 
 def _yaml_with_lines(path: Path) -> tuple[Any, Any]:
     try:
@@ -398,7 +524,7 @@ def validate_built(data: Any, file: Path, node: Any = None) -> Built:
 
 
 def load_built(path: str | os.PathLike | None = None) -> Built:
-    p = Path(path) if path is not None else BUILT_YAML
+    p = Path(path) if path is not None else _default_block().built
     data, node = _yaml_with_lines(p)
     return validate_built(data, p, node)
 
@@ -419,7 +545,7 @@ class MetEntry:
 
 
 def load_met(path: str | os.PathLike | None = None) -> list[MetEntry]:
-    p = Path(path) if path is not None else MET_YAML
+    p = Path(path) if path is not None else _default_block().met
     data, node = _yaml_with_lines(p)
 
     def err(msg: str, *keys: Any) -> DeclarationError:
@@ -475,9 +601,9 @@ def write_met(path: str | os.PathLike, entries: list[MetEntry]) -> None:
 # --------------------------------------------------------------------------
 
 def full_conditions(c: dict[str, Any]) -> dict[str, Any]:
-    out = dict(S.CONDITION_DEFAULTS)
-    out.update(c)
-    return out
+    """A sample's conditions as the run recorded them: a key it leaves out is not
+    assumed to take any default."""
+    return dict(c)
 
 
 def _same(a: Any, b: Any) -> bool:
@@ -609,8 +735,9 @@ class Judgement:
     unmet: list[UnmetItem]
     failures: list[str]
     results: list[Results]
-    built: Built
+    built: Built | None
     met_record: list[MetEntry]
+    figures: list[FigureVerdict] = field(default_factory=list)
 
     @property
     def ok(self) -> bool:
@@ -677,11 +804,18 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
             break
         pick = max if side == "max" else min
         s = pick(good, key=lambda x: x.value)  # first of ties kept by max/min
-        limit = row.hi if side == "max" else row.lo
+        # the limit is the datasheet's (the one CACE holds too), in the row's unit
+        limit = param.hi if side == "max" else param.lo
         inside = limit is None or (s.value <= limit if side == "max" else s.value >= limit)
         worst.append(Worst(side, s.value, s.conditions, limit, inside))
     v.worst = worst
     outside = [w for w in worst if not w.inside]
+    if row.binding and own_built:
+        for side in row.sides:
+            if (param.hi if side == "max" else param.lo) is None:
+                problems.append(f"the datasheet gives {row.id} no "
+                                f"{'upper' if side == 'max' else 'lower'} limit "
+                                f"(specification: {row.limit_text})")
     gaps = []
     for name in declared:
         if name == "measured":
@@ -712,7 +846,8 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
     if outside:
         v.status = "missed"
         v.reason = "; ".join(f"{w.side} {w.value:.6g} {row.unit} at "
-                             f"{format_conditions(w.conditions)} past {row.limit_text}"
+                             f"{format_conditions(w.conditions)} past the datasheet's limit "
+                             f"{w.limit:.6g} {row.unit} ({param.limit_source})"
                              for w in outside)
     elif problems or gaps or not good:
         v.status = "undecided"
@@ -721,6 +856,70 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
         v.status = "met"
         v.reason = f"within {row.limit_text}"
     return v
+
+
+@dataclass
+class FigureVerdict:
+    """Orvet's verdict on one named result of the datasheet, by CACE's rules, and
+    CACE's own verdict when CACE ran."""
+
+    view: str
+    figure: Figure
+    status: str                        # pass | fail | measured | undecided | not run
+    values: dict[str, float | None]    # entry -> calculated value (SI)
+    reason: str = ""
+    cace: str | None = None            # CACE's status word, None when CACE did not run
+
+    @property
+    def agrees(self) -> bool:
+        if self.cace is None:
+            return True
+        want = {"pass": "Pass", "measured": "Pass", "fail": "Fail", "not run": "Skip"}
+        return want.get(self.status) == self.cace
+
+
+_CALC = {"minimum": min, "maximum": max, "median": statistics.median,
+         "average": statistics.mean}
+
+
+def figure_verdict(f: Figure, view: str = "schematic") -> FigureVerdict:
+    """One datasheet figure against its own limits, as CACE 2.13.0 evaluates it
+    (parameter.py, evaluate_result), but strict: no values, or a value that is not
+    a finite number, leaves the figure undecided, never passed."""
+    if f.not_run:
+        return FigureVerdict(view, f, "not run", {}, f.not_run)
+    values = [s.value for s in f.samples]
+    if not values or any(v is None for v in values):
+        why = "no values" if not values else "a value that is not a finite number"
+        return FigureVerdict(view, f, "undecided", {}, f"{f.parameter}.{f.result}: {why}")
+    got, missed = {}, []
+    for e in f.limits:
+        x = _CALC[e.calculation](values)
+        got[e.entry] = x
+        if not e.fail or e.si is None:
+            continue
+        bad = {"above": x < e.si, "below": x > e.si, "exact": x != e.si}[e.limit]
+        if bad:
+            missed.append(f"{e.calculation} {x:.6g} not {e.limit} {e.value} {e.unit or ''} "
+                          f"(line {e.line})".replace("  ", " "))
+    judged = any(e.fail and e.si is not None for e in f.limits)
+    if missed:
+        return FigureVerdict(view, f, "fail", got, "; ".join(missed))
+    return FigureVerdict(view, f, "pass" if judged else "measured", got,
+                         "within its limits" if judged else "no limit: measured")
+
+
+def figure_verdicts(r: Results) -> list[FigureVerdict]:
+    """Every figure of one results file, with CACE's verdict beside it when CACE ran."""
+    out = [figure_verdict(f, r.view) for f in r.figures]
+    if r.cace_summary is not None:
+        by = {(c.get("parameter"), c.get("result")): c.get("status") for c in r.cace_summary}
+        for v in out:
+            key = (v.figure.parameter, v.figure.result)
+            if v.figure.not_run:
+                key = next((k for k in by if k[0] == v.figure.parameter), key)
+            v.cace = by.get(key, "missing")
+    return out
 
 
 def _shifts(sch: list[RowVerdict], ext: list[RowVerdict]) -> list[Shift]:
@@ -784,12 +983,26 @@ def judge(results: list[Results], built: Built | None = None,
     blocks/bgr/met_rows.yaml.  Never raises for a failing row: failures are
     collected in ``Judgement.failures`` (see ``check``).
     """
-    built = built if built is not None else load_built()
-    met_record = met_record if met_record is not None else load_met()
     by_view = {r.view: r for r in results}
     if len(by_view) != len(results):
         raise ResultsError("two results files for one view: "
                            + ", ".join(str(r.file) for r in results))
+    figures, failures = _figures(results)
+    if results and all(r.block is None for r in results) and built is None:
+        # a datasheet run outside any block: judged on its own limits only
+        unmet = [UnmetItem(f"{v.figure.parameter}.{v.figure.result}",
+                           f"{v.figure.parameter}.{v.figure.result} [{v.view}]: {v.status}, "
+                           f"{v.reason}")
+                 for v in figures if v.status in ("fail", "undecided")]
+        failures += [f"{u.text}" for u in unmet]
+        return Judgement([], [], unmet, failures, list(results), None, [], figures)
+    built = built if built is not None else load_built()
+    met_record = met_record if met_record is not None else load_met()
+    # a limited figure of the datasheet that stands for no row is judged by its own limits
+    for v in figures:
+        if v.status in ("fail", "undecided") and not _figure_has_row(v, results):
+            failures.append(f"{v.figure.parameter}.{v.figure.result} [{v.view}] stands for no "
+                            f"row and is {v.status}: {v.reason}")
     views = [v for v in S.VIEWS if v in by_view or v in built.views] or ["schematic"]
     verdicts = [judge_row(row, view, by_view.get(view), built)
                 for view in views for row in S.ROWS]
@@ -837,7 +1050,28 @@ def judge(results: list[Results], built: Built | None = None,
             why = vs[0].reason if vs and vs[0].status == "undecided" else ""
             unmet.append(UnmetItem(row.id, f"{row.id} {row.title}: {st}"
                                    + (f", {why}" if why else "") + " (stretch, gates nothing)"))
-    return Judgement(verdicts, shifts, unmet, failures, list(results), built, met_record)
+    return Judgement(verdicts, shifts, unmet, failures, list(results), built, met_record,
+                     figures)
+
+
+def _figures(results: list[Results]) -> tuple[list[FigureVerdict], list[str]]:
+    """Every datasheet figure of every view, and a failure for each on which CACE's
+    own verdict and Orvet's differ."""
+    figures, failures = [], []
+    for r in results:
+        for v in figure_verdicts(r):
+            figures.append(v)
+            if not v.agrees:
+                failures.append(f"{v.figure.parameter}.{v.figure.result} [{v.view}]: CACE says "
+                                f"{v.cace}, Orvet says {v.status} ({v.reason}); CACE's "
+                                f"summary: {next((c.get('file') for c in r.cace_summary), '?')}")
+    return figures, failures
+
+
+def _figure_has_row(v: FigureVerdict, results: list[Results]) -> bool:
+    r = next(x for x in results if x.view == v.view)
+    return any(p.get("figure") == [v.figure.parameter, v.figure.result]
+               for p in (r.raw.get("parameters") or {}).values())
 
 
 def check(j: Judgement) -> None:
@@ -878,7 +1112,7 @@ def record(j: Judgement, path: str | os.PathLike | None = None) -> list[MetEntry
         raise DeclarationError("CI never records met rows: run `orvet judge --record` "
                                "outside CI and commit blocks/bgr/met_rows.yaml")
     entries = new_met_entries(j)
-    write_met(path if path is not None else MET_YAML, entries)
+    write_met(path if path is not None else _default_block().met, entries)
     return entries
 
 
@@ -916,7 +1150,7 @@ def format_failures(j: Judgement) -> str:
 
 
 __all__ = [
-    "BUILT_YAML", "Built", "DeclarationError", "JudgeFailure", "Judgement", "MET_YAML",
+    "Built", "DeclarationError", "JudgeFailure", "Judgement",
     "MetEntry", "Parameter", "Results", "ResultsError", "RowVerdict", "Sample", "Shift",
     "UnmetItem", "Worst", "check", "covered", "format_conditions", "format_failures",
     "format_table", "format_unmet", "judge", "judge_row", "load_all", "load_built",

@@ -25,8 +25,11 @@ from __future__ import annotations
 import argparse
 import concurrent.futures as cf
 import datetime
+import hashlib
 import json
+import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -41,11 +44,13 @@ from orvet.datasheet import (RESERVED, UNIT_FROM_SI, Datasheet, DatasheetError, 
 from orvet.netlist import (BenchError, ToolMissing, ToolTimeout, check_bench_netlist,
                            netlist_schematic, primitive_symbol, run_tool, stage_extracted,
                            subckt_ports, substitute, xschem_home, xschemrc)
+from orvet.provenance import ProvenanceError, git_commit, record_inputs
 from orvet.stats import box_tc
 
 VIEWS = ("schematic", "extracted")
 PATHS = ("auto", "cace", "ngspice")
 DEFAULT_JOBS = 2
+RESULTS_FORMAT = "orvet-results-2"
 DEFAULT_TIMEOUT_S = 3000.0
 
 CACE_EXIT = {0: "pass", 1: "error", 2: "spec fail", 3: "unknown", 4: "cancelled"}
@@ -78,12 +83,19 @@ class RunRecord:
 def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=None,
                   path: str = "auto", jobs: int = DEFAULT_JOBS,
                   timeout_s: float = DEFAULT_TIMEOUT_S, run_dir=None,
-                  results_path=None) -> dict:
+                  results_path=None, block=None, extra_inputs=()) -> dict:
     """Run one datasheet for one view and return (and write) the results.
 
     ``run_dir`` defaults to build/run/<datasheet file stem> under the current folder; the
     results go to ``results_path`` (default <run_dir>/results_<view>.json).
-    ``timeout_s`` bounds the whole call, both paths included.
+    ``timeout_s`` bounds the whole call, both paths included.  ``block`` (an
+    orvet.block.Block) names the block the datasheet belongs to; ``extra_inputs`` are
+    further files whose hashes the results record (the layout script of an extracted
+    view).
+
+    Before anything runs, an old results file at ``results_path`` is replaced by a
+    marker of this run; a run that fails leaves that marker saying it failed, so that
+    no earlier figure is ever read as this run's.
     """
     if view not in VIEWS:
         raise RunError(f"view {view!r} is not one of {VIEWS}")
@@ -103,10 +115,47 @@ def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=Non
     run_dir = Path(run_dir) if run_dir else Path("build") / "run" / stem
     run_dir = run_dir.resolve()
     results_path = Path(results_path).resolve() if results_path else run_dir / f"results_{view}.json"
-    # A stale results file must not survive a failed run, not even one that
-    # stops at the datasheet.
-    if results_path.exists():
-        results_path.unlink()
+    # Both output places are made and written to before anything else, so that an
+    # unwritable folder stops the run at once, with nothing half-written.
+    for folder in (results_path.parent, run_dir):
+        check_writable(folder)
+    marker = {"format": RESULTS_FORMAT, "status": "running", "view": view,
+              "datasheet": str(Path(datasheet_path).resolve()),
+              "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    _write_json(results_path, marker)
+    try:
+        results = _run(datasheet_path, view, extracted_netlist, path, jobs, timeout_s, deadline,
+                       run_dir, block, extra_inputs)
+    except BaseException as e:
+        marker.update(status="failed", error=f"{type(e).__name__}: {e}")
+        _write_json(results_path, marker)
+        raise
+    _write_json(results_path, results)
+    _Log(run_dir / view / "run.log").write(
+        f"results: {results_path} (path {results['path']}: {results['path_reason']})")
+    return results
+
+
+def check_writable(folder: Path) -> None:
+    """Make ``folder`` and write a probe file in it; RunError naming it otherwise."""
+    folder = Path(folder)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        probe = folder / f".orvet-write-probe-{os.getpid()}"
+        probe.write_text("")
+        probe.unlink()
+    except OSError as e:
+        raise RunError(f"{folder}: output folder is not writable ({e.strerror or e})") from None
+
+
+def _write_json(path: Path, data: dict) -> None:
+    tmp = path.with_suffix(".json.part")
+    tmp.write_text(json.dumps(data, indent=1) + "\n")
+    tmp.replace(path)
+
+
+def _run(datasheet_path, view, extracted_netlist, path, jobs, timeout_s, deadline, run_dir,
+         block, extra_inputs) -> dict:
     ds = load_datasheet(datasheet_path)
     view_dir = run_dir / view
     if view_dir.exists():
@@ -117,14 +166,22 @@ def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=Non
     extracted = Path(extracted_netlist).resolve() if extracted_netlist else None
     if extracted is not None and not extracted.is_file():
         raise RunError(f"extracted netlist {extracted} not found")
+    for f in extra_inputs:
+        if not Path(f).is_file():
+            raise RunError(f"{f}: input not found")
     env = _tool_env(ds, view_dir / "home")
-    commit = _git_commit(ds.path.parent)
-    command = _command_line(ds.path, view, extracted, path, jobs, timeout_s)
+    try:
+        commit = git_commit(ds.path.parent)
+    except ProvenanceError as e:
+        raise RunError(str(e)) from e
+    inputs = record_inputs(ds.inputs() + ([extracted] if extracted else []) + list(extra_inputs))
+    command = _command_line(ds.path, view, extracted, path, jobs, timeout_s, block)
     log.write(f"command: {command}\ncommit: {commit}")
 
     reasons = []
     runs = None
     ran = None
+    summary = None
     if path in ("auto", "cace"):
         if view == "extracted":
             if path == "cace":
@@ -132,7 +189,7 @@ def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=Non
             reasons.append(EXTRACTED_ON_CACE)
         else:
             try:
-                runs = _run_cace(ds, jobs, deadline, view_dir / "cace", env, log)
+                runs, summary = _run_cace(ds, jobs, deadline, view_dir / "cace", env, log)
                 ran = "cace"
             except ToolTimeout as e:
                 raise RunError(f"time-out after {timeout_s:g} s on the CACE path: {e}") from e
@@ -156,14 +213,9 @@ def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=Non
     else:
         reason = f"CACE 2.13.0 ran ({'requested' if path == 'cace' else 'auto'})"
 
-    results = build_results(ds, runs, view=view, ran=ran, reason=reason, command=command,
-                            commit=commit)
-    results_path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = results_path.with_suffix(".json.part")
-    tmp.write_text(json.dumps(results, indent=1) + "\n")
-    tmp.replace(results_path)
-    log.write(f"results: {results_path} (path {ran}: {reason})")
-    return results
+    binfo = None if block is None else {"name": block.name, "folder": str(block.folder)}
+    return build_results(ds, runs, view=view, ran=ran, reason=reason, command=command,
+                         commit=commit, cace_summary=summary, inputs=inputs, block=binfo)
 
 
 # ---------------------------------------------------------------- results
@@ -189,19 +241,164 @@ def _report_conditions(ds: Datasheet, pname: str, point: RunPoint) -> dict:
             if k in declared and k not in RESERVED}
 
 
+def _collated_groups(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[tuple[dict, list[RunRecord]]]:
+    """The runs of one parameter grouped as CACE collates them: one group per outer
+    condition set (all runs when the parameter has no collate condition: one group per
+    run), each group in collate order, with the outer set's reported conditions."""
+    groups: dict[int, list[RunRecord]] = {}
+    for rec in records:
+        groups.setdefault(rec.point.index, []).append(rec)
+    out = []
+    cname = _collate_name(ds.parameters[pname])
+    for index in sorted(groups):
+        recs = sorted(groups[index], key=lambda r: r.point.collate_index or 0)
+        cond = {k: v for k, v in _report_conditions(ds, pname, recs[0].point).items() if k != cname}
+        out.append((cond, recs))
+    return out
+
+
+def _collate_name(param) -> str | None:
+    if not param.collate:
+        return None
+    return str(param.collate).split("[", 1)[0]
+
+
+def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[tuple[dict, dict, list]]:
+    """Run a parameter's post-processing script as CACE 2.13.0 does
+    (parameter_ngspice.py: ``postprocess(collated_values, condition_set)`` once per
+    outer condition set) and return (conditions, {variable: values}, collate values)
+    per set.  Raises RunError naming the script on any fault."""
+    from importlib.machinery import SourceFileLoader
+
+    param = ds.parameters[pname]
+    if param.script is None:
+        return []
+    try:
+        module = SourceFileLoader(f"orvet_script_{pname}", str(param.script)).load_module()
+    except Exception as e:  # a script that cannot be loaded is a failed run
+        raise RunError(f"{param.script}: post-processing script cannot be loaded: {e}") from e
+    if not callable(getattr(module, "postprocess", None)):
+        raise RunError(f"{param.script}: no postprocess(results, conditions) function")
+    cname = _collate_name(param)
+    out = []
+    for cond, recs in _collated_groups(ds, pname, records):
+        collated = {v: [] for v in param.variables if v is not None}
+        for rec in recs:
+            for v in collated:
+                collated[v].extend(rec.values[v])
+        cset = dict(cond)
+        cvals = []
+        if cname:
+            cvals = [_number(r.point.conditions[cname]) for r in recs]
+            cset[cname] = list(cvals)
+        try:
+            got = module.postprocess({k: list(v) for k, v in collated.items()}, cset)
+        except Exception as e:
+            raise RunError(f"{param.script}: postprocess failed at {cond}: "
+                           f"{type(e).__name__}: {e}") from e
+        if not isinstance(got, dict):
+            raise RunError(f"{param.script}: postprocess returned {type(got).__name__}, not a dict")
+        vals = {}
+        for var in param.script_variables:
+            v = got.get(var)
+            if not isinstance(v, list) or not v:
+                raise RunError(f"{param.script}: postprocess gave no list for {var!r} at {cond}")
+            try:
+                xs = [float(x) for x in v]
+            except (TypeError, ValueError):
+                raise RunError(f"{param.script}: {var} = {v!r} at {cond} is not numeric") from None
+            if not all(math.isfinite(x) for x in xs):
+                raise RunError(f"{param.script}: {var} = {v!r} at {cond} is not finite")
+            vals[var] = xs
+        out.append((cond, vals, cvals))
+    return out
+
+
+def _raw_samples(ds: Datasheet, pname: str, variable: str, records, scripted) -> list[dict]:
+    """Every value of one named result in SI, with its conditions."""
+    samples = []
+    if variable in ds.parameters[pname].script_variables:
+        for cond, vals, _ in scripted:
+            samples += [{"conditions": cond, "value": v} for v in vals[variable]]
+    else:
+        for rec in records:
+            cond = _report_conditions(ds, pname, rec.point)
+            samples += [{"conditions": cond, "value": v} for v in rec.values[variable]]
+    return samples
+
+
+def _curve(ds: Datasheet, r, records) -> dict[tuple, list]:
+    """outer conditions -> [[collate value, value of r.curve]] for a curve result."""
+    out = {}
+    for cond, recs in _collated_groups(ds, r.parameter, records):
+        pts = []
+        cname = _collate_name(ds.parameters[r.parameter])
+        for rec in recs:
+            vals = rec.values[r.curve]
+            if len(vals) != 1:
+                raise RunError(f"result {r.name}: run {rec.point.reldir} gave {len(vals)} values of "
+                               f"{r.curve}; a curve needs one per {cname}")
+            pts.append([_number(rec.point.conditions[cname]), vals[0]])
+        out[_key(cond)] = sorted(pts, key=lambda tv: float(tv[0]))
+    return out
+
+
+def _key(cond: dict) -> tuple:
+    return tuple(sorted((k, str(v)) for k, v in cond.items()))
+
+
+def _limits(entries, scale: float) -> dict:
+    """The judged spec entries of one named result as a lower and an upper limit in
+    the result's printed unit, with the datasheet lines they come from."""
+    lo = hi = None
+    src = []
+    for e in entries:
+        if not e.judged:
+            continue
+        v = e.si * scale
+        if e.limit in ("above", "exact"):
+            lo = v if lo is None else max(lo, v)
+        if e.limit in ("below", "exact"):
+            hi = v if hi is None else min(hi, v)
+        src.append({"entry": e.entry, "calculation": e.calculation, "limit": e.limit,
+                    "value": e.value, "unit": e.unit, "line": e.line})
+    return {"lo": lo, "hi": hi, "entries": src}
+
+
 def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str,
-                  command: str, commit: str) -> dict:
+                  command: str, commit: str, cace_summary: list | None = None,
+                  inputs: list | None = None, block: dict | None = None) -> dict:
     """The results document (see the module doc of orvet.judge for its use)."""
+    scripted = {pname: script_values(ds, pname, runs[pname]) for pname in ds.parameters}
+    figures = []
+    for pname, param in ds.parameters.items():
+        for rname in param.spec:
+            entries = [e for e in param.limits if e.result == rname]
+            figures.append({
+                "parameter": pname, "result": rname, "tool": "ngspice", "line": param.line,
+                "unit": next((e.unit for e in entries if e.unit), param.unit),
+                "limits": [{"entry": e.entry, "value": e.value, "si": e.si, "unit": e.unit,
+                            "fail": e.fail, "calculation": e.calculation, "limit": e.limit,
+                            "line": e.line} for e in entries],
+                "samples": _raw_samples(ds, pname, rname, runs[pname], scripted[pname])})
+    for pname, other in ds.other_tools.items():
+        figures.append({"parameter": pname, "result": None, "tool": other.tool,
+                        "line": other.line, "not_run": f"not run by Orvet ({other.tool})"})
     params = {}
     for rname, r in ds.results.items():
         records = runs[r.parameter]
         samples = []
+        limits = {"lo": None, "hi": None, "entries": []}
         if r.method == "value":
             scale = UNIT_FROM_SI[r.unit]
-            for rec in records:
-                cond = _report_conditions(ds, r.parameter, rec.point)
-                for v in rec.values[r.variable]:
-                    samples.append({"conditions": cond, "value": v * scale})
+            curves = _curve(ds, r, records) if r.curve else {}
+            for s in _raw_samples(ds, r.parameter, r.variable, records, scripted[r.parameter]):
+                sample = {"conditions": s["conditions"], "value": s["value"] * scale}
+                if r.curve:
+                    sample["vref_vs_temp"] = curves[_key(s["conditions"])]
+                samples.append(sample)
+            limits = _limits([e for e in ds.parameters[r.parameter].limits
+                              if e.result == r.variable], scale)
         elif r.method == "tc_box":
             groups: dict = {}
             for rec in records:
@@ -226,11 +423,19 @@ def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str
                                 "vref_vs_temp": [[t, v] for t, v in pts]})
         if not samples:
             raise RunError(f"result {rname}: no samples")
-        params[rname] = {"row": r.row, "unit": r.unit, "samples": samples}
+        params[rname] = {"row": r.row, "unit": r.unit, "samples": samples,
+                         "limits": limits, "source": f"{ds.path}:{r.line}",
+                         "figure": [r.parameter, r.variable]}
     return {
-        "block": ds.name, "view": view, "path": ran, "path_reason": reason,
+        "format": RESULTS_FORMAT, "status": "ok",
+        "block": (block or {}).get("name"), "block_dir": (block or {}).get("folder"),
+        "cell": ds.name, "datasheet": str(ds.path),
+        "view": view, "path": ran, "path_reason": reason,
         "command": command, "commit": commit,
         "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
+        "inputs": inputs or [],
+        "cace_summary": cace_summary,
+        "figures": figures,
         "parameters": params,
     }
 
@@ -343,12 +548,18 @@ def _run_cace(ds: Datasheet, jobs: int, deadline: float, work: Path, env: dict, 
     paths["netlist"] = str(work / "netlist")
     paths["runs"] = str(work / "runs")
     paths.pop("documentation", None)  # CACE writes documentation there on a pass
+    if ds.scripts_dir is not None:
+        paths["scripts"] = str(ds.scripts_dir)
     staged = stage / ds.path.name
     staged.write_text(yaml.safe_dump(plain, sort_keys=False, allow_unicode=True))
 
     cmd = [sys.executable, "-m", "cace", str(staged), "-s", "schematic", "-j", str(jobs),
            "--parallel-parameters", "1", "--no-plot", "--no-progress-bar",
            "--run-path", str(work / "runs"), "-l", "INFO"]
+    if ds.other_tools:
+        # parameters of tools Orvet does not run are not run by CACE either here: the
+        # report lists them as not run by Orvet
+        cmd += ["--skip-parameter", *ds.other_tools]
     log.write("cace: " + " ".join(cmd))
     res = run_tool(cmd, stage, env, deadline, work / "cace")
     if res.returncode not in CACE_EXIT_WITH_RESULTS:
@@ -363,8 +574,57 @@ def _run_cace(ds: Datasheet, jobs: int, deadline: float, work: Path, env: dict, 
             runs[pname] = read_parameter_runs(ds, pname, run_dirs[0] / "parameters" / pname)
         except _ReadError as e:
             raise _CaceUnusable(f"results unreadable: {e}") from e
+    try:
+        summary = read_cace_summary(run_dirs[0] / "summary.md", ds)
+    except _ReadError as e:
+        raise _CaceUnusable(f"CACE's own verdict unreadable: {e}") from e
     log.write(f"cace exit {res.returncode} ({CACE_EXIT.get(res.returncode)}); read {run_dirs[0]}")
-    return runs
+    return runs, summary
+
+
+_SUMMARY_ROW = re.compile(r"^\|(.*)\|\s*$")
+
+
+def read_cace_summary(path: Path, ds: Datasheet) -> list[dict]:
+    """CACE's own verdict per (parameter, named result), from the summary.md of its run.
+
+    CACE 2.13.0 (common/cace_write.py, markdown_summary) writes one table row per
+    parameter and named result of its spec, in the datasheet's order, with the tool,
+    the result name and a status (Pass, Fail, Skip, Error, ...).  The rows are matched
+    to the datasheet by that order and checked by tool and result name; any row that
+    does not parse, or a count that differs, is an error."""
+    if not path.is_file():
+        raise _ReadError(f"{path}: CACE wrote no summary")
+    rows = []
+    for no, line in enumerate(path.read_text(encoding="utf-8").splitlines(), 1):
+        m = _SUMMARY_ROW.match(line.strip())
+        if not m:
+            continue
+        cells = [c.strip().replace("\u200b", "") for c in m.group(1).split("|")]
+        if cells and cells[0] == "Parameter" or all(set(c) <= set(":-") for c in cells):
+            continue
+        if len(cells) != 10:
+            raise _ReadError(f"{path}:{no}: {len(cells)} cells in a summary row, expected 10")
+        status = cells[9].split()[0] if cells[9].split() else ""
+        rows.append({"line": no, "tool": cells[1], "result": cells[2], "status": status})
+    expected = []
+    raw_params = ds.raw["parameters"]
+    for pname, p in raw_params.items():
+        tool = p.get("tool")
+        tname = tool if isinstance(tool, str) else next(iter(tool))
+        for rname in (p.get("spec") or {}):
+            expected.append((pname, tname, rname))
+    if len(rows) != len(expected):
+        raise _ReadError(f"{path}: {len(rows)} summary rows, the datasheet has "
+                         f"{len(expected)} spec results")
+    out = []
+    for (pname, tname, rname), row in zip(expected, rows):
+        if (row["tool"], row["result"]) != (tname, rname):
+            raise _ReadError(f"{path}:{row['line']}: row for {row['tool']}/{row['result']}, "
+                             f"expected {tname}/{rname} of parameter {pname}")
+        out.append({"parameter": pname, "result": rname, "tool": tname,
+                    "status": row["status"], "line": row["line"], "file": str(path)})
+    return out
 
 
 # ---------------------------------------------------------------- ngspice path
@@ -408,7 +668,8 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
             "simpath": str(d), "DUT_name": ds.name, "netlist_source": source, "jobs": "1",
             "N": str(point.index), "DUT_path": str(dut_path), "PDK_ROOT": pdk_root,
             "PDK": ds.pdk, "include_DUT": str(dut_path),
-            "random": str(int(time.time() * 1000) & 0x7FFFFFFF),
+            # a fixed value per run (never the clock): a rerun draws the same numbers
+            "random": str(1 + point.index),
         }
         values = {k: (reserved[k] if k in reserved else v) for k, v in point.conditions.items()}
         (d / "conditions.yaml").write_text(yaml.safe_dump(values, allow_unicode=True))
@@ -465,19 +726,6 @@ def _tool_env(ds: Datasheet, home: Path) -> dict:
     return env
 
 
-def _git_commit(folder: Path) -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=folder, capture_output=True,
-                              text=True, timeout=60)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=folder,
-                               capture_output=True, text=True, timeout=60)
-    except (OSError, subprocess.TimeoutExpired) as e:
-        raise RunError(f"cannot read the git commit in {folder}: {e}") from e
-    if head.returncode != 0 or dirty.returncode != 0:
-        raise RunError(f"cannot read the git commit in {folder}: {(head.stderr or dirty.stderr).strip()}")
-    return head.stdout.strip() + ("-dirty" if dirty.stdout.strip() else "")
-
-
 def _repo_relative(p: Path) -> str:
     try:
         top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=p.parent,
@@ -489,8 +737,10 @@ def _repo_relative(p: Path) -> str:
     return str(p)
 
 
-def _command_line(ds_path: Path, view, extracted, path, jobs, timeout_s) -> str:
+def _command_line(ds_path: Path, view, extracted, path, jobs, timeout_s, block=None) -> str:
     cmd = f"orvet run {_repo_relative(ds_path)} --view {view}"
+    if block is not None:
+        cmd += f" --block {_repo_relative(block.folder / 'block.yaml').rsplit('/', 1)[0]}"
     if extracted is not None:
         cmd += f" --extracted-netlist {_repo_relative(extracted)}"
     return cmd + f" --path {path} --jobs {jobs} --timeout {timeout_s:g}"
@@ -500,18 +750,26 @@ def _command_line(ds_path: Path, view, extracted, path, jobs, timeout_s) -> str:
 
 def add_run_arguments(parser: argparse.ArgumentParser) -> argparse.ArgumentParser:
     """The options of ``orvet run`` (for orvet.cli)."""
-    parser.add_argument("datasheet", help="CACE datasheet (YAML, cace_format 5.2)")
+    parser.add_argument("datasheet", nargs="?", default=None,
+                        help="CACE datasheet (YAML, cace_format 5.2); default: the block's")
+    parser.add_argument("--block", default=None,
+                        help="block folder (default: [tool.orvet] block of pyproject.toml); "
+                             "not used when a datasheet outside any block is given alone")
     parser.add_argument("--view", choices=VIEWS, default="schematic")
     parser.add_argument("--extracted-netlist", default=None,
-                        help="extracted DUT netlist (needed by --view extracted)")
+                        help="extracted DUT netlist (needed by --view extracted; default "
+                             "with a block: its sign-off's extracted netlist)")
     parser.add_argument("--path", choices=PATHS, default="auto",
                         help="auto: CACE, falling back to plain ngspice (default)")
     parser.add_argument("--jobs", type=int, default=DEFAULT_JOBS,
                         help=f"simulations at a time, one thread each (default {DEFAULT_JOBS})")
     parser.add_argument("--timeout", type=float, default=DEFAULT_TIMEOUT_S,
                         help=f"limit for the whole run in seconds (default {DEFAULT_TIMEOUT_S:g})")
-    parser.add_argument("--run-dir", default=None, help="work folder (default build/run/<datasheet stem>)")
-    parser.add_argument("--out", default=None, help="results JSON (default <run-dir>/results_<view>.json)")
+    parser.add_argument("--run-dir", default=None,
+                        help="work folder (default build/<block>/run, or build/run/<datasheet stem>)")
+    parser.add_argument("--out", default=None,
+                        help="results JSON (default build/<block>/results/<cell>_<view>.json, "
+                             "or <run-dir>/results_<view>.json)")
     return parser
 
 
@@ -521,15 +779,30 @@ def cli_run(args: argparse.Namespace) -> int:
     Exit 0 means the figures exist, not that they meet the specification:
     that is the judge's ruling.
     """
+    from orvet.block import BlockError, load_block
+
     try:
-        res = run_datasheet(args.datasheet, view=args.view, extracted_netlist=args.extracted_netlist,
+        block = None
+        if args.block is not None or args.datasheet is None:
+            block = load_block(args.block)
+        datasheet = args.datasheet or block.datasheet
+        run_dir, out, netlist = args.run_dir, args.out, args.extracted_netlist
+        extra = []
+        if block is not None:
+            run_dir = run_dir or block.out / "run"
+            out = out or block.results_path(args.view)
+            if args.view == "extracted":
+                netlist = netlist or block.rc_netlist
+                if block.layout is not None:
+                    extra.append(block.layout)
+        res = run_datasheet(datasheet, view=args.view, extracted_netlist=netlist,
                             path=args.path, jobs=args.jobs, timeout_s=args.timeout,
-                            run_dir=args.run_dir, results_path=args.out)
-    except (RunError, DatasheetError) as e:
+                            run_dir=run_dir, results_path=out, block=block, extra_inputs=extra)
+    except (RunError, DatasheetError, BlockError) as e:
         print(f"orvet run: FAILED: {e}", file=sys.stderr)
         return 1
-    n = sum(len(p["samples"]) for p in res["parameters"].values())
-    print(f"orvet run: {res['block']} {res['view']}: {n} samples via {res['path']} "
+    n = sum(len(f.get("samples") or []) for f in res["figures"])
+    print(f"orvet run: {res['cell']} {res['view']}: {n} values via {res['path']} "
           f"({res['path_reason']})")
     return 0
 

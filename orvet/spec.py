@@ -1,28 +1,35 @@
-"""The Orvet specification as data.
+"""The specification a block is judged against, as data, and its checks.
 
-Every id, limit, unit and kind of the project specification (the shared
-``specification.md``) is written out here once, so that the judge can hold
-figures against it.  ``parse_specification_md`` reads the markdown tables back
-and ``compare_with_md`` lists every difference between the two; a test runs the
-comparison, so this module cannot drift from the page it copies.
+The kit holds no specification of its own: the rows, items and condition sets
+are read from a YAML file of the project (by default ``specification.yaml`` at
+the top of the repository, or ``$ORVET_SPECIFICATION``), which copies the
+project's specification page; ``parse_specification_md`` reads the markdown
+tables of that page back and ``compare_with_md`` lists every difference
+between the two, so a test keeps the data from drifting from the page.
 
-Condition keys used by results samples (a key left out takes its default):
+Limits are not taken from here when a figure is judged: the judge reads each
+figure's limit from the CACE datasheet that measured it (see orvet.datasheet)
+and a test holds the datasheet's limits equal to the specification's.  Here a
+row's ``lo``/``hi`` are parsed from its limit text, for that test.
 
-=============  =========================================  ============
-key            meaning                                    default
-=============  =========================================  ============
-corner         cornerMOSlv.lib section (mos_tt ...)       (required)
-hbt            cornerHBT.lib section                      hbt_typ
-res            cornerRES.lib section                      res_typ
-cap            cornerCAP.lib section                      cap_typ
-temperature    C                                          27
-vdd            V                                          1.2
-vdd_min        V, low end of a supply sweep (R4)          none
-vdd_max        V, high end of a supply sweep (R4)         none
-frequency      Hz, PSRR frequency (R5)                    none
-iterations     Monte Carlo run number, also its seed      none (no MC)
-trim_code      trim code applied (T1)                     none (untrimmed)
-=============  =========================================  ============
+Condition keys (what a sample's conditions may hold; a key a sample leaves
+out is not there: no default is assumed):
+
+=============  =========================================
+key            meaning
+=============  =========================================
+corner         cornerMOSlv.lib section (mos_tt ...)
+hbt            cornerHBT.lib section
+res            cornerRES.lib section
+cap            cornerCAP.lib section
+temperature    C
+vdd            V
+vdd_min        V, low end of a supply sweep
+vdd_max        V, high end of a supply sweep
+frequency      Hz
+iterations     Monte Carlo run number, also its seed
+trim_code      trim code applied
+=============  =========================================
 """
 
 from __future__ import annotations
@@ -33,8 +40,10 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
+import yaml
+
 # --------------------------------------------------------------------------
-# Corner sets: the kit's .lib sections (checked against $PDK_ROOT in tests).
+# Corner sets: the IHP SG13G2 kit's .lib sections (checked against $PDK_ROOT in tests).
 # --------------------------------------------------------------------------
 
 CORNER_SETS: dict[str, tuple[str, ...]] = {
@@ -67,22 +76,13 @@ EXTREMES: dict[str, tuple[str, str]] = {
 
 ANY = "<any>"  # a Need value meaning "the key must be present, any value"
 
-# Defaults a sample's conditions take for keys it leaves out.
-CONDITION_DEFAULTS: dict[str, object] = {
-    "hbt": "hbt_typ",
-    "res": "res_typ",
-    "cap": "cap_typ",
-    "temperature": 27,
-    "vdd": 1.2,
-}
+# The order in which condition keys are printed (other keys follow, sorted).
 CONDITION_KEYS = (
     "corner", "hbt", "res", "cap", "temperature", "vdd", "vdd_min", "vdd_max",
     "frequency", "iterations", "trim_code",
 )
 
 NOMINAL_TEMPERATURE_C = 27.0
-BLOCK = "bgr"
-BLOCK_CELLS = ("bgr", "bgr_core")
 VIEWS = ("schematic", "extracted")
 PATHS = ("cace", "ngspice")
 
@@ -94,7 +94,7 @@ PATHS = ("cace", "ngspice")
 @dataclass(frozen=True)
 class Need:
     """One condition a row must be judged at: key/value pairs a sample's
-    conditions (after defaults) must contain."""
+    recorded conditions must contain."""
 
     match: tuple[tuple[str, object], ...]
 
@@ -127,12 +127,12 @@ class Row:
     limit_text: str      # the "limit" column, verbatim
     kind: str            # "binding" | "stretch"
     title: str           # short name for printed lists
-    unit: str            # unit figures of this row carry in results files
-    lo: float | None = None   # lower limit (inclusive), None if none
-    hi: float | None = None   # upper limit (inclusive), None if none
+    unit: str            # unit figures of this row are printed in
+    lo: float | None = None   # lower limit (inclusive) parsed from limit_text
+    hi: float | None = None   # upper limit (inclusive) parsed from limit_text
     own: ConditionSet | None = None  # the row's own conditions (from its text)
     figure_name: str = ""    # what a figure is called before ``own`` is built
-    temperature_range: tuple[float, float] | None = None  # R2 only
+    temperature_range: tuple[float, float] | None = None
     section: str = ""
 
     @property
@@ -141,7 +141,7 @@ class Row:
 
     @property
     def sides(self) -> tuple[str, ...]:
-        """Which ends of the samples are held against a limit."""
+        """Which ends of the samples the specification holds against a limit."""
         s = []
         if self.lo is not None:
             s.append("min")
@@ -171,21 +171,21 @@ class Limit:
     unit: str | None
 
 
+class SpecParseError(ValueError):
+    """The specification data or page cannot be read (message names file and line)."""
+
+
 # --------------------------------------------------------------------------
-# The specification
+# The specification data file
 # --------------------------------------------------------------------------
 
-S_KIT = "The kit"
-S_UC1 = "Use case 1: the reference (block `bgr`)"
-S_UC2 = "Use case 2: trim and calibration"
-S_UC3 = "Use case 3: layout sign-off"
-S_UC4 = "Use case 4: the neighbour (block `gmc`)"
-S_VIEWS = "Hand-over views"
-S_LATER = "For a later release"
-
-MC_RUNS = 30  # C1
-
-_TT = Need((("corner", "mos_tt"),))
+def specification_path() -> Path:
+    """The project's specification data: $ORVET_SPECIFICATION, else
+    specification.yaml at the top of the repository that holds this kit."""
+    env = os.environ.get("ORVET_SPECIFICATION")
+    if env:
+        return Path(env)
+    return Path(__file__).resolve().parents[1] / "specification.yaml"
 
 
 def _every_corner() -> tuple[Need, ...]:
@@ -197,139 +197,96 @@ def _every_corner() -> tuple[Need, ...]:
             if key == "corner":
                 needs.append(Need((("corner", sec),)))
             else:
-                needs.append(Need((("corner", "mos_tt"), (key, sec))))
+                needs.append(Need((("corner", TYPICAL["cornerMOSlv"]), (key, sec))))
     return tuple(needs)
 
 
-ROWS: tuple[Row, ...] = (
-    Row("R1", "VREF after trim, 27 C, over the Monte Carlo set", "0.600 V +-0.5 %",
-        "binding", "VREF", "V", lo=0.597, hi=0.603,
-        own=ConditionSet(
-            "own", "trim (T1) and Monte Carlo set (C1)",
-            needs=(Need((("corner", "mos_tt"), ("temperature", 27), ("trim_code", ANY))),),
-            distinct=("iterations", MC_RUNS), depends_on=("T1", "C1")),
-        figure_name="untrimmed VREF", section=S_UC1),
-    Row("R2", "temperature coefficient, box method, -40 to 125 C, at tt, ss and ff",
-        "<= 60 ppm/C", "binding", "temperature coefficient", "ppm/C", hi=60.0,
-        own=ConditionSet(
-            "own", "tt, ss and ff",
-            needs=(Need((("corner", "mos_tt"),)), Need((("corner", "mos_ss"),)),
-                   Need((("corner", "mos_ff"),)))),
-        temperature_range=(-40.0, 125.0), section=S_UC1),
-    Row("R3", "supply current", "<= 20 uA", "binding", "supply current", "uA",
-        hi=20.0, own=ConditionSet("own", "tt", needs=(_TT,)), section=S_UC1),
-    Row("R4", "line regulation, VDD 1.08 to 1.32 V", "<= 3 mV/V", "binding",
-        "line regulation", "mV/V", hi=3.0,
-        own=ConditionSet("own", "tt, VDD 1.08 to 1.32 V", needs=(
-            Need((("corner", "mos_tt"), ("vdd_min", 1.08), ("vdd_max", 1.32))),)),
-        section=S_UC1),
-    Row("R5", "PSRR at 100 Hz", ">= 50 dB", "binding", "PSRR", "dB", lo=50.0,
-        own=ConditionSet("own", "tt, 100 Hz", needs=(
-            Need((("corner", "mos_tt"), ("frequency", 100))),)),
-        section=S_UC1),
-    Row("R6", "start-up: VDD ramped 0 to 1.2 V in 10 us, settles within 1 % by 50 us, "
-        "at every corner", "50 us", "binding", "start-up settling time", "us", hi=50.0,
-        own=ConditionSet("own", "every corner", needs=_every_corner()),
-        section=S_UC1),
-    Row("S1", "output noise 0.1 to 10 Hz, sized from .noise", "measured", "stretch",
-        "output noise 0.1 to 10 Hz", "uVrms", section=S_UC1),
-    Row("S2", "untrimmed 3-sigma spread of VREF", "measured", "stretch",
-        "untrimmed 3-sigma VREF spread", "mV", section=S_UC1),
-    Row("S3", "area", "measured", "stretch", "area", "um2", section=S_UC1),
-)
+@dataclass
+class Specification:
+    path: Path
+    rows: tuple[Row, ...]
+    items: tuple[Item, ...]
+    acceptance_items: tuple[Item, ...]
+    monte_carlo_runs: int
+    corner_sets: tuple[str, ...]
+    text_numbers: dict[str, dict[str, object]]
 
-# Conditions behind the R-row numbers that live in the row text, for the
-# comparison with the page (each must appear in that text).
-ROW_TEXT_NUMBERS: dict[str, dict[str, object]] = {
-    "R1": {"temperature": 27.0},
-    "R2": {"temperature_range": (-40.0, 125.0), "corners": ("tt", "ss", "ff")},
-    "R4": {"vdd_range": (1.08, 1.32)},
-    "R5": {"frequency": 100.0},
-    "R6": {"ramp": (0.0, 1.2, 10.0), "settle_percent": 1.0, "settle_by_us": 50.0},
-}
 
-ITEMS: tuple[Item, ...] = (
-    Item("K1", "CACE datasheets (format 5.2) drive xschem test benches run by ngspice 45",
-         "CACE datasheets driving xschem benches", S_KIT),
-    Item("K2", "if CACE fails or is missing, the same datasheet and benches run through "
-         "plain batch ngspice; the report names the path that ran",
-         "plain-ngspice fallback path", S_KIT),
-    Item("K3", "one judge holds every figure against this table; one printed unmet list; "
-         "a row once met fails CI when missed; stretch rows are measured and printed "
-         "and gate nothing", "one judge, one unmet list, met rows gate CI", S_KIT),
-    Item("K4", "a raw-sweep script, independent of CACE and of the bench templates, "
-         "agrees with the datasheet's TC and PSRR", "raw-sweep agreement on TC and PSRR",
-         S_KIT),
-    Item("K5", "generated datasheet (markdown with plots) naming the run (command and "
-         "commit) behind each figure", "generated datasheet naming the run", S_KIT),
-    Item("K6", "a make target that runs 500 Monte Carlo samples",
-         "500-sample Monte Carlo make target", S_KIT),
-    Item("K7", "no release is cut while the unmet list holds a row, except a row that "
-         "analysis and three recorded attempts show out of reach, printed with its best "
-         "figure and named in the release notes", "release rule", S_KIT),
-    Item("T1", "a 5-bit rppd trim with switch devices, inside `bgr`", "5-bit rppd trim",
-         S_UC2),
-    Item("T2", "the calibrator picks a code for each Monte Carlo sample from one 27 C "
-         "measurement, then re-simulates the sample over temperature", "calibrator", S_UC2),
-    Item("T3", "post-trim yield printed against R1", "post-trim yield against R1", S_UC2),
-    Item("T4", "the untrimmed spread lies inside the trim range",
-         "untrimmed spread inside trim range", S_UC2),
-    Item("T5", "a planted code table in reverse order fails",
-         "planted reversed code table fails", S_UC2),
-    Item("L1", "`bgr` laid out whole with klayout.db, using SG13_dev PCells where they load",
-         "layout of bgr", S_UC3),
-    Item("L2", "the npn array common-centroid with dummies; the amplifier input pair and "
-         "the resistor ladder guarded", "common-centroid npn array, guards", S_UC3),
-    Item("L3", "zero errors on the kit's full KLayout DRC deck (density and fill only on a "
-         "finished tile)", "clean full DRC", S_UC3),
-    Item("L4", "LVS match with pins and device sizes: no property errors, no black box of "
-         "our own cells", "LVS match", S_UC3),
-    Item("L5", "after RC extraction every binding row still holds",
-         "binding rows hold after RC extraction", S_UC3),
-    Item("L6", "a layout rule check fails when the guard ring around the npn array is "
-         "removed", "guard-ring removal caught", S_UC3),
-    Item("F1", "planted: emitter ratio set to 1:1 breaks R2", "planted 1:1 emitter ratio",
-         S_UC3),
-    Item("F2", "planted: start-up path opened breaks R6", "planted open start-up path", S_UC3),
-    Item("F3", "planted: one trim segment shorted in the layout is caught by LVS",
-         "planted shorted trim segment", S_UC3),
-    Item("F4", "planted: a key device mis-sized is caught by the specification check",
-         "planted mis-sized device", S_UC3),
-    Item("F5", "planted: a net shorted in the layout, and a net opened, are caught by LVS",
-         "planted short and open", S_UC3),
-    Item("F6", "planted: a spacing cut is caught by DRC", "planted spacing cut", S_UC3),
-    Item("F7", "damaged copy: one device's W or L just past the LVS setup's tolerance fails "
-         "LVS", "W/L just past LVS tolerance", S_UC3),
-    Item("F8", "damaged copy: two ports swapped in the subcircuit line fails LVS",
-         "swapped ports", S_UC3),
-    Item("G1", "a second-order gm-C low-pass biased from the reference's current output, "
-         "built from degenerated sg13_lv_nmos transconductors and cap_cmim",
-         "gm-C low-pass", S_UC4),
-    Item("G2", "it runs through the same kit at schematic level",
-         "gm-C through the kit", S_UC4),
-    Item("G3", "corner-frequency rows, stretch", "gm-C corner-frequency rows", S_UC4),
-    Item("G4", "the kit re-tunes the filter corner through the reference's trim code",
-         "filter re-tune through trim code", S_UC4),
-    Item("V1", "xschem symbol of `bgr`", "xschem symbol", S_VIEWS),
-    Item("V2", "LEF of `bgr`", "LEF", S_VIEWS),
-    Item("V3", "Verilog-A model of `bgr`, compiled by OpenVAF and checked against the "
-         "transistor-level sweep", "Verilog-A model", S_VIEWS),
-    Item("V4", "the generated datasheet", "generated datasheet", S_VIEWS),
-    Item("X1", "layout of the gm-C filter", "gm-C layout", S_LATER),
-    Item("X2", "switched-capacitor variants of the filter", "switched-capacitor filters",
-         S_LATER),
-)
+def load_specification(path: str | os.PathLike | None = None) -> Specification:
+    """Read a specification data file; SpecParseError names the file and line."""
+    p = Path(path) if path is not None else specification_path()
+    try:
+        text = p.read_text(encoding="utf-8")
+    except OSError as e:
+        raise SpecParseError(f"{p}:0: cannot read the specification data: {e.strerror}") from e
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as e:
+        mark = getattr(e, "problem_mark", None)
+        raise SpecParseError(f"{p}:{mark.line + 1 if mark else 0}: not valid YAML: "
+                             f"{getattr(e, 'problem', None) or e}") from e
+    node = yaml.compose(text, Loader=yaml.SafeLoader)
 
-# The acceptance set (from the "Acceptance" paragraph, not a table).
-ACCEPTANCE_ITEMS: tuple[Item, ...] = (
-    Item("C1", f"{MC_RUNS} fixed-seed Monte Carlo runs", "Monte Carlo acceptance set",
-         "Acceptance"),
-)
+    def line_of(*keys) -> int:
+        n, line = node, 1
+        for k in keys:
+            nxt = None
+            if isinstance(n, yaml.MappingNode):
+                nxt = next((v for kn, v in n.value if kn.value == k), None)
+            elif isinstance(n, yaml.SequenceNode) and isinstance(k, int) and k < len(n.value):
+                nxt = n.value[k]
+            if nxt is None:
+                break
+            n, line = nxt, nxt.start_mark.line + 1
+        return line
 
-ROW_BY_ID: dict[str, Row] = {r.id: r for r in ROWS}
-ITEM_BY_ID: dict[str, Item] = {i.id: i for i in ITEMS + ACCEPTANCE_ITEMS}
-BINDING_ROWS: tuple[Row, ...] = tuple(r for r in ROWS if r.binding)
-STRETCH_ROWS: tuple[Row, ...] = tuple(r for r in ROWS if not r.binding)
+    def bad(msg: str, *keys) -> SpecParseError:
+        return SpecParseError(f"{p}:{line_of(*keys)}: {msg}")
+
+    if not isinstance(data, dict) or not {"rows", "items", "acceptance"} <= set(data):
+        raise bad("needs 'rows', 'items' and 'acceptance'")
+    rows = []
+    for i, r in enumerate(data["rows"] or []):
+        try:
+            lim = parse_limit(str(r["limit"]))
+            own = None
+            if r.get("own") is not None:
+                o = r["own"]
+                needs = _every_corner() if o.get("every_corner") else tuple(
+                    Need(tuple((str(k), v) for k, v in n.items())) for n in o.get("needs") or [])
+                dist = o.get("distinct")
+                own = ConditionSet("own", str(o["label"]), needs=needs,
+                                   distinct=(str(dist["key"]), int(dist["count"])) if dist else None,
+                                   depends_on=tuple(o.get("depends_on") or ()))
+            tr = r.get("temperature_range")
+            rows.append(Row(str(r["id"]), str(r["row"]), str(r["limit"]), str(r["kind"]),
+                            str(r["title"]), str(r["unit"]), lo=lim.lo, hi=lim.hi, own=own,
+                            figure_name=str(r.get("figure_name") or ""),
+                            temperature_range=(float(tr[0]), float(tr[1])) if tr else None,
+                            section=str(r["section"])))
+        except (KeyError, TypeError, ValueError, IndexError) as e:
+            raise bad(f"row {i + 1} cannot be read: {e}", "rows", i) from e
+    items, acc = [], []
+    for key, out, src in (("items", items, data["items"]),
+                          ("acceptance", acc, (data["acceptance"] or {}).get("items"))):
+        for i, it in enumerate(src or []):
+            try:
+                out.append(Item(str(it["id"]), str(it["item"]), str(it["title"]),
+                                str(it["section"])))
+            except (KeyError, TypeError) as e:
+                raise bad(f"{key} entry {i + 1} cannot be read: {e}", key, i) from e
+    try:
+        runs = int(data["acceptance"]["monte_carlo_runs"])
+        csets = tuple(data["acceptance"]["corner_sets"])
+    except (KeyError, TypeError, ValueError) as e:
+        raise bad(f"acceptance needs monte_carlo_runs and corner_sets: {e}", "acceptance") from e
+    ids = [x.id for x in rows] + [x.id for x in items] + [x.id for x in acc]
+    dup = sorted({x for x in ids if ids.count(x) > 1})
+    if dup:
+        raise bad(f"ids given twice: {dup}")
+    tn = {str(k): {str(kk): (tuple(vv) if isinstance(vv, list) else vv) for kk, vv in v.items()}
+          for k, v in (data.get("text_numbers") or {}).items()}
+    return Specification(p, tuple(rows), tuple(items), tuple(acc), runs, csets, tn)
 
 
 def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
@@ -372,10 +329,6 @@ def condition_set(row: Row, name: str) -> ConditionSet:
 # --------------------------------------------------------------------------
 # Parsing specification.md
 # --------------------------------------------------------------------------
-
-class SpecParseError(ValueError):
-    pass
-
 
 def spec_md_path() -> Path:
     """Where specification.md lives: $ORVET_SPEC_MD, else <repo>/../shared/."""
@@ -600,16 +553,26 @@ def compare_with_md(parsed: dict) -> list[str]:
     acc = parsed["acceptance"]
     if acc["C1"]["runs"] != MC_RUNS:
         diffs.append(f"C1: {MC_RUNS} Monte Carlo runs vs page {acc['C1']['runs']}")
-    if list(acc["corner_sets"]) != list(CORNER_SETS):
-        diffs.append(f"corner sets {list(CORNER_SETS)} vs page {acc['corner_sets']}")
+    if list(acc["corner_sets"]) != list(SPEC.corner_sets):
+        diffs.append(f"corner sets {list(SPEC.corner_sets)} vs page {acc['corner_sets']}")
+    if list(SPEC.corner_sets) != list(CORNER_SETS):
+        diffs.append(f"corner sets {list(SPEC.corner_sets)} of the data vs the kit's "
+                     f"{list(CORNER_SETS)}")
     return diffs
 
 
-__all__ = [
-    "ANY", "ACCEPTANCE_ITEMS", "BINDING_ROWS", "BLOCK", "BLOCK_CELLS", "CONDITION_DEFAULTS",
-    "CONDITION_KEYS", "CORNER_KEY", "CORNER_SETS", "ConditionSet", "EXTREMES", "ITEMS",
-    "ITEM_BY_ID", "Item", "Limit", "MC_RUNS", "NOMINAL_TEMPERATURE_C", "Need", "PATHS",
-    "ROWS", "ROW_BY_ID", "Row", "STRETCH_ROWS", "SpecParseError", "TYPICAL", "VIEWS",
-    "acceptance_sets", "compare_with_md", "condition_set", "condition_sets", "parse_limit",
-    "parse_specification_md", "spec_md_path",
-]
+
+# --------------------------------------------------------------------------
+# The project's specification, loaded once
+# --------------------------------------------------------------------------
+
+SPEC: Specification = load_specification()
+ROWS: tuple[Row, ...] = SPEC.rows
+ITEMS: tuple[Item, ...] = SPEC.items
+ACCEPTANCE_ITEMS: tuple[Item, ...] = SPEC.acceptance_items
+MC_RUNS: int = SPEC.monte_carlo_runs
+ROW_TEXT_NUMBERS: dict[str, dict[str, object]] = SPEC.text_numbers
+ROW_BY_ID: dict[str, Row] = {r.id: r for r in ROWS}
+ITEM_BY_ID: dict[str, Item] = {i.id: i for i in ITEMS + ACCEPTANCE_ITEMS}
+BINDING_ROWS: tuple[Row, ...] = tuple(r for r in ROWS if r.binding)
+STRETCH_ROWS: tuple[Row, ...] = tuple(r for r in ROWS if not r.binding)

@@ -1,8 +1,9 @@
-# {{ block }} datasheet (generated)
+# {{ title }} datasheet (generated)
 
 Written by `orvet report` from the results files listed below; edit the
-template (orvet/templates/{{ "bgr_core_datasheet.md.j2" }}) or the results, not this file.
-Every figure is held against the specification by `orvet.judge`.
+kit's template (orvet/templates/datasheet.md.j2), the block's files or the results,
+not this file. Every figure is held against its datasheet's limit by `orvet.judge`,
+by CACE's rules; where CACE ran, its own verdict stands beside Orvet's.
 
 ## Runs behind the figures
 
@@ -14,19 +15,28 @@ Every figure is held against the specification by `orvet.judge`.
 
 ## How the figures are measured
 
-VREF and the supply current at each corner and temperature come from a settled
-transient: VDD ramps 0 to 1.2 V in 10 us and VREF and the current drawn from VDD are
-averaged over 90-100 us (bench `tb_bgr_core_tran.sch`; the raw sweep below settles for 200 us). Neither `op` nor `dc temp` is
-used: on this core a `dc temp` sweep started from a 27 C `op` settles in the
-low-current state (both npn nearly off) and misses the settled transients by hundreds
-of mV; `orvet rawsweep` runs both and prints that gap. The same script re-measures VREF,
-TC and current independently of CACE and of the bench (34 temperatures per corner) and
-CI requires its agreement with these figures.
+{% if methods %}
+{{ methods }}
+{% else %}
+Each figure is a named result of a parameter of the CACE datasheet
+`{{ datasheet }}`, measured by that parameter's bench over its conditions:
+{% for d in descriptions %}
+- {{ d.name }}: {{ d.text }}
+{% endfor %}
+{% endif %}
 
-The extracted view runs the same bench on the core after RC extraction with
-KLayout-PEX (2.5D, RC; diffusion and well resistance, the substrate, the npn contact
-resistance and inductance are left out; the substrate node is tied to VSS).
+## The datasheet's limits: Orvet's verdict and CACE's
 
+Each limit of the datasheet (minimum, typical, maximum) reduced over all runs as
+CACE reduces it; values in the datasheet's unit.
+
+| view | parameter | result | tool | limits | values | Orvet | CACE |
+|---|---|---|---|---|---|---|---|
+{% for f in figures %}
+| {{ f.view }} | {{ f.parameter | cell }} | {{ f.result | cell }} | {{ f.tool | cell }} | {{ f.limits | cell }} | {{ f.reduced | cell }} | {{ f.status | cell }} | {{ f.cace | cell }} |
+{% endfor %}
+
+{% if rows %}
 ## Figures against the specification
 
 Worst sample against each side of the limit; "worst at" names the condition
@@ -34,11 +44,11 @@ that gave it.  Verdicts: met, missed, undecided, not built.
 
 | row | parameter | view | figure | limit | verdict | worst at | run |
 |---|---|---|---|---|---|---|---|
-{% for f in figures %}
+{% for f in rows %}
 | {{ f.id }} | {{ f.title | cell }} | {{ f.view }} | {{ f.figure | cell }} | {{ f.limit | cell }} | {{ f.verdict }} | {{ f.worst_at | cell }} | {{ f.run | cell }} |
 {% endfor %}
 
-{% for f in figures if f.verdict != "met" %}
+{% for f in rows if f.verdict != "met" %}
 {% if loop.first %}
 Why not met:
 
@@ -65,6 +75,8 @@ Why not met:
 {% else %}
 Only the {{ views | join(", ") }} view ran: no shifts to show.
 {% endif %}
+{% endif %}
+{% if png %}
 
 ## Temperature coefficient
 
@@ -74,6 +86,7 @@ TC by the box method of *CMOS Voltage References*, Section 2.1.2:
 (VREF max - VREF min) / ((T max - T min) * VREF nom) * 1e6 ppm/C over
 {{ tc_range[0] | int }} to {{ tc_range[1] | int }} C, VREF nom taken at {{ tc_nominal | int }} C.
 Solid lines: schematic; dashed: extracted.
+{% endif %}
 
 {% if failures %}
 ## Judge failures

@@ -1,5 +1,7 @@
 # CACE datasheet of bgr_core, the untrimmed sub-1V bandgap core (rows R1-R3 of
-# the specification).  Run it with `orvet run blocks/bgr/cace/bgr_core.yaml`:
+# the specification).  Every limit is the specification's, written as CACE scales it
+# (value and unit); tests/test_bench_vs_spec.py holds them equal.
+# Run it with `orvet run --block blocks/bgr`:
 # orvet.run gives CACE a copy with its paths moved under build/ and the bench
 # copied away from bgr_core.sym (beside the DUT's own symbol, xschem would
 # netlist the DUT inside the bench as well as CACE's .include of it).
@@ -32,12 +34,12 @@ parameters:
     display: VREF at 27 C, mos_tt
     description: settled VREF after the supply ramp (mean over 90-100 us)
     unit: V
+    # The untrimmed VREF is measured and printed; it carries no limit: the specification's
+    # band (0.600 V +-0.5 %) is for VREF after trim over the Monte Carlo set, not built yet.
     spec:
       vref:
-        display: VREF
-        minimum: {value: 0.597}
-        typical: {value: 0.600, fail: false}
-        maximum: {value: 0.603}
+        display: VREF (untrimmed)
+        typical: {value: any}
     tool:
       ngspice:
         template: tb_bgr_core_tran.sch
@@ -49,23 +51,27 @@ parameters:
       temperature: {enumerate: [27]}
   tc:
     display: VREF and supply current over temperature and MOS corner
-    description: one settled transient per (corner, temperature); the box-method TC is computed by orvet from the raw VREF values
+    description: one settled transient per (corner, temperature); the temperature runs of each corner are collated and scripts/tc_box.py gives the box-method TC
     spec:
-      vref: {display: VREF, unit: V, typical: {value: any, fail: false}}
+      vref: {display: VREF, unit: V, typical: {value: any}}
       idd: {display: supply current, unit: uA, maximum: {value: 20}}
+      tc: {display: temperature coefficient (box method), unit: ppm/C, maximum: {value: 60}}
     tool:
       ngspice:
         template: tb_bgr_core_tran.sch
         format: ascii
         suffix: .data
         variables: [vref, idd]
+        collate: temperature
+        script: tc_box.py
+        script_variables: [tc]
     conditions:
       corner: {enumerate: [mos_tt, mos_ss, mos_ff]}
       temperature: {enumerate: [-40, -20, 0, 27, 50, 75, 100, 125]}
 orvet:
   results:
     vref: {row: R1, unit: V, parameter: vref, variable: vref}
-    tc: {row: R2, unit: ppm/C, parameter: tc, variable: vref, method: tc_box, over: temperature, range: [-40, 125]}
+    tc: {row: R2, unit: ppm/C, parameter: tc, variable: tc, curve: vref}
     idd: {row: R3, unit: uA, parameter: tc, variable: idd}
   # Every row of the specification, binding and stretch: the result above that measures
   # it, or the bench that is not built yet (those rows stand on the unmet list).
