@@ -126,11 +126,13 @@ def _deck(core_netlist: Path, corner: str, temps) -> str:
             "destroy all",
         ]
     # The DC comparison: a DC temperature sweep from an op at 27 C, reported only.
+    # Its step divides every gap of the grid, so that the sweep lands on each
+    # transient's temperature (-40, 27, 125 C with a step of 67 C would end at 94 C).
     lines += [
         "alter Vsupply dc=" + str(VDD),
         "option temp=27",
         "op",
-        f"dc temp {temps[0]} {temps[-1]} {temps[1] - temps[0]}",
+        f"dc temp {temps[0]} {temps[-1]} {_dc_step(temps)}",
         "wrdata rawsweep_dc.txt v(vref)",
         ".endc",
         ".end",
@@ -141,27 +143,51 @@ def _deck(core_netlist: Path, corner: str, temps) -> str:
 _LINE = re.compile(r"^RAWSWEEP T=(\S+) V=(\S+) I=(\S+)\s*$")
 
 
-def parse_dc(path: Path) -> dict[float, float]:
+def _dc_step(temps) -> int:
+    """The ``dc temp`` step that visits every temperature of an integer grid."""
+    if any(float(t) != int(t) for t in temps) or len(temps) < 2:
+        raise RawSweepError(f"the dc temp comparison needs at least two whole-degree "
+                            f"temperatures, got {list(temps)}")
+    return math.gcd(*(int(b) - int(a) for a, b in zip(temps, temps[1:])))
+
+
+def parse_dc(path: Path, temps=None) -> dict[float, float]:
     """The ``dc temp`` comparison sweep (wrdata columns: temperature, VREF).
-    A comparison only: an absent or unreadable file yields no gap figure."""
-    dc: dict[float, float] = {}
+    The figure is reported only, but a file that is missing or empty, a line that
+    is not two finite numbers, or (with ``temps``) a temperature the sweep did not
+    reach is a RawSweepError naming the file: a placeholder would hide a sweep
+    that did not run."""
+    path = Path(path)
     if not path.is_file():
-        return dc
-    for line in path.read_text().splitlines():
+        raise RawSweepError(f"{path}: dc temp result file not found (the dc temp sweep wrote nothing)")
+    dc: dict[float, float] = {}
+    for no, line in enumerate(path.read_text().splitlines(), 1):
         f = line.split()
+        if not f:
+            continue
         try:
-            dc[round(float(f[0]), 6)] = float(f[1])
+            t, v = float(f[0]), float(f[1])
         except (ValueError, IndexError):
-            return {}
+            t = v = math.nan
+        if len(f) != 2 or not (math.isfinite(t) and math.isfinite(v)):
+            raise RawSweepError(f"{path}:{no}: unparsed dc temp line {line.strip()!r}")
+        dc[round(t, 6)] = v
+    if not dc:
+        raise RawSweepError(f"{path}: dc temp result file is empty")
+    if temps is not None:
+        missing = [float(t) for t in temps if round(float(t), 6) not in dc]
+        if missing:
+            raise RawSweepError(f"{path}: the dc temp sweep has no VREF at {missing} C")
     return dc
 
 
 def parse_output(text: str, corner: str, temps, where: str,
-                 dc: dict[float, float] | None = None) -> CornerSweep:
+                 dc_file: Path | None = None) -> CornerSweep:
     """Read the RAWSWEEP lines of one ngspice run; every temperature must be
-    there exactly once with finite numbers, else RawSweepError naming the file."""
+    there exactly once with finite numbers, else RawSweepError naming the file.
+    With ``dc_file``, the dc temp comparison sweep is read too (parse_dc), after
+    the transients, so that a run that stopped early is reported by its output."""
     got: dict[float, tuple[float, float]] = {}
-    dc = dc or {}
     for no, line in enumerate(text.splitlines(), 1):
         m = _LINE.match(line.strip())
         if m:
@@ -178,7 +204,10 @@ def parse_output(text: str, corner: str, temps, where: str,
     if missing:
         raise RawSweepError(f"{where}: corner {corner}: no settled VREF at {missing} C")
     ts = [float(t) for t in temps]
-    dc_v = [dc[round(t, 6)] for t in ts] if all(round(t, 6) in dc for t in ts) else []
+    dc_v = []
+    if dc_file is not None:
+        dc = parse_dc(dc_file, ts)
+        dc_v = [dc[round(t, 6)] for t in ts]
     return CornerSweep(corner, ts, [got[t][0] for t in ts],
                        [-got[t][1] * 1e6 for t in ts], dc_v)
 
@@ -223,6 +252,8 @@ def sweep(run_dir: Path, core_netlist: Path | None = None, corners=CORNERS, temp
         shutil.copy(spiceinit, cdir / ".spiceinit")
         deck = cdir / "rawsweep.spice"
         deck.write_text(_deck(core_netlist, corner, temps))
+        # a dc temp file left by an earlier run must not stand in for this run's
+        (cdir / "rawsweep_dc.txt").unlink(missing_ok=True)
         try:
             res = subprocess.run(["ngspice", "-b", deck.name], cwd=cdir, env=env,
                                  capture_output=True, text=True, timeout=timeout_s)
@@ -230,7 +261,7 @@ def sweep(run_dir: Path, core_netlist: Path | None = None, corners=CORNERS, temp
             raise RawSweepError(f"{deck}: ngspice did not finish within {timeout_s} s")
         out = cdir / "rawsweep.out"
         out.write_text(res.stdout + "\n" + res.stderr)
-        return parse_output(res.stdout, corner, temps, str(out), parse_dc(cdir / "rawsweep_dc.txt"))
+        return parse_output(res.stdout, corner, temps, str(out), cdir / "rawsweep_dc.txt")
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         found = list(ex.map(one, corners))
@@ -238,10 +269,18 @@ def sweep(run_dir: Path, core_netlist: Path | None = None, corners=CORNERS, temp
 
 
 def summary(sweeps: dict[str, CornerSweep]) -> dict:
-    return {c: {"tc_ppm": s.tc_ppm, "vref_27": s.vref_27, "slope_mv": s.slope_mv,
-                "idd_max_ua": max(s.idd_ua), "dc_gap_mv": s.dc_gap_mv,
-                "temps": s.temps, "vref": s.vref, "idd_ua": s.idd_ua, "dc_vref": s.dc_vref}
-            for c, s in sweeps.items()}
+    """The figures of each corner.  A corner read without its dc temp comparison
+    is a RawSweepError: the summary never carries a placeholder for that figure."""
+    out = {}
+    for c, s in sweeps.items():
+        gap = s.dc_gap_mv
+        if gap is None:
+            raise RawSweepError(f"corner {c}: no dc temp comparison figure "
+                                f"({len(s.dc_vref)} dc values for {len(s.vref)} temperatures)")
+        out[c] = {"tc_ppm": s.tc_ppm, "vref_27": s.vref_27, "slope_mv": s.slope_mv,
+                  "idd_max_ua": max(s.idd_ua), "dc_gap_mv": gap,
+                  "temps": s.temps, "vref": s.vref, "idd_ua": s.idd_ua, "dc_vref": s.dc_vref}
+    return out
 
 
 # --- comparison with the datasheet figures ------------------------------------------
@@ -254,10 +293,41 @@ TOL_TC_REL, TOL_TC_ABS = 0.2, 1.5     # ppm/C
 TOL_IDD_REL = 0.005        # the corners' currents differ by about 2.5 %
 
 
+def _finite(x, what: str, problems: list[str]) -> float | None:
+    """x as a finite float; otherwise None and a problem naming what.  A NaN would
+    compare false with every tolerance and so pass: it is a problem instead."""
+    try:
+        f = float(x)
+    except (TypeError, ValueError):
+        f = math.nan
+    if not math.isfinite(f):
+        problems.append(f"{what} is not a finite number: {x!r}")
+        return None
+    return f
+
+
+def _raw_curve(corner: str, r: dict, problems: list[str]):
+    """(temperatures, VREF) arrays of one raw corner, or None and a problem."""
+    try:
+        t = np.asarray(r["temps"], dtype=float)
+        v = np.asarray(r["vref"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        problems.append(f"raw sweep at {corner}: no readable VREF(T) curve")
+        return None
+    if (t.ndim != 1 or t.size < 2 or t.shape != v.shape or not np.all(np.isfinite(t))
+            or not np.all(np.isfinite(v)) or not np.all(np.diff(t) > 0)):
+        problems.append(f"raw sweep at {corner}: VREF(T) curve unusable ({t.size} temperatures, "
+                        f"{v.size} values; needs two or more rising temperatures, each with a finite VREF)")
+        return None
+    return t, v
+
+
 def compare(results: dict, raw: dict) -> list[str]:
     """Problems found comparing a results JSON (as written by orvet.run) with a
-    raw-sweep summary.  Empty list = agreement.  A figure missing on either side
-    is a problem, never a silent pass."""
+    raw-sweep summary.  Empty list = agreement.  A figure missing on either side,
+    one that is not a finite number, or a datasheet temperature outside the raw
+    sweep's range (interpolation would clamp it to the end point) is a problem,
+    never a silent pass."""
     problems: list[str] = []
     params = results.get("parameters") or {}
     tc = (params.get("tc") or {}).get("samples") or []
@@ -269,60 +339,99 @@ def compare(results: dict, raw: dict) -> list[str]:
         problems.append("datasheet has no VREF sample")
     if not idd:
         problems.append("datasheet has no supply-current samples")
+    if not raw:
+        problems.append("the raw sweep has no corners")
+    curves = {c: _raw_curve(c, r, problems) for c, r in raw.items()}
+
+    def raw_vref(corner: str, t: float, what: str) -> float | None:
+        if curves[corner] is None:
+            return None
+        ts, vs = curves[corner]
+        if not ts[0] <= t <= ts[-1]:
+            problems.append(f"{what}: outside the raw sweep's {ts[0]:g} .. {ts[-1]:g} C")
+            return None
+        return float(np.interp(t, ts, vs))
 
     ds_tc: dict[str, float] = {}
+    raw_tc: dict[str, float] = {}
+    seen: set = set()
     for s in tc:
         corner = (s.get("conditions") or {}).get("corner")
         if corner not in raw:
             problems.append(f"TC at {corner}: no raw sweep for that corner")
             continue
+        if corner in seen:
+            problems.append(f"TC at {corner}: the datasheet gives it twice")
+        seen.add(corner)
         r = raw[corner]
-        ds_tc[corner] = float(s["value"])
-        a, b = float(s["value"]), float(r["tc_ppm"])
-        if abs(a - b) > TOL_TC_REL * max(abs(a), abs(b)) + TOL_TC_ABS:
+        a = _finite(s.get("value"), f"TC at {corner} (datasheet)", problems)
+        b = _finite(r.get("tc_ppm"), f"TC at {corner} (raw sweep)", problems)
+        if a is not None:
+            ds_tc[corner] = a
+        if b is not None:
+            raw_tc[corner] = b
+        if a is not None and b is not None and abs(a - b) > TOL_TC_REL * max(abs(a), abs(b)) + TOL_TC_ABS:
             problems.append(f"TC at {corner}: datasheet {a:.2f} ppm/C, raw sweep {b:.2f} ppm/C")
-        curve = s.get("vref_vs_temp") or []
-        if len(curve) < 2:
+        pts = []
+        for k, point in enumerate(s.get("vref_vs_temp") or []):
+            try:
+                t, v = point
+            except (TypeError, ValueError):
+                problems.append(f"TC at {corner}: VREF(T) point {k} is not a (temperature, VREF) pair: {point!r}")
+                continue
+            t = _finite(t, f"VREF(T) at {corner}, point {k}: temperature", problems)
+            v = _finite(v, f"VREF(T) at {corner}, point {k}: VREF", problems)
+            if t is None or v is None:
+                continue
+            pts.append((t, v))
+            rv = raw_vref(corner, t, f"VREF at {corner}, {t} C")
+            if rv is not None and abs(v - rv) > TOL_CURVE_V:
+                problems.append(f"VREF at {corner}, {t} C: datasheet {v:.5f} V, raw sweep {rv:.5f} V")
+        if len(pts) < 2:
             problems.append(f"TC at {corner}: datasheet gives no VREF(T) curve")
-        for t, v in curve:
-            rv = float(np.interp(float(t), r["temps"], r["vref"]))
-            if abs(float(v) - rv) > TOL_CURVE_V:
-                problems.append(f"VREF at {corner}, {t} C: datasheet {float(v):.5f} V, "
-                                f"raw sweep {rv:.5f} V")
-        if len(curve) >= 2:
-            pts = sorted((float(t), float(v)) for t, v in curve)
-            ds_slope = (pts[-1][1] - pts[0][1]) * 1e3
-            if abs(r["slope_mv"]) > 0.2 and (ds_slope > 0) != (r["slope_mv"] > 0):
-                problems.append(f"TC sense at {corner}: datasheet VREF moves {ds_slope:+.3f} mV "
-                                f"over -40..125 C, raw sweep {r['slope_mv']:+.3f} mV")
-    missing = [c for c in raw if c not in ds_tc]
+            continue
+        pts.sort()
+        ds_slope = (pts[-1][1] - pts[0][1]) * 1e3
+        rs = _finite(r.get("slope_mv"), f"VREF(125)-VREF(-40) at {corner} (raw sweep)", problems)
+        # below 0.2 mV end to end the curve is too flat for its sense to mean anything
+        if rs is not None and abs(rs) > 0.2 and (ds_slope > 0) != (rs > 0):
+            problems.append(f"TC sense at {corner}: datasheet VREF moves {ds_slope:+.3f} mV "
+                            f"over -40..125 C, raw sweep {rs:+.3f} mV")
+    missing = [c for c in raw if c not in seen]
     if tc and missing:
         problems.append(f"datasheet lacks TC at {missing}")
-    if ds_tc and len(ds_tc) == len(raw):
+    if raw and set(ds_tc) == set(raw_tc) == set(raw):
         # the worst corner must be the same corner with the same figure
         ds_worst = max(ds_tc, key=ds_tc.get)
-        raw_worst = max(raw, key=lambda c: raw[c]["tc_ppm"])
-        if ds_worst != raw_worst and abs(ds_tc[ds_worst] - raw[raw_worst]["tc_ppm"]) > TOL_TC_ABS:
-            problems.append(f"worst TC corner: datasheet {ds_worst}, raw sweep {raw_worst}")
+        raw_worst = max(raw_tc, key=raw_tc.get)
+        if ds_worst != raw_worst and abs(ds_tc[ds_worst] - raw_tc[raw_worst]) > TOL_TC_ABS:
+            problems.append(f"worst TC corner: datasheet {ds_worst} ({ds_tc[ds_worst]:.2f} ppm/C), "
+                            f"raw sweep {raw_worst} ({raw_tc[raw_worst]:.2f} ppm/C)")
 
-    for s in vref:
+    for k, s in enumerate(vref):
         c = s.get("conditions") or {}
-        corner = c.get("corner", "mos_tt")
+        corner = c.get("corner")
         if corner not in raw:
             problems.append(f"VREF at {corner}: no raw sweep for that corner")
             continue
-        t = float(c.get("temperature", T_NOM))
-        rv = float(np.interp(t, raw[corner]["temps"], raw[corner]["vref"]))
-        if abs(float(s["value"]) - rv) > TOL_VREF_V:
-            problems.append(f"VREF at {corner} {t} C: datasheet {float(s['value']):.5f} V, "
-                            f"raw sweep {rv:.5f} V")
+        t = _finite(c.get("temperature"), f"VREF sample {k} at {corner}: temperature", problems)
+        v = _finite(s.get("value"), f"VREF sample {k} at {corner} (datasheet)", problems)
+        if t is None or v is None:
+            continue
+        rv = raw_vref(corner, t, f"VREF at {corner} {t} C")
+        if rv is not None and abs(v - rv) > TOL_VREF_V:
+            problems.append(f"VREF at {corner} {t} C: datasheet {v:.5f} V, raw sweep {rv:.5f} V")
 
-    if idd:
-        ds_max = max(float(s["value"]) for s in idd)
-        raw_max = max(r["idd_max_ua"] for r in raw.values())
-        if abs(ds_max - raw_max) > TOL_IDD_REL * max(ds_max, raw_max):
-            problems.append(f"largest supply current: datasheet {ds_max:.3f} uA, "
-                            f"raw sweep {raw_max:.3f} uA")
+    if idd and raw:
+        ds = [_finite(s.get("value"), f"supply current sample {k} (datasheet)", problems)
+              for k, s in enumerate(idd)]
+        rw = [_finite(r.get("idd_max_ua"), f"largest supply current at {c} (raw sweep)", problems)
+              for c, r in raw.items()]
+        if None not in ds and None not in rw:
+            ds_max, raw_max = max(ds), max(rw)
+            if abs(ds_max - raw_max) > TOL_IDD_REL * max(ds_max, raw_max):
+                problems.append(f"largest supply current: datasheet {ds_max:.3f} uA, "
+                                f"raw sweep {raw_max:.3f} uA")
     return problems
 
 
@@ -336,25 +445,59 @@ def compare_points(results: dict, raw: dict) -> list[str]:
     """Problems comparing a results JSON with a raw sweep taken at a few points only
     (the extracted view): VREF at every raw (corner, temperature) point against the
     datasheet's VREF(T) curve there, and the supply current at the same points.
-    Every raw point must find its datasheet figure; a missing one is a problem."""
+    Every raw point must find its datasheet figure; a missing one, one that is not
+    a finite number, or one the datasheet gives twice is a problem."""
     problems: list[str] = []
     params = results.get("parameters") or {}
-    curves = {(s.get("conditions") or {}).get("corner"): s.get("vref_vs_temp") or []
-              for s in (params.get("tc") or {}).get("samples") or []}
-    idd = {((s.get("conditions") or {}).get("corner"), float((s.get("conditions") or {}).get("temperature", "nan"))):
-           float(s["value"]) for s in (params.get("idd") or {}).get("samples") or []}
+    curves: dict = {}
+    for s in (params.get("tc") or {}).get("samples") or []:
+        corner = (s.get("conditions") or {}).get("corner")
+        if corner in curves:
+            problems.append(f"datasheet gives two VREF(T) curves at {corner}")
+        curve = curves.setdefault(corner, {})
+        for k, point in enumerate(s.get("vref_vs_temp") or []):
+            try:
+                t, v = point
+            except (TypeError, ValueError):
+                problems.append(f"VREF(T) at {corner}: point {k} is not a (temperature, VREF) pair: {point!r}")
+                continue
+            t = _finite(t, f"VREF(T) at {corner}, point {k}: temperature", problems)
+            v = _finite(v, f"VREF(T) at {corner}, point {k}: VREF", problems)
+            if t is not None and v is not None:
+                curve[t] = v
+    idd: dict = {}
+    for k, s in enumerate((params.get("idd") or {}).get("samples") or []):
+        c = s.get("conditions") or {}
+        t = _finite(c.get("temperature"), f"supply current sample {k}: temperature", problems)
+        v = _finite(s.get("value"), f"supply current sample {k}", problems)
+        if t is None or v is None:
+            continue
+        key = (c.get("corner"), t)
+        if key in idd:
+            problems.append(f"datasheet gives two supply currents at {key[0]}, {t} C")
+        idd[key] = v
     if not raw:
         problems.append("the raw sweep has no points")
     for corner, r in raw.items():
-        curve = {float(t): float(v) for t, v in curves.get(corner, [])}
-        for t, v, i in zip(r["temps"], r["vref"], r["idd_ua"]):
+        temps, vrefs, idds = r.get("temps") or [], r.get("vref") or [], r.get("idd_ua") or []
+        if not temps or not len(temps) == len(vrefs) == len(idds):
+            problems.append(f"raw sweep at {corner}: {len(temps)} temperatures, {len(vrefs)} VREF values, "
+                            f"{len(idds)} currents")
+            continue
+        curve = curves.get(corner, {})
+        for t, v, i in zip(temps, vrefs, idds):
+            t = _finite(t, f"raw sweep at {corner}: temperature", problems)
+            if t is None:
+                continue
+            v = _finite(v, f"raw sweep VREF at {corner}, {t} C", problems)
+            i = _finite(i, f"raw sweep supply current at {corner}, {t} C", problems)
             if t not in curve:
                 problems.append(f"datasheet has no VREF at {corner}, {t} C")
-            elif abs(curve[t] - v) > TOL_CURVE_V:
+            elif v is not None and abs(curve[t] - v) > TOL_CURVE_V:
                 problems.append(f"VREF at {corner}, {t} C: datasheet {curve[t]:.5f} V, raw sweep {v:.5f} V")
             if (corner, t) not in idd:
                 problems.append(f"datasheet has no supply current at {corner}, {t} C")
-            elif abs(idd[(corner, t)] - i) > TOL_IDD_REL * max(abs(i), abs(idd[(corner, t)])):
+            elif i is not None and abs(idd[(corner, t)] - i) > TOL_IDD_REL * max(abs(i), abs(idd[(corner, t)])):
                 problems.append(f"supply current at {corner}, {t} C: datasheet {idd[(corner, t)]:.3f} uA, "
                                 f"raw sweep {i:.3f} uA")
     return problems
@@ -375,18 +518,17 @@ def main(argv=None) -> int:
     try:
         sw = sweep(Path(args.run_dir), Path(args.netlist) if args.netlist else None,
                    corners=corners, temps=temps, jobs=args.jobs, timeout_s=args.timeout)
+        summ = summary(sw)
     except (RawSweepError, Exception) as e:   # any failure is a failure, never a pass
         print(f"raw sweep FAILED: {e}", file=sys.stderr)
         return 1
-    summ = summary(sw)
     out = Path(args.run_dir) / "rawsweep.json"
     out.write_text(json.dumps(summ, indent=1))
     print(f"raw sweep ({len(temps)} temperatures per corner, settled transients), {out}:")
     for c, s in summ.items():
-        gap = "n/a" if s["dc_gap_mv"] is None else f"{s['dc_gap_mv']:.3f} mV"
         print(f"  {c}: VREF(27 C) {s['vref_27']:.5f} V  TC {s['tc_ppm']:.2f} ppm/C  "
               f"VREF(125)-VREF(-40) {s['slope_mv']:+.3f} mV  max IDD {s['idd_max_ua']:.3f} uA  "
-              f"largest |dc temp - transient| {gap}")
+              f"largest |dc temp - transient| {s['dc_gap_mv']:.3f} mV")
     if args.compare:
         results = json.loads(Path(args.compare).read_text())
         problems = (compare_points if args.points else compare)(results, summ)
