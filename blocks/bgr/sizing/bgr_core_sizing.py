@@ -93,12 +93,29 @@ def vbe_slope(i_ptat_27: float, workdir: Path) -> tuple[float, float]:
     lines += [".endc", ".end"]
     (workdir / "vbe.spice").write_text("\n".join(lines) + "\n")
     env = dict(os.environ, PDK_ROOT=pdk_root, PDK="ihp-sg13g2")
-    res = subprocess.run(["ngspice", "-b", "vbe.spice"], cwd=workdir, env=env,
-                         capture_output=True, text=True, timeout=120)
-    got = {float(a): float(b) for a, b in re.findall(r"VBE T=(\S+) V=(\S+)", res.stdout)}
-    if set(got) != set(temps):
+    try:
+        res = subprocess.run(["ngspice", "-b", "vbe.spice"], cwd=workdir, env=env,
+                             capture_output=True, text=True, timeout=120)
+    except subprocess.TimeoutExpired:
+        raise SizingError(f"{workdir / 'vbe.spice'}: ngspice did not finish within 120 s")
+    try:
+        got = {float(a): float(b) for a, b in re.findall(r"VBE T=(\S+) V=(\S+)", res.stdout)}
+    except ValueError:
+        got = {}
+    if set(got) != set(temps) or not all(math.isfinite(v) and v > 0 for v in got.values()):
         raise SizingError(f"VBE simulation gave {got}; ngspice said:\n{res.stdout[-2000:]}{res.stderr[-2000:]}")
     return got[27.0], (got[37.0] - got[17.0]) / 20.0
+
+
+# The two dividers are drawn alike (R1 = R1A + R1B = R2A + R2B, Eq. 6.10): equal
+# to a millionth of R1, which only rounding in rppd_ohms can reach.
+TOL_DIVIDER_MATCH = 1e-6
+
+
+def dividers_match(r: dict[str, float]) -> bool:
+    r1 = r["R1A"] + r["R1B"]
+    return (abs(r["R1A"] - r["R2A"]) <= TOL_DIVIDER_MATCH * r1
+            and abs(r["R1B"] - r["R2B"]) <= TOL_DIVIDER_MATCH * r1)
 
 
 def size(workdir: Path | None = None, sch: Path = SCH) -> dict:
@@ -120,7 +137,7 @@ def size(workdir: Path | None = None, sch: Path = SCH) -> dict:
         "R4_equation_ohm": r4_eq, "R4_drawn_ohm": r["R4"],
         "VREF_equation_drawn": vref_eq,
         "divider_R1B_over_R1": r["R1B"] / r1,
-        "matched_dividers": abs(r["R1A"] - r["R2A"]) < 1e-6 * r1 and abs(r["R1B"] - r["R2B"]) < 1e-6 * r1,
+        "matched_dividers": dividers_match(r),
     }
 
 
@@ -130,19 +147,52 @@ def size(workdir: Path | None = None, sch: Path = SCH) -> dict:
 # equation does not; 8 % still catches a resistor drawn one size wrong.
 TOL_RATIO = 0.08
 TOL_R4 = 0.03
+# The bias of one branch: PTAT current VT ln N / R3 and CTAT current VBE1 / R1 (uA),
+# each about 1 to 2 uA (R3 budget 20 uA), strictly inside these ranges.
+I_PTAT_RANGE_UA = (0.5, 2.0)
+I_CTAT_RANGE_UA = (1.0, 3.0)
+# The amplifier inputs sit at 0.4 VBE: the headroom analysis of Section 6.2.
+DIVIDER = 0.4
+TOL_DIVIDER = 0.01
 
 
 def check(s: dict) -> list[str]:
-    """Differences between the drawn core and the book's equations beyond tolerance."""
-    out = []
-    a, b = s["R1_over_R3_drawn"], s["R1_over_R3_equation"]
-    if abs(a - b) > TOL_RATIO * b:
-        out.append(f"R1/R3 drawn {a:.3f}, equation {b:.3f}")
-    a, b = s["R4_drawn_ohm"], s["R4_equation_ohm"]
-    if abs(a - b) > TOL_R4 * b:
-        out.append(f"R4 drawn {a:.0f} ohm, equation {b:.0f} ohm")
-    if not s["matched_dividers"]:
-        out.append("dividers R1A/R1B and R2A/R2B differ")
+    """Differences between the drawn core and the book's equations beyond tolerance.
+    A figure that is missing or not a finite number is a difference too."""
+    out: list[str] = []
+
+    def fig(key: str) -> float | None:
+        v = s.get(key)
+        try:
+            f = float(v)
+        except (TypeError, ValueError):
+            f = math.nan
+        if isinstance(v, bool) or not math.isfinite(f):
+            out.append(f"{key} is not a finite number: {v!r}")
+            return None
+        return f
+
+    for label, drawn, eq, tol, fmt in (("R1/R3", "R1_over_R3_drawn", "R1_over_R3_equation", TOL_RATIO, ".3f"),
+                                       ("R4", "R4_drawn_ohm", "R4_equation_ohm", TOL_R4, ".0f")):
+        a, b = fig(drawn), fig(eq)
+        if a is None or b is None:
+            continue
+        if b <= 0:
+            out.append(f"{label} equation {b:{fmt}} is not positive")
+        elif abs(a - b) > tol * b:
+            unit = " ohm" if label == "R4" else ""
+            out.append(f"{label} drawn {a:{fmt}}{unit}, equation {b:{fmt}}{unit}")
+    for label, key, (lo, hi) in (("PTAT", "i_ptat_uA", I_PTAT_RANGE_UA), ("CTAT", "i_ctat_uA", I_CTAT_RANGE_UA)):
+        i = fig(key)
+        if i is not None and not lo < i < hi:
+            out.append(f"{label} current {i:.3f} uA outside {lo} .. {hi} uA")
+    d = fig("divider_R1B_over_R1")
+    if d is not None and abs(d - DIVIDER) > TOL_DIVIDER:
+        out.append(f"divider R1B/R1 {d:.4f}, not {DIVIDER} +- {TOL_DIVIDER}")
+    m = s.get("matched_dividers")
+    if m is not True:
+        out.append("dividers R1A/R1B and R2A/R2B differ" if m is False
+                   else f"matched_dividers is not a yes/no: {m!r}")
     return out
 
 
