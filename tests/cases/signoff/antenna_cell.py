@@ -5,9 +5,12 @@
 #                  inside the kit's Ant.b limit (cumulative metal area over gate
 #                  area below 200 on a net without a protection diode).
 #   net B (right): the gate and the transistor's own drain (an n+ diffusion, so
-#                  the net has a protection diode); its plate is the one that is
-#                  one step past the Ant.b limit on net A. With a diode the limit
-#                  is Ant.e (20000), so it must pass.
+#                  the net has a protection diode) with the plate size that is one
+#                  step past the Ant.b limit on net A; its own Metal1 is larger,
+#                  so its ratio is 200.428, past 200. With a diode the limit is
+#                  Ant.e (20000), so it must pass. (A scratch copy of the kit's
+#                  antenna deck with the Ant.e limit lowered to 100 flagged net B
+#                  with has_diode 1 and ratio 200.428: the plate is connected.)
 #
 # It exists to prove the antenna part of the DRC gate (orvet/signoff/drc.py);
 # the fault patches in tests/faults/ edit copies of this script, so the
@@ -34,7 +37,7 @@ GATE_W = 1.0  # um, nmos W (one finger)
 GATE_L = 1.0  # um, nmos L
 PLATE_W = 10.0  # um, Metal5 plate width (x), both nets
 PLATE_A_H = 19.910  # um, net A plate height: ratio 199.955, one step inside Ant.b
-PLATE_B_H = 19.915  # um, net B plate height: the ratio 200.005 size, on a net with a diode
+PLATE_B_H = 19.915  # um, net B plate height: net A's past-the-limit size, on a net with a diode
 NET_PITCH = 14.0  # um, x distance between the two structures
 
 out_path = globals().get("out") or f"{CELL}.gds"
