@@ -75,7 +75,9 @@ def _load(args: argparse.Namespace):
     else:
         block = load_block(args.block)
         built = J.load_built(args.built or block.built)
-        paths = [block.results_path(view) for view in built.views]
+        # a view's results file: where built.yaml says (repo-relative), else the block's
+        paths = [J.REPO / built.results[view] if view in built.results
+                 else block.results_path(view) for view in built.views]
         if not paths:
             raise J.DeclarationError(f"{block.built}: no view is declared built: nothing to judge")
         results = J.load_all(paths)

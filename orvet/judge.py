@@ -249,7 +249,7 @@ def validate_results(data: Any, source: str | os.PathLike, lines: dict[int, int]
             and isinstance(i.get("sha256"), str) for i in inputs):
         raise err(data, "inputs", "must be a non-empty list of {path, sha256}")
     if check_inputs:
-        stale = changed_inputs(inputs)
+        stale = changed_inputs(inputs, Path(src).resolve().parent)
         if stale:
             raise err(inputs, "inputs", "stale results, run again: " + "; ".join(stale))
     figures = [_figure(f, i, err) for i, f in enumerate(_need_list(data, "figures", err))]
@@ -1006,7 +1006,6 @@ def judge(results: list[Results], built: Built | None = None,
     views = [v for v in S.VIEWS if v in by_view or v in built.views] or ["schematic"]
     verdicts = [judge_row(row, view, by_view.get(view), built)
                 for view in views for row in S.ROWS]
-    failures: list[str] = []
     # A recorded row must still be met, over every recorded set and condition.
     for e in met_record:
         try:

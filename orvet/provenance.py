@@ -41,11 +41,14 @@ def record_inputs(paths: list[Path]) -> list[dict]:
     return out
 
 
-def changed_inputs(records: list[dict]) -> list[str]:
-    """What changed among recorded inputs: one line per file missing or edited."""
+def changed_inputs(records: list[dict], base: Path | None = None) -> list[str]:
+    """What changed among recorded inputs: one line per file missing or edited.
+    A relative path is taken from ``base`` (the results file's folder)."""
     out = []
     for r in records:
         p = Path(r["path"])
+        if not p.is_absolute() and base is not None:
+            p = Path(base) / p
         if not p.is_file():
             out.append(f"{p} (input of the run) is gone")
         elif sha256(p) != r["sha256"]:

@@ -73,6 +73,7 @@ def test_expansion_follows_cace_order():
 
 
 def test_bgr_core_datasheet_expands_to_25_runs():
+    # 1 run of vref + 24 of tc (3 corners x 8 temperatures)
     ds = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
     assert len(ds.expand("vref")) == 1
     pts = ds.expand("tc")
@@ -81,7 +82,8 @@ def test_bgr_core_datasheet_expands_to_25_runs():
     assert sorted({int(p.conditions["temperature"]) for p in pts}) == [-40, -20, 0, 27, 50, 75, 100, 125]
     assert {(p.conditions["hbt"], p.conditions["res"], p.conditions["cap"]) for p in pts} == {
         ("hbt_typ", "res_typ", "cap_typ")}
-    assert [str(p.reldir) for p in pts][:2] == ["run_00", "run_01"]
+    # collate: temperature: one run folder per corner, one sub-folder per temperature
+    assert [str(p.reldir) for p in pts][:2] == ["run_0/run_0", "run_0/run_1"]
     assert {r.row for r in ds.results.values()} == {"R1", "R2", "R3"}
 
 

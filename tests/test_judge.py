@@ -12,6 +12,7 @@ import pytest
 from orvet import cli
 from orvet import judge as J
 from orvet import spec as S
+from orvet.provenance import sha256
 
 CASES = Path(__file__).parent / "cases" / "judge"
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
@@ -19,9 +20,27 @@ COMMIT = "0123456789abcdef0123456789abcdef01234567"
 
 # -- helpers ------------------------------------------------------------------
 
+INPUTS = [{"path": str(CASES / "run_inputs.txt"), "sha256": sha256(CASES / "run_inputs.txt")}]
+
+
 def header(view="schematic", path="cace"):
-    return {"block": "bgr_core", "view": view, "path": path, "command": "make datasheet",
-            "commit": COMMIT, "date": "2025-01-01T00:00:00Z", "parameters": {}}
+    return {"format": J.FORMAT, "status": "ok", "block": "bgr", "block_dir": "blocks/bgr",
+            "cell": "bgr_core", "view": view, "path": path, "command": "make datasheet",
+            "commit": COMMIT, "date": "2025-01-01T00:00:00Z", "inputs": INPUTS,
+            "cace_summary": [] if path == "cace" else None, "figures": [], "parameters": {}}
+
+
+def spec_limits(row_id):
+    """The limits a datasheet equal to the specification gives a row, in its unit."""
+    row = S.ROW_BY_ID[row_id]
+    entries = []
+    if row.lo is not None:
+        entries.append({"entry": "minimum", "calculation": "minimum", "limit": "above",
+                        "value": row.lo, "unit": row.unit, "line": 1})
+    if row.hi is not None:
+        entries.append({"entry": "maximum", "calculation": "maximum", "limit": "below",
+                        "value": row.hi, "unit": row.unit, "line": 1})
+    return {"lo": row.lo, "hi": row.hi, "entries": entries}
 
 
 def sample(value, **cond):
@@ -39,7 +58,8 @@ def doc(row_id, samples, view="schematic", name=None):
     d = header(view)
     row = S.ROW_BY_ID[row_id]
     d["parameters"][name or row_id.lower()] = {"row": row_id, "unit": row.unit,
-                                               "samples": samples}
+                                               "samples": samples,
+                                               "limits": spec_limits(row_id)}
     return d
 
 
@@ -92,21 +112,28 @@ LIMIT_CASES = [
 
 
 def _edge_doc(rid, edge, at):
+    """One sample at ``edge`` (the first, a middle one or the last), the rest inside."""
     if rid == "R1":
-        return doc("R1", r1_samples(edge, at))
+        n = S.MC_RUNS
+        return doc("R1", r1_samples(edge, n // 2 if at == "mid" else at))
     if rid == "R6":
-        return doc("R6", r6_samples(edge, at))
+        n = len(S.ROW_BY_ID["R6"].own.needs)
+        return doc("R6", r6_samples(edge, n // 2 if at == "mid" else at))
     cond = {"R3": {"corner": "mos_tt"},
             "R4": {"corner": "mos_tt", "vdd_min": 1.08, "vdd_max": 1.32},
             "R5": {"corner": "mos_tt", "frequency": 100}}[rid]
     inside = {"R3": 10.0, "R4": 1.0, "R5": 70.0}[rid]
-    ss = dict(cond, corner="mos_ss")
-    samples = [sample(inside, **cond), sample(inside, **ss)]
-    samples[at] = sample(edge, **(cond if at == 0 else ss))
+    samples = [sample(inside, **dict(cond, corner=c)) for c in ("mos_tt", "mos_ss", "mos_ff")]
+    i = 1 if at == "mid" else at
+    samples[i]["value"] = edge
     return doc(rid, samples)
 
 
-@pytest.mark.parametrize("at", [0, -1], ids=["edge-first", "edge-last"])
+def _at(samples, at):
+    return samples[len(samples) // 2 if at == "mid" else at]
+
+
+@pytest.mark.parametrize("at", [0, "mid", -1], ids=["edge-first", "edge-middle", "edge-last"])
 @pytest.mark.parametrize("rid,edge,status", LIMIT_CASES,
                          ids=[f"{r}-{e}-{s}" for r, e, s in LIMIT_CASES])
 def test_limit_edges(rid, edge, status, at):
@@ -119,7 +146,7 @@ def test_limit_edges(rid, edge, status, at):
         else "max"
     w = next(w for w in v.worst if w.side == side)
     assert w.value == edge
-    assert w.conditions == d["parameters"][rid.lower()]["samples"][at]["conditions"]
+    assert w.conditions == _at(d["parameters"][rid.lower()]["samples"], at)["conditions"]
 
 
 @pytest.mark.parametrize("bad_corner", ["mos_tt", "mos_ss", "mos_ff"])
@@ -181,17 +208,28 @@ def test_missing_section_names_file():
 
 
 @pytest.mark.parametrize("mutate,match", [
-    (lambda d: d["parameters"]["idd"].__setitem__("unit", "mA"), "judged in 'uA'"),
+    (lambda d: d["parameters"]["idd"].__setitem__("unit", "mA"), "printed in 'uA'"),
     (lambda d: d["parameters"]["idd"].__setitem__("row", "R9"), "not a row"),
-    (lambda d: d["parameters"]["idd"]["samples"][0]["conditions"].__setitem__("coner", "x"),
-     "unknown condition 'coner'"),
+    (lambda d: d["parameters"]["idd"]["samples"][0]["conditions"].__setitem__("corner", [1]),
+     "not a scalar"),
+    (lambda d: d["parameters"]["idd"]["limits"].__setitem__("hi", "20uA"),
+     "not a number or null"),
+    (lambda d: d["parameters"]["idd"].pop("limits"), "'limits' missing"),
+    (lambda d: d.__setitem__("format", "orvet-results-1"), "this judge reads"),
+    (lambda d: d.pop("inputs"), "'inputs' missing"),
+    (lambda d: d.__setitem__("inputs", []), "non-empty list"),
+    (lambda d: d["inputs"][0].__setitem__("sha256", "0" * 64), "stale results"),
+    (lambda d: d["inputs"][0].__setitem__("path", "gone.txt"), "is gone"),
+    (lambda d: d.__setitem__("status", "failed"), "did not finish"),
+    (lambda d: d.__setitem__("status", "running"), "did not finish"),
+    (lambda d: d.pop("cace_summary"), "CACE ran but its own verdict"),
     (lambda d: d["parameters"]["idd"]["samples"][0].__setitem__("value", "12"),
      "not a number"),
     (lambda d: d["parameters"]["idd"]["samples"][0].pop("value"), "needs 'conditions'"),
     (lambda d: d["parameters"]["idd"].__setitem__("samples", {}), "must be a list"),
     (lambda d: d.__setitem__("view", "layout"), "not one of"),
     (lambda d: d.__setitem__("path", "spectre"), "not one of"),
-    (lambda d: d.__setitem__("block", "gmc"), "not one of"),
+    (lambda d: d.__setitem__("block", ""), "non-empty string or null"),
     (lambda d: d.__setitem__("commit", ""), "non-empty string"),
     (lambda d: d.pop("parameters"), "'parameters' missing"),
     (lambda d: d["parameters"].__setitem__("idd2", copy.deepcopy(d["parameters"]["idd"])),
@@ -201,6 +239,7 @@ def test_missing_section_names_file():
 ])
 def test_schema_breaks_name_file_and_line(tmp_path, mutate, match):
     d = json.loads((CASES / "results_schematic.json").read_text())
+    d["inputs"] = copy.deepcopy(INPUTS)   # absolute: the copy lives elsewhere
     mutate(d)
     p = tmp_path / "broken.json"
     p.write_text(json.dumps(d, indent=1))
@@ -210,6 +249,7 @@ def test_schema_breaks_name_file_and_line(tmp_path, mutate, match):
 
 def test_schema_error_line_points_at_the_sample(tmp_path):
     d = json.loads((CASES / "results_schematic.json").read_text())
+    d["inputs"] = copy.deepcopy(INPUTS)
     d["parameters"]["idd"]["samples"][2]["value"] = "bad"
     p = tmp_path / "b.json"
     text = json.dumps(d, indent=1)
@@ -350,7 +390,8 @@ def test_missed_row_on_the_list_with_worst_and_condition():
 def test_stretch_rows_printed_and_gate_nothing():
     d = header()
     d["parameters"]["noise"] = {"row": "S1", "unit": "uVrms",
-                                "samples": [sample(1e6, corner="mos_tt")]}
+                                "samples": [sample(1e6, corner="mos_tt")],
+                                "limits": {"lo": None, "hi": None, "entries": []}}
     j = J.judge([res(d)], built({}), [])
     v = j.verdict("S1")
     assert v.status == "measured" and v.worst[0].value == 1e6
@@ -495,6 +536,7 @@ def test_cli_judge_prints_table_and_unmet(capsys):
 
 def test_cli_judge_regression_exit_1(capsys, tmp_path):
     d = json.loads((CASES / "results_schematic.json").read_text())
+    d["inputs"] = copy.deepcopy(INPUTS)
     d["parameters"]["idd"]["samples"][1]["value"] = 20.001
     p = tmp_path / "r.json"
     p.write_text(json.dumps(d))
@@ -572,3 +614,167 @@ def test_duplicate_key_names_file_and_line(tmp_path):
     with pytest.raises(J.ResultsError, match=r"dup\.json:\d+: not valid JSON: key 'value' "
                                              r"given twice"):
         J.load_results(p)
+
+
+# -- limits come from the datasheet (the one CACE holds too) ---------------------
+
+def test_row_limit_is_the_datasheets():
+    # a datasheet that tightens R3 to 10 uA: 13 uA misses it, though the
+    # specification's 20 uA would pass (the test of the committed datasheet holds its
+    # limits equal to the specification's: tests/test_bench_vs_spec.py)
+    d = doc("R3", [sample(13.0, corner="mos_tt")])
+    d["parameters"]["r3"]["limits"] = {"lo": None, "hi": 10.0, "entries": [
+        {"entry": "maximum", "calculation": "maximum", "limit": "below", "value": 10,
+         "unit": "uA", "line": 57}]}
+    v, _ = verdict(d, {"R3": ["own"]})
+    assert v.status == "missed" and "datasheet's limit 10 uA" in v.reason
+
+
+@pytest.mark.parametrize("rid,side", [("R3", "upper"), ("R5", "lower")])
+def test_binding_row_without_a_datasheet_limit_is_undecided(rid, side):
+    cond = {"R3": {"corner": "mos_tt"}, "R5": {"corner": "mos_tt", "frequency": 100}}[rid]
+    d = doc(rid, [sample(15.0 if rid == "R3" else 70.0, **cond)])
+    d["parameters"][rid.lower()]["limits"] = {"lo": None, "hi": None, "entries": []}
+    v, _ = verdict(d, {rid: ["own"]})
+    assert v.status == "undecided" and f"no {side} limit" in v.reason
+
+
+# -- every datasheet limit by CACE's rules, and CACE's own verdict beside --------
+
+def fig(values, *entries, result="idd", unit="uA", parameter="tc", conds=None):
+    """A datasheet figure: ``entries`` are (entry, value in ``unit``, limit kind,
+    calculation, fail)."""
+    from orvet.datasheet import cace_unit_to_si
+    lim = [{"entry": e, "value": v, "si": None if v == "any" else cace_unit_to_si(unit, v),
+            "unit": unit, "fail": fail, "calculation": calc, "limit": kind, "line": 7}
+           for e, v, kind, calc, fail in entries]
+    conds = conds or [{"corner": c} for c in ("mos_tt", "mos_ss", "mos_ff")]
+    return {"parameter": parameter, "result": result, "tool": "ngspice", "line": 3,
+            "unit": unit, "limits": lim,
+            "samples": [{"conditions": c, "value": x} for c, x in zip(conds, values)]}
+
+
+MAX20 = ("maximum", 20, "below", "maximum", True)
+MIN5 = ("minimum", 5, "above", "minimum", True)
+FIGURE_CASES = [
+    # values (SI, A), entries, Orvet's verdict
+    ([10e-6, 20.001e-6, 11e-6], [MAX20], "fail"),
+    ([10e-6, 19.999e-6, 11e-6], [MAX20], "pass"),
+    ([10e-6, 4.999e-6, 11e-6], [MIN5], "fail"),
+    ([10e-6, 5.001e-6, 11e-6], [MIN5], "pass"),
+    ([10e-6, 12e-6, 11e-6], [("typical", "any", "exact", "median", False)], "measured"),
+    ([10e-6, 12e-6, 11e-6], [("typical", 11, "exact", "median", True)], "pass"),
+    ([10e-6, 12e-6, 11.5e-6], [("typical", 11, "exact", "median", True)], "fail"),
+    ([10e-6, 30e-6, 11e-6], [("maximum", 20, "below", "average", True)], "pass"),
+    ([10e-6, 50e-6, 11e-6], [("maximum", 20, "below", "average", True)], "fail"),
+    ([10e-6, 30e-6, 11e-6], [("maximum", 20, "below", "maximum", False)], "measured"),
+]
+
+
+@pytest.mark.parametrize("at", [0, 1, 2], ids=["first", "middle", "last"])
+@pytest.mark.parametrize("values,entries,status", FIGURE_CASES,
+                         ids=[f"{i}-{c[2]}" for i, c in enumerate(FIGURE_CASES)])
+def test_figure_verdict_by_cace_rules(values, entries, status, at):
+    # the odd value moved to the first, a middle and the last place: same verdict
+    vals = list(values)
+    vals[1], vals[at] = vals[at], vals[1]
+    v = J.figure_verdict(J._figure(fig(vals, *entries), 0, _raise))
+    assert v.status == status, v.reason
+
+
+def test_figure_reductions_in_both_orders():
+    vals = [11e-6, 19e-6, 3e-6]
+    entries = [("minimum", "any", "above", "minimum", True), MAX20]
+    for order in (vals, vals[::-1]):
+        v = J.figure_verdict(J._figure(fig(order, *entries), 0, _raise))
+        assert v.values == {"minimum": 3e-6, "maximum": 19e-6}
+
+
+@pytest.mark.parametrize("values", [[], [10e-6, None, 11e-6]])
+def test_figure_without_values_is_undecided(values):
+    v = J.figure_verdict(J._figure(fig(values, MAX20), 0, _raise))
+    assert v.status == "undecided"
+
+
+def _raise(node, where, msg):
+    return J.ResultsError(f"{where}: {msg}")
+
+
+@pytest.mark.parametrize("cace,value,agree", [
+    ("Pass", 19e-6, True), ("Fail", 21e-6, True), ("Pass", 21e-6, False),
+    ("Fail", 19e-6, False), ("Error", 19e-6, False), ("missing", 19e-6, False)])
+def test_cace_verdict_against_orvets(cace, value, agree):
+    d = header()
+    d["figures"] = [fig([10e-6, value, 11e-6], MAX20)]
+    d["cace_summary"] = [{"parameter": "tc", "result": "idd", "tool": "ngspice",
+                          "status": cace, "file": "summary.md"}] if cace != "missing" else []
+    j = J.judge([res(d)], built({}), [])
+    failed = any("CACE says" in f for f in j.failures)
+    assert failed == (not agree), j.failures
+
+
+def test_figure_of_a_tool_not_run_is_listed():
+    d = header()
+    d["figures"] = [{"parameter": "drc", "result": None, "tool": "klayout_drc", "line": 9,
+                     "not_run": "not run by Orvet (klayout_drc)"}]
+    d["cace_summary"] = [{"parameter": "drc", "result": "drc_errors", "tool": "klayout_drc",
+                          "status": "Skip", "file": "summary.md"}]
+    j = J.judge([res(d)], built({}), [])
+    assert [v.status for v in j.figures] == ["not run"] and not j.failures
+
+
+def test_limited_figure_standing_for_no_row_fails_when_missed():
+    d = header(path="ngspice")
+    d["figures"] = [fig([10e-6, 25e-6, 11e-6], MAX20, result="ileak")]
+    j = J.judge([res(d)], built({}), [])
+    assert any("stands for no row" in f for f in j.failures)
+
+
+def test_results_of_a_datasheet_outside_any_block_judged_on_its_limits():
+    d = header(path="ngspice")
+    d["block"] = d["block_dir"] = None
+    d["figures"] = [fig([10e-6, 25e-6, 11e-6], MAX20), fig([1.0, 2.0, 3.0],
+                                                            ("maximum", 5, "below", "maximum",
+                                                             True), result="v", unit="V")]
+    j = J.judge([res(d)])
+    assert [v.status for v in j.figures] == ["fail", "pass"]
+    assert [u.id for u in j.unmet] == ["tc.idd"] and len(j.failures) == 1
+    assert j.verdicts == [] and j.built is None
+
+
+def test_cli_unmet_exits_1_on_a_judge_failure(capsys, tmp_path):
+    d = json.loads((CASES / "results_schematic.json").read_text())
+    d["inputs"] = copy.deepcopy(INPUTS)
+    d["parameters"]["idd"]["samples"][1]["value"] = 20.001
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps(d))
+    rc, out, err = _cli(["unmet", "--results", str(p), "--built",
+                         str(CASES / "built_r2_r3.yaml"), "--met",
+                         str(CASES / "met_r3_schematic.yaml")], capsys)
+    assert rc == 1 and "JUDGE FAILURE: R3" in err and out.startswith("UNMET LIST")
+
+
+@pytest.mark.parametrize("returned", [None, True, "0", 0.0])
+def test_cli_subcommand_returning_no_exit_code_fails(capsys, returned):
+    import types
+    mod = types.ModuleType("orvet_test_returns")
+    mod.main = lambda argv: returned
+    sys.modules["orvet_test_returns"] = mod
+    cli.SUBCOMMANDS["returns-test"] = cli.lazy("orvet_test_returns", "main")
+    try:
+        rc, out, err = _cli(["returns-test"], capsys)
+    finally:
+        del cli.SUBCOMMANDS["returns-test"], sys.modules["orvet_test_returns"]
+    assert rc == 1 and "not an exit code" in err
+
+
+def test_cli_unexpected_error_is_one_line_not_a_traceback(capsys):
+    def boom(argv):
+        raise ValueError("a fault in a subcommand")
+    cli.SUBCOMMANDS["boom-test"] = boom
+    try:
+        rc, out, err = _cli(["boom-test"], capsys)
+    finally:
+        del cli.SUBCOMMANDS["boom-test"]
+    assert rc == 1 and "Traceback" not in err and len(err.strip().splitlines()) == 1
+    assert "a fault in a subcommand" in err

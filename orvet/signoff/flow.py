@@ -1,18 +1,22 @@
-"""Sign-off of bgr_core: layout, DRC, LVS and RC extraction, in one run folder.
+"""Sign-off of a block's cell: layout, DRC, LVS and RC extraction, in one run folder.
 
-Steps (each a gate that reads the tool's own verdict, see drc.py, lvs.py, pex.py):
+Steps (each a gate that reads the tool's own verdict, see drc.py, lvs.py, pex.py), for
+the cell, schematic, symbol and layout script its block.yaml declares:
 
-1. the layout script blocks/bgr/layout/bgr_core.py writes build/.../bgr_core.gds;
-2. xschem writes the LVS netlist of blocks/bgr/xschem/bgr_core.sch (M/Q/R/C form);
+1. the layout script (``klayout -zz -rd out=DIR -r SCRIPT``) writes DIR/<cell>.gds;
+2. xschem writes the LVS netlist of the cell's schematic (M/Q/R/C form);
 3. DRC: the kit's full KLayout deck without density/fill (block level);
 4. LVS: the kit's KLayout LVS, the block checked as an instance;
 5. RC extraction with KLayout-PEX, the dead-device, count and size checks, and an
-   ngspice-ready core netlist ``bgr_core_rc.spice`` whose ports are the
-   schematic's (VDD VREF VSS): kpex's substrate node ``sub!`` is tied to VSS
-   there, so the benches see the same three pins.
+   ngspice-ready netlist ``<cell>_rc.spice`` whose ports are the symbol's: kpex's
+   substrate node ``sub!`` is tied to the ground pin there, so the benches see the
+   same pins.
 
 DRC and LVS run side by side (two jobs), then the extraction.  The run writes
 ``signoff.json`` and ``signoff_report.txt`` in its folder; nothing in the repo.
+Before anything runs, the folder's earlier outputs are removed and a report saying
+the run is in progress is written; every way out of the run rewrites it, so a
+report of an earlier run is never printed as this one's.
 """
 
 from __future__ import annotations
@@ -31,13 +35,8 @@ from . import drc as D
 from . import lvs as L
 from . import pex as P
 
-REPO = Path(__file__).resolve().parents[2]
-CELL = "bgr_core"
-LAYOUT_SCRIPT = REPO / "blocks" / "bgr" / "layout" / "bgr_core.py"
-SCHEMATIC = REPO / "blocks" / "bgr" / "xschem" / "bgr_core.sch"
-SYMBOL = REPO / "blocks" / "bgr" / "xschem" / "bgr_core.sym"
-DEFAULT_RUN_DIR = REPO / "build" / "signoff"
-RC_NETLIST = "bgr_core_rc.spice"
+REPORT = "signoff_report.txt"
+SUMMARY = "signoff.json"
 
 
 class SignoffError(RuntimeError):
@@ -47,6 +46,7 @@ class SignoffError(RuntimeError):
 @dataclass
 class Signoff:
     run_dir: Path
+    cell: str = ""
     gds: Path | None = None
     cdl: Path | None = None
     drc: D.DrcResult | None = None
@@ -65,9 +65,12 @@ class Signoff:
                 and self.pex is not None and self.pex.ok and self.rc_netlist is not None)
 
 
-def build_gds(out_dir: Path, script: Path = LAYOUT_SCRIPT, timeout_s: float = 600) -> Path:
-    """Run the layout script (``klayout -zz -rd out=DIR -r SCRIPT``); it writes DIR/bgr_core.gds.
+def build_gds(out_dir: Path, script: Path, cell: str | None = None,
+              timeout_s: float = 600) -> Path:
+    """Run the layout script (``klayout -zz -rd out=DIR -r SCRIPT``); it writes DIR/<cell>.gds
+    (``cell`` defaults to the script's name, as a block lays out layout/<cell>.py).
     Raises SignoffError naming the script and its log when no GDS comes out."""
+    cell = cell or Path(script).stem
     import shutil
     env, _, _ = D.kit_environment()
     klayout = shutil.which("klayout", path=env.get("PATH"))
@@ -75,7 +78,7 @@ def build_gds(out_dir: Path, script: Path = LAYOUT_SCRIPT, timeout_s: float = 60
         raise SignoffError("klayout is not on PATH")
     out_dir = Path(out_dir).resolve()   # klayout runs inside out_dir: a relative path would nest
     out_dir.mkdir(parents=True, exist_ok=True)
-    gds = out_dir / f"{CELL}.gds"
+    gds = out_dir / f"{cell}.gds"
     if gds.exists():
         gds.unlink()
     log = out_dir / "layout.log"
@@ -105,9 +108,9 @@ def lvs_netlist(sch: Path, out_dir: Path, timeout_s: float = 120) -> Path:
         raise SignoffError(str(e)) from e
 
 
-def bench_ready_rc(rc: Path, cell: str, ports: list[str], out: Path) -> Path:
+def bench_ready_rc(rc: Path, cell: str, ports: list[str], out: Path, ground: str = "VSS") -> Path:
     """Wrap the converted extraction (ports ``ports`` + ``sub!``) in a subcircuit
-    named ``cell`` with the schematic's ports only; ``sub!`` is tied to VSS.
+    named ``cell`` with the schematic's ports only; ``sub!`` is tied to ``ground``.
     Raises SignoffError when the extraction's port line is not the expected one."""
     text = rc.read_text()
     m = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.IGNORECASE | re.MULTILINE)
@@ -119,10 +122,12 @@ def bench_ready_rc(rc: Path, cell: str, ports: list[str], out: Path) -> Path:
                            f"expected {ports} then sub!")
     inner = f"{cell}_rc"
     body = text[:m.start()] + f".subckt {inner} {m.group(1)}" + text[m.end():]
-    tie = ["VSS" if p.lower() == "sub!" else p for p in got]
+    if ground not in ports:
+        raise SignoffError(f"{rc}: ground pin {ground!r} is not a port of {cell} ({ports})")
+    tie = [ground if p.lower() == "sub!" else p for p in got]
     out.write_text(
-        f"* bgr_core after RC extraction (KLayout-PEX, 2.5D, RC), from {rc.name}\n"
-        f"* substrate (sub!) tied to VSS: kpex models the substrate as one ideal node\n"
+        f"* {cell} after RC extraction (KLayout-PEX, 2.5D, RC), from {rc.name}\n"
+        f"* substrate (sub!) tied to {ground}: kpex models the substrate as one ideal node\n"
         f".subckt {cell} {' '.join(ports)}\n"
         f"Xrc {' '.join(tie)} {inner}\n"
         f".ends {cell}\n\n" + body)
@@ -141,26 +146,56 @@ def gds_area(gds: Path, cell: str) -> tuple[float, float]:
     return b.width(), b.height()
 
 
-def signoff(run_dir: Path = DEFAULT_RUN_DIR, jobs: int = 2, timeout_s: float = 1800) -> Signoff:
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    s = Signoff(run_dir=run_dir)
+def clear_run_dir(run_dir: Path) -> None:
+    """Remove an earlier sign-off's outputs (a folder holding its report or summary, or
+    an empty one); any other existing folder is refused, never emptied."""
+    import shutil
+    if run_dir.exists():
+        if any(run_dir.iterdir()) and not ((run_dir / REPORT).is_file()
+                                           or (run_dir / SUMMARY).is_file()):
+            raise SignoffError(f"{run_dir}: exists and holds no {REPORT}; refusing to empty it "
+                               "for a sign-off run")
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+
+
+def signoff(block, run_dir: Path | None = None, jobs: int = 2, timeout_s: float = 1800) -> Signoff:
+    """Sign off ``block`` (an orvet.block.Block) in ``run_dir`` (default the block's)."""
+    run_dir = Path(run_dir or block.signoff_dir).resolve()
+    clear_run_dir(run_dir)
+    s = Signoff(run_dir=run_dir, cell=block.cell)
+    (run_dir / REPORT).write_text(f"sign-off of {block.cell}: RUNNING (not finished)\n")
+    try:
+        _signoff(s, block, jobs, timeout_s)
+    except BaseException as e:
+        s.problems.append(f"sign-off stopped: {type(e).__name__}: {e}")
+        write(s)
+        raise
+    write(s)
+    return s
+
+
+def _signoff(s: Signoff, block, jobs: int, timeout_s: float) -> None:
+    run_dir, cell = s.run_dir, block.cell
     t0 = time.monotonic()
     try:
-        s.gds = build_gds(run_dir / "gds", timeout_s=600)
+        if block.layout is None:
+            raise SignoffError(f"{block.file}: the block declares no layout script")
+        s.gds = build_gds(run_dir / "gds", block.layout, cell, timeout_s=600)
         s.times_s["layout"] = time.monotonic() - t0
-        s.cdl = lvs_netlist(SCHEMATIC, run_dir / "netlist")
-        w, h = gds_area(s.gds, CELL)
+        s.cdl = lvs_netlist(block.schematic, run_dir / "netlist")
+        w, h = gds_area(s.gds, cell)
         s.bbox_um, s.area_um2 = (w, h), w * h
     except (D.SignoffInputError, SignoffError) as e:
         s.problems.append(str(e))
-        return s
+        return
 
     def drc():
-        return D.run_drc(s.gds, CELL, run_dir / "drc", timeout_s=timeout_s)
+        return D.run_drc(s.gds, cell, run_dir / "drc", timeout_s=timeout_s)
 
     def lvs():
-        return L.run_lvs(s.gds, CELL, s.cdl, run_dir / "lvs", symbol=SYMBOL, timeout_s=timeout_s)
+        return L.run_lvs(s.gds, cell, s.cdl, run_dir / "lvs", symbol=block.symbol,
+                         timeout_s=timeout_s)
 
     t1 = time.monotonic()
     with cf.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:
@@ -168,12 +203,14 @@ def signoff(run_dir: Path = DEFAULT_RUN_DIR, jobs: int = 2, timeout_s: float = 1
         s.drc, s.lvs = fd.result(), fl.result()
     s.times_s["drc_and_lvs"] = time.monotonic() - t1
     t2 = time.monotonic()
-    s.pex = P.extract_rc(s.gds, CELL, s.cdl, run_dir / "pex", timeout_s=timeout_s)
+    s.pex = P.extract_rc(s.gds, cell, s.cdl, run_dir / "pex", timeout_s=timeout_s)
     s.times_s["pex"] = time.monotonic() - t2
     if s.pex.ok and s.pex.netlist is not None:
         try:
-            pins = L.read_symbol_pins(SYMBOL)
-            s.rc_netlist = bench_ready_rc(s.pex.netlist, CELL, pins, run_dir / "pex" / RC_NETLIST)
+            pins = L.read_symbol_pins(block.symbol)
+            ground = str(block.rawsweep.get("ground") or "VSS")
+            s.rc_netlist = bench_ready_rc(s.pex.netlist, cell, pins,
+                                          run_dir / "pex" / f"{cell}_rc.spice", ground)
         except (SignoffError, OSError) as e:
             s.problems.append(str(e))
     for name, gate in (("DRC", s.drc), ("LVS", s.lvs)):
@@ -182,13 +219,11 @@ def signoff(run_dir: Path = DEFAULT_RUN_DIR, jobs: int = 2, timeout_s: float = 1
     if not s.pex.ok:
         s.problems.append("RC extraction failed: " + "; ".join(s.pex.problems[:5]))
     s.times_s["total"] = time.monotonic() - t0
-    write(s)
-    return s
 
 
 def summary(s: Signoff) -> dict:
     return {
-        "cell": CELL, "passed": s.passed, "problems": s.problems,
+        "cell": s.cell, "passed": s.passed, "problems": s.problems,
         "gds": str(s.gds) if s.gds else None, "bbox_um": s.bbox_um, "area_um2": s.area_um2,
         "drc": None if s.drc is None else {
             "passed": s.drc.passed, "items": s.drc.n_items, "categories": s.drc.n_categories,
@@ -207,8 +242,8 @@ def summary(s: Signoff) -> dict:
 
 def write(s: Signoff) -> None:
     data = summary(s)
-    (s.run_dir / "signoff.json").write_text(json.dumps(data, indent=1, default=str))
-    lines = [f"sign-off of {CELL}: {'PASS' if s.passed else 'FAIL'}"]
+    (s.run_dir / SUMMARY).write_text(json.dumps(data, indent=1, default=str))
+    lines = [f"sign-off of {s.cell}: {'PASS' if s.passed else 'FAIL'}"]
     if s.bbox_um:
         lines.append(f"area {s.bbox_um[0]:.2f} um x {s.bbox_um[1]:.2f} um = {s.area_um2:.0f} um2")
     if s.drc:
@@ -222,18 +257,27 @@ def write(s: Signoff) -> None:
                      f"{'PASS' if s.pex.ok else 'FAIL'}, {s.pex.n_res} R, {s.pex.n_cap_coupling} "
                      f"coupling C, {s.pex.n_cap_ground} C to substrate")
     lines += [f"problem: {p}" for p in s.problems]
-    (s.run_dir / "signoff_report.txt").write_text("\n".join(lines) + "\n")
+    (s.run_dir / REPORT).write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None) -> int:
+    from orvet.block import BlockError, load_block
+
     ap = argparse.ArgumentParser(prog="orvet signoff", description=__doc__.splitlines()[0])
-    ap.add_argument("--run-dir", default=str(DEFAULT_RUN_DIR))
+    ap.add_argument("--block", default=None, help="block folder (default: [tool.orvet] block "
+                    "of pyproject.toml)")
+    ap.add_argument("--run-dir", default=None, help="default: build/<block>/signoff")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--timeout", type=float, default=1800, help="seconds per tool run")
     args = ap.parse_args(argv)
-    s = signoff(Path(args.run_dir), jobs=args.jobs, timeout_s=args.timeout)
-    print((s.run_dir / "signoff_report.txt").read_text() if (s.run_dir / "signoff_report.txt").exists()
-          else "\n".join(["sign-off FAILED"] + s.problems))
+    try:
+        block = load_block(args.block)
+        s = signoff(block, Path(args.run_dir) if args.run_dir else None, jobs=args.jobs,
+                    timeout_s=args.timeout)
+    except (BlockError, SignoffError, D.SignoffInputError) as e:
+        print(f"orvet signoff: FAILED: {e}", file=sys.stderr)
+        return 1
+    print((s.run_dir / REPORT).read_text())
     return 0 if s.passed else 1
 
 
