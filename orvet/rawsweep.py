@@ -1,4 +1,4 @@
-"""Independent raw sweep of bgr_core (specification item K4).
+"""Independent raw sweep of a block's reference cell (specification item K4).
 
 This module re-measures VREF, its box-method temperature coefficient and the
 supply current with its own ngspice decks, written here from scratch around the
@@ -45,13 +45,10 @@ from pathlib import Path
 
 import numpy as np
 
-REPO = Path(__file__).resolve().parent.parent
-CORE_SCH = REPO / "blocks" / "bgr" / "xschem" / "bgr_core.sch"
-CELL = "bgr_core"
 CORNERS = ("mos_tt", "mos_ss", "mos_ff")
 TEMPS = tuple(range(-40, 126, 5))          # 34 points, -40 .. 125 C
 T_NOM = 27.0
-VDD = 1.2
+VDD = 1.2                                  # the supply when the block names none
 T_SETTLE = 200e-6
 T_AVG = 10e-6
 
@@ -101,7 +98,48 @@ def box_tc_ppm(temps, vref) -> float:
     return float((v.max() - v.min()) / (vnom * (t[-1] - t[0])) * 1e6)
 
 
-def _deck(core_netlist: Path, corner: str, temps) -> str:
+@dataclass
+class Target:
+    """What the raw sweep measures, from the block declaration (block.yaml ``rawsweep``):
+    the cell, its schematic, the symbol's pin order and which pins carry the supply,
+    the output and ground, and the supply voltage."""
+
+    cell: str
+    schematic: Path
+    pins: list[str]
+    supply: str
+    output: str
+    ground: str
+    vdd: float = VDD
+
+    def instance(self) -> str:
+        node = {self.supply: "vdd", self.output: "vref", self.ground: "0"}
+        return f"Xdut {' '.join(node[p] for p in self.pins)} {self.cell}"
+
+
+def target_of(block) -> Target:
+    """The raw sweep's target from a block; RawSweepError naming block.yaml if the
+    declaration does not fit the cell's symbol."""
+    from orvet.signoff.lvs import read_symbol_pins
+    rs = block.rawsweep
+    missing = [k for k in ("supply", "output", "ground") if not rs.get(k)]
+    if missing:
+        raise RawSweepError(f"{block.file}: rawsweep needs {', '.join(missing)} (pin names)")
+    pins = read_symbol_pins(block.symbol)
+    named = {rs["supply"], rs["output"], rs["ground"]}
+    if set(pins) != named or len(named) != 3:
+        raise RawSweepError(f"{block.file}: rawsweep pins {sorted(named)} are not the pins "
+                            f"{pins} of {block.symbol}")
+    try:
+        vdd = float(rs.get("vdd", VDD))
+    except (TypeError, ValueError):
+        raise RawSweepError(f"{block.file}: rawsweep vdd {rs.get('vdd')!r} is not a number") from None
+    return Target(block.cell, block.schematic, pins, rs["supply"], rs["output"], rs["ground"],
+                  vdd)
+
+
+def _deck(core_netlist: Path, corner: str, temps, target: Target) -> str:
+    CELL, VDD = target.cell, target.vdd  # noqa: N806 (read as the deck's constants)
     lines = [
         f"* orvet raw sweep of {CELL}, corner {corner} (written by orvet/rawsweep.py)",
         f".lib cornerMOSlv.lib {corner}",
@@ -110,7 +148,7 @@ def _deck(core_netlist: Path, corner: str, temps) -> str:
         ".lib cornerCAP.lib cap_typ",
         f".include {core_netlist}",
         f"Vsupply vdd 0 pwl(0 0 10u {VDD})",
-        f"Xdut vdd vref 0 {CELL}",
+        target.instance(),
         ".control",
         "set num_threads=1",
         "option method=gear",
@@ -221,15 +259,15 @@ def _env(home: Path) -> dict:
     return env
 
 
-def netlist_core(run_dir: Path, env: dict, timeout_s: float) -> Path:
+def netlist_core(run_dir: Path, env: dict, timeout_s: float, target: Target) -> Path:
     from orvet import netlist as N
     rc = N.xschemrc(env["PDK_ROOT"], env["PDK"])
-    return N.netlist_schematic(CORE_SCH, run_dir, f"{CELL}.spice", env,
+    return N.netlist_schematic(target.schematic, run_dir, f"{target.cell}.spice", env,
                                time.monotonic() + timeout_s, rc, subckt=True)
 
 
-def sweep(run_dir: Path, core_netlist: Path | None = None, corners=CORNERS, temps=TEMPS,
-          jobs: int = 2, timeout_s: float = 900) -> dict[str, CornerSweep]:
+def sweep(run_dir: Path, target: Target, core_netlist: Path | None = None, corners=CORNERS,
+          temps=TEMPS, jobs: int = 2, timeout_s: float = 900) -> dict[str, CornerSweep]:
     """Run the raw sweep; returns {corner: CornerSweep}.  Raises RawSweepError
     when ngspice is missing, times out, or leaves any temperature unmeasured."""
     run_dir = Path(run_dir).resolve()
@@ -238,7 +276,7 @@ def sweep(run_dir: Path, core_netlist: Path | None = None, corners=CORNERS, temp
         raise RawSweepError("ngspice not found on PATH: the raw sweep cannot run")
     env = _env(run_dir / "home")
     if core_netlist is None:
-        core_netlist = netlist_core(run_dir, env, timeout_s)
+        core_netlist = netlist_core(run_dir, env, timeout_s, target)
     core_netlist = Path(core_netlist).resolve()
     if not core_netlist.is_file():
         raise RawSweepError(f"core netlist {core_netlist} not found")
@@ -251,7 +289,7 @@ def sweep(run_dir: Path, core_netlist: Path | None = None, corners=CORNERS, temp
         cdir.mkdir(exist_ok=True)
         shutil.copy(spiceinit, cdir / ".spiceinit")
         deck = cdir / "rawsweep.spice"
-        deck.write_text(_deck(core_netlist, corner, temps))
+        deck.write_text(_deck(core_netlist, corner, temps, target))
         # a dc temp file left by an earlier run must not stand in for this run's
         (cdir / "rawsweep_dc.txt").unlink(missing_ok=True)
         try:
@@ -504,8 +542,12 @@ def compare_points(results: dict, raw: dict) -> list[str]:
 
 
 def main(argv=None) -> int:
+    from orvet.block import BlockError, load_block
     ap = argparse.ArgumentParser(prog="orvet rawsweep", description=__doc__.splitlines()[0])
-    ap.add_argument("--run-dir", default=str(REPO / "build" / "rawsweep" / "schematic"))
+    ap.add_argument("--block", default=None, help="block folder (default: [tool.orvet] block "
+                    "of pyproject.toml)")
+    ap.add_argument("--run-dir", default=None,
+                    help="default: build/<block>/rawsweep/schematic (or extracted with --points)")
     ap.add_argument("--netlist", help="core netlist to sweep (default: netlist the schematic)")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--timeout", type=float, default=900, help="seconds per ngspice run")
@@ -516,21 +558,32 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     corners, temps = (EXTRACTED_CORNERS, EXTRACTED_TEMPS) if args.points else (CORNERS, TEMPS)
     try:
-        sw = sweep(Path(args.run_dir), Path(args.netlist) if args.netlist else None,
+        block = load_block(args.block)
+        target = target_of(block)
+        run_dir = Path(args.run_dir or block.out / "rawsweep"
+                       / ("extracted" if args.points else "schematic"))
+        results = None
+        if args.compare:
+            # read before the sweep: a missing or garbled file stops it at once
+            try:
+                results = json.loads(Path(args.compare).read_text(encoding="utf-8"))
+            except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
+                raise RawSweepError(f"{args.compare}: cannot read the results to compare: "
+                                    f"{e}") from None
+        sw = sweep(run_dir, target, Path(args.netlist) if args.netlist else None,
                    corners=corners, temps=temps, jobs=args.jobs, timeout_s=args.timeout)
         summ = summary(sw)
-    except (RawSweepError, Exception) as e:   # any failure is a failure, never a pass
-        print(f"raw sweep FAILED: {e}", file=sys.stderr)
+    except (RawSweepError, BlockError, Exception) as e:   # any failure is a failure, never a pass
+        print(f"raw sweep FAILED: {' '.join(str(e).split())}", file=sys.stderr)
         return 1
-    out = Path(args.run_dir) / "rawsweep.json"
+    out = run_dir / "rawsweep.json"
     out.write_text(json.dumps(summ, indent=1))
     print(f"raw sweep ({len(temps)} temperatures per corner, settled transients), {out}:")
     for c, s in summ.items():
         print(f"  {c}: VREF(27 C) {s['vref_27']:.5f} V  TC {s['tc_ppm']:.2f} ppm/C  "
               f"VREF(125)-VREF(-40) {s['slope_mv']:+.3f} mV  max IDD {s['idd_max_ua']:.3f} uA  "
               f"largest |dc temp - transient| {s['dc_gap_mv']:.3f} mV")
-    if args.compare:
-        results = json.loads(Path(args.compare).read_text())
+    if results is not None:
         problems = (compare_points if args.points else compare)(results, summ)
         if problems:
             print("raw sweep DISAGREES with the datasheet:")

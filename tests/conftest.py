@@ -1,4 +1,5 @@
-"""Session fixtures for the bgr_core flow, and the one unmet list printed at the end.
+"""Session fixtures for the flow of the block blocks/bgr (cell bgr_core), and the one
+unmet list printed at the end.
 
 The flow fixtures run the real thing once per session (ORVET_JOBS simulations at
 a time, one thread each): the datasheet on the schematic (CACE path), the sign-off
@@ -19,13 +20,18 @@ import pytest
 
 REPO = Path(__file__).resolve().parent.parent
 FLOW = REPO / "build" / "ci"
-DATASHEET = REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml"
+BLOCK_DIR = REPO / "blocks" / "bgr"
 JOBS = int(os.environ.get("ORVET_JOBS") or os.cpu_count() or 2)
 RESULTS = {"schematic": FLOW / "bgr_core_schematic.json",
            "extracted": FLOW / "bgr_core_extracted.json"}
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ["PDK"] = "ihp-sg13g2"
+
+
+def block():
+    from orvet.block import load_block
+    return load_block(BLOCK_DIR)
 
 
 # views whose results file a fixture of this session wrote
@@ -35,8 +41,10 @@ WRITTEN: set[str] = set()
 @pytest.fixture(scope="session")
 def schematic_run():
     from orvet.run import run_datasheet
-    res = run_datasheet(DATASHEET, view="schematic", path="auto", jobs=JOBS,
-                        run_dir=FLOW / "run_schematic", results_path=RESULTS["schematic"])
+    b = block()
+    res = run_datasheet(b.datasheet, view="schematic", path="auto", jobs=JOBS,
+                        run_dir=FLOW / "run_schematic", results_path=RESULTS["schematic"],
+                        block=b)
     WRITTEN.add("schematic")
     return res
 
@@ -47,7 +55,7 @@ def signoff_run():
     run_dir = FLOW / "signoff"
     if run_dir.exists():
         shutil.rmtree(run_dir)
-    result = signoff(run_dir, jobs=JOBS)
+    result = signoff(block(), run_dir, jobs=JOBS)
     WRITTEN.add("signoff")
     return result
 
@@ -58,9 +66,10 @@ def extracted_run(signoff_run):
     if signoff_run.rc_netlist is None:
         raise RuntimeError("no extracted netlist: the sign-off run failed: "
                            + "; ".join(signoff_run.problems))
-    res = run_datasheet(DATASHEET, view="extracted", extracted_netlist=signoff_run.rc_netlist,
+    b = block()
+    res = run_datasheet(b.datasheet, view="extracted", extracted_netlist=signoff_run.rc_netlist,
                         path="auto", jobs=JOBS, run_dir=FLOW / "run_extracted",
-                        results_path=RESULTS["extracted"])
+                        results_path=RESULTS["extracted"], block=b, extra_inputs=[b.layout])
     WRITTEN.add("extracted")
     return res
 

@@ -8,7 +8,7 @@ import json
 
 from orvet import judge as J
 from orvet import rawsweep as RS
-from tests.conftest import FLOW, JOBS, RESULTS
+from tests.conftest import FLOW, JOBS, RESULTS, block
 
 
 # ---- schematic view --------------------------------------------------------------
@@ -22,7 +22,7 @@ def test_schematic_figures_come_through_cace(schematic_run):
 
 def test_raw_sweep_agrees_with_the_datasheet(schematic_run):
     # K4 (TC part): an independent 34-point settled-transient sweep of the netlisted core
-    sweeps = RS.sweep(FLOW / "rawsweep", jobs=JOBS)
+    sweeps = RS.sweep(FLOW / "rawsweep", RS.target_of(block()), jobs=JOBS)
     summary = RS.summary(sweeps)
     (FLOW / "rawsweep" / "rawsweep.json").write_text(json.dumps(summary, indent=1))
     assert RS.compare(schematic_run, summary) == []
@@ -66,7 +66,8 @@ def test_extracted_figures_name_their_path(extracted_run):
 def test_raw_sweep_agrees_with_the_extracted_figures(extracted_run, signoff_run):
     # the extracted figures against the raw sweep's own decks on the same extracted core,
     # at mos_tt, -40 / 27 / 125 C (see rawsweep.EXTRACTED_TEMPS for why only there)
-    sweeps = RS.sweep(FLOW / "rawsweep_extracted", core_netlist=signoff_run.rc_netlist,
+    sweeps = RS.sweep(FLOW / "rawsweep_extracted", RS.target_of(block()),
+                      core_netlist=signoff_run.rc_netlist,
                       corners=RS.EXTRACTED_CORNERS, temps=RS.EXTRACTED_TEMPS, jobs=JOBS)
     assert RS.compare_points(extracted_run, RS.summary(sweeps)) == []
 

@@ -12,6 +12,14 @@ from orvet import report as R
 CASES = Path(__file__).parent / "cases" / "judge"
 
 
+def _case(name="results_schematic.json"):
+    """A results case to edit and write elsewhere: its recorded input made absolute."""
+    d = json.loads((CASES / name).read_text())
+    for i in d["inputs"]:
+        i["path"] = str(CASES / i["path"])
+    return d
+
+
 def _render(tmp_path, names=("results_schematic.json", "results_extracted.json"),
             built="built_r2_r3.yaml", met="met_r3_schematic.yaml"):
     results = J.load_all([CASES / n for n in names])
@@ -77,7 +85,7 @@ def test_single_view_says_no_shifts(tmp_path):
 
 
 def test_judge_failures_shown(tmp_path):
-    d = json.loads((CASES / "results_schematic.json").read_text())
+    d = _case()
     d["parameters"]["idd"]["samples"][0]["value"] = 20.5
     p = tmp_path / "r.json"
     p.write_text(json.dumps(d))
@@ -89,9 +97,10 @@ def test_judge_failures_shown(tmp_path):
     assert "## Judge failures" in text and "R3 [schematic] is recorded as met" in text
 
 
-@pytest.mark.parametrize("section", ["command", "commit", "path", "parameters", "view"])
+@pytest.mark.parametrize("section", ["command", "commit", "path", "parameters", "view",
+                                     "inputs", "figures", "format", "cell"])
 def test_rendering_fails_on_results_lacking_a_section(tmp_path, section, capsys):
-    d = json.loads((CASES / "results_schematic.json").read_text())
+    d = _case()
     del d[section]
     p = tmp_path / "lacking.json"
     p.write_text(json.dumps(d, indent=1))
@@ -105,8 +114,9 @@ def test_rendering_fails_on_results_lacking_a_section(tmp_path, section, capsys)
 
 
 def test_rendering_fails_without_tc_curves(tmp_path):
-    d = json.loads((CASES / "results_schematic.json").read_text())
-    del d["parameters"]["tc"]
+    d = _case()
+    for s in d["parameters"]["tc"]["samples"]:
+        del s["vref_vs_temp"]
     p = tmp_path / "notc.json"
     p.write_text(json.dumps(d))
     with pytest.raises(R.ReportError, match="notc.json.*TC plot cannot be drawn"):
@@ -128,3 +138,39 @@ def test_cli_report_writes_datasheet(tmp_path, capsys):
                    "--met", str(CASES / "met_empty.yaml")])
     assert rc == 0, capsys.readouterr().err
     assert out.is_file() and (tmp_path / "bgr_core_tc.png").is_file()
+
+
+def test_datasheet_lists_every_limit_with_orvets_and_caces_verdict(tmp_path):
+    d = _case()
+    d["figures"] = [{"parameter": "tc", "result": "idd", "tool": "ngspice", "line": 3,
+                     "unit": "uA", "limits": [{"entry": "maximum", "value": 20, "si": 2e-5,
+                                               "unit": "uA", "fail": True,
+                                               "calculation": "maximum", "limit": "below",
+                                               "line": 57}],
+                     "samples": [{"conditions": {"corner": "mos_ff"}, "value": 13.1e-6}]},
+                    {"parameter": "drc", "result": None, "tool": "klayout_drc", "line": 9,
+                     "not_run": "not run by Orvet (klayout_drc)"}]
+    d["cace_summary"] = [{"parameter": "tc", "result": "idd", "tool": "ngspice",
+                          "status": "Pass", "file": "summary.md"},
+                         {"parameter": "drc", "result": "drc_errors", "tool": "klayout_drc",
+                          "status": "Skip", "file": "summary.md"}]
+    p = tmp_path / "r.json"
+    p.write_text(json.dumps(d))
+    md = R.render_datasheet(J.load_all([p]), tmp_path / "ds.md",
+                            built=J.load_built(CASES / "built_r2_r3.yaml"), met=[])
+    text = md.read_text()
+    assert ("| schematic | tc | idd | ngspice | maximum 20 uA | maximum 13.1 uA | pass | Pass |"
+            in text)
+    assert "| schematic | drc | - | klayout_drc | - | - | not run by Orvet (klayout_drc) | Skip |" \
+        in text
+
+
+def test_datasheet_takes_the_blocks_methods(tmp_path):
+    from orvet.block import load_block
+    block = load_block(Path(__file__).parents[1] / "blocks" / "bgr")
+    results = J.load_all([CASES / "results_schematic.json"])
+    md = R.render_datasheet(results, tmp_path / "ds.md", built=J.load_built(
+        CASES / "built_r2_r3.yaml"), met=[], block=block)
+    text = md.read_text()
+    first = block.methods.read_text().strip().splitlines()[0]
+    assert first in text.split("## How the figures are measured")[1]

@@ -20,7 +20,7 @@ def _path_without(tool: str) -> str:
 def test_missing_klayout_is_named(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", _path_without("klayout"))
     with pytest.raises(F.SignoffError, match="klayout"):
-        F.build_gds(tmp_path / "gds")
+        F.build_gds(tmp_path / "gds", script=tmp_path / "cell.py")
 
 
 def test_layout_script_without_gds_fails(tmp_path):
@@ -66,3 +66,50 @@ def test_bench_ready_rc_without_the_cell_fails(tmp_path):
     rc.write_text("* empty\n")
     with pytest.raises(F.SignoffError, match="no .subckt bgr_core"):
         F.bench_ready_rc(rc, "bgr_core", ["VDD", "VREF", "VSS"], tmp_path / "out.spice")
+
+
+def _block(tmp_path, script_text):
+    """A block whose layout script is ``script_text`` (the other views are bgr's)."""
+    from orvet.block import load_block
+    repo = Path(__file__).resolve().parents[1]
+    b = load_block(repo / "blocks" / "bgr")
+    script = tmp_path / "layout" / f"{b.cell}.py"
+    script.parent.mkdir()
+    script.write_text(script_text)
+    b.layout = script
+    return b
+
+
+def test_failed_signoff_never_leaves_an_earlier_pass(tmp_path, capsys):
+    # an earlier run's PASS report in the run folder, then a run whose layout fails
+    run_dir = tmp_path / "signoff"
+    run_dir.mkdir()
+    (run_dir / F.REPORT).write_text("sign-off of bgr_core: PASS\n")
+    (run_dir / F.SUMMARY).write_text('{"passed": true}')
+    (run_dir / "pex").mkdir()
+    (run_dir / "pex" / "bgr_core_rc.spice").write_text("* an earlier extraction\n")
+    s = F.signoff(_block(tmp_path, "# writes no layout\n"), run_dir)
+    assert not s.passed
+    report = (run_dir / F.REPORT).read_text()
+    assert report.startswith("sign-off of bgr_core: FAIL") and "GDS written: False" in report
+    assert '"passed": false' in (run_dir / F.SUMMARY).read_text()
+    assert not (run_dir / "pex" / "bgr_core_rc.spice").exists()
+
+
+def test_signoff_refuses_to_empty_a_foreign_folder(tmp_path):
+    run_dir = tmp_path / "mine"
+    run_dir.mkdir()
+    (run_dir / "notes.txt").write_text("not a sign-off output")
+    with pytest.raises(F.SignoffError, match="refusing to empty"):
+        F.signoff(_block(tmp_path, "# unused\n"), run_dir)
+    assert (run_dir / "notes.txt").is_file()
+
+
+def test_signoff_cli_on_a_failed_run_exits_1_with_its_own_report(tmp_path, capsys):
+    from orvet import cli
+    run_dir = tmp_path / "signoff"
+    run_dir.mkdir()
+    (run_dir / F.REPORT).write_text("sign-off of bgr_core: PASS\n")
+    rc = cli.main(["signoff", "--block", str(tmp_path / "nowhere"), "--run-dir", str(run_dir)])
+    err = capsys.readouterr().err
+    assert rc == 1 and "nowhere" in err and "PASS" not in err
