@@ -1,8 +1,12 @@
 """RC extraction gate (L5): KLayout-PEX on the pextest cell, and the gate's own checks.
 
-One module-scoped run draws pextest, installs the kpex venv if needed and extracts it; the
-other tests read the committed fixture tests/cases/pex/pextest_rc.spice or copies of it
-damaged by the deliberate test bugs tests/faults/pex_*.patch.
+One module-scoped run draws pextest, installs the kpex venv if needed and extracts it. No
+extraction output is committed: the run's converted netlist is written once more in a fixed
+form (fixed_form: its comment lines, which carry kpex's date, replaced by a fixed header) as
+pextest_rc.spice in a scratch folder, and the deliberate test bugs tests/faults/pex_*.patch
+are applied to copies of that file. Patches that damage the schematic side apply to a copy
+of tests/cases/pex/pextest.cdl. tests/cases/pex/make_pex_faults.py writes the extraction
+patches from the same fixed form.
 """
 from __future__ import annotations
 
@@ -20,10 +24,14 @@ from tests import faultlib
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "pex"
 FAULTS = REPO / "tests" / "faults"
-FIXTURE_REL = "tests/cases/pex/pextest_rc.spice"
-FIXTURE = REPO / FIXTURE_REL
-SCHEMATIC = CASES / "pextest.cdl"
+RC_NAME = "pextest_rc.spice"  # the fixed form's name; the extraction patches edit this path
+SCHEMATIC_REL = "tests/cases/pex/pextest.cdl"
+SCHEMATIC = REPO / SCHEMATIC_REL
 CELL = "pextest"
+FIXED_HEADER = [
+    "* pextest: the RC extraction extract_rc (orvet/signoff/pex.py) wrote in this run, its comment",
+    "* lines (kpex's header with the date) replaced by these two: the form tests/faults/pex_*.patch edit.",
+]
 
 
 def kit_env() -> dict:
@@ -32,9 +40,36 @@ def kit_env() -> dict:
     return dict(os.environ, PDK="ihp-sg13g2")
 
 
-def apply_fault(name: str, tmp_path: Path) -> Path:
-    """Copy the fixture into tmp_path (same relative path) and apply tests/faults/<name> to the copy."""
-    return faultlib.apply_fault(name, [str(FIXTURE_REL)], tmp_path) / FIXTURE_REL
+def draw_pextest(gds: Path) -> Path:
+    """Draw the pextest cell (tests/cases/pex/pextest_layout.py) into `gds`."""
+    env = kit_env()
+    env_draw = dict(env, KLAYOUT_PATH=f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", PEXTEST_GDS=str(gds))
+    draw = subprocess.run(["klayout", "-zz", "-r", str(CASES / "pextest_layout.py")], env=env_draw,
+                          capture_output=True, text=True, timeout=300)
+    assert draw.returncode == 0 and gds.is_file(), f"drawing pextest failed: {draw.stdout}{draw.stderr}"
+    return gds
+
+
+def fixed_form(converted: Path, out: Path) -> Path:
+    """Write the converted extraction `converted` to `out` without its comment lines, under
+    FIXED_HEADER. Only kpex's header (the date) varies between runs of the same layout; the
+    element lines come out the same (two runs compared line by line), so the patches apply."""
+    lines = converted.read_text().split("\n")
+    body = [line for line in lines if line.strip() and not line.startswith("*")]
+    if not body or not body[0].startswith(f".subckt {CELL} "):
+        raise AssertionError(f"{converted}: no '.subckt {CELL}' line after the comments")
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(FIXED_HEADER + body) + "\n")
+    return out
+
+
+def extract_pextest(work: Path) -> tuple[pex.ExtractResult, Path]:
+    """Draw pextest, extract it, and write the fixed form; return the result and that file."""
+    work.mkdir(parents=True, exist_ok=True)
+    gds = draw_pextest(work / "pextest.gds")
+    result = pex.extract_rc(gds, CELL, SCHEMATIC, work / "run", timeout_s=1200)
+    assert result.netlist is not None, result.report
+    return result, fixed_form(result.netlist, work / "fixed" / RC_NAME)
 
 
 # ----------------------------------------------------------------------------------------------
@@ -43,15 +78,30 @@ def apply_fault(name: str, tmp_path: Path) -> Path:
 
 @pytest.fixture(scope="module")
 def kpex_run(tmp_path_factory):
-    env = kit_env()
     work = tmp_path_factory.mktemp("pex")
-    gds = work / "pextest.gds"
-    env_draw = dict(env, KLAYOUT_PATH=f"{env['PDK_ROOT']}/ihp-sg13g2/libs.tech/klayout", PEXTEST_GDS=str(gds))
-    draw = subprocess.run(["klayout", "-zz", "-r", str(CASES / "pextest_layout.py")], env=env_draw,
-                          capture_output=True, text=True, timeout=300)
-    assert draw.returncode == 0 and gds.is_file(), f"drawing pextest failed: {draw.stdout}{draw.stderr}"
-    result = pex.extract_rc(gds, CELL, SCHEMATIC, work / "run", timeout_s=1200)
+    result, _ = extract_pextest(work)
     return result, work
+
+
+@pytest.fixture(scope="module")
+def rc_fixed(kpex_run) -> Path:
+    """The fixed form of this module's extraction (read only: faults go to copies)."""
+    return kpex_run[1] / "fixed" / RC_NAME
+
+
+@pytest.fixture
+def damaged(rc_fixed, tmp_path):
+    """apply(name): a copy of the fixed form with tests/faults/<name> applied; its path."""
+    def apply(name: str) -> Path:
+        (tmp_path / "copy").mkdir(parents=True, exist_ok=True)
+        shutil.copy(rc_fixed, tmp_path / "copy" / RC_NAME)
+        return faultlib.apply_fault(name, [], tmp_path) / RC_NAME
+    return apply
+
+
+def damaged_schematic(name: str, tmp_path: Path) -> Path:
+    """A copy of tests/cases/pex/pextest.cdl with tests/faults/<name> applied; its path."""
+    return faultlib.apply_fault(name, [SCHEMATIC_REL], tmp_path) / SCHEMATIC_REL
 
 
 def test_extraction_runs_and_passes(kpex_run):
@@ -68,14 +118,15 @@ def test_extraction_runs_and_passes(kpex_run):
     assert "left out:" in result.report and result.report_path.read_text() == result.report
 
 
-def test_fresh_extraction_matches_fixture_devices(kpex_run):
-    """The committed fixture must stay what the flow writes today (device lines and port line)."""
+def test_fixed_form_keeps_every_element_line(kpex_run, rc_fixed):
+    """The fixed form drops comment lines only."""
     result, _ = kpex_run
 
-    def device_lines(path: Path) -> list[str]:
-        return [l for l in path.read_text().split("\n") if l.startswith(("X", ".subckt"))]
+    def elements(path: Path) -> list[str]:
+        return [l for l in path.read_text().split("\n") if l.strip() and not l.startswith("*")]
 
-    assert device_lines(result.netlist) == device_lines(FIXTURE)
+    assert elements(rc_fixed) == elements(result.netlist)
+    assert rc_fixed.read_text().split("\n")[:2] == FIXED_HEADER
 
 
 def test_deck_patch_applied(kpex_run):
@@ -132,21 +183,21 @@ def test_extracted_netlist_simulates_with_kit_models(kpex_run, tmp_path):
     assert 0.5 < op["v(b)"] < 0.9, op
 
 
-def test_floating_emitter_simulates_silently(tmp_path):
+def test_floating_emitter_simulates_silently(damaged, tmp_path):
     """Why the dead-device check exists: ngspice runs the floating-emitter copy without an
     error and simply reports no current in that npn."""
-    damaged = apply_fault("pex_emitter_floating.patch", tmp_path)
-    op = npn_op(damaged, tmp_path)
+    copy = damaged("pex_emitter_floating.patch")
+    op = npn_op(copy, tmp_path)
     assert abs(op["xq10.ic"]) < 1e-12 and op["xq9.ic"] > 1e-7, op
-    assert not pex.check_rc_netlist(damaged, CELL, SCHEMATIC).ok
+    assert not pex.check_rc_netlist(copy, CELL, SCHEMATIC).ok
 
 
 # ----------------------------------------------------------------------------------------------
-# the checks on the committed fixture and its damaged copies
+# the checks on the fixed form of this run's extraction and its damaged copies
 # ----------------------------------------------------------------------------------------------
 
-def test_clean_fixture_passes():
-    check = pex.check_rc_netlist(FIXTURE, CELL, SCHEMATIC)
+def test_clean_extraction_passes(rc_fixed):
+    check = pex.check_rc_netlist(rc_fixed, CELL, SCHEMATIC)
     assert check.ok, check.problems
     assert check.n_res == 165 and check.n_cap_coupling + check.n_cap_ground == 269
 
@@ -162,24 +213,108 @@ def test_clean_fixture_passes():
     ("pex_port_order_swapped.patch", r"pextest_rc\.spice: port order \['B', 'VDD', 'VSS', 'sub!'\] does not "
                                      r"start with the schematic's \['VDD', 'B', 'VSS'\]"),
 ])
-def test_fault_fails(fault, message, tmp_path):
-    damaged = apply_fault(fault, tmp_path)
-    check = pex.check_rc_netlist(damaged, CELL, SCHEMATIC)
+def test_fault_fails(fault, message, damaged):
+    copy = damaged(fault)
+    check = pex.check_rc_netlist(copy, CELL, SCHEMATIC)
     assert not check.ok
     assert any(re.search(message, p) for p in check.problems), check.problems
 
 
-def test_garbled_line_names_its_line(tmp_path):
-    damaged = apply_fault("pex_garbled_line.patch", tmp_path)
-    number = next(i for i, l in enumerate(damaged.read_text().split("\n"), 1) if l.startswith("Rext_5 "))
-    check = pex.check_rc_netlist(damaged, CELL, SCHEMATIC)
-    assert any(p.startswith(f"{damaged}:{number}:") for p in check.problems), check.problems
+def test_garbled_line_names_its_line(damaged):
+    copy = damaged("pex_garbled_line.patch")
+    number = next(i for i, l in enumerate(copy.read_text().split("\n"), 1) if l.startswith("Rext_5 "))
+    check = pex.check_rc_netlist(copy, CELL, SCHEMATIC)
+    assert any(p.startswith(f"{copy}:{number}:") for p in check.problems), check.problems
 
 
-def test_emitter_floating_is_the_only_problem(tmp_path):
+def test_emitter_floating_is_the_only_problem(damaged):
     """The floating emitter passes every other check: only the dead-device check sees it."""
-    check = pex.check_rc_netlist(apply_fault("pex_emitter_floating.patch", tmp_path), CELL, SCHEMATIC)
+    check = pex.check_rc_netlist(damaged("pex_emitter_floating.patch"), CELL, SCHEMATIC)
     assert len(check.problems) == 1 and "E_float" in check.problems[0], check.problems
+
+
+# ----------------------------------------------------------------------------------------------
+# device sizes on the real extraction: one device changed in a copy, just past the tolerance
+# (pex.SIZE_RTOL = 1e-3) and, as its control, just inside
+# ----------------------------------------------------------------------------------------------
+
+NMOS_KEY = r"sg13_lv_nmos\(w=1e-06 l=1e-06\) x1"
+PMOS_KEY = r"sg13_lv_pmos\(w=1e-06 l=1e-06\) x1"
+CMIM_KEY = r"cap_cmim\(side=5e-06 side=5e-06\) x1"
+
+
+@pytest.mark.parametrize("fault, message", [
+    ("pex_mos_w_past_tolerance.patch",
+     rf"device sizes sg13_lv_nmos \(relative tolerance 0.001\): schematic only {NMOS_KEY}; "
+     r"extracted only sg13_lv_nmos\(w=1.0011e-06 l=1e-06\) x1$"),
+    ("pex_mos_l_past_tolerance.patch",
+     rf"device sizes sg13_lv_pmos \(relative tolerance 0.001\): schematic only {PMOS_KEY}; "
+     r"extracted only sg13_lv_pmos\(w=1e-06 l=9.989e-07\) x1$"),
+    ("pex_cmim_w_past_tolerance.patch",
+     rf"device sizes cap_cmim \(relative tolerance 0.001\): schematic only {CMIM_KEY}; "
+     r"extracted only cap_cmim\(side=5e-06 side=5.0055e-06\) x1$"),
+    ("pex_cmim_l_past_tolerance.patch",
+     rf"device sizes cap_cmim \(relative tolerance 0.001\): schematic only {CMIM_KEY}; "
+     r"extracted only cap_cmim\(side=4.9945e-06 side=5e-06\) x1$"),
+])
+def test_size_just_past_tolerance_fails(fault, message, damaged):
+    check = pex.check_rc_netlist(damaged(fault), CELL, SCHEMATIC)
+    assert not check.ok
+    assert len(check.problems) == 1 and re.search(message, check.problems[0]), check.problems
+
+
+@pytest.mark.parametrize("fault", [
+    "pex_mos_w_inside_tolerance.patch",
+    "pex_mos_l_inside_tolerance.patch",
+    "pex_cmim_w_inside_tolerance.patch",
+    "pex_cmim_l_inside_tolerance.patch",
+])
+def test_size_just_inside_tolerance_passes(fault, damaged):
+    check = pex.check_rc_netlist(damaged(fault), CELL, SCHEMATIC)
+    assert check.ok, check.problems
+
+
+# ----------------------------------------------------------------------------------------------
+# MOS fingers and multiplier: the extraction writes every finger as its own device; fingers
+# that share a source/drain node are one device
+# ----------------------------------------------------------------------------------------------
+
+NMOS_SPLIT_PROBLEM = (
+    "MOS finger split sg13_lv_nmos (w per finger, l, ng; devices counted m times; fingers joined by "
+    "a shared source/drain node): schematic only sg13_lv_nmos(w=1e-06 l=1e-06 ng=2) x1; "
+    "extracted only sg13_lv_nmos(w=1e-06 l=1e-06 ng=1) x2")
+
+
+def test_clean_extraction_has_the_schematic_finger_split(rc_fixed):
+    netlist = pex.read_rc_netlist(rc_fixed, CELL)
+    assert netlist.mos_splits() == pex.schematic_mos_splits(SCHEMATIC, CELL) == {
+        ("sg13_lv_nmos", (1e-06, 1e-06, 2.0)): 1, ("sg13_lv_pmos", (1e-06, 1e-06, 2.0)): 1}
+
+
+def test_fingers_split_apart_in_the_extraction_fail(damaged):
+    """Two separate one-finger devices where the schematic has one two-finger device: counts and
+    per-finger sizes agree, so only the finger check sees it."""
+    check = pex.check_rc_netlist(damaged("pex_mos_fingers_split.patch"), CELL, SCHEMATIC)
+    assert check.problems == [NMOS_SPLIT_PROBLEM]
+
+
+def test_fingers_moved_to_another_shared_node_pass(damaged):
+    """Control: both fingers moved to one new node (joined to the old one by a wire resistor)
+    still share it, so they are still one device."""
+    check = pex.check_rc_netlist(damaged("pex_mos_fingers_moved_together.patch"), CELL, SCHEMATIC)
+    assert check.ok, check.problems
+
+
+def test_schematic_m2_for_ng2_fails(rc_fixed, tmp_path):
+    """The schematic's M1 written as w=1u ng=1 m=2 against the drawn w=2u ng=2: the same total
+    width and the same per-finger width (the kit's LVS compares a MOS by W x M and matches it,
+    the *Recipes* page); the finger check fails it."""
+    schematic = damaged_schematic("pex_schematic_mos_m_for_ng.patch", tmp_path)
+    check = pex.check_rc_netlist(rc_fixed, CELL, schematic)
+    assert check.problems == [
+        "MOS finger split sg13_lv_nmos (w per finger, l, ng; devices counted m times; fingers joined by "
+        "a shared source/drain node): schematic only sg13_lv_nmos(w=1e-06 l=1e-06 ng=1) x2; "
+        "extracted only sg13_lv_nmos(w=1e-06 l=1e-06 ng=2) x1"]
 
 
 def test_empty_netlist_fails(tmp_path):
@@ -267,14 +402,54 @@ def test_mos_fingers_compare_per_finger(tmp_path):
         assert check.ok == ok, (w, check.problems)
 
 
+MC_SCHEMATIC = """.subckt mc D G S
+M1 D G S sub! sg13_lv_nmos w=1u l=1u ng=1 m=1
+C1 D S cap_cmim w=5u l=5u m=1
+.ends
+"""
+
+
+def mos_cap_mini(tmp_path: Path, mos: str = "w=1e-06 l=1e-06", cap: str = "w=5e-06 l=5e-06") -> pex.RcCheck:
+    """A one-MOS, one-cap_cmim case written directly as text, with the given extracted sizes."""
+    (tmp_path / "mc.cdl").write_text(MC_SCHEMATIC)
+    (tmp_path / "mc_rc.spice").write_text(f"""* case written directly as text
+.subckt mc D G S sub!
+XM1 D G S sub! sg13_lv_nmos {mos}
+XC1 D S cap_cmim {cap} m=1
+Rext_1 D S 1.0
+Cext_1 D sub! 0.1f
+.ends mc
+""")
+    return pex.check_rc_netlist(tmp_path / "mc_rc.spice", "mc", tmp_path / "mc.cdl")
+
+
+@pytest.mark.parametrize("part, sizes, ok", [
+    ("mos", "w=1.0009e-06 l=1e-06", True), ("mos", "w=1.0011e-06 l=1e-06", False),
+    ("mos", "w=0.9991e-06 l=1e-06", True), ("mos", "w=0.9989e-06 l=1e-06", False),
+    ("mos", "w=1e-06 l=1.0009e-06", True), ("mos", "w=1e-06 l=1.0011e-06", False),
+    ("mos", "w=1e-06 l=0.9991e-06", True), ("mos", "w=1e-06 l=0.9989e-06", False),
+    ("cap", "w=5.0045e-06 l=5e-06", True), ("cap", "w=5.0055e-06 l=5e-06", False),
+    ("cap", "w=4.9955e-06 l=5e-06", True), ("cap", "w=4.9945e-06 l=5e-06", False),
+    ("cap", "w=5e-06 l=5.0045e-06", True), ("cap", "w=5e-06 l=5.0055e-06", False),
+    ("cap", "w=5e-06 l=4.9955e-06", True), ("cap", "w=5e-06 l=4.9945e-06", False),
+])
+def test_mos_and_cmim_size_at_the_tolerance_each_side(tmp_path, part, sizes, ok):
+    check = mos_cap_mini(tmp_path, **{part: sizes})
+    assert check.ok == ok, check.problems
+    if not ok:
+        model = {"mos": "sg13_lv_nmos", "cap": "cap_cmim"}[part]
+        assert len(check.problems) == 1 and check.problems[0].startswith(
+            f"device sizes {model} (relative tolerance 0.001): schematic only"), check.problems
+
+
 # ----------------------------------------------------------------------------------------------
 # inputs the gate can't use
 # ----------------------------------------------------------------------------------------------
 
-def test_schematic_unknown_device_names_file_and_line(tmp_path):
+def test_schematic_unknown_device_names_file_and_line(rc_fixed, tmp_path):
     bad = tmp_path / "bad.cdl"
     bad.write_text(".subckt pextest VDD B VSS\nM1 VDD VDD B sub! nokit_nmos w=2u l=1u\n.ends\n")
-    check = pex.check_rc_netlist(FIXTURE, CELL, bad)
+    check = pex.check_rc_netlist(rc_fixed, CELL, bad)
     assert not check.ok and check.problems[0].startswith(f"{bad}:2: device 'M1' names no kit model")
 
 

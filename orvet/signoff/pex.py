@@ -14,8 +14,10 @@ Flow (see extract_rc):
      reaches another device's terminal or a port through the resistor network (a floating
      npn emitter simulates without an error, so only this check catches it), device counts
      by kit model equal the schematic's, so do the device sizes (MOS w per finger and l,
-     resistor w, l and bends, cap_cmim sides; relative tolerance SIZE_RTOL), and any line it
-     can't read is a failure naming the file and line.
+     resistor w, l and bends, cap_cmim sides; relative tolerance SIZE_RTOL), so does the MOS
+     finger and multiplier split (ng per device, devices counted m times: the fingers of one
+     device share a source/drain diffusion node in the extraction, see RcNetlist.mos_splits),
+     and any line it can't read is a failure naming the file and line.
 
 Command line: python -m orvet.signoff.pex GDS CELL SCHEMATIC RUN_DIR [--timeout S]
 (exit 0 only when the extraction ran and every check passed).
@@ -90,7 +92,8 @@ LEFT_OUT = [
     "the model default pre_layout=1, i.e. the kit's own overlap estimate)",
     "inductance",
     "ptap1/ntap1 lines carry no size, so the kit subcircuit's default R (262.8 ohm) applies",
-    "MOS fingers come out as separate ng=1 devices (the deck runs without combining devices)",
+    "MOS fingers come out as separate ng=1 devices (the deck runs without combining devices); the "
+    "finger check joins them again by their shared source/drain diffusion node",
 ]
 
 # How the deck measures devices, as found by running it; printed with every report.
@@ -339,10 +342,31 @@ def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Cou
     Reads the LVS form (M/Q/R/C element letters, rppd model as $[rppd]) and the simulation
     form (X calls of the kit subcircuits) alike.
     """
+    ports, counts, _ = _read_schematic(path, cell)
+    return ports, counts
+
+
+def schematic_mos_splits(path: Path, cell: str) -> collections.Counter:
+    """MOS devices of `cell` keyed by (model, (w per finger, l, ng)), counted m times (a device
+    with m=2 is two devices), sub-cells flattened."""
+    return _read_schematic(path, cell)[2]
+
+
+def _mos_split_key(model: str, params: dict[str, str], where: str) -> tuple[str, tuple[float, ...]]:
+    _, (w, l) = _device_key(model, params, where)
+    try:
+        ng = spice_number(params.get("ng", "1"))
+    except ValueError as exc:
+        raise PexError(f"{where}: {exc}")
+    return model, (w, l, ng)
+
+
+def _read_schematic(path: Path, cell: str) -> tuple[list[str], collections.Counter, collections.Counter]:
     path = Path(path)
     if not path.is_file():
         raise PexError(f"{path}: schematic netlist not found")
     subckts: dict[str, tuple[list[str], list[tuple[object, float, str]]]] = {}
+    splits: dict[str, list[tuple[object, float, str]]] = {}   # per subckt: MOS (key, m, where)
     current = None
     for number, line in _logical_lines(path):
         where = f"{path}:{number}"
@@ -353,6 +377,7 @@ def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Cou
                 raise PexError(f"{where}: .subckt without a name")
             current = tokens[1]
             subckts[current] = ([t for t in tokens[2:] if "=" not in t], [])
+            splits[current] = []
             continue
         if head == ".ends":
             current = None
@@ -373,29 +398,34 @@ def schematic_devices(path: Path, cell: str) -> tuple[list[str], collections.Cou
         if model is not None:
             subckts[current][1].append((_device_key(model, params, where),
                                         _device_units(model, params, where), where))
+            if model in MOS_MODELS:
+                splits[current].append((_mos_split_key(model, params, where),
+                                        _device_units("", params, where), where))
         elif head[0] == "x":
             subckts[current][1].append(("@" + words[-1], _device_units("", params, where), where))
+            splits[current].append(("@" + words[-1], _device_units("", params, where), where))
         else:
             raise PexError(f"{where}: device '{tokens[0]}' names no kit model ({', '.join(sorted(KIT_PINS))})")
     if cell not in subckts:
         raise PexError(f"{path}: no .subckt {cell}")
 
-    def flatten(name: str, depth: int) -> collections.Counter:
+    def flatten(table: dict, name: str, depth: int) -> collections.Counter:
         if depth > 50:
             raise PexError(f"{path}: sub-cell calls nest deeper than 50 (a loop?) at {name}")
         counts: collections.Counter = collections.Counter()
-        for key, units, where in subckts[name][1]:
+        for key, units, where in table[name]:
             if isinstance(key, str):
                 sub = key[1:]
-                if sub not in subckts:
+                if sub not in table:
                     raise PexError(f"{where}: calls '{sub}', which is neither a kit model nor a .subckt in the file")
-                for sub_key, sub_units in flatten(sub, depth + 1).items():
+                for sub_key, sub_units in flatten(table, sub, depth + 1).items():
                     counts[sub_key] += units * sub_units
             else:
                 counts[key] += units
         return counts
 
-    return subckts[cell][0], flatten(cell, 0)
+    devices = {name: entries for name, (_, entries) in subckts.items()}
+    return subckts[cell][0], flatten(devices, cell, 0), flatten(splits, cell, 0)
 
 
 # --------------------------------------------------------------------------------------
@@ -434,6 +464,68 @@ class RcNetlist:
             counts[_device_key(device.model, device.params, where)] += \
                 _device_units(device.model, device.params, where)
         return counts
+
+
+    def mos_splits(self) -> collections.Counter:
+        """MOS devices keyed by (model, (w per finger, l, ng)) as schematic_mos_splits counts them.
+
+        The deck extracts every finger as its own device (no device combining). The fingers of
+        one multi-finger device share their inner source/drain diffusions, and the 2.5D engine
+        builds no diffusion resistance, so shared fingers name the same diffusion node. Fingers
+        of one model and size whose gates are on one net (joined through the extracted
+        resistors) and that share a source/drain node are taken as one device; its ng is their
+        number; its size is its first finger's (the fingers agree within SIZE_RTOL, or they are
+        not joined). Separate devices (the schematic's m) share no diffusion node.
+        """
+        parent: dict[str, str] = {}
+
+        def find(node: str) -> str:
+            parent.setdefault(node, node)
+            while parent[node] != node:
+                parent[node] = parent[parent[node]]
+                node = parent[node]
+            return node
+
+        for a, b, _, _ in self.resistors:
+            parent[find(a)] = find(b)
+        mos = []
+        for device in self.devices:
+            if device.model not in MOS_MODELS:
+                continue
+            where = f"{self.path}:{device.line}"
+            model, (w, l, ng) = _mos_split_key(device.model, device.params, where)
+            m = _device_units("", device.params, where)
+            mos.append((device, (model, find(device.nodes[1])), (w, l), ng, m))
+        group = list(range(len(mos)))
+
+        def root(i: int) -> int:
+            while group[i] != i:
+                group[i] = group[group[i]]
+                i = group[i]
+            return i
+
+        def close(a: tuple[float, ...], b: tuple[float, ...]) -> bool:
+            return all(abs(x - y) <= SIZE_RTOL * max(abs(x), abs(y)) for x, y in zip(a, b))
+
+        first_at: dict[tuple, int] = {}
+        for i, (device, model_gate, size, _, m) in enumerate(mos):
+            if m != 1:
+                continue   # an m>1 line stands for separate devices: joined to nothing
+            for node in (device.nodes[0], device.nodes[2]):
+                j = first_at.setdefault((model_gate, node), i)
+                # fingers of one device have one size (within the size check's tolerance)
+                if root(j) != root(i) and close(size, mos[root(j)][2]):
+                    group[root(i)] = root(j)
+        fingers: collections.Counter = collections.Counter()
+        counts: dict[int, float] = collections.defaultdict(float)
+        for i, (_, _, _, ng, m) in enumerate(mos):
+            fingers[root(i)] += ng
+            counts[root(i)] = max(counts[root(i)], m)
+        out: collections.Counter = collections.Counter()
+        for r, ng in fingers.items():
+            (model, _), (w, l) = mos[r][1], mos[r][2]
+            out[(model, (w, l, float(ng)))] += counts[r]
+        return out
 
 
 def read_rc_netlist(path: Path, cell: str) -> RcNetlist:
@@ -570,6 +662,40 @@ def size_mismatches(extracted: collections.Counter, schematic: collections.Count
     return problems
 
 
+def mos_split_mismatches(extracted: collections.Counter, schematic: collections.Counter,
+                         skip_models: set[str] = frozenset(), rtol: float = SIZE_RTOL) -> list[str]:
+    """MOS devices whose (w per finger, l, ng) have no partner on the other side (w and l within
+    rtol, ng equal). The kit's LVS compares a MOS by total W only, so w=2u ng=2 m=1 and w=1u
+    ng=1 m=2 match there; this comparison tells them apart. Models in skip_models (whose count
+    or per-finger sizes already differ) are left out."""
+    left_x = {k: v for k, v in extracted.items() if k[0] not in skip_models}
+    left_s = {k: v for k, v in schematic.items() if k[0] not in skip_models}
+
+    def close(a: tuple[float, ...], b: tuple[float, ...]) -> bool:
+        return a[2] == b[2] and all(abs(x - y) <= rtol * max(abs(x), abs(y)) for x, y in zip(a[:2], b[:2]))
+
+    for key_s in sorted(left_s):
+        for key_x in sorted(left_x):
+            if key_x[0] == key_s[0] and left_x[key_x] > 0 and left_s[key_s] > 0 and close(key_x[1], key_s[1]):
+                taken = min(left_x[key_x], left_s[key_s])
+                left_x[key_x] -= taken
+                left_s[key_s] -= taken
+
+    def fmt(key) -> str:
+        model, (w, l, ng) = key
+        return f"{model}(w={w:.6g} l={l:.6g} ng={ng:g})"
+
+    problems = []
+    for model in sorted({k[0] for k in left_s} | {k[0] for k in left_x}):
+        only_s = [f"{fmt(k)} x{v:g}" for k, v in sorted(left_s.items()) if k[0] == model and v > 1e-9]
+        only_x = [f"{fmt(k)} x{v:g}" for k, v in sorted(left_x.items()) if k[0] == model and v > 1e-9]
+        if only_s or only_x:
+            problems.append(f"MOS finger split {model} (w per finger, l, ng; devices counted m times; "
+                            f"fingers joined by a shared source/drain node): schematic only "
+                            f"{', '.join(only_s) or '-'}; extracted only {', '.join(only_x) or '-'}")
+    return problems
+
+
 @dataclass
 class RcCheck:
     ok: bool
@@ -586,7 +712,7 @@ def check_rc_netlist(netlist_path: Path, cell: str, schematic_netlist: Path) -> 
     """The gate's own checks on a converted extracted netlist (see the module docstring)."""
     try:
         netlist = read_rc_netlist(netlist_path, cell)
-        schematic_ports, schematic_counts = schematic_devices(schematic_netlist, cell)
+        schematic_ports, schematic_counts, schematic_splits = _read_schematic(schematic_netlist, cell)
     except PexError as exc:
         return RcCheck(ok=False, problems=[str(exc)])
     problems = []
@@ -600,10 +726,17 @@ def check_rc_netlist(netlist_path: Path, cell: str, schematic_netlist: Path) -> 
                         f"{schematic_ports}")
     try:
         extracted_counts = netlist.device_units()
+        extracted_splits = netlist.mos_splits()
     except PexError as exc:
         return RcCheck(ok=False, problems=[str(exc)], netlist=netlist)
-    problems += count_mismatches(extracted_counts, schematic_counts)
-    problems += size_mismatches(extracted_counts, schematic_counts)
+    count_problems = count_mismatches(extracted_counts, schematic_counts)
+    size_problems = size_mismatches(extracted_counts, schematic_counts)
+    problems += count_problems + size_problems
+    # a model whose unit count or per-finger size already differs is not compared again
+    reported = {m for m in MOS_MODELS
+                if any(p.startswith((f"device count {m}:", f"device sizes {m} "))
+                       for p in count_problems + size_problems)}
+    problems += mos_split_mismatches(extracted_splits, schematic_splits, reported)
     problems += dead_terminals(netlist)
     if not netlist.resistors:
         problems.append(f"{netlist_path}: no parasitic resistors (RC mode extracts wire resistance)")

@@ -5,9 +5,14 @@
   sg13_lv_pmos, cap_cmim, ptap1, ntap1; pins VDD, B, VSS). The GDS is written to a build or
   temporary folder, never here. It was not drawn to pass DRC.
 - `pextest.cdl`: its LVS schematic, written directly as text.
-- `pextest_rc.spice`: the converted RC extraction of `pextest` (the output of `extract_rc`),
-  kept as the fixture the deliberate test bugs in `tests/faults/pex_*.patch` are applied to.
-  To regenerate: draw the GDS, run
-  `python -m orvet.signoff.pex GDS pextest tests/cases/pex/pextest.cdl build/pex/run` and copy
-  `build/pex/run/pextest_rc.spice` here under the four-line fixture comment. The patches then
-  need regenerating too if their context lines changed: `python tests/cases/pex/make_pex_faults.py`.
+- `make_pex_faults.py`: writes the deliberate test bugs `tests/faults/pex_*.patch`. It draws and
+  extracts `pextest` in `build/pex_faults/` and edits the fixed form of that extraction (below);
+  the one schematic-side patch edits `pextest.cdl`. Run it from the repository root when the
+  extraction's lines change (a kpex version, the layout script): the patches then no longer
+  apply and the tests that use them fail.
+
+No extraction output is kept here. `tests/test_pex.py` extracts `pextest` once per module and
+writes the converted netlist again in a fixed form, `pextest_rc.spice` in a scratch folder:
+the same element lines, its comment lines (kpex's header, which carries the date) replaced by a
+fixed two-line header. Two extractions of the same layout gave the same element lines, so the
+patches, which edit that file, apply to each run's copy.
