@@ -663,14 +663,7 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
         d = work / "parameters" / pname / point.reldir
         d.mkdir(parents=True, exist_ok=True)
         stem = Path(param.template).stem
-        reserved = {
-            "filename": stem, "templates": str(ds.templates_dir), "root": str(ds.root),
-            "simpath": str(d), "DUT_name": ds.name, "netlist_source": source, "jobs": "1",
-            "N": str(point.index), "DUT_path": str(dut_path), "PDK_ROOT": pdk_root,
-            "PDK": ds.pdk, "include_DUT": str(dut_path),
-            # a fixed value per run (never the clock): a rerun draws the same numbers
-            "random": str(1 + point.index),
-        }
+        reserved = reserved_values(ds, param, point, d, source, dut_path, pdk_root)
         values = {k: (reserved[k] if k in reserved else v) for k, v in point.conditions.items()}
         (d / "conditions.yaml").write_text(yaml.safe_dump(values, allow_unicode=True))
         bench = d / param.template
@@ -699,6 +692,20 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
     for pname in ds.parameters:
         runs[pname] = read_parameter_runs(ds, pname, work / "parameters" / pname)
     return runs
+
+
+def reserved_values(ds: Datasheet, param, point: RunPoint, d: Path, source: str, dut_path: Path,
+                    pdk_root: str) -> dict:
+    """The names CACE fills itself, as the plain ngspice path fills them for one run."""
+    return {
+        "filename": Path(param.template).stem, "templates": str(ds.templates_dir),
+        "root": str(ds.root), "simpath": str(d), "DUT_name": ds.name,
+        "netlist_source": source, "jobs": "1", "N": str(point.index),
+        "DUT_path": str(dut_path), "PDK_ROOT": pdk_root, "PDK": ds.pdk,
+        "include_DUT": str(dut_path),
+        # a fixed number per run, never the clock: a rerun draws the same numbers
+        "random": str(1 + point.index),
+    }
 
 
 # ---------------------------------------------------------------- helpers

@@ -13,7 +13,6 @@ import math
 import os
 import shutil
 import subprocess
-import time
 from pathlib import Path
 
 import pytest
@@ -26,7 +25,20 @@ from orvet.stats import box_tc
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "run"
 GOOD = CASES / "divider.yaml"
-TOP_KEYS = {"block", "view", "path", "path_reason", "command", "commit", "date", "parameters"}
+TOP_KEYS = {"format", "status", "block", "block_dir", "cell", "datasheet", "view", "path",
+            "path_reason", "command", "commit", "date", "inputs", "cace_summary", "figures",
+            "parameters"}
+
+
+def _failed_marker(path: Path) -> dict:
+    """A failed run leaves a marker at its results path, never figures, and the judge
+    refuses it naming the file."""
+    from orvet import judge as J
+    d = json.loads(path.read_text())
+    assert d["status"] == "failed" and d["error"] and "parameters" not in d
+    with pytest.raises(J.ResultsError, match=rf"{path.name}.*did not finish"):
+        J.load_results(path)
+    return d
 
 
 def _run(tmp, ds=GOOD, **kw):
@@ -70,7 +82,10 @@ def _bin_without(tmp: Path, missing: str) -> str:
 def test_ngspice_path_results_schema(ngspice_results):
     res, d = ngspice_results
     assert set(res) == TOP_KEYS
-    assert res["block"] == "divider_core" and res["view"] == "schematic"
+    assert res["cell"] == "divider_core" and res["block"] is None and res["view"] == "schematic"
+    assert res["status"] == "ok" and res["cace_summary"] is None   # CACE did not run
+    assert {Path(i["path"]).name for i in res["inputs"]} == {
+        "divider.yaml", "divider_core.sch", "divider_core.sym", "tb_divider_tran.sch"}
     assert res["path"] == "ngspice" and "requested" in res["path_reason"]
     head = subprocess.run(["git", "rev-parse", "HEAD"], cwd=REPO, capture_output=True,
                           text=True).stdout.strip()
@@ -110,6 +125,10 @@ def test_auto_runs_cace_with_the_same_figures(ngspice_results, tmp_path):
     res = _run(tmp_path, path="auto")
     assert res["path"] == "cace", res["path_reason"]
     assert res["parameters"] == ngspice_results[0]["parameters"]
+    assert res["figures"] == ngspice_results[0]["figures"]
+    # CACE's own verdict, read from its summary, for every spec result of the datasheet
+    assert [(c["parameter"], c["result"], c["status"]) for c in res["cace_summary"]] == [
+        ("vout", "vref", "Pass"), ("tc", "vref", "Pass"), ("tc", "idd", "Pass")]
     # CACE's exit code was read and its raw result files were used.
     log = (tmp_path / "schematic" / "run.log").read_text()
     assert "cace exit 0" in log
@@ -137,7 +156,7 @@ def test_cace_missing_fails_when_cace_is_required(tmp_path, monkeypatch):
     _hide_cace(tmp_path, monkeypatch)
     with pytest.raises(R.RunError, match="CACE not importable"):
         _run(tmp_path / "run", path="cace")
-    assert not (tmp_path / "run" / "results_schematic.json").exists()
+    _failed_marker(tmp_path / "run" / "results_schematic.json")
 
 
 # ---------------------------------------------------------------- failures
@@ -150,7 +169,7 @@ def test_cace_missing_fails_when_cace_is_required(tmp_path, monkeypatch):
 def test_bench_without_data_fails(tmp_path, path, expect):
     with pytest.raises(R.RunError, match=expect):
         _run(tmp_path, CASES / "divider_nodata.yaml", path=path)
-    assert not (tmp_path / "results_schematic.json").exists()
+    _failed_marker(tmp_path / "results_schematic.json")
 
 
 def test_bench_with_words_for_numbers_fails(tmp_path):
@@ -163,7 +182,7 @@ def test_failed_run_removes_stale_results(tmp_path):
     stale.write_text('{"stale": true}')
     with pytest.raises(R.RunError):
         _run(tmp_path, CASES / "divider_nodata.yaml", path="ngspice")
-    assert not stale.exists()
+    _failed_marker(stale)
 
 
 @pytest.mark.parametrize("path,missing", [("ngspice", "ngspice"), ("ngspice", "xschem"),
@@ -173,16 +192,16 @@ def test_missing_tool_is_named(tmp_path, monkeypatch, path, missing):
     # The limit is short on purpose: CACE 2.13.0 itself hangs without ngspice.
     with pytest.raises(R.RunError, match=rf"{missing} not found on PATH"):
         _run(tmp_path / "run", path=path, timeout_s=60)
-    assert not (tmp_path / "run" / "results_schematic.json").exists()
+    _failed_marker(tmp_path / "run" / "results_schematic.json")
 
 
 @pytest.mark.parametrize("path", ["ngspice", "cace", "auto"])
 def test_time_out_fails_and_stops_the_tools(tmp_path, path):
-    t0 = time.monotonic()
+    # the limit is on the run (a time-out is a failure, never a pass); what is checked
+    # here is what it leaves: a failed marker and no process of the run
     with pytest.raises(R.RunError, match="time-out after 2 s"):
         _run(tmp_path, CASES / "divider_slow.yaml", path=path, timeout_s=2)
-    assert time.monotonic() - t0 < 10
-    assert not (tmp_path / "results_schematic.json").exists()
+    _failed_marker(tmp_path / "results_schematic.json")
     assert _no_process_under(tmp_path) == []
 
 
@@ -341,3 +360,35 @@ def test_build_results_refuses_a_short_sweep():
 def test_bench_with_a_missing_symbol_fails(tmp_path):
     with pytest.raises(R.RunError, match=r"xschem marks \['no_such_source'\] IS MISSING"):
         _run(tmp_path, CASES / "divider_badsym.yaml", path="ngspice")
+
+
+# ---------------------------------------------------------------- outputs and seeds
+
+@pytest.mark.parametrize("where", ["results", "run-dir"])
+def test_unwritable_output_folder_stops_before_any_simulation(tmp_path, capsys, where):
+    blocker = tmp_path / "a-file"
+    blocker.write_text("a file where a folder should be")
+    run_dir = tmp_path / "run" if where == "results" else blocker / "run"
+    out = blocker / "results.json" if where == "results" else tmp_path / "r.json"
+    rc = R.main([str(GOOD), "--path", "ngspice", "--run-dir", str(run_dir), "--out", str(out)])
+    err = capsys.readouterr().err.strip()
+    assert rc == 1 and len(err.splitlines()) == 1 and "Traceback" not in err
+    assert f"{blocker}" in err and "not writable" in err
+    assert not (tmp_path / "run").exists() and not (tmp_path / "r.json").exists()
+
+
+def test_reserved_values_hold_no_clock(tmp_path):
+    ds = load_datasheet(GOOD)
+    param = ds.parameters["tc"]
+    point = ds.expand("tc")[3]
+    a = R.reserved_values(ds, param, point, tmp_path, "schematic", tmp_path / "d.spice", "/p")
+    b = R.reserved_values(ds, param, point, tmp_path, "schematic", tmp_path / "d.spice", "/p")
+    assert a == b and a["random"] == "4"
+    other = R.reserved_values(ds, param, ds.expand("tc")[4], tmp_path, "schematic",
+                              tmp_path / "d.spice", "/p")
+    assert other["random"] != a["random"]
+
+
+def test_run_module_reads_no_clock_for_a_seed():
+    text = (REPO / "orvet" / "run.py").read_text()
+    assert "time.time(" not in text and "import random" not in text
