@@ -1119,17 +1119,41 @@ def record(j: Judgement, path: str | os.PathLike | None = None) -> list[MetEntry
 # Printing
 # --------------------------------------------------------------------------
 
+def _columns(lines: list[tuple]) -> list[str]:
+    widths = [max(len(r[i]) for r in lines) for i in range(len(lines[0]) - 1)]
+    return ["  ".join(c.ljust(w) for c, w in zip(r, widths)) + "  " + r[-1] for r in lines]
+
+
+def format_figures(j: Judgement) -> str:
+    """Every limit of the datasheet: Orvet's verdict and CACE's."""
+    from .datasheet import cace_unit_to_si
+    lines = [("view", "parameter.result", "tool", "values", "Orvet", "CACE")]
+    for v in j.figures:
+        f = v.figure
+        try:
+            scale = cace_unit_to_si(f.unit, 1.0) or 1.0
+        except ValueError:
+            scale = 1.0
+        unit = f" {f.unit}" if f.unit else ""
+        vals = "; ".join(f"{k} {x / scale:.6g}{unit}" for k, x in v.values.items()) or "-"
+        lines.append((v.view, f"{f.parameter}.{f.result or '-'}", f.tool, vals,
+                      v.status if not f.not_run else f.not_run,
+                      v.cace or "not run (plain ngspice path)"))
+    return "\n".join(_columns(lines)) if len(lines) > 1 else "(no datasheet figures)"
+
+
 def format_table(j: Judgement) -> str:
+    """The datasheet's figures, then the specification rows (for a block)."""
+    figures = format_figures(j)
+    if j.built is None:
+        return figures
     head = ("row", "view", "figure", "limit", "verdict", "worst at", "run")
     lines = [head]
     for v in j.verdicts:
         run = v.results.run if (v.results and v.samples) else "-"
         lines.append((v.row.id + ("" if v.row.binding else " (stretch)"), v.view,
                       v.figure_text(), v.row.limit_text, v.status, v.worst_at(), run))
-    widths = [max(len(r[i]) for r in lines) for i in range(len(head) - 1)]
-    out = []
-    for r in lines:
-        out.append("  ".join(c.ljust(w) for c, w in zip(r, widths)) + "  " + r[-1])
+    out = [figures, ""] + _columns(lines)
     for s in j.shifts:
         per = (f", largest per-condition shift {s.max_abs_per_condition:.4g}"
                if s.max_abs_per_condition is not None else "")
