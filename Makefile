@@ -1,10 +1,14 @@
-# Orvet: what a designer asks for.
-#   make datasheet   characterise bgr_core (schematic and extracted views) and write its datasheet
+# Orvet: what a designer asks for, for the block folder BLOCK (default blocks/bgr).
+#   make datasheet   characterise the block's cell (schematic and extracted views) and write
+#                    its datasheet under build/<block>/docs
+#   make docs        refresh the committed datasheet in the block's docs/ from the last results
 #   make test        the test suite that CI runs (gates, planted faults, unmet list)
-#   make signoff     layout, DRC, LVS and RC extraction of bgr_core
+#   make signoff     layout, DRC (with antenna rules), LVS and RC extraction of the block's cell
 #   make rawsweep    the independent raw sweep, compared with the schematic datasheet run
 #   make unmet       print the unmet list from the last results
 # Every target installs what it is missing first (Python venv, KLayout-PEX venv).
+# Each step's log: build/<block>/run/<view>/run.log (datasheet runs),
+# build/<block>/signoff/signoff_report.txt and its drc/, lvs/, pex/ folders (sign-off).
 
 SHELL := /bin/bash
 .SHELLFLAGS := -eu -o pipefail -c
@@ -16,10 +20,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 BUILD := build
-RESULTS := $(BUILD)/results
-DATASHEET := blocks/bgr/cace/bgr_core.yaml
+BLOCK ?= blocks/bgr
+ORVET := $(PY) -m orvet
 
-.PHONY: setup datasheet test signoff layout rawsweep unmet judge mc500 release clean
+.PHONY: setup datasheet docs test signoff rawsweep unmet judge mc500 release clean
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON311) -m venv $(VENV)
@@ -31,27 +35,29 @@ setup: $(VENV)/.installed
 	$(PY) -c "from orvet.signoff import pex; pex.ensure_kpex()"
 
 # Schematic view, then layout + sign-off + RC extraction, then the extracted view,
-# then the generated datasheet (blocks/bgr/docs/bgr_core_datasheet.md).
+# then the generated datasheet (build/<block>/docs/<cell>_datasheet.md).
 datasheet: setup
-	$(PY) -m orvet run $(DATASHEET) --view schematic --jobs $(JOBS) --out $(RESULTS)/bgr_core_schematic.json
-	$(PY) -m orvet rawsweep --jobs $(JOBS) --compare $(RESULTS)/bgr_core_schematic.json
-	$(PY) -m orvet signoff --jobs $(JOBS)
-	$(PY) -m orvet run $(DATASHEET) --view extracted --extracted-netlist $(BUILD)/signoff/pex/bgr_core_rc.spice \
-	    --jobs $(JOBS) --out $(RESULTS)/bgr_core_extracted.json
-	$(PY) -m orvet rawsweep --points --netlist $(BUILD)/signoff/pex/bgr_core_rc.spice \
-	    --run-dir $(BUILD)/rawsweep/extracted --jobs $(JOBS) --compare $(RESULTS)/bgr_core_extracted.json
-	$(PY) -m orvet judge --results $(RESULTS)/bgr_core_schematic.json $(RESULTS)/bgr_core_extracted.json
-	$(PY) -m orvet report --results $(RESULTS)/bgr_core_schematic.json $(RESULTS)/bgr_core_extracted.json
+	$(ORVET) run --block $(BLOCK) --view schematic --jobs $(JOBS)
+	$(ORVET) rawsweep --block $(BLOCK) --jobs $(JOBS) --compare
+	$(ORVET) signoff --block $(BLOCK) --jobs $(JOBS)
+	$(ORVET) run --block $(BLOCK) --view extracted --jobs $(JOBS)
+	$(ORVET) rawsweep --block $(BLOCK) --view extracted --jobs $(JOBS) --compare
+	$(ORVET) judge --block $(BLOCK)
+	$(ORVET) report --block $(BLOCK)
+
+# The committed copy of the datasheet (the block's docs/), from the last results.
+docs: setup
+	$(ORVET) report --block $(BLOCK) --publish
 
 signoff: setup
-	$(PY) -m orvet signoff --jobs $(JOBS)
+	$(ORVET) signoff --block $(BLOCK) --jobs $(JOBS)
 
 rawsweep: setup
-	$(PY) -m orvet run $(DATASHEET) --view schematic --jobs $(JOBS) --out $(RESULTS)/bgr_core_schematic.json
-	$(PY) -m orvet rawsweep --jobs $(JOBS) --compare $(RESULTS)/bgr_core_schematic.json
+	$(ORVET) run --block $(BLOCK) --view schematic --jobs $(JOBS)
+	$(ORVET) rawsweep --block $(BLOCK) --jobs $(JOBS) --compare
 
 judge unmet: setup
-	$(PY) -m orvet $@
+	$(ORVET) $@ --block $(BLOCK)
 
 # CI's command (README): every gate, every planted fault, the unmet list.
 test: setup

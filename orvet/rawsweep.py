@@ -546,22 +546,29 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="orvet rawsweep", description=__doc__.splitlines()[0])
     ap.add_argument("--block", default=None, help="block folder (default: [tool.orvet] block "
                     "of pyproject.toml)")
+    ap.add_argument("--view", choices=("schematic", "extracted"), default="schematic",
+                    help="extracted: sweep the block's extracted netlist at a few points "
+                         "(as --points) and compare point by point")
     ap.add_argument("--run-dir", default=None,
-                    help="default: build/<block>/rawsweep/schematic (or extracted with --points)")
+                    help="default: build/<block>/rawsweep/<view>")
     ap.add_argument("--netlist", help="core netlist to sweep (default: netlist the schematic)")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--timeout", type=float, default=900, help="seconds per ngspice run")
-    ap.add_argument("--compare", help="results JSON of the datasheet run to compare with")
+    ap.add_argument("--compare", nargs="?", const="", default=None, metavar="RESULTS",
+                    help="compare with a results JSON (alone: the block's results of --view)")
     ap.add_argument("--points", action="store_true",
                     help="sweep only mos_tt at -40, 27, 125 C and compare point by point "
                          "(the extracted view)")
     args = ap.parse_args(argv)
-    corners, temps = (EXTRACTED_CORNERS, EXTRACTED_TEMPS) if args.points else (CORNERS, TEMPS)
+    points = args.points or args.view == "extracted"
+    corners, temps = (EXTRACTED_CORNERS, EXTRACTED_TEMPS) if points else (CORNERS, TEMPS)
     try:
         block = load_block(args.block)
         target = target_of(block)
-        run_dir = Path(args.run_dir or block.out / "rawsweep"
-                       / ("extracted" if args.points else "schematic"))
+        run_dir = Path(args.run_dir or block.out / "rawsweep" / args.view)
+        netlist = args.netlist or (block.rc_netlist if args.view == "extracted" else None)
+        if args.compare == "":
+            args.compare = str(block.results_path(args.view))
         results = None
         if args.compare:
             # read before the sweep: a missing or garbled file stops it at once
@@ -570,7 +577,7 @@ def main(argv=None) -> int:
             except (OSError, UnicodeDecodeError, json.JSONDecodeError) as e:
                 raise RawSweepError(f"{args.compare}: cannot read the results to compare: "
                                     f"{e}") from None
-        sw = sweep(run_dir, target, Path(args.netlist) if args.netlist else None,
+        sw = sweep(run_dir, target, Path(netlist) if netlist else None,
                    corners=corners, temps=temps, jobs=args.jobs, timeout_s=args.timeout)
         summ = summary(sw)
     except (RawSweepError, BlockError, Exception) as e:   # any failure is a failure, never a pass
@@ -584,7 +591,7 @@ def main(argv=None) -> int:
               f"VREF(125)-VREF(-40) {s['slope_mv']:+.3f} mV  max IDD {s['idd_max_ua']:.3f} uA  "
               f"largest |dc temp - transient| {s['dc_gap_mv']:.3f} mV")
     if results is not None:
-        problems = (compare_points if args.points else compare)(results, summ)
+        problems = (compare_points if points else compare)(results, summ)
         if problems:
             print("raw sweep DISAGREES with the datasheet:")
             for p in problems:
