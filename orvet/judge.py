@@ -979,8 +979,9 @@ def judge(results: list[Results], built: Built | None = None,
           met_record: list[MetEntry] | None = None) -> Judgement:
     """Hold every figure of the results against the specification.
 
-    ``built`` defaults to blocks/bgr/built.yaml, ``met_record`` to
-    blocks/bgr/met_rows.yaml.  Never raises for a failing row: failures are
+    ``built`` and ``met_record`` default to the default block's (see orvet.block);
+    results of a datasheet run outside any block, with neither given, are judged on
+    their own limits only.  Never raises for a failing row: failures are
     collected in ``Judgement.failures`` (see ``check``).
     """
     by_view = {r.view: r for r in results}
@@ -1109,7 +1110,7 @@ def record(j: Judgement, path: str | os.PathLike | None = None) -> list[MetEntry
     """Add newly met rows to the met record file. Refused under CI."""
     if os.environ.get("CI"):
         raise DeclarationError("CI never records met rows: run `orvet judge --record` "
-                               "outside CI and commit blocks/bgr/met_rows.yaml")
+                               "outside CI and commit the block's met-row record")
     entries = new_met_entries(j)
     write_met(path if path is not None else _default_block().met, entries)
     return entries

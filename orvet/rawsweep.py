@@ -17,7 +17,7 @@ Method.  VREF at each temperature is the mean over the last 10 us of a
 transient in which VDD ramps 0 -> 1.2 V in 10 us and the core settles for
 200 us; one ngspice process per corner walks the temperatures.  For comparison
 the same process also runs ``op`` and a ``dc temp`` sweep and records the
-largest gap between the DC values and the settled transients: recipes.md
+largest gap between the DC values and the settled transients: the *Recipes* page
 reports ``dc temp`` sweeps on Banba-style cores jumping between solutions, so
 the datasheet uses the settled transient, and this module reports how far the
 DC figure would have been off.

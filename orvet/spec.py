@@ -327,11 +327,12 @@ def condition_set(row: Row, name: str) -> ConditionSet:
 
 
 # --------------------------------------------------------------------------
-# Parsing specification.md
+# Parsing the specification page
 # --------------------------------------------------------------------------
 
 def spec_md_path() -> Path:
-    """Where specification.md lives: $ORVET_SPEC_MD, else <repo>/../shared/."""
+    """Where the specification page lives: $ORVET_SPEC_MD, else the shared folder beside
+    the repository."""
     env = os.environ.get("ORVET_SPEC_MD")
     if env:
         return Path(env)
@@ -347,7 +348,7 @@ def _cells(line: str) -> list[str]:
 
 
 def parse_specification_md(path: str | os.PathLike | None = None) -> dict:
-    """Read the tables of specification.md.
+    """Read the tables of the specification page.
 
     Returns ``{"rows": {id: {"row", "limit", "kind", "section", "line"}},
     "items": {id: {"item", "section", "line"}}, "acceptance": {"C1": {...},
@@ -500,7 +501,7 @@ def _row_text_problems(rid: str, text: str) -> list[str]:
 
 
 def compare_with_md(parsed: dict) -> list[str]:
-    """Every difference between this module and a parsed specification.md.
+    """Every difference between the specification data and the parsed page.
     An empty list means they agree on every id, text, limit, unit and kind."""
     diffs: list[str] = []
     md_rows, md_items = parsed["rows"], parsed["items"]

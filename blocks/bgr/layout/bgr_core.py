@@ -66,7 +66,7 @@ RES = {
 }
 RES_W, RES_L = "0.5u", "19u"
 RES_PITCH = 1.35         # unit pitch in a resistor row: SalBlock space 0.42 (Sal.b)
-NPN_PITCH = 7.5          # recipes: 7.0 broke pSD.b, 7.5 passed
+NPN_PITCH = 7.5          # the *Recipes* page: 7.0 um broke pSD.b, 7.5 um passed
 # npn array: Q1 (net nc) in the centre, Q2..Q9 (net ne2) around it
 NPN_GRID = [["Q2", "Q3", "Q4"], ["Q5", "Q1", "Q6"], ["Q7", "Q8", "Q9"]]
 CAP = ("vg", "xc", 15.0)  # top plate, bottom plate, side (um)

@@ -5,7 +5,7 @@ design: a sub-1V current-mode bandgap reference (block `bgr`; 0.600 V from 1.2 V
 CACE datasheets drive xschem test benches that ngspice 45 runs; when CACE cannot run
 a datasheet, the same datasheet and benches run through plain batch ngspice and the
 results say which path ran. One judge holds every figure against the specification
-(`../shared/specification.md`) and prints one list of what is not yet met or built.
+(the *Orvet specification* page) and prints one list of what is not yet met or built.
 
 ## Set-up on a fresh machine: two commands
 

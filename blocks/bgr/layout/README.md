@@ -97,7 +97,7 @@ sit on one column or at least one Metal3 space apart. Columns are placed
 greedily with rip-up and retry. The resulting connectivity is the one that
 LVS checks.
 
-This goes past the brief's "Metal1/Metal2 (Metal3 if needed)": the global
+This goes past a routing plan of Metal1/Metal2 (Metal3 if needed): the global
 wiring uses Metal3 and Metal4. Metal2 holds the npn emitter straps across the
 array, so Metal2 verticals could not cross the array. Metal5 and TopMetal1 are
 used only by the cmim.
@@ -120,8 +120,8 @@ extracted from the kit PCell with w=0.5u, l=19u, ps=0.18u (default):
 | 20 | 20.13u | 0.18u |
 
 The schematic keeps l=19u. A CDL with the bent resistors (b=20, 13, 4, 19, 1)
-gave "Netlists don't match" against this layout. This is the kit's open issue
-IHP-GmbH/IHP-Open-PDK#468 (see also #746).
+gave "Netlists don't match" against this layout. The kit's own issue tracker has
+this as an open report on serpentine rppd extraction.
 
 Straight units (b=0) extract as l=19u. The deck's series reduction then joins
 a chain into one device on both sides (for example R1A: l=399u), so the
