@@ -778,3 +778,26 @@ def test_cli_unexpected_error_is_one_line_not_a_traceback(capsys):
         del cli.SUBCOMMANDS["boom-test"]
     assert rc == 1 and "Traceback" not in err and len(err.strip().splitlines()) == 1
     assert "a fault in a subcommand" in err
+
+
+# -- a condition is only what the run recorded -----------------------------------
+
+def test_a_condition_left_out_takes_no_default():
+    # R3 at the cornerHBT extremes needs samples that recorded hbt; a sample that left
+    # hbt out is not taken as hbt_typ, nor as anything else
+    d = doc("R3", [sample(10.0, corner=c) for c in ("mos_tt", "mos_ss", "mos_ff")]
+            + [sample(10.0, corner="mos_tt", hbt="hbt_bcs")])
+    v, _ = verdict(d, {"R3": ["own", "cornerHBT"]})
+    assert v.status == "undecided" and "hbt=hbt_wcs" in v.reason
+    d["parameters"]["r3"]["samples"].append(sample(10.0, corner="mos_tt", hbt="hbt_wcs"))
+    v, _ = verdict(d, {"R3": ["own", "cornerHBT"]})
+    assert v.status == "met", v.reason
+    assert J.full_conditions({"corner": "mos_tt"}) == {"corner": "mos_tt"}
+
+
+def test_a_recorded_condition_must_match_exactly():
+    # R2's own set needs corner=mos_ss; a sample that recorded no corner is no mos_ss
+    s = [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")]
+    del s[1]["conditions"]["corner"]
+    v, _ = verdict(doc("R2", s), {"R2": ["own"]})
+    assert v.status == "undecided" and "corner=mos_ss" in v.reason

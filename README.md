@@ -1,11 +1,31 @@
 # Orvet
 
 A verification kit for analog blocks on the open IHP SG13G2 kit, proved on its own
-design: a sub-1V current-mode bandgap reference (block `bgr`; 0.600 V from 1.2 V).
-CACE datasheets drive xschem test benches that ngspice 45 runs; when CACE cannot run
-a datasheet, the same datasheet and benches run through plain batch ngspice and the
-results say which path ran. One judge holds every figure against the specification
-(the *Orvet specification* page) and prints one list of what is not yet met or built.
+design: a sub-1V current-mode bandgap reference (block `bgr`, cell `bgr_core`; 0.600 V
+from 1.2 V). CACE datasheets drive xschem test benches that ngspice 45 runs; when CACE
+cannot run a datasheet, the same datasheet and benches run through plain batch ngspice
+and the results say which path ran. Every limit is read from the CACE datasheet and held
+by CACE's own rules; where CACE ran, its own verdict is printed beside Orvet's and a
+disagreement fails. One judge holds every figure against the specification (the
+*Orvet specification* page) and prints one list of what is not yet met or built.
+
+## Prerequisites
+
+What this kind of machine brings, and what the flow was run with:
+
+| tool | version | used for |
+|---|---|---|
+| ngspice | 45 | every simulation |
+| xschem | 3.4.7 | netlists of benches and cells |
+| KLayout | 0.30.8 (and the `klayout` Python module) | layout, DRC, LVS |
+| the IHP SG13G2 kit | as installed under `$PDK_ROOT/ihp-sg13g2` | models, PCells, DRC and LVS decks |
+| Python | 3.11 (`python3.11`) | the kit's venv `.venv` (numpy, scipy, pandas, pytest, jinja2, pyyaml, matplotlib, klayout, cace==2.13.0) |
+| Python | 3.12 (found through pyenv, 3.12.1 here) | KLayout-PEX's venv `.venv-kpex` (klayout-pex==0.6.12) |
+
+`PDK_ROOT` must name the folder that holds `ihp-sg13g2` (default `/opt/pdk`); `PDK` is set
+to `ihp-sg13g2` by every command (the machine default names another kit). `PYTHON_EXE`
+must name a Python that imports `klayout` (the kit's DRC and LVS scripts run under it).
+`JOBS` (default: all cores) sets how many simulations run at a time, one thread each.
 
 ## Set-up on a fresh machine: two commands
 
@@ -14,29 +34,83 @@ make datasheet   # installs what is missing, characterises bgr_core, writes its 
 make test        # installs what is missing, runs every test and gate (what CI runs)
 ```
 
-Both create the Python 3.11 environment `.venv` (numpy, scipy, pandas, pytest, jinja2,
-pyyaml, matplotlib, klayout, cace==2.13.0) and the KLayout-PEX environment `.venv-kpex`
-(Python 3.12, klayout-pex==0.6.12) when they are missing, and set `PDK=ihp-sg13g2`
-(the machine default names another kit). They use the tools of this kind of machine where
-they lie: ngspice 45, xschem, KLayout 0.30.8 and the kit in `$PDK_ROOT/ihp-sg13g2`.
-`.ci/run` installs the Debian packages it calls (make, git, patch) when missing and runs
-`make test`; it passes with an empty HOME.
+Both create `.venv` and `.venv-kpex` when they are missing. `make datasheet` writes its
+datasheet under `build/bgr/docs/`; `make docs` then refreshes the committed copy in
+`blocks/bgr/docs/`. `.ci/run` installs the Debian packages it calls (make, git, patch) when
+missing and runs `make test`; it passes with an empty HOME.
 
-Other targets: `make signoff` (layout, DRC, LVS, RC extraction), `make rawsweep` (the
-independent sweep against the datasheet), `make unmet` (the unmet list from the last
-results). `make mc500` and `make release` stop with "not built yet" (K6, K7).
+Other targets: `make signoff` (layout, DRC, LVS and RC extraction), `make rawsweep` (the
+independent sweep against the datasheet), `make judge` / `make unmet` (the verdicts and the
+unmet list from the last results). `make mc500` and `make release` stop with "not built
+yet" (K6, K7). Every target takes `BLOCK=<folder>` (default `blocks/bgr`).
+
+Time and disk of `make datasheet`: given under "Figures" with the run behind them
+(`build/` holds GDS, waveforms and extraction output, never committed).
+
+## Where each step writes its log
+
+| step | folder (under `build/<block>/`) | what to read |
+|---|---|---|
+| `orvet run` | `run/<view>/` | `run.log` (command, commit, path taken), `cace/cace.stdout` and CACE's `runs/RUN_*/summary.md`, or `ngspice/parameters/<p>/run_*/ngspice.stdout` |
+| results | `results/<cell>_<view>.json` | the figures, limits, CACE's verdict, input hashes; a failed run leaves `"status": "failed"` there |
+| `orvet rawsweep` | `rawsweep/<view>/` | `rawsweep.json`, `<corner>/rawsweep.out` |
+| `orvet signoff` | `signoff/` | `signoff_report.txt`, `signoff.json`, `drc/`, `lvs/`, `pex/` (tool logs) |
+| `orvet report` | `docs/` | the generated datasheet and its TC plot |
+
+## What the ids mean
+
+The ids are the specification's: **R** rows of the reference (binding rows gate CI once
+met), **S** stretch rows (measured and printed, gate nothing), **K** items of the kit,
+**T** trim and calibration, **L** layout sign-off, **F** planted faults, **G** the gm-C
+neighbour, **V** hand-over views, **X** later items, and **C1** the 30-sample Monte Carlo
+set of the acceptance rule. The unmet list names each id that is not built, or built and
+not met, with its figure where there is one. What is built is declared in
+`blocks/bgr/built.yaml` with its evidence; rows once met are in `blocks/bgr/met_rows.yaml`
+and a miss of one fails CI.
+
+## Running your own block
+
+A block is a folder laid out as analog IP repositories lay one out, with a `block.yaml`
+that declares it (see `orvet/block.py`):
+
+```yaml
+name: myblock
+cell: my_cell
+schematic: xschem/my_cell.sch
+symbol: xschem/my_cell.sym
+layout: layout/my_cell.py          # klayout -zz -rd out=DIR -r SCRIPT writes DIR/my_cell.gds
+datasheet: cace/my_cell.yaml       # CACE 5.2
+built: built.yaml
+met: met_rows.yaml
+specification: ../../specification.yaml
+build: ../../build
+```
+
+Then `orvet run --block blocks/myblock`, `orvet signoff --block blocks/myblock`,
+`orvet judge --block blocks/myblock`, `orvet report --block blocks/myblock` (or
+`make datasheet BLOCK=blocks/myblock`). The kit (`orvet/`) names no block: a test greps it.
+
+A CACE datasheet from elsewhere, written in CACE's own conventions (default paths, no
+Orvet section, parameters for other tools, units as CACE writes them), runs as it is:
+`orvet run path/to/cace/cell.yaml --out r.json`, then `orvet judge --results r.json` and
+`orvet report --results r.json --out cell_datasheet.md`. It is judged on its own limits;
+parameters of tools Orvet does not run are listed as "not run by Orvet (tool)"; outside
+a git checkout the commit reads "commit unknown (not a git checkout)".
+`tests/cases/foreign/rref_mirror` is such a datasheet, of a small block of our own.
 
 ## What is here
 
 | path | what |
 |---|---|
+| `specification.yaml` | the specification as data (ids, rows, limits, condition sets), held to the page by `tests/test_spec.py` |
+| `blocks/bgr/block.yaml` | the block declaration |
 | `blocks/bgr/xschem/` | `bgr_core.sch`/`.sym` (the untrimmed core), `tb_bgr_core_tran.sch` (the bench) |
-| `blocks/bgr/cace/bgr_core.yaml` | the CACE datasheet (format 5.2) of rows R1-R3 |
+| `blocks/bgr/cace/` | the CACE datasheet (format 5.2) of rows R1-R3 and its TC script `scripts/tc_box.py` |
 | `blocks/bgr/layout/bgr_core.py` | the layout, drawn whole with klayout.db and SG13_dev PCells |
 | `blocks/bgr/sizing/bgr_core_sizing.py` | PTAT/CTAT weights recomputed from the book's equations |
-| `blocks/bgr/docs/` | generated datasheet (`bgr_core_datasheet.md`, TC plot), layout picture |
+| `blocks/bgr/docs/` | how the figures are measured (`methods.md`), the committed datasheet, TC plot, layout picture |
 | `blocks/bgr/built.yaml`, `met_rows.yaml` | what is declared built; rows once met (a miss fails CI) |
-| `orvet/` | the kit: `spec`, `datasheet`, `run`, `netlist`, `judge`, `stats`, `report`, `rawsweep`, `signoff/{drc,lvs,pex,flow}`, `cli` |
+| `orvet/` | the kit: `block`, `spec`, `datasheet`, `run`, `netlist`, `provenance`, `judge`, `stats`, `report`, `rawsweep`, `signoff/{drc,lvs,pex,flow}`, `cli` |
 | `tests/` | tests; `cases/` (inputs we wrote), `fixtures/` (from elsewhere), `faults/` (deliberate test bugs, applied to copies) |
 
 ## The core, `bgr_core`
@@ -62,13 +136,16 @@ The resistive-divided-VBE current-mode bandgap of *CMOS Voltage References*, Sec
 * `blocks/bgr/sizing/bgr_core_sizing.py` simulates dVBE/dT of one npn13G2 under the core's
   PTAT bias (-1.31 mV/K) and gives R1/R3 = 7.32 from the first-order condition; the core
   has 7.00 (35:5 units), tuned for the box method over -40..125 C. `tests/test_sizing.py`
-  holds the drawn values within 8 % (ratio) and 3 % (R4) of the equations.
+  holds the drawn values within 8 % (ratio) and 3 % (R4) of the equations, the branch
+  currents within their ranges and the divider at 0.4 VBE, with cases just past each side.
 
 ## How figures are measured, and why
 
 VREF at each corner and temperature is a settled transient: VDD ramps 0 to 1.2 V in 10 us,
-VREF and the supply current are averaged over 90-100 us (the raw sweep settles for 200 us and agrees). Neither `op` nor `dc temp` is
-used: on this core a `dc temp` sweep from a 27 C `op` lands in the low-current state and
+VREF and the supply current are averaged over 90-100 us (the raw sweep settles for 200 us
+and agrees). The temperature runs of each corner are collated by CACE and the datasheet's
+script `cace/scripts/tc_box.py` gives the TC, so CACE holds the TC limit itself; the judge
+recomputes it from the VREF curve. Neither `op` nor `dc temp` is used: on this core a `dc temp` sweep from a 27 C `op` lands in the low-current state and
 differs from the settled transients by up to about 0.42 V (measured by `orvet rawsweep`,
 which runs both and reports the gap; run named under "Figures"). The TC is the box method of *CMOS Voltage
 References*, Section 2.1.2, with VREF(27 C) as the nominal value.
@@ -76,12 +153,14 @@ References*, Section 2.1.2, with VREF(27 C) as the nominal value.
 The raw sweep (`orvet/rawsweep.py`) re-measures VREF, TC and current with its own decks
 (34 temperatures per corner, gear integration), independent of CACE and of the bench, and
 `tests/test_bgr_core_flow.py` requires agreement with the datasheet (tolerances that a
-factor of 2, a reversed temperature axis or min-for-max cannot pass).
+factor of 2, a reversed temperature axis or min-for-max cannot pass). A raw sweep whose
+`dc temp` comparison writes nothing fails.
 
 ## Sign-off
 
-* DRC: the kit's `run_drc.py`, full deck with the extra ("maximal") rules, without density
-  and fill (those belong to a finished tile); the verdict is the `.lyrdb` item count.
+* DRC: the kit's `run_drc.py`, full deck with the extra ("maximal") rules and the antenna
+  rules (`--antenna`), without density and fill (those belong to a finished tile); the
+  verdict is the `.lyrdb` item count, with every antenna category present.
 * LVS: the kit's `run_lvs.py --run_mode=deep`; the verdict is the log line and the `.lvsdb`
   cross-reference, never the exit code. The block is checked as an instance inside a
   wrapper cell, because the kit matches a top cell's ports by name (a swap in the
