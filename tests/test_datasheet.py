@@ -136,3 +136,66 @@ def test_template_conditions_order_and_defaults():
     conds = template_conditions(text)
     assert list(conds) == ["x", "y", "z", "v"]
     assert conds["y"].spec == {"typical": "3"} and conds["x"].spec == {}
+
+
+# -- CACE's own conventions --------------------------------------------------------
+
+FOREIGN = REPO / "tests" / "cases" / "foreign" / "rref_mirror" / "cace" / "rref_mirror.yaml"
+
+
+def test_cace_default_paths_and_other_tools():
+    ds = load_datasheet(FOREIGN)
+    assert ds.templates_dir == FOREIGN.parent / "templates"     # cace/templates by default
+    assert ds.scripts_dir == FOREIGN.parent / "scripts"
+    assert ds.results == {} and ds.rows == {}                   # no Orvet section
+    assert list(ds.other_tools) == ["klayout_drc"]
+    assert ds.other_tools["klayout_drc"].tool == "klayout_drc"
+    assert set(ds.parameters) == {"iout", "vbias", "rout"}
+
+
+def test_limits_scaled_as_cace_scales_them():
+    ds = load_datasheet(FOREIGN)
+    by = {(e.parameter, e.result, e.entry): e for p in ds.parameters.values() for e in p.limits}
+    assert by[("iout", "iout", "maximum")].si == pytest.approx(145e-6)
+    assert by[("vbias", "vbias", "minimum")].si == pytest.approx(0.52)   # the parameter's mV
+    assert by[("rout", "rout", "minimum")].si == pytest.approx(30e3)     # kohm
+    assert by[("iout", "iout", "typical")].si is None and not by[("iout", "iout", "typical")].judged
+    bgr = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
+    tc = next(e for e in bgr.parameters["tc"].limits if e.result == "tc")
+    assert tc.si == pytest.approx(60e-6) and tc.limit == "below" and tc.judged
+
+
+def _edited(tmp_path, old, new, src=FOREIGN):
+    root = tmp_path / "blk"
+    import shutil
+    shutil.copytree(src.parent.parent, root)
+    p = root / "cace" / src.name
+    text = p.read_text()
+    assert old in text
+    p.write_text(text.replace(old, new, 1))
+    return p
+
+
+@pytest.mark.parametrize("old,new,match", [
+    ("      iout:\n        display: IOUT", "      ioutx:\n        display: IOUT",
+     r"spec 'ioutx' of parameter 'iout' is none of its results"),
+    ("          value: 145", "          value: 145uA", r"value '145uA' is not a number"),
+    ("        minimum:\n          value: 80", "        minimum:\n          valu: 80",
+     r"iout\.iout\.minimum needs a 'value'"),
+    ("          calculation: maximum", "          calculation: largest",
+     r"calculation 'largest' is not one of"),
+    ("          limit: below", "          limit: under", r"limit 'under' is not one of"),
+    ("          fail: true\n        maximum", "          fail: yes-please\n        maximum",
+     r"fail must be true or false"),
+])
+def test_bad_spec_entries_name_file_and_line(tmp_path, old, new, match):
+    p = _edited(tmp_path, old, new)
+    with pytest.raises(DatasheetError, match=rf"rref_mirror\.yaml:\d+: .*{match}"):
+        load_datasheet(p)
+
+
+def test_a_datasheet_with_no_ngspice_parameter_is_refused(tmp_path):
+    p = _edited(tmp_path, "parameters:\n", "parameters:\n  only_drc:\n    tool: klayout_drc\n"
+                "    spec: {drc_errors: {maximum: {value: 0}}}\nunused:\n")
+    with pytest.raises(DatasheetError, match=r"no ngspice parameter"):
+        load_datasheet(p)
