@@ -566,6 +566,8 @@ def main(argv=None) -> int:
         block = load_block(args.block)
         target = target_of(block)
         run_dir = Path(args.run_dir or block.out / "rawsweep" / args.view)
+        # an earlier summary must not outlive a run that fails
+        (run_dir / "rawsweep.json").unlink(missing_ok=True)
         netlist = args.netlist or (block.rc_netlist if args.view == "extracted" else None)
         if args.compare == "":
             args.compare = str(block.results_path(args.view))

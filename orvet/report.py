@@ -156,10 +156,13 @@ def render_datasheet(results: list[J.Results], out_md: Path, *,
                      block=None) -> Path:
     """Judge ``results`` and write the datasheet markdown (and its TC plot when a row
     measures a curve over temperature)."""
+    out_md = Path(out_md)
+    # an earlier datasheet and plot must not outlive a rendering that fails
+    out_md.unlink(missing_ok=True)
+    out_md.with_name(out_md.stem.replace("_datasheet", "") + "_tc.png").unlink(missing_ok=True)
     if not results:
         raise ReportError("no results files: nothing to put in a datasheet")
     j = J.judge(results, built, met)
-    out_md = Path(out_md)
     png = None
     row = _curve_row(results)
     if row is not None:

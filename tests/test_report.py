@@ -114,6 +114,7 @@ def test_rendering_fails_on_results_lacking_a_section(tmp_path, section, capsys)
 
 
 def test_rendering_fails_without_tc_curves(tmp_path):
+    (tmp_path / "ds.md").write_text("an earlier datasheet")
     d = _case()
     for s in d["parameters"]["tc"]["samples"]:
         del s["vref_vs_temp"]
