@@ -74,7 +74,7 @@ class Block:
 
     @property
     def rc_netlist(self) -> Path:
-        return self.signoff_dir / "pex" / f"{self.cell}_rc.spice"
+        return self.signoff_dir / "pex" / f"{self.cell}_rc_bench.spice"
 
     @property
     def datasheet_md(self) -> Path:

@@ -87,13 +87,13 @@ def test_failed_signoff_never_leaves_an_earlier_pass(tmp_path, capsys):
     (run_dir / F.REPORT).write_text("sign-off of bgr_core: PASS\n")
     (run_dir / F.SUMMARY).write_text('{"passed": true}')
     (run_dir / "pex").mkdir()
-    (run_dir / "pex" / "bgr_core_rc.spice").write_text("* an earlier extraction\n")
+    (run_dir / "pex" / "bgr_core_rc_bench.spice").write_text("* an earlier extraction\n")
     s = F.signoff(_block(tmp_path, "# writes no layout\n"), run_dir)
     assert not s.passed
     report = (run_dir / F.REPORT).read_text()
     assert report.startswith("sign-off of bgr_core: FAIL") and "GDS written: False" in report
     assert '"passed": false' in (run_dir / F.SUMMARY).read_text()
-    assert not (run_dir / "pex" / "bgr_core_rc.spice").exists()
+    assert not (run_dir / "pex" / "bgr_core_rc_bench.spice").exists()
 
 
 def test_signoff_refuses_to_empty_a_foreign_folder(tmp_path):

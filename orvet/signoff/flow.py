@@ -8,7 +8,8 @@ the cell, schematic, symbol and layout script its block.yaml declares:
 3. DRC: the kit's full KLayout deck without density/fill (block level);
 4. LVS: the kit's KLayout LVS, the block checked as an instance;
 5. RC extraction with KLayout-PEX, the dead-device, count and size checks, and an
-   ngspice-ready netlist ``<cell>_rc.spice`` whose ports are the symbol's: kpex's
+   ngspice-ready netlist ``<cell>_rc_bench.spice`` (beside the extraction's own
+   ``<cell>_rc.spice``) whose ports are the symbol's: kpex's
    substrate node ``sub!`` is tied to the ground pin there, so the benches see the
    same pins.
 
@@ -209,8 +210,9 @@ def _signoff(s: Signoff, block, jobs: int, timeout_s: float) -> None:
         try:
             pins = L.read_symbol_pins(block.symbol)
             ground = str(block.rawsweep.get("ground") or "VSS")
+            # beside the extraction's own netlist, never over it
             s.rc_netlist = bench_ready_rc(s.pex.netlist, cell, pins,
-                                          run_dir / "pex" / f"{cell}_rc.spice", ground)
+                                          run_dir / "pex" / f"{cell}_rc_bench.spice", ground)
         except (SignoffError, OSError) as e:
             s.problems.append(str(e))
     for name, gate in (("DRC", s.drc), ("LVS", s.lvs)):
