@@ -292,7 +292,7 @@ def read_netlist(path: str | os.PathLike) -> Netlist:
         if head[0] in "rc" and "(" in s:
             # The kit's reader (rule_decks/custom_reader.lvs) finds R and C fields by
             # position; an expression value such as expr_eng(...) is split into
-            # fields and read as nodes and model name (seen on bgr_core's rppd lines).
+            # fields and read as nodes and model name (seen on the rppd lines of a block's LVS netlist).
             raise SignoffInputError(
                 f"{path}:{n}: {tokens[0]} carries an expression value ({s[s.index('('):][:30]}...); "
                 "the kit's LVS reader misreads it: netlist it with a plain number or none")
