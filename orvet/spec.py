@@ -446,9 +446,10 @@ def _numbers(text: str) -> list[float]:
     return [float(x) for x in re.findall(r"-?\d+(?:\.\d+)?", text)]
 
 
-def _row_text_problems(rid: str, text: str) -> list[str]:
+def _row_text_problems(rid: str, text: str, spec: Specification) -> list[str]:
     """Check the condition numbers spec.py holds for a row against its text."""
-    want = ROW_TEXT_NUMBERS.get(rid)
+    want = spec.text_numbers.get(rid)
+    ROW_BY_ID = {r.id: r for r in spec.rows}  # noqa: N806
     if not want:
         return []
     nums = _numbers(text)
@@ -500,9 +501,13 @@ def _row_text_problems(rid: str, text: str) -> list[str]:
     return out
 
 
-def compare_with_md(parsed: dict) -> list[str]:
-    """Every difference between the specification data and the parsed page.
+def compare_with_md(parsed: dict, spec: Specification | None = None) -> list[str]:
+    """Every difference between the specification data (``spec``, default the
+    project's) and the parsed page.
     An empty list means they agree on every id, text, limit, unit and kind."""
+    spec = spec or SPEC
+    ROW_BY_ID = {r.id: r for r in spec.rows}  # noqa: N806
+    ITEMS, MC_RUNS = spec.items, spec.monte_carlo_runs  # noqa: N806
     diffs: list[str] = []
     md_rows, md_items = parsed["rows"], parsed["items"]
     for rid in sorted(set(md_rows) - set(ROW_BY_ID)):
@@ -542,7 +547,7 @@ def compare_with_md(parsed: dict) -> list[str]:
             if (mine is None) != (theirs is None) or \
                     (mine is not None and abs(mine - theirs) > 1e-12 * max(1.0, abs(mine))):
                 diffs.append(f"{rid}: {side} limit {mine} vs page {theirs}")
-        diffs.extend(_row_text_problems(rid, md["row"]))
+        diffs.extend(_row_text_problems(rid, md["row"], spec))
     for iid, md in md_items.items():
         item = table_items.get(iid)
         if item is None:
@@ -554,10 +559,10 @@ def compare_with_md(parsed: dict) -> list[str]:
     acc = parsed["acceptance"]
     if acc["C1"]["runs"] != MC_RUNS:
         diffs.append(f"C1: {MC_RUNS} Monte Carlo runs vs page {acc['C1']['runs']}")
-    if list(acc["corner_sets"]) != list(SPEC.corner_sets):
-        diffs.append(f"corner sets {list(SPEC.corner_sets)} vs page {acc['corner_sets']}")
-    if list(SPEC.corner_sets) != list(CORNER_SETS):
-        diffs.append(f"corner sets {list(SPEC.corner_sets)} of the data vs the kit's "
+    if list(acc["corner_sets"]) != list(spec.corner_sets):
+        diffs.append(f"corner sets {list(spec.corner_sets)} vs page {acc['corner_sets']}")
+    if list(spec.corner_sets) != list(CORNER_SETS):
+        diffs.append(f"corner sets {list(spec.corner_sets)} of the data vs the kit's "
                      f"{list(CORNER_SETS)}")
     return diffs
 

@@ -152,3 +152,45 @@ def test_condition_sets_per_row():
     assert len(S.ROW_BY_ID["R6"].own.needs) == sum(len(v) for v in S.CORNER_SETS.values())
     with pytest.raises(KeyError):
         S.condition_set(S.ROW_BY_ID["R3"], "cornerDIO")
+
+
+# The specification data file (what the judge and the tests read) against the page: a
+# garbled copy of the data must fail the same comparison.
+DATA_GARBLES = [
+    ("limit: <= 20 uA", "limit: <= 21 uA"),
+    ("limit: <= 60 ppm/C", "limit: <= 59 ppm/C"),
+    ("limit: '>= 50 dB'", "limit: '>= 51 dB'"),
+    ("limit: 0.600 V +-0.5 %", "limit: 0.600 V +-0.4 %"),
+    ("kind: binding\n  section: 'Use case 1: the reference (block `bgr`)'\n  title: supply current",
+     "kind: stretch\n  section: 'Use case 1: the reference (block `bgr`)'\n  title: supply current"),
+    ("    - corner: mos_ss\n", "    - corner: mos_sf\n"),
+    ("  monte_carlo_runs: 30", "  monte_carlo_runs: 20"),
+    ("  - -40.0\n  - 125.0", "  - -40.0\n  - 120.0"),
+]
+
+
+@pytest.mark.parametrize("old,new", DATA_GARBLES, ids=[o[:24] for o, _ in DATA_GARBLES])
+def test_garbled_specification_data_fails_the_comparison(tmp_path, old, new):
+    text = S.specification_path().read_text()
+    assert old in text, old
+    p = tmp_path / "specification.yaml"
+    p.write_text(text.replace(old, new, 1))
+    assert S.compare_with_md(S.parse_specification_md(), S.load_specification(p)) != []
+
+
+def test_the_data_file_compares_clean():
+    assert S.compare_with_md(S.parse_specification_md(),
+                             S.load_specification(S.specification_path())) == []
+
+
+@pytest.mark.parametrize("text,match", [
+    ("rows: [\n", r"specification\.yaml:\d+: not valid YAML"),
+    ("rows: []\nitems: []\n", r"specification\.yaml:\d+: needs 'rows', 'items'"),
+    ("rows:\n- id: R1\nitems: []\nacceptance: {monte_carlo_runs: 30, corner_sets: []}\n",
+     r"specification\.yaml:\d+: row 1 cannot be read"),
+])
+def test_bad_specification_data_names_file_and_line(tmp_path, text, match):
+    p = tmp_path / "specification.yaml"
+    p.write_text(text)
+    with pytest.raises(S.SpecParseError, match=match):
+        S.load_specification(p)
