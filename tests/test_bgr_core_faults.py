@@ -18,6 +18,10 @@ differs only by that sub-tolerance W, and it must pass too.
   F5  a short (na to nb) and an open (R3 cut from ne2) fail LVS     (layout copies)
   F6  a Metal1 gap 5 nm below M1.b fails DRC, naming M1.b only;
       a gap at the minimum in the same copy is not flagged          (layout copy)
+      a Metal5 plate on the amplifier input na one 5 nm step past
+      the antenna limit Ant.b fails naming Ant.b only; one step
+      inside passes; in both copies the same kind of plate on n1,
+      a net with a diffusion, is not flagged                        (layout copies)
       a layout script with a syntax error fails naming the line, a schematic
       with a cut instance line fails LVS                            (copies)
 
@@ -123,6 +127,10 @@ def runs(work, clean):
     jobs = {
         "m1_spacing": lambda: _drc_of_layout_fault("bgr_core_drc_m1_spacing.patch",
                                                    work / "m1_spacing"),
+        "antenna_past": lambda: _drc_of_layout_fault("bgr_core_drc_antenna_past_limit.patch",
+                                                     work / "antenna_past"),
+        "antenna_inside": lambda: _drc_of_layout_fault(
+            "bgr_core_drc_antenna_inside_limit.patch", work / "antenna_inside"),
         "short": lambda: _lvs_of_layout_fault("bgr_core_lvs_layout_short.patch",
                                               work / "short", cdl),
         "open": lambda: _lvs_of_layout_fault("bgr_core_lvs_layout_open.patch", work / "open", cdl),
@@ -256,6 +264,62 @@ def test_spacing_cut_fails_naming_only_that_rule(runs):
     (box,) = _item_boxes(r.lyrdb, "M1.b")
     assert abs(box[0] + 0.175) < 1e-6 and abs(box[2]) < 1e-6, box
     assert 9.9 <= box[1] <= 10.0 and 10.5 <= box[3] <= 10.6, box
+
+
+# ---- F6: an antenna plate on an amplifier input -------------------------------------
+
+# what the kit's antenna deck writes: Ant.a and Ant.c, Ant.b and Ant.e on each of 7
+# metals, Ant.d and Ant.f on each of 6 via levels, Ant.g, Ant.h, Ant.i
+N_ANTENNA_RULES = 2 + 2 * 7 + 2 * 6 + 3
+# net na's wiring (Metal1 to Metal4 and the Metal5 strip to the plate), um2, and its gate
+# area (MPA, 2 fingers of 2 um x 2 um), as the patches give them
+NA_WIRING_AREA, NA_GATE_AREA = 21.8465, 8.0
+
+
+def _item_values(lyrdb: Path, rule: str) -> list[dict[str, str]]:
+    """The values of each item of one rule: {"polygon": ..., "<property>": ...}."""
+    out = []
+    for item in ET.parse(lyrdb).getroot().find("items").findall("item"):
+        if item.findtext("category", "").strip().strip("'") != rule:
+            continue
+        vals = {}
+        for value in item.iter("value"):
+            m = re.match(r"\[#(\w+)\] float: (\S+)$", value.text or "")
+            if m:
+                vals[m.group(1)] = m.group(2)
+            elif (value.text or "").startswith("polygon: "):
+                vals["polygon"] = value.text[len("polygon: "):]
+        out.append(vals)
+    return out
+
+
+def test_antenna_plate_past_limit_fails_naming_ant_b(runs):
+    r = _outcome(runs, "antenna_past").result
+    assert r is not None and not r.passed
+    # Ant.b is cumulative: the Metal5 sum is carried to TopMetal1 and TopMetal2, layers na
+    # does not use; the deck reports each of MPA's two gate fingers. Nothing else, n1's
+    # plate included, is flagged.
+    assert r.counts == {"Ant.b_Metal5": 2, "Ant.b_TopMetal1": 2, "Ant.b_TopMetal2": 2}, r.counts
+    assert r.n_antenna_categories == N_ANTENNA_RULES
+    assert "Ant.b_Metal5: 2" in r.report.read_text()
+    items = _item_values(r.lyrdb, "Ant.b_Metal5")
+    ratio = (NA_WIRING_AREA + 28.0 * 56.365) / NA_GATE_AREA  # 200.0083, one step past 200
+    for item in items:
+        assert float(item["has_diode"]) == 0, item
+        assert abs(float(item["sum_m1_m5"]) - ratio) < 1e-4, item
+        # a 2 um x 2 um gate finger (MPA: W 4 um in 2 fingers, L 2 um)
+        xs = [float(v) for v in re.findall(r"\(?(-?[\d.]+),", item["polygon"])]
+        ys = [float(v) for v in re.findall(r",(-?[\d.]+)[;)]", item["polygon"])]
+        assert abs(max(xs) - min(xs) - 2.0) < 1e-6 and abs(max(ys) - min(ys) - 2.0) < 1e-6, item
+    assert items[0]["polygon"] != items[1]["polygon"]
+
+
+def test_antenna_plate_inside_limit_passes(runs):
+    r = _outcome(runs, "antenna_inside").result
+    assert r is not None and r.passed, r and r.reasons
+    assert r.n_items == 0 and r.n_antenna_categories == N_ANTENNA_RULES
+    # the copy differs from the failing one by one 5 nm step of the na plate: ratio 199.9908
+    assert (NA_WIRING_AREA + 28.0 * 56.360) / NA_GATE_AREA < 200.0
 
 
 # ---- garbled inputs --------------------------------------------------------------
