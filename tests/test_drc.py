@@ -209,8 +209,8 @@ def test_antenna_plate_sits_one_step_inside_the_limit():
     inside = (ANT_WIRING_AREA + w * h) / gate
     past = (ANT_WIRING_AREA + w * (h + 0.005)) / gate
     assert limit - w * 0.005 / gate < inside < limit <= past
-    assert re.search(r"^\+PLATE_A_H = 19\.915 ", (FAULTS / "drc_antenna_past_limit.patch").read_text(),
-                     re.M)
+    patch = (FAULTS / "drc_antenna_past_limit.patch").read_text()
+    assert re.search(r"^\+PLATE_A_H = 19\.915 ", patch, re.M)
 
 
 @pytest.fixture(scope="module")
@@ -331,8 +331,8 @@ def test_lyrdb_without_antenna_categories_fails(baseline):
     tree.write(path, encoding="utf-8", xml_declaration=True)
     db, reasons = _judge(baseline, run_dir)
     assert db is not None
-    assert len(reasons) == 1 and f"{N_ANTENNA_RULES} rules of the antenna deck absent" in reasons[0], \
-        reasons
+    assert len(reasons) == 1, reasons
+    assert f"{N_ANTENNA_RULES} rules of the antenna deck absent" in reasons[0]
 
 
 def test_lyrdb_missing_one_antenna_category_fails(baseline):
@@ -345,8 +345,8 @@ def test_lyrdb_missing_one_antenna_category_fails(baseline):
     cats.remove(one)
     tree.write(path, encoding="utf-8", xml_declaration=True)
     _, reasons = _judge(baseline, run_dir)
-    assert len(reasons) == 1 and "1 rules of the antenna deck absent (e.g. Ant.b_Metal5)" in reasons[0], \
-        reasons
+    assert len(reasons) == 1, reasons
+    assert "1 rules of the antenna deck absent (e.g. Ant.b_Metal5)" in reasons[0]
 
 
 def _fake_kit(tmp_path: Path, antenna_text: str | None) -> Path:
@@ -370,7 +370,10 @@ def test_missing_antenna_deck_fails(baseline, tmp_path):
 
 def test_antenna_deck_in_an_unknown_form_fails_naming_the_line(baseline, tmp_path):
     # a rule name built from a variable the deck gives no values for
-    text = "logger.info('Executing rule Ant.a')\nx.output('Ant.a', 'a')\ny.output(\"Ant.z_#{lvl}\", 'z')\n"
+    text = ("logger.info('Executing rule Ant.a')\n"
+            "x.output('Ant.a', 'a')\n"
+            "y.output(\"Ant.z_#{lvl}\", 'z')\n")
     _, reasons = judge_drc_run(baseline.run_dir, baseline.gds, CELL, _fake_kit(tmp_path, text))
     assert len(reasons) == 1, reasons
-    assert re.search(r"antenna\.drc:3: rule name 'Ant\.z_#\{lvl\}': no values of lvl", reasons[0]), reasons
+    assert re.search(r"antenna\.drc:3: rule name 'Ant\.z_#\{lvl\}': no values of lvl",
+                     reasons[0]), reasons
