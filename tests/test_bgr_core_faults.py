@@ -41,6 +41,7 @@ from pathlib import Path
 
 import pytest
 
+from orvet.block import load_block
 from orvet.signoff import flow as F
 from orvet.signoff.drc import run_drc
 from orvet.signoff.lvs import run_lvs
@@ -48,6 +49,7 @@ from tests.faultlib import apply_fault
 
 CELL = "bgr_core"
 LAYOUT = "blocks/bgr/layout/bgr_core.py"
+BLOCK = load_block(Path(__file__).resolve().parents[1] / "blocks" / "bgr")
 SCH = "blocks/bgr/xschem/bgr_core.sch"
 SYM = "blocks/bgr/xschem/bgr_core.sym"
 JOBS = max(1, min(2, int(os.environ.get("ORVET_JOBS") or os.cpu_count() or 1)))
@@ -70,7 +72,7 @@ def _copy_and_patch(patch: str, files: list[str], folder: Path) -> Path:
 def _lvs_of_layout_fault(patch: str, folder: Path, cdl: Path) -> Outcome:
     copy = _copy_and_patch(patch, [LAYOUT], folder)
     gds = F.build_gds(folder / "gds", script=copy / LAYOUT)
-    return Outcome(result=run_lvs(gds, CELL, cdl, folder / "lvs", symbol=F.SYMBOL))
+    return Outcome(result=run_lvs(gds, CELL, cdl, folder / "lvs", symbol=BLOCK.symbol))
 
 
 def _lvs_of_schematic_fault(patch: str, folder: Path, gds: Path) -> Outcome:
@@ -79,7 +81,7 @@ def _lvs_of_schematic_fault(patch: str, folder: Path, gds: Path) -> Outcome:
         cdl = F.lvs_netlist(copy / SCH, folder / "netlist")
     except F.SignoffError as e:
         return Outcome(error=str(e))
-    return Outcome(result=run_lvs(gds, CELL, cdl, folder / "lvs", symbol=F.SYMBOL))
+    return Outcome(result=run_lvs(gds, CELL, cdl, folder / "lvs", symbol=BLOCK.symbol))
 
 
 def _lvs_of_netlist_fault(patch: str, folder: Path, gds: Path, cdl: Path) -> Outcome:
@@ -87,7 +89,7 @@ def _lvs_of_netlist_fault(patch: str, folder: Path, gds: Path, cdl: Path) -> Out
     (folder / "copy").mkdir(parents=True)
     (folder / "copy" / cdl.name).write_bytes(cdl.read_bytes())
     copy = apply_fault(patch, [], folder)
-    return Outcome(result=run_lvs(gds, CELL, copy / cdl.name, folder / "lvs", symbol=F.SYMBOL))
+    return Outcome(result=run_lvs(gds, CELL, copy / cdl.name, folder / "lvs", symbol=BLOCK.symbol))
 
 
 def _drc_of_layout_fault(patch: str, folder: Path) -> Outcome:

@@ -127,8 +127,15 @@ def fresh_run_dir(run_dir: Path, marker: str) -> None:
 
 def run_kit_tool(cmd: list[str], cwd: Path, env: dict[str, str], log_path: Path,
                  timeout_s: float) -> ToolRun:
-    """Run one tool in its own process group; on time-out end that group only."""
+    """Run one tool in its own process group; on time-out end that group only.
+
+    Each run gets a temporary folder of its own: the kit's PCell library writes
+    ``<module>_pre.py`` into the temporary folder and deletes it again, so two KLayout
+    runs that start together in one temporary folder can remove each other's file."""
     t0 = time.monotonic()
+    tmp = Path(log_path).resolve().parent / f".tmp-{Path(log_path).stem}"
+    tmp.mkdir(parents=True, exist_ok=True)
+    env = dict(env, TMPDIR=str(tmp))
     with open(log_path, "w") as out:
         proc = subprocess.Popen(cmd, cwd=cwd, env=env, stdout=out, stderr=subprocess.STDOUT,
                                 start_new_session=True)

@@ -71,7 +71,8 @@ def build_gds(out_dir: Path, script: Path, cell: str | None = None,
     """Run the layout script (``klayout -zz -rd out=DIR -r SCRIPT``); it writes DIR/<cell>.gds
     (``cell`` defaults to the script's name, as a block lays out layout/<cell>.py).
     Raises SignoffError naming the script and its log when no GDS comes out."""
-    cell = cell or Path(script).stem
+    script = Path(script).resolve()   # klayout runs inside out_dir
+    cell = cell or script.stem
     import shutil
     env, _, _ = D.kit_environment()
     klayout = shutil.which("klayout", path=env.get("PATH"))

@@ -23,21 +23,23 @@ without timestamps, so two runs give the same bytes.
 
 Checks as they were run on this layout while it was drawn (KLayout 0.30.8; the
 run times below are from those runs). `make signoff` runs the same checks through
-the gates; at commit 9bcde21 it gave 0 DRC items over 862 rules, an LVS match and
-72.50 um x 100.05 um.
+the gates, the DRC now with the antenna rules in the same run (`--antenna`); the
+figures of its last run are in the top README under "Figures".
 
 ```sh
 $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
   --path=build/layout/gds/bgr_core.gds --topcell=bgr_core \
-  --run_dir=build/layout/drc --run_mode=deep --no_density
+  --run_dir=build/layout/drc --run_mode=deep --no_density --antenna
 $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
   --layout=build/layout/gds/bgr_core.gds --netlist=<schematic CDL> \
   --topcell=bgr_core --run_dir=build/layout/lvs --run_mode=deep
 ```
 
 * DRC, full deck (main plus `sg13g2_maximal`, density left out because this is a block):
-  0 items in the `.lyrdb` (862 rule categories); about 43 s.
-  The antenna deck (`--antenna_only`) also gave 0 items, in about 6 s.
+  0 items in the `.lyrdb` (862 rule categories); about 43 s, without `--antenna`.
+  The antenna deck (`--antenna_only`) also gave 0 items, in about 6 s. With `--antenna`
+  in one run (as the gate runs it): 0 items over 893 rule categories, 31 of them
+  antenna rules, about 21 s (a later run on a less loaded machine).
 * LVS: "Congratulations! Netlists match." against the xschem LVS netlist of
   `blocks/bgr/xschem/bgr_core.sch` as committed in c52c1f7. That netlist has
   97 rppd units, 17 MOS, 9 npn and 1 cmim. The same verdict came against a CDL
