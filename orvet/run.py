@@ -268,13 +268,15 @@ def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[t
     (parameter_ngspice.py: ``postprocess(collated_values, condition_set)`` once per
     outer condition set) and return (conditions, {variable: values}, collate values)
     per set.  Raises RunError naming the script on any fault."""
-    from importlib.machinery import SourceFileLoader
+    import importlib.util
 
     param = ds.parameters[pname]
     if param.script is None:
         return []
     try:
-        module = SourceFileLoader(f"orvet_script_{pname}", str(param.script)).load_module()
+        spec = importlib.util.spec_from_file_location(f"orvet_script_{pname}", param.script)
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
     except Exception as e:  # a script that cannot be loaded is a failed run
         raise RunError(f"{param.script}: post-processing script cannot be loaded: {e}") from e
     if not callable(getattr(module, "postprocess", None)):

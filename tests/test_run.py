@@ -392,3 +392,46 @@ def test_reserved_values_hold_no_clock(tmp_path):
 def test_run_module_reads_no_clock_for_a_seed():
     text = (REPO / "orvet" / "run.py").read_text()
     assert "time.time(" not in text and "import random" not in text
+
+
+# ---------------------------------------------------------------- post-processing scripts
+
+def _script_records(ds):
+    v = {-40: 0.6000, 27: 0.6010, 125: 0.6005}
+    return {"vout": _records(ds, "vout", v), "tc": _records(ds, "tc", v)}
+
+
+def _with_script(tmp_path, body):
+    """divider.yaml with the tc parameter collated over temperature and a script."""
+    text = GOOD.read_text().replace("root: .\n", f"root: {CASES}\n  scripts: {tmp_path}\n")
+    text = text.replace("        template: tb_divider_tran.sch\n        variables: [vref, idd]",
+                        "        template: tb_divider_tran.sch\n        collate: temperature\n"
+                        "        script: post.py\n        script_variables: [spread]\n"
+                        "        variables: [vref, idd]")
+    (tmp_path / "post.py").write_text(body)
+    p = tmp_path / "ds.yaml"
+    p.write_text(text)
+    return load_datasheet(p)
+
+
+def test_script_runs_once_per_collated_set_as_cace_calls_it(tmp_path):
+    ds = _with_script(tmp_path, "def postprocess(results, conditions):\n"
+                      "    assert conditions['temperature'] == [-40, 27, 125]\n"
+                      "    return {'spread': [max(results['vref']) - min(results['vref'])]}\n")
+    got = R.script_values(ds, "tc", _script_records(ds)["tc"])
+    assert [(c["corner"], v["spread"]) for c, v, _ in got] == [
+        ("mos_tt", [pytest.approx(0.001)]), ("mos_ff", [pytest.approx(0.001)])]
+    assert all("temperature" not in c for c, _, _ in got)
+
+
+@pytest.mark.parametrize("body,match", [
+    ("def postprocess(r, c):\n    return {'spread': [float('nan')]}\n", "not finite"),
+    ("def postprocess(r, c):\n    return {}\n", "no list for 'spread'"),
+    ("def postprocess(r, c):\n    raise ValueError('bad')\n", "postprocess failed"),
+    ("x = (\n", "cannot be loaded"),
+    ("def other(r, c):\n    return {}\n", "no postprocess"),
+])
+def test_a_faulty_script_fails_naming_it(tmp_path, body, match):
+    ds = _with_script(tmp_path, body)
+    with pytest.raises(R.RunError, match=rf"post\.py.*{match}"):
+        R.script_values(ds, "tc", _script_records(ds)["tc"])
