@@ -18,7 +18,7 @@ import yaml
 from orvet import rawsweep as RS
 from orvet import spec as S
 from orvet.datasheet import load_datasheet
-from tests.faultlib import REPO, apply_fault
+from tests.faultlib import REPO
 
 DATASHEET = REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml"
 

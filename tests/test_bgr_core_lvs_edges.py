@@ -13,53 +13,26 @@ The clean GDS and LVS netlist are the sign-off run's (the session fixture
 signoff_run of tests/conftest.py, through the `clean` fixture of
 tests/test_bgr_core_faults.py), so the block is drawn and netlisted once per
 session. The three damaged copies run in a module fixture, at most two at a
-time (ORVET_JOBS, capped at 2), and each test reads its own result. The two
-run helpers here take the layout script, schematic and symbol from the block
-declaration (orvet.block), as the sign-off flow does.
+time (ORVET_JOBS, capped at 2), and each test reads its own result, through the
+run helpers of tests/test_bgr_core_faults.py.
 """
 
 from __future__ import annotations
 
 import concurrent.futures as cf
-from pathlib import Path
 
 import pytest
 
-from orvet.block import load_block
-from orvet.signoff import flow as F
-from orvet.signoff.lvs import run_lvs
-
 # `clean` is a fixture: importing it makes it available to this module's tests.
 from tests.test_bgr_core_faults import (  # noqa: F401
+    CELL,
     JOBS,
-    Outcome,
-    _copy_and_patch,
     _device_problems,
+    _lvs_of_layout_fault,
+    _lvs_of_schematic_fault,
     _outcome,
     clean,
 )
-
-REPO = Path(__file__).resolve().parents[1]
-BLOCK = load_block(REPO / "blocks" / "bgr")
-CELL = BLOCK.cell
-LAYOUT = str(BLOCK.layout.relative_to(REPO))     # repo-relative: the patches name these paths
-SCH = str(BLOCK.schematic.relative_to(REPO))
-SYM = str(BLOCK.symbol.relative_to(REPO))
-
-
-def _lvs_of_layout_copy(patch: str, folder: Path, cdl: Path) -> Outcome:
-    copy = _copy_and_patch(patch, [LAYOUT], folder)
-    gds = F.build_gds(folder / "gds", script=copy / LAYOUT)
-    return Outcome(result=run_lvs(gds, CELL, cdl, folder / "lvs", symbol=BLOCK.symbol))
-
-
-def _lvs_of_schematic_copy(patch: str, folder: Path, gds: Path) -> Outcome:
-    copy = _copy_and_patch(patch, [SCH, SYM], folder)
-    try:
-        cdl = F.lvs_netlist(copy / SCH, folder / "netlist")
-    except F.SignoffError as e:
-        return Outcome(error=str(e))
-    return Outcome(result=run_lvs(gds, CELL, cdl, folder / "lvs", symbol=BLOCK.symbol))
 
 
 @pytest.fixture(scope="module")
@@ -68,11 +41,11 @@ def edges(tmp_path_factory, clean):
     work = tmp_path_factory.mktemp("bgr_core_lvs_edges")
     jobs = {
         # the layout copy is drawn and checked: the longest job starts first
-        "label_missing": lambda: _lvs_of_layout_copy("bgr_core_lvs_pin_label_missing.patch",
+        "label_missing": lambda: _lvs_of_layout_fault("bgr_core_lvs_pin_label_missing.patch",
                                                      work / "label_missing", cdl),
-        "w_below": lambda: _lvs_of_schematic_copy("bgr_core_lvs_w_below_tolerance.patch",
+        "w_below": lambda: _lvs_of_schematic_fault("bgr_core_lvs_w_below_tolerance.patch",
                                                   work / "w_below", gds),
-        "w_inside_low": lambda: _lvs_of_schematic_copy(
+        "w_inside_low": lambda: _lvs_of_schematic_fault(
             "bgr_core_lvs_w_inside_tolerance_low.patch", work / "w_inside_low", gds),
     }
     with cf.ThreadPoolExecutor(max_workers=JOBS) as ex:
