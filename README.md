@@ -176,10 +176,14 @@ factor of 2, a reversed temperature axis or min-for-max cannot pass). A raw swee
 
 ## Figures
 
-The generated datasheet `blocks/bgr/docs/bgr_core_datasheet.md` gives every figure with the
-command and commit of the run that made it, and the unmet list. CI prints the same table
-and list at the end of `make test`. The figures below come from `make datasheet` at commit
-9bcde21 (schematic view through CACE, extracted view through plain ngspice):
+The generated datasheet (committed copy `blocks/bgr/docs/bgr_core_datasheet.md`) gives
+every figure with the command and commit of the run that made it, every limit of the
+CACE datasheet with Orvet's verdict and CACE's, and the unmet list. CI prints the same
+tables and list at the end of `make test`. The figures below come from `make datasheet`
+then `make docs` at commit 194cbc6 in a fresh clone (schematic view through CACE,
+extracted view through plain ngspice), run on 6 cores (`taskset -c 2-7`, `JOBS=6`) while
+a 2-core CI run shared the machine: 283 s including the set-up of both venvs; `build/`
+then held 12 MB.
 
 | row | figure | schematic | after RC extraction | limit |
 |---|---|---|---|---|
@@ -187,8 +191,10 @@ and list at the end of `make test`. The figures below come from `make datasheet`
 | R2 | worst box-method TC over mos_tt/ss/ff, -40..125 C (mos_ff) | 13.30 ppm/C | 12.44 ppm/C | <= 60 ppm/C |
 | R3 | largest supply current over those runs (mos_ff, -40 C) | 13.43 uA | 13.41 uA | <= 20 uA |
 
+CACE's own verdict on the schematic view: Pass on every limit of the datasheet (the TC
+and the supply current; the untrimmed VREF carries no limit), in agreement with Orvet's.
 Same run: the raw sweep gave TC 4.85 / 3.72 / 13.30 ppm/C at mos_tt / ss / ff and a
 largest gap of 413.7 / 389.2 / 419.1 mV between `dc temp` and the settled transients;
-sign-off gave 0 DRC items over 862 rules, an LVS match, and 1192 R and 4171 C after
-extraction; the layout is 72.50 um x 100.05 um. The sizing figures in "The core" come from
-`python blocks/bgr/sizing/bgr_core_sizing.py` at the same commit.
+sign-off gave 0 DRC items over 893 rules (31 of them antenna rules), an LVS match, and
+1192 R and 4171 C after extraction; the layout is 72.50 um x 100.05 um. The sizing figures
+in "The core" come from `python blocks/bgr/sizing/bgr_core_sizing.py` at commit 9bcde21.

@@ -1,30 +1,54 @@
-# bgr_core datasheet (generated)
+# bgr: bgr_core datasheet (generated)
 
 Written by `orvet report` from the results files listed below; edit the
-template (orvet/templates/bgr_core_datasheet.md.j2) or the results, not this file.
-Every figure is held against the specification by `orvet.judge`.
+kit's template (orvet/templates/datasheet.md.j2), the block's files or the results,
+not this file. Every figure is held against its datasheet's limit by `orvet.judge`,
+by CACE's rules; where CACE ran, its own verdict stands beside Orvet's.
 
 ## Runs behind the figures
 
 | view | path that ran | command | commit | date | results file |
 |---|---|---|---|---|---|
-| schematic | CACE (CACE 2.13.0 ran (auto)) | `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --path auto --jobs 8 --timeout 3000` | 9bcde21d1bce815406a33f054474ec33da08be41 | 2026-12-17T19:37:31+00:00 | build/results/bgr_core_schematic.json |
-| extracted | plain ngspice (CACE fallback, K2) (CACE 2.13.0 takes no supplied extracted netlist: its '-s rcx' extracts one with Magic from paths.layout, and keeps an existing <netlist>/rcx/<name>.spice only when that file is newer than the layout file) | `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --extracted-netlist build/signoff/pex/bgr_core_rc.spice --path auto --jobs 8 --timeout 3000` | 9bcde21d1bce815406a33f054474ec33da08be41 | 2026-12-17T19:41:19+00:00 | build/results/bgr_core_extracted.json |
+| schematic | CACE (CACE 2.13.0 ran (auto)) | `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --block blocks/bgr --path auto --jobs 6 --timeout 3000` | 194cbc6e1ae60e256dd29fba3a47021dc23d816a | 2026-12-17T22:39:14+00:00 | build/bgr/results/bgr_core_schematic.json |
+| extracted | plain ngspice (CACE fallback, K2) (CACE 2.13.0 takes no supplied extracted netlist: its '-s rcx' extracts one with Magic from paths.layout, and keeps an existing <netlist>/rcx/<name>.spice only when that file is newer than the layout file) | `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --block blocks/bgr --extracted-netlist build/bgr/signoff/pex/bgr_core_rc_bench.spice --path auto --jobs 6 --timeout 3000` | 194cbc6e1ae60e256dd29fba3a47021dc23d816a | 2026-12-17T22:41:54+00:00 | build/bgr/results/bgr_core_extracted.json |
 
 ## How the figures are measured
 
 VREF and the supply current at each corner and temperature come from a settled
 transient: VDD ramps 0 to 1.2 V in 10 us and VREF and the current drawn from VDD are
-averaged over 90-100 us (bench `tb_bgr_core_tran.sch`; the raw sweep below settles for 200 us). Neither `op` nor `dc temp` is
-used: on this core a `dc temp` sweep started from a 27 C `op` settles in the
-low-current state (both npn nearly off) and misses the settled transients by hundreds
-of mV; `orvet rawsweep` runs both and prints that gap. The same script re-measures VREF,
-TC and current independently of CACE and of the bench (34 temperatures per corner) and
-CI requires its agreement with these figures.
+averaged over 90-100 us (bench `tb_bgr_core_tran.sch`; the raw sweep settles for 200 us).
+The temperature runs of each corner are collated and the datasheet's script
+`cace/scripts/tc_box.py` gives the box-method TC of *CMOS Voltage References*,
+Section 2.1.2, with VREF at 27 C as the nominal value; the judge recomputes it from the
+VREF curve. Neither `op` nor `dc temp` is used: on this core a `dc temp` sweep started
+from a 27 C `op` settles in the low-current state (both npn nearly off) and misses the
+settled transients by hundreds of mV; `orvet rawsweep` runs both and prints that gap. The
+same script re-measures VREF, TC and current independently of CACE and of the bench
+(34 temperatures per corner) and CI requires its agreement with these figures.
+
+The untrimmed VREF carries no limit in the datasheet: the specification's band
+(0.600 V +-0.5 %) is for VREF after trim over the Monte Carlo set (R1), which is not
+built yet; the figure is printed on the unmet list beside R1.
 
 The extracted view runs the same bench on the core after RC extraction with
 KLayout-PEX (2.5D, RC; diffusion and well resistance, the substrate, the npn contact
 resistance and inductance are left out; the substrate node is tied to VSS).
+
+## The datasheet's limits: Orvet's verdict and CACE's
+
+Each limit of the datasheet (minimum, typical, maximum) reduced over all runs as
+CACE reduces it; values in the datasheet's unit.
+
+| view | parameter | result | tool | limits | values | Orvet | CACE |
+|---|---|---|---|---|---|---|---|
+| schematic | vref | vref | ngspice | typical any (no fail) | typical 0.603959 V | measured | Pass |
+| schematic | tc | vref | ngspice | typical any (no fail) | typical 0.603866 V | measured | Pass |
+| schematic | tc | idd | ngspice | maximum 20 uA | maximum 13.4342 uA | pass | Pass |
+| schematic | tc | tc | ngspice | maximum 60 ppm/C | maximum 13.3025 ppm/C | pass | Pass |
+| extracted | vref | vref | ngspice | typical any (no fail) | typical 0.604485 V | measured | not run (plain ngspice path) |
+| extracted | tc | vref | ngspice | typical any (no fail) | typical 0.604414 V | measured | not run (plain ngspice path) |
+| extracted | tc | idd | ngspice | maximum 20 uA | maximum 13.4093 uA | pass | not run (plain ngspice path) |
+| extracted | tc | tc | ngspice | maximum 60 ppm/C | maximum 12.4389 ppm/C | pass | not run (plain ngspice path) |
 
 ## Figures against the specification
 
@@ -33,15 +57,15 @@ that gave it.  Verdicts: met, missed, undecided, not built.
 
 | row | parameter | view | figure | limit | verdict | worst at | run |
 |---|---|---|---|---|---|---|---|
-| R1 | VREF | schematic | 0.603959 V | 0.600 V +-0.5 % | not built | mos_tt hbt_typ res_typ cap_typ 27 C VDD 1.2 V | CACE, `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --path auto --jobs 8 --timeout 3000` at 9bcde21d1bce |
-| R2 | temperature coefficient | schematic | 13.3025 ppm/C | <= 60 ppm/C | met | mos_ff hbt_typ res_typ cap_typ VDD 1.2 V | CACE, `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --path auto --jobs 8 --timeout 3000` at 9bcde21d1bce |
-| R3 | supply current | schematic | 13.4342 uA | <= 20 uA | met | mos_ff hbt_typ res_typ cap_typ -40 C VDD 1.2 V | CACE, `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --path auto --jobs 8 --timeout 3000` at 9bcde21d1bce |
+| R1 | VREF | schematic | 0.603959 V | 0.600 V +-0.5 % | not built | mos_tt hbt_typ res_typ cap_typ 27 C VDD 1.2 V | CACE, `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --block blocks/bgr --path auto --jobs 6 --timeout 3000` at 194cbc6e1ae6 |
+| R2 | temperature coefficient | schematic | 13.3025 ppm/C | <= 60 ppm/C | met | mos_ff hbt_typ res_typ cap_typ VDD 1.2 V | CACE, `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --block blocks/bgr --path auto --jobs 6 --timeout 3000` at 194cbc6e1ae6 |
+| R3 | supply current | schematic | 13.4342 uA | <= 20 uA | met | mos_ff hbt_typ res_typ cap_typ -40 C VDD 1.2 V | CACE, `orvet run blocks/bgr/cace/bgr_core.yaml --view schematic --block blocks/bgr --path auto --jobs 6 --timeout 3000` at 194cbc6e1ae6 |
 | R4 | line regulation | schematic | - | <= 3 mV/V | not built | - | - |
 | R5 | PSRR | schematic | - | >= 50 dB | not built | - | - |
 | R6 | start-up settling time | schematic | - | 50 us | not built | - | - |
-| R1 | VREF | extracted | 0.604485 V | 0.600 V +-0.5 % | not built | mos_tt hbt_typ res_typ cap_typ 27 C VDD 1.2 V | plain ngspice (CACE fallback, K2), `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --extracted-netlist build/signoff/pex/bgr_core_rc.spice --path auto --jobs 8 --timeout 3000` at 9bcde21d1bce |
-| R2 | temperature coefficient | extracted | 12.4389 ppm/C | <= 60 ppm/C | met | mos_ff hbt_typ res_typ cap_typ VDD 1.2 V | plain ngspice (CACE fallback, K2), `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --extracted-netlist build/signoff/pex/bgr_core_rc.spice --path auto --jobs 8 --timeout 3000` at 9bcde21d1bce |
-| R3 | supply current | extracted | 13.4093 uA | <= 20 uA | met | mos_ff hbt_typ res_typ cap_typ -40 C VDD 1.2 V | plain ngspice (CACE fallback, K2), `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --extracted-netlist build/signoff/pex/bgr_core_rc.spice --path auto --jobs 8 --timeout 3000` at 9bcde21d1bce |
+| R1 | VREF | extracted | 0.604485 V | 0.600 V +-0.5 % | not built | mos_tt hbt_typ res_typ cap_typ 27 C VDD 1.2 V | plain ngspice (CACE fallback, K2), `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --block blocks/bgr --extracted-netlist build/bgr/signoff/pex/bgr_core_rc_bench.spice --path auto --jobs 6 --timeout 3000` at 194cbc6e1ae6 |
+| R2 | temperature coefficient | extracted | 12.4389 ppm/C | <= 60 ppm/C | met | mos_ff hbt_typ res_typ cap_typ VDD 1.2 V | plain ngspice (CACE fallback, K2), `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --block blocks/bgr --extracted-netlist build/bgr/signoff/pex/bgr_core_rc_bench.spice --path auto --jobs 6 --timeout 3000` at 194cbc6e1ae6 |
+| R3 | supply current | extracted | 13.4093 uA | <= 20 uA | met | mos_ff hbt_typ res_typ cap_typ -40 C VDD 1.2 V | plain ngspice (CACE fallback, K2), `orvet run blocks/bgr/cace/bgr_core.yaml --view extracted --block blocks/bgr --extracted-netlist build/bgr/signoff/pex/bgr_core_rc_bench.spice --path auto --jobs 6 --timeout 3000` at 194cbc6e1ae6 |
 | R4 | line regulation | extracted | - | <= 3 mV/V | not built | - | - |
 | R5 | PSRR | extracted | - | >= 50 dB | not built | - | - |
 | R6 | start-up settling time | extracted | - | 50 us | not built | - | - |
