@@ -104,14 +104,20 @@ def test_judged_from_its_own_limits(both_paths, path, capsys):
         assert all(v.agrees for v in j.figures)
 
 
-def test_reported_from_its_own_limits(both_paths, tmp_path, capsys):
-    files = [str(both_paths["cace"][1])]
+@pytest.mark.parametrize("path", ["cace", "ngspice"])
+def test_reported_from_its_own_limits(both_paths, tmp_path, capsys, path):
+    files = [str(both_paths[path][1])]
     md = tmp_path / "rref_mirror_datasheet.md"
     rc = cli.main(["report", "--results", *files, "--out", str(md)])
     assert rc == 0, capsys.readouterr().err
     text = md.read_text()
     assert NOT_GIT in text
-    assert "| schematic | klayout_drc | - | klayout_drc | - | - | not run by Orvet (klayout_drc) | Skip |" in text
+    cace = "Skip" if path == "cace" else "not run"
+    assert ("| schematic | klayout_drc | - | klayout_drc | - | - | not run by Orvet (klayout_drc) "
+            f"| {cace} |") in text
+    assert ("| schematic | iout | iout | ngspice | minimum 80 uA; typical any (no fail); maximum "
+            "145 uA | minimum 95.5705 uA; typical 109.625 uA; maximum 124.43 uA | pass | "
+            + ("Pass |" if path == "cace" else "not run (plain ngspice path) |")) in text
     assert "| schematic | iout | iout | ngspice | minimum 80 uA; typical any (no fail); maximum 145 uA |" in text
     assert "## Figures against the specification" not in text   # no specification rows
     assert not (tmp_path / "rref_mirror_tc.png").exists()
