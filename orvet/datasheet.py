@@ -261,6 +261,15 @@ def cace_unit_to_si(unit: str | None, value: Any) -> float:
     return v
 
 
+def unit_scale(unit: str | None) -> float:
+    """The SI value of one ``unit`` as CACE scales it (1.0 for none or an unknown unit):
+    an SI value divided by it is in ``unit``."""
+    try:
+        return cace_unit_to_si(unit, 1.0) or 1.0
+    except ValueError:
+        return 1.0
+
+
 def _linseq(start: float, stop: float, step: float):
     a = start
     while a < stop + step:

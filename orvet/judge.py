@@ -1127,14 +1127,11 @@ def _columns(lines: list[tuple]) -> list[str]:
 
 def format_figures(j: Judgement) -> str:
     """Every limit of the datasheet: Orvet's verdict and CACE's."""
-    from .datasheet import cace_unit_to_si
+    from .datasheet import unit_scale
     lines = [("view", "parameter.result", "tool", "values", "Orvet", "CACE")]
     for v in j.figures:
         f = v.figure
-        try:
-            scale = cace_unit_to_si(f.unit, 1.0) or 1.0
-        except ValueError:
-            scale = 1.0
+        scale = unit_scale(f.unit)
         unit = f" {f.unit}" if f.unit else ""
         vals = "; ".join(f"{k} {x / scale:.6g}{unit}" for k, x in v.values.items()) or "-"
         lines.append((v.view, f"{f.parameter}.{f.result or '-'}", f.tool, vals,

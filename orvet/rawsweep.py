@@ -360,6 +360,24 @@ def _raw_curve(corner: str, r: dict, problems: list[str]):
     return t, v
 
 
+def _curve_points(corner, curve, problems: list[str]) -> list[tuple[float, float]]:
+    """The finite (temperature, VREF) points of a datasheet VREF(T) curve; each point
+    that is not a pair of finite numbers is a problem."""
+    pts = []
+    for k, point in enumerate(curve or []):
+        try:
+            t, v = point
+        except (TypeError, ValueError):
+            problems.append(f"VREF(T) at {corner}: point {k} is not a (temperature, VREF) "
+                            f"pair: {point!r}")
+            continue
+        t = _finite(t, f"VREF(T) at {corner}, point {k}: temperature", problems)
+        v = _finite(v, f"VREF(T) at {corner}, point {k}: VREF", problems)
+        if t is not None and v is not None:
+            pts.append((t, v))
+    return pts
+
+
 def compare(results: dict, raw: dict) -> list[str]:
     """Problems found comparing a results JSON (as written by orvet.run) with a
     raw-sweep summary.  Empty list = agreement.  A figure missing on either side,
@@ -410,18 +428,8 @@ def compare(results: dict, raw: dict) -> list[str]:
             raw_tc[corner] = b
         if a is not None and b is not None and abs(a - b) > TOL_TC_REL * max(abs(a), abs(b)) + TOL_TC_ABS:
             problems.append(f"TC at {corner}: datasheet {a:.2f} ppm/C, raw sweep {b:.2f} ppm/C")
-        pts = []
-        for k, point in enumerate(s.get("vref_vs_temp") or []):
-            try:
-                t, v = point
-            except (TypeError, ValueError):
-                problems.append(f"TC at {corner}: VREF(T) point {k} is not a (temperature, VREF) pair: {point!r}")
-                continue
-            t = _finite(t, f"VREF(T) at {corner}, point {k}: temperature", problems)
-            v = _finite(v, f"VREF(T) at {corner}, point {k}: VREF", problems)
-            if t is None or v is None:
-                continue
-            pts.append((t, v))
+        pts = _curve_points(corner, s.get("vref_vs_temp"), problems)
+        for t, v in pts:
             rv = raw_vref(corner, t, f"VREF at {corner}, {t} C")
             if rv is not None and abs(v - rv) > TOL_CURVE_V:
                 problems.append(f"VREF at {corner}, {t} C: datasheet {v:.5f} V, raw sweep {rv:.5f} V")
@@ -493,16 +501,7 @@ def compare_points(results: dict, raw: dict) -> list[str]:
         if corner in curves:
             problems.append(f"datasheet gives two VREF(T) curves at {corner}")
         curve = curves.setdefault(corner, {})
-        for k, point in enumerate(s.get("vref_vs_temp") or []):
-            try:
-                t, v = point
-            except (TypeError, ValueError):
-                problems.append(f"VREF(T) at {corner}: point {k} is not a (temperature, VREF) pair: {point!r}")
-                continue
-            t = _finite(t, f"VREF(T) at {corner}, point {k}: temperature", problems)
-            v = _finite(v, f"VREF(T) at {corner}, point {k}: VREF", problems)
-            if t is not None and v is not None:
-                curve[t] = v
+        curve.update(_curve_points(corner, s.get("vref_vs_temp"), problems))
     idd: dict = {}
     for k, s in enumerate((params.get("idd") or {}).get("samples") or []):
         c = s.get("conditions") or {}

@@ -22,6 +22,7 @@ from pathlib import Path
 import jinja2
 
 from . import judge as J
+from .datasheet import unit_scale
 from . import spec as S
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -111,14 +112,6 @@ def _curve_row(results: list[J.Results]):
     return None
 
 
-def _si_scale(unit: str | None) -> float:
-    from .datasheet import cace_unit_to_si
-    try:
-        return cace_unit_to_si(unit, 1.0) or 1.0
-    except ValueError:
-        return 1.0
-
-
 def _figure_rows(j: J.Judgement) -> list[dict]:
     out = []
     for v in j.figures:
@@ -128,7 +121,7 @@ def _figure_rows(j: J.Judgement) -> list[dict]:
                         "limits": "-", "reduced": "-", "status": f.not_run,
                         "cace": v.cace or "not run"})
             continue
-        scale = _si_scale(f.unit)
+        scale = unit_scale(f.unit)
         unit = f" {f.unit}" if f.unit else ""
         limits = "; ".join(e.entry + " " + ("any" if e.si is None else
                                             f"{e.value}{unit}") + ("" if e.fail else " (no fail)")

@@ -331,9 +331,9 @@ def _raw_samples(ds: Datasheet, pname: str, variable: str, records, scripted) ->
 def _curve(ds: Datasheet, r, records) -> dict[tuple, list]:
     """outer conditions -> [[collate value, value of r.curve]] for a curve result."""
     out = {}
+    cname = _collate_name(ds.parameters[r.parameter])
     for cond, recs in _collated_groups(ds, r.parameter, records):
         pts = []
-        cname = _collate_name(ds.parameters[r.parameter])
         for rec in recs:
             vals = rec.values[r.curve]
             if len(vals) != 1:

@@ -46,6 +46,7 @@ from orvet.signoff import flow as F
 from orvet.signoff.drc import run_drc
 from orvet.signoff.lvs import run_lvs
 from tests.faultlib import apply_fault
+from tests.test_drc import _item_values
 
 CELL = "bgr_core"
 LAYOUT = "blocks/bgr/layout/bgr_core.py"
@@ -276,23 +277,6 @@ N_ANTENNA_RULES = 2 + 2 * 7 + 2 * 6 + 3
 # net na's wiring (Metal1 to Metal4 and the Metal5 strip to the plate), um2, and its gate
 # area (MPA, 2 fingers of 2 um x 2 um), as the patches give them
 NA_WIRING_AREA, NA_GATE_AREA = 21.8465, 8.0
-
-
-def _item_values(lyrdb: Path, rule: str) -> list[dict[str, str]]:
-    """The values of each item of one rule: {"polygon": ..., "<property>": ...}."""
-    out = []
-    for item in ET.parse(lyrdb).getroot().find("items").findall("item"):
-        if item.findtext("category", "").strip().strip("'") != rule:
-            continue
-        vals = {}
-        for value in item.iter("value"):
-            m = re.match(r"\[#(\w+)\] float: (\S+)$", value.text or "")
-            if m:
-                vals[m.group(1)] = m.group(2)
-            elif (value.text or "").startswith("polygon: "):
-                vals["polygon"] = value.text[len("polygon: "):]
-        out.append(vals)
-    return out
 
 
 def test_antenna_plate_past_limit_fails_naming_ant_b(runs):

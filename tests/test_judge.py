@@ -534,16 +534,18 @@ def test_cli_judge_prints_table_and_unmet(capsys):
     assert len(tail.strip().splitlines()) == n + 1
 
 
-def test_cli_judge_regression_exit_1(capsys, tmp_path):
+@pytest.mark.parametrize("command", ["judge", "unmet"])
+def test_cli_regression_exit_1(capsys, tmp_path, command):
+    # a recorded row missed: both commands print their list and exit 1
     d = json.loads((CASES / "results_schematic.json").read_text())
     d["inputs"] = copy.deepcopy(INPUTS)
     d["parameters"]["idd"]["samples"][1]["value"] = 20.001
     p = tmp_path / "r.json"
     p.write_text(json.dumps(d))
-    rc, out, err = _cli(["judge", "--results", str(p), "--built",
+    rc, out, err = _cli([command, "--results", str(p), "--built",
                          str(CASES / "built_r2_r3.yaml"), "--met",
                          str(CASES / "met_r3_schematic.yaml")], capsys)
-    assert rc == 1 and "JUDGE FAILURE: R3" in err
+    assert rc == 1 and "JUDGE FAILURE: R3" in err and "UNMET LIST" in out
 
 
 @pytest.mark.parametrize("case", ["garbled_truncated.json", "no_commit_section.json",
@@ -740,18 +742,6 @@ def test_results_of_a_datasheet_outside_any_block_judged_on_its_limits():
     assert [v.status for v in j.figures] == ["fail", "pass"]
     assert [u.id for u in j.unmet] == ["tc.idd"] and len(j.failures) == 1
     assert j.verdicts == [] and j.built is None
-
-
-def test_cli_unmet_exits_1_on_a_judge_failure(capsys, tmp_path):
-    d = json.loads((CASES / "results_schematic.json").read_text())
-    d["inputs"] = copy.deepcopy(INPUTS)
-    d["parameters"]["idd"]["samples"][1]["value"] = 20.001
-    p = tmp_path / "r.json"
-    p.write_text(json.dumps(d))
-    rc, out, err = _cli(["unmet", "--results", str(p), "--built",
-                         str(CASES / "built_r2_r3.yaml"), "--met",
-                         str(CASES / "met_r3_schematic.yaml")], capsys)
-    assert rc == 1 and "JUDGE FAILURE: R3" in err and out.startswith("UNMET LIST")
 
 
 @pytest.mark.parametrize("returned", [None, True, "0", 0.0])
