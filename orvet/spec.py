@@ -134,6 +134,9 @@ class Row:
     figure_name: str = ""    # what a figure is called before ``own`` is built
     temperature_range: tuple[float, float] | None = None
     section: str = ""
+    vdd_range: tuple[float, float] | None = None   # a supply sweep the figure spans (R4)
+    sweep_points: int = 0        # least temperatures of a corner set's sweep (R2)
+    temperatures: tuple[float, ...] = ()   # judged at each of these at every set
 
     @property
     def binding(self) -> bool:
@@ -210,6 +213,8 @@ class Specification:
     monte_carlo_runs: int
     corner_sets: tuple[str, ...]
     text_numbers: dict[str, dict[str, object]]
+    temperature_rows: tuple[str, ...] = ()
+    temperatures: tuple[float, ...] = ()
 
 
 def load_specification(path: str | os.PathLike | None = None) -> Specification:
@@ -245,6 +250,15 @@ def load_specification(path: str | os.PathLike | None = None) -> Specification:
 
     if not isinstance(data, dict) or not {"rows", "items", "acceptance"} <= set(data):
         raise bad("needs 'rows', 'items' and 'acceptance'")
+    try:
+        tsec = (data["acceptance"] or {}).get("temperatures") or {}
+        t_rows = tuple(str(x) for x in tsec.get("rows") or ())
+        t_values = tuple(float(x) for x in tsec.get("values") or ())
+    except (TypeError, ValueError, AttributeError) as e:
+        raise bad(f"acceptance.temperatures needs rows and values: {e}",
+                  "acceptance", "temperatures") from e
+    if bool(t_rows) != bool(t_values):
+        raise bad("acceptance.temperatures needs both rows and values", "acceptance", "temperatures")
     rows = []
     for i, r in enumerate(data["rows"] or []):
         try:
@@ -254,16 +268,22 @@ def load_specification(path: str | os.PathLike | None = None) -> Specification:
                 o = r["own"]
                 needs = _every_corner() if o.get("every_corner") else tuple(
                     Need(tuple((str(k), v) for k, v in n.items())) for n in o.get("needs") or [])
+                if str(r["id"]) in t_rows:
+                    needs = at_temperatures(needs, t_values)
                 dist = o.get("distinct")
                 own = ConditionSet("own", str(o["label"]), needs=needs,
                                    distinct=(str(dist["key"]), int(dist["count"])) if dist else None,
                                    depends_on=tuple(o.get("depends_on") or ()))
             tr = r.get("temperature_range")
+            vr = r.get("vdd_range")
             rows.append(Row(str(r["id"]), str(r["row"]), str(r["limit"]), str(r["kind"]),
                             str(r["title"]), str(r["unit"]), lo=lim.lo, hi=lim.hi, own=own,
                             figure_name=str(r.get("figure_name") or ""),
                             temperature_range=(float(tr[0]), float(tr[1])) if tr else None,
-                            section=str(r["section"])))
+                            section=str(r["section"]),
+                            vdd_range=(float(vr[0]), float(vr[1])) if vr else None,
+                            sweep_points=int(r.get("sweep_points") or 0),
+                            temperatures=t_values if str(r["id"]) in t_rows else ()))
         except (KeyError, TypeError, ValueError, IndexError) as e:
             raise bad(f"row {i + 1} cannot be read: {e}", "rows", i) from e
     items, acc = [], []
@@ -284,9 +304,32 @@ def load_specification(path: str | os.PathLike | None = None) -> Specification:
     dup = sorted({x for x in ids if ids.count(x) > 1})
     if dup:
         raise bad(f"ids given twice: {dup}")
+    unknown = sorted(set(t_rows) - {x.id for x in rows})
+    if unknown:
+        raise bad(f"acceptance.temperatures names rows that are not rows: {unknown}",
+                  "acceptance", "temperatures")
     tn = {str(k): {str(kk): (tuple(vv) if isinstance(vv, list) else vv) for kk, vv in v.items()}
           for k, v in (data.get("text_numbers") or {}).items()}
-    return Specification(p, tuple(rows), tuple(items), tuple(acc), runs, csets, tn)
+    return Specification(p, tuple(rows), tuple(items), tuple(acc), runs, csets, tn,
+                         t_rows, t_values)
+
+
+def at_temperatures(needs: tuple[Need, ...], temps: tuple[float, ...]) -> tuple[Need, ...]:
+    """Each need at each temperature (the page's "Temperature" paragraph); a need that
+    names its own temperature keeps it."""
+    if not temps:
+        return tuple(needs)
+    out = []
+    for n in needs:
+        if any(k == "temperature" for k, _ in n.match):
+            out.append(n)
+            continue
+        out += [Need(n.match + (("temperature", t),)) for t in temps]
+    return tuple(out)
+
+
+MONTE_CARLO_SET = "montecarlo"
+MONTE_CARLO_CORNER = "mc"     # the corner a Monte Carlo sample records (orvet.models)
 
 
 def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
@@ -303,8 +346,16 @@ def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
         else:
             needs = (Need((("corner", "mos_tt"), (key, a))),
                      Need((("corner", "mos_tt"), (key, b))))
+        needs = at_temperatures(needs, row.temperatures)
         if not set(needs) <= own:
             out.append(ConditionSet(cset, f"{cset} extremes", needs=needs))
+    # C1: the Monte Carlo set, every sample at each of the row's temperatures (R2: its
+    # own sweep per sample).  R1's own set is already the Monte Carlo set after trim.
+    if not (row.own is not None and row.own.distinct):
+        mc = (Need((("corner", MONTE_CARLO_CORNER),)),)
+        out.append(ConditionSet(MONTE_CARLO_SET, "Monte Carlo set (C1)",
+                                needs=at_temperatures(mc, row.temperatures),
+                                distinct=("iterations", MC_RUNS)))
     return tuple(out)
 
 
@@ -366,6 +417,8 @@ def parse_specification_md(path: str | os.PathLike | None = None) -> dict:
     header: list[str] | None = None
     acceptance_text = None
     acceptance_line = 0
+    temperature_text = None
+    temperature_line = 0
     lines = text.splitlines()
     for n, line in enumerate(lines, start=1):
         if line.startswith("## "):
@@ -374,6 +427,8 @@ def parse_specification_md(path: str | os.PathLike | None = None) -> dict:
             continue
         if line.startswith("Acceptance:"):
             acceptance_text, acceptance_line = line, n
+        if line.startswith("Temperature:"):
+            temperature_text, temperature_line = line, n
         cells = _cells(line)
         if not cells:
             header = None
@@ -404,11 +459,22 @@ def parse_specification_md(path: str | os.PathLike | None = None) -> dict:
         raise SpecParseError(f"{p}:{acceptance_line}: acceptance paragraph names no "
                              "'N fixed-seed Monte Carlo runs (C1)'")
     corner_sets = re.findall(r"\bcorner[A-Za-z]+\b", acceptance_text)
+    if temperature_text is None:
+        raise SpecParseError(f"{p}: no 'Temperature:' paragraph")
+    mt = re.search(r"((?:R\d+(?:, | and ))*R\d+) are judged at "
+                  r"((?:-?\d+(?:\.\d+)?(?:, | and ))*-?\d+(?:\.\d+)?) C", temperature_text)
+    if not mt:
+        raise SpecParseError(f"{p}:{temperature_line}: temperature paragraph names no "
+                             "'R.. are judged at T1, T2 and T3 C'")
+    temperature = {"rows": re.findall(r"R\d+", mt.group(1)),
+                   "values": [float(x) for x in re.findall(r"-?\d+(?:\.\d+)?", mt.group(2))],
+                   "line": temperature_line}
     return {
         "rows": rows,
         "items": items,
         "acceptance": {"C1": {"runs": int(m.group(1)), "line": acceptance_line},
                        "corner_sets": corner_sets, "line": acceptance_line},
+        "temperature": temperature,
         "path": str(p),
     }
 
@@ -475,9 +541,8 @@ def _row_text_problems(rid: str, text: str, spec: Specification) -> list[str]:
     if "vdd_range" in want:
         m = re.search(r"VDD (\d+(?:\.\d+)?) to (\d+(?:\.\d+)?) V", text)
         got = (float(m.group(1)), float(m.group(2))) if m else None
-        need = dict(ROW_BY_ID[rid].own.needs[0].match)
-        if got != want["vdd_range"] or (need["vdd_min"], need["vdd_max"]) != got:
-            out.append(f"{rid}: VDD range {(need['vdd_min'], need['vdd_max'])} vs text {got}")
+        if got != want["vdd_range"] or ROW_BY_ID[rid].vdd_range != got:
+            out.append(f"{rid}: VDD range {ROW_BY_ID[rid].vdd_range} vs text {got}")
     if "frequency" in want:
         m = re.search(r"at (\d+(?:\.\d+)?) Hz", text)
         got = float(m.group(1)) if m else None
@@ -561,6 +626,12 @@ def compare_with_md(parsed: dict, spec: Specification | None = None) -> list[str
         diffs.append(f"C1: {MC_RUNS} Monte Carlo runs vs page {acc['C1']['runs']}")
     if list(acc["corner_sets"]) != list(spec.corner_sets):
         diffs.append(f"corner sets {list(spec.corner_sets)} vs page {acc['corner_sets']}")
+    temp = parsed.get("temperature") or {}
+    if list(temp.get("rows") or []) != list(spec.temperature_rows):
+        diffs.append(f"rows judged at each temperature {list(spec.temperature_rows)} vs page "
+                     f"{temp.get('rows')}")
+    if list(temp.get("values") or []) != list(spec.temperatures):
+        diffs.append(f"temperatures {list(spec.temperatures)} vs page {temp.get('values')}")
     if list(spec.corner_sets) != list(CORNER_SETS):
         diffs.append(f"corner sets {list(spec.corner_sets)} of the data vs the kit's "
                      f"{list(CORNER_SETS)}")

@@ -67,6 +67,10 @@ GARBLES = [
     ("| supply current | <= 20 uA | binding |", "| supply current | <= 20 uA | stretch |"),
     ("| area | measured | stretch |", "| area | <= 1 mm2 | stretch |"),
     ("30 fixed-seed", "20 fixed-seed"),
+    ("are judged at -40, 27 and 125 C", "are judged at -40, 27 and 120 C"),
+    ("are judged at -40, 27 and 125 C", "are judged at -40 and 125 C"),
+    ("so R3, R4, R5 and R6 are judged", "so R3, R4 and R5 are judged"),
+    ("Temperature: the reference", "Temperatures: the reference"),
     ("cornerRES and cornerCAP", "cornerRES and cornerDIO"),
     ("| K6 | a make target that runs 500 Monte Carlo samples |",
      "| K6 | a make target that runs 50 Monte Carlo samples |"),
@@ -141,15 +145,38 @@ def test_corner_sections_exist_in_the_kit():
 
 def test_condition_sets_per_row():
     names = {r.id: [c.name for c in S.condition_sets(r)] for r in S.BINDING_ROWS}
-    for rid in ("R1", "R3", "R4", "R5"):
-        assert names[rid] == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP"]
+    # R1 after trim: its own set is the Monte Carlo set
+    assert names["R1"] == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP"]
+    for rid in ("R3", "R4", "R5"):
+        assert names[rid] == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP",
+                              "montecarlo"]
     # R2's own set holds ss and ff; R6's own set holds every corner
-    assert names["R2"] == ["own", "cornerHBT", "cornerRES", "cornerCAP"]
-    assert names["R6"] == ["own"]
+    assert names["R2"] == ["own", "cornerHBT", "cornerRES", "cornerCAP", "montecarlo"]
+    assert names["R6"] == ["own", "montecarlo"]
     assert S.condition_set(S.ROW_BY_ID["R1"], "own").depends_on == ("T1", "C1")
     assert S.condition_set(S.ROW_BY_ID["R1"], "own").distinct == ("iterations", 30)
-    # R6 "at every corner": every section of every set
-    assert len(S.ROW_BY_ID["R6"].own.needs) == sum(len(v) for v in S.CORNER_SETS.values())
+    assert S.condition_set(S.ROW_BY_ID["R3"], "montecarlo").distinct == ("iterations", 30)
+    # R6 "at every corner": every section of every set, at each temperature
+    assert len(S.ROW_BY_ID["R6"].own.needs) == 3 * sum(len(v) for v in S.CORNER_SETS.values())
+
+
+def test_rows_are_judged_at_the_pages_temperatures():
+    """The page's "Temperature" paragraph: R3-R6 at -40, 27 and 125 C at every corner set
+    and in the Monte Carlo set; R2 over its own sweep (no fixed temperature); R1 at 27 C."""
+    temps = (-40.0, 27.0, 125.0)
+    for rid in ("R3", "R4", "R5", "R6"):
+        row = S.ROW_BY_ID[rid]
+        assert row.temperatures == temps
+        for cs in S.condition_sets(row):
+            at = sorted({dict(n.match)["temperature"] for n in cs.needs})
+            assert at == sorted(temps), (rid, cs.name, at)
+            # every corner of the set at every temperature
+            corners = {tuple(kv for kv in n.match if kv[0] != "temperature") for n in cs.needs}
+            assert len(cs.needs) == len(corners) * len(temps), (rid, cs.name)
+    r2 = S.ROW_BY_ID["R2"]
+    assert r2.temperatures == () and r2.sweep_points == 8
+    assert all("temperature" not in dict(n.match) for cs in S.condition_sets(r2) for n in cs.needs)
+    assert [dict(n.match)["temperature"] for n in S.ROW_BY_ID["R1"].own.needs] == [27]
     with pytest.raises(KeyError):
         S.condition_set(S.ROW_BY_ID["R3"], "cornerDIO")
 
@@ -166,6 +193,9 @@ DATA_GARBLES = [
     ("    - corner: mos_ss\n", "    - corner: mos_sf\n"),
     ("  monte_carlo_runs: 30", "  monte_carlo_runs: 20"),
     ("  - -40.0\n  - 125.0", "  - -40.0\n  - 120.0"),
+    ("    - -40.0\n    - 27.0\n    - 125.0", "    - -40.0\n    - 25.0\n    - 125.0"),
+    ("    - R5\n    - R6\n", "    - R5\n"),
+    ("  vdd_range:\n  - 1.08\n  - 1.32", "  vdd_range:\n  - 1.08\n  - 1.3"),
 ]
 
 
