@@ -4,32 +4,43 @@ K {}
 V {}
 S {}
 E {}
-T {tb_bgr_core_tran: VREF, TC and supply current of bgr_core from a settled transient.} -400 -520 0 0 0.4 0.4 {}
-T {VDD ramps 0 to the vdd condition in 10 us; the run ends at 100 us; VREF and the current drawn} -400 -490 0 0 0.3 0.3 {}
-T {from VDD are averaged over 90-100 us. A transient, not op or dc temp: on a bandgap op can} -400 -465 0 0 0.3 0.3 {}
-T {fall back to transient-op and a dc temp sweep can jump between solutions.} -400 -440 0 0 0.3 0.3 {}
-T {Result file: vref (V) idd (A), one line. Placeholders are filled by CACE or by orvet.run.} -400 -415 0 0 0.3 0.3 {}
+T {tb_bgr_core_tran: start-up, settled VREF and supply current of bgr_core from one transient.} -400 -620 0 0 0.4 0.4 {}
+T {VDD goes from vstart to vdd in ramp (defaults: 0 V, 10 us); the run ends at tstop (default 100 us).} -400 -590 0 0 0.3 0.3 {}
+T {All nodes start at 0 V (uic): vstart = vdd is release from rest, VDD held from t = 0.} -400 -565 0 0 0.3 0.3 {}
+T {vref and idd (current drawn from VDD) are averaged over the last 10 us; tsettle is the last time VREF} -400 -540 0 0 0.3 0.3 {}
+T {crosses 1 % of that final vref. A settled transient, not op or dc temp: on a bandgap op can fall back to} -400 -515 0 0 0.3 0.3 {}
+T {transient-op, a dc temp sweep can jump between solutions, and a core with a second stable state} -400 -490 0 0 0.3 0.3 {}
+T {is found only by starting it. Gear: the trapezoidal method aborted on the npn13G2 model.} -400 -465 0 0 0.3 0.3 {}
+T {Result: vref (V) idd (A) tsettle (s), one line; vref_trace.txt: time, v(vdd), v(vref).} -400 -440 0 0 0.3 0.3 {}
+T {corners: a section of the model library the kit writes (CMOS corner, HBT/R/C corner, or mc with seed iterations).} -400 -415 0 0 0.3 0.3 {}
 C {bgr_core.sym} 0 0 0 0 {name=x1}
-C {devices/vsource.sym} -200 0 0 0 {name=Vsup value="PWL(0 0 10u CACE\{vdd\})" savecurrent=false}
+C {devices/vsource.sym} -200 0 0 0 {name=Vsup value="PWL(0 CACE\{vstart=0\} CACE\{ramp=10u\} CACE\{vdd\})" savecurrent=false}
 C {devices/gnd.sym} -200 30 0 0 {name=l1 lab=GND}
 C {devices/gnd.sym} 0 60 0 0 {name=l2 lab=GND}
 C {devices/lab_pin.sym} -200 -30 0 0 {name=p1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 0 -60 0 0 {name=p2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 80 0 2 0 {name=p3 sig_type=std_logic lab=vref}
 C {devices/code_shown.sym} -400 120 0 0 {name=SETUP only_toplevel=false value="
-.lib cornerMOSlv.lib CACE\{corner\}
-.lib cornerHBT.lib CACE\{hbt\}
-.lib cornerRES.lib CACE\{res\}
-.lib cornerCAP.lib CACE\{cap\}
+.lib CACE\{templates\}/orvet_models.lib CACE\{corners\}
+.option seed=CACE\{iterations=1\}
 .include CACE\{DUT_path\}
 .temp CACE\{temperature\}
-.option seed=CACE\{seed=12345\}
 .control
 set num_threads=1
-tran 0.1u 100u
-meas tran vref_avg avg v(vref) from=90u to=100u
-meas tran isup_avg avg i(Vsup) from=90u to=100u
+option method=gear
+let tstop = CACE\{tstop=100u\}
+* 0.1 us at the 100 us runs; a slow ramp run keeps tstop/1000
+let tmax = tstop/1000
+tran 0.1u $&tstop 0 $&tmax uic
+let tfrom = tstop - 10u
+meas tran vref_avg avg v(vref) from=$&tfrom to=$&tstop
+meas tran isup_avg avg i(Vsup) from=$&tfrom to=$&tstop
 let idd = -isup_avg
-echo $&vref_avg $&idd > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+* no division: a dead sample (vref_avg near 0) still gives its line
+let dev = abs(v(vref) - vref_avg) - 0.01*abs(vref_avg)
+meas tran tsettle when dev=0 cross=last
+echo $&vref_avg $&idd $&tsettle > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+set wr_singlescale
+wrdata CACE\{simpath\}/vref_trace.txt v(vdd) v(vref)
 .endc
 "}
