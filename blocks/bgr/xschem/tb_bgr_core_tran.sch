@@ -36,9 +36,19 @@ let tfrom = tstop - 10u
 meas tran vref_avg avg v(vref) from=$&tfrom to=$&tstop
 meas tran isup_avg avg i(Vsup) from=$&tfrom to=$&tstop
 let idd = -isup_avg
-* no division: a dead sample (vref_avg near 0) still gives its line
-let dev = abs(v(vref) - vref_avg) - 0.01*abs(vref_avg)
-meas tran tsettle when dev=0 cross=last
+* the last crossing of either edge of the 1 % band: a signed difference per edge, as an
+* abs() of one would miss a pass through the band between two time points
+let dhi = v(vref) - 1.01*vref_avg
+let dlo = v(vref) - 0.99*vref_avg
+* an edge never crossed keeps 0 (both never crossed: 0, which the kit reads as a failed run)
+let t_hi = 0
+let t_lo = 0
+meas tran t_hi when dhi=0 cross=last
+meas tran t_lo when dlo=0 cross=last
+let tsettle = t_hi
+if t_lo > t_hi
+let tsettle = t_lo
+end
 echo $&vref_avg $&idd $&tsettle > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 set wr_singlescale
 wrdata CACE\{simpath\}/vref_trace.txt v(vdd) v(vref)
