@@ -44,7 +44,7 @@ from __future__ import annotations
 
 import math
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Any
 
@@ -60,7 +60,7 @@ RESERVED = (
     "jobs", "N", "DUT_path", "PDK_ROOT", "PDK", "include_DUT", "random",
 )
 
-RESULT_METHODS = ("value", "tc_box")
+RESULT_METHODS = ("value", "tc_box", "three_sigma")
 SPEC_ENTRIES = ("minimum", "typical", "maximum")
 # CACE 2.13.0's defaults for an entry left without fail/calculation/limit
 # (parameter.py, evaluate_result).
@@ -80,8 +80,9 @@ UNIT_FROM_SI = {
     "V": 1.0, "mV": 1e3, "uV": 1e6,
     "A": 1.0, "mA": 1e3, "uA": 1e6, "nA": 1e9,
     "s": 1.0, "ms": 1e3, "us": 1e6, "ns": 1e9,
-    "dB": 1.0, "ohm": 1.0, "Hz": 1.0,
+    "dB": 1.0, "ohm": 1.0, "Hz": 1.0, "deg": 1.0,
     "mV/V": 1e3, "V/V": 1.0, "ppm/C": 1e6, "1/C": 1.0,
+    "uVrms": 1e6, "nVrms": 1e9, "Vrms": 1.0,
 }
 
 
@@ -423,12 +424,20 @@ class ResultSpec:
     line: int
     row: str
     unit: str
-    parameter: str
+    parameter: str             # the first of ``parameters``
     variable: str
     method: str
     over: str
     range: tuple[float, float] | None
     curve: str | None = None   # a variable whose values over the collate condition go with each sample
+    parameters: tuple[str, ...] = ()   # every parameter whose runs give samples of this figure
+    # variable -> (low, high) in SI: a run outside is an undecided sample, never a figure
+    valid: dict = field(default_factory=dict)
+    trace: str | None = None   # a file each run writes beside its data (a waveform for the plots)
+    # parameters whose runs count for this figure only by the state they end in (a run
+    # outside the working state is a failed sample of this figure)
+    state_from: tuple[str, ...] = ()
+    at: dict = field(default_factory=dict)   # conditions a run must have to give a sample
 
 
 @dataclass
@@ -446,6 +455,15 @@ class Datasheet:
     rows: dict[str, dict] = field(default_factory=dict)   # orvet.rows: row id -> declaration
     other_tools: dict[str, OtherTool] = field(default_factory=dict)
     scripts_dir: Path | None = None
+    # orvet.corner_sets: the condition whose values are sections of the kit's model
+    # library (orvet.models); samples record the corner of each library instead
+    corner_sets: str | None = None
+    # orvet.monte_carlo: the condition that numbers (and seeds) Monte Carlo samples
+    monte_carlo: str | None = None
+    # orvet.working_state: variable -> (low, high) in SI; a run outside is a failed sample
+    working_state: dict = field(default_factory=dict)
+    # orvet.views: view -> {"conditions": {name: [allowed values]}, "skip": [parameters]}
+    views: dict = field(default_factory=dict)
 
     def inputs(self) -> list[Path]:
         """Every file a run of this datasheet reads: the datasheet, the DUT schematic and
@@ -522,6 +540,60 @@ class Datasheet:
                 for ci, cv in enumerate(collate_values):
                     points.append(RunPoint(index, ci, dict(cset, **{cname: cv}), digits))
         return points
+
+
+    def for_run(self, view: str, mc_seeds: int | None = None) -> tuple["Datasheet", dict]:
+        """The datasheet as one run sees it: the view's condition values and skipped
+        parameters (orvet.views), and with ``mc_seeds`` the first that many values of the
+        Monte Carlo condition (CI's short form).  Returns (datasheet, form) where form
+        records what was left out, for the results file."""
+        import copy
+        form: dict = {"view": view, "skipped": {}, "restricted": {}}
+        vdecl = self.views.get(view) or {}
+        allowed = vdecl.get("conditions") or {}
+        skip = set(vdecl.get("skip") or ())
+        params = {}
+        for pname, param in self.parameters.items():
+            if pname in skip:
+                form["skipped"][pname] = f"not run in the {view} view (orvet.views)"
+                continue
+            conds = dict(param.conditions)
+            merged = self.merged_conditions(pname)
+            for cname, keep in allowed.items():
+                if cname not in merged:
+                    continue
+                vals = merged[cname].values()
+                new = [v for v in vals if str(v) in {str(k) for k in keep}]
+                if new == vals:
+                    continue
+                if not new:
+                    form["skipped"][pname] = (f"none of its {cname} values {vals} is run in the "
+                                              f"{view} view")
+                    break
+                spec = copy.deepcopy(dict(param.conditions.get(cname) or {}))
+                spec.pop("typical", None)
+                spec.pop("minimum", None)
+                spec.pop("maximum", None)
+                spec.pop("step", None)
+                spec["enumerate"] = new
+                conds[cname] = spec
+                form["restricted"].setdefault(pname, {})[cname] = new
+            else:
+                mc = self.monte_carlo
+                if mc_seeds is not None and mc and mc in merged:
+                    vals = merged[mc].values()
+                    if len(vals) > mc_seeds:
+                        spec = copy.deepcopy(dict(param.conditions.get(mc) or {}))
+                        spec.pop("typical", None)
+                        spec.pop("step", None)
+                        spec["enumerate"] = vals[:mc_seeds]
+                        conds[mc] = spec
+                        form.setdefault("monte_carlo", {})[pname] = {
+                            "condition": mc, "seeds": mc_seeds, "declared": len(vals)}
+                params[pname] = replace(param, conditions=conds)
+        if not params:
+            raise DatasheetError(f"{self.path}: no parameter is left to run in the {view} view")
+        return replace(self, parameters=params), form
 
 
 def _condition(name: str, spec: Any) -> Condition:
@@ -663,13 +735,18 @@ def load_datasheet(path: str | Path) -> Datasheet:
                              f"nothing to run (other tools: {sorted(other_tools)})")
     results = _load_results(raw, parameters, path)
     rows = _load_rows(raw, results, path)
+    extra = _load_run_settings(raw, parameters, default_conditions, path)
 
     ds = Datasheet(path=path, name=name, pdk=pdk, root=root, schematic_dir=schematic_dir,
                    templates_dir=templates_dir, default_conditions=default_conditions,
                    parameters=parameters, results=results, raw=raw, rows=rows,
-                   other_tools=other_tools, scripts_dir=scripts_dir)
+                   other_tools=other_tools, scripts_dir=scripts_dir, **extra)
     for pname in parameters:
         ds.expand(pname)  # raises on a collate condition the bench lacks
+    for cname in (ds.corner_sets, ds.monte_carlo):
+        if cname and not any(cname in ds.merged_conditions(p) for p in parameters):
+            raise DatasheetError(f"{path}:{raw['orvet'].lines.get('corner_sets' if cname == ds.corner_sets else 'monte_carlo', 0)}: "
+                                 f"no bench uses the condition {cname!r}")
     for r in results.values():
         if r.method == "tc_box":
             used = template_conditions(parameters[r.parameter].template_path.read_text())
@@ -766,6 +843,62 @@ def _load_rows(raw, results, path) -> dict[str, dict]:
     return out
 
 
+def _window(value, where: str, what: str) -> tuple:
+    """[low, high] in SI, either end null."""
+    if (not isinstance(value, list) or len(value) != 2
+            or not all(x is None or (isinstance(x, (int, float)) and not isinstance(x, bool))
+                       for x in value) or value == [None, None]):
+        raise DatasheetError(f"{where}: {what} must be [low, high] in SI (one end may be null)")
+    lo, hi = (None if x is None else float(x) for x in value)
+    if lo is not None and hi is not None and not lo < hi:
+        raise DatasheetError(f"{where}: {what} [{lo}, {hi}] is empty")
+    return lo, hi
+
+
+def _load_run_settings(raw, parameters, default_conditions, path) -> dict:
+    """orvet.corner_sets, monte_carlo, working_state and views (all optional)."""
+    orvet = raw.get("orvet")
+    out = {"corner_sets": None, "monte_carlo": None, "working_state": {}, "views": {}}
+    if not isinstance(orvet, dict):
+        return out
+    for key in ("corner_sets", "monte_carlo"):
+        if key in orvet:
+            if not isinstance(orvet[key], str):
+                raise DatasheetError(f"{path}:{orvet.lines[key]}: orvet.{key} must be a condition name")
+            out[key] = orvet[key]
+    ws = orvet.get("working_state")
+    if ws is not None:
+        where = f"{path}:{orvet.lines['working_state']}"
+        if not isinstance(ws, dict) or not ws:
+            raise DatasheetError(f"{where}: orvet.working_state must map variables to [low, high]")
+        for var, win in ws.items():
+            w = f"{path}:{ws.lines.get(var, orvet.lines['working_state'])}"
+            if not any(var in p.variables for p in parameters.values()):
+                raise DatasheetError(f"{w}: working_state variable {var!r} is no bench's variable")
+            out["working_state"][str(var)] = _window(win, w, f"working_state {var}")
+    views = orvet.get("views")
+    if views is not None:
+        where = f"{path}:{orvet.lines['views']}"
+        if not isinstance(views, dict):
+            raise DatasheetError(f"{where}: orvet.views must be a mapping of view names")
+        for view, decl in views.items():
+            w = f"{path}:{views.lines.get(view, orvet.lines['views'])}"
+            if view not in ("schematic", "extracted"):
+                raise DatasheetError(f"{w}: unknown view {view!r}")
+            if not isinstance(decl, dict) or set(decl) - {"conditions", "skip"}:
+                raise DatasheetError(f"{w}: view {view!r} takes 'conditions' and 'skip'")
+            skip = decl.get("skip") or []
+            bad = [p for p in skip if p not in parameters]
+            if bad:
+                raise DatasheetError(f"{w}: view {view!r} skips unknown parameters {bad}")
+            conds = decl.get("conditions") or {}
+            if not isinstance(conds, dict) or not all(isinstance(v, list) for v in conds.values()):
+                raise DatasheetError(f"{w}: view {view!r}: conditions map names to value lists")
+            out["views"][str(view)] = {"conditions": {str(k): list(v) for k, v in conds.items()},
+                                       "skip": list(skip)}
+    return out
+
+
 def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
     top = f"{path}:{raw.line}"
     if "orvet" not in raw:
@@ -782,14 +915,38 @@ def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
             raise DatasheetError(f"{where}: result {rname!r} must be a mapping")
         for key in ("row", "unit", "parameter", "variable"):
             _need(r, key, where, f"result {rname!r}")
-        pname = r["parameter"]
-        if pname not in parameters:
-            raise DatasheetError(f"{path}:{r.lines['parameter']}: result {rname!r}: no parameter {pname!r} in the datasheet")
+        pnames = r["parameter"] if isinstance(r["parameter"], list) else [r["parameter"]]
+        if not pnames:
+            raise DatasheetError(f"{path}:{r.lines['parameter']}: result {rname!r}: no parameter")
         var = r["variable"]
-        if var not in parameters[pname].named_results:
-            raise DatasheetError(
-                f"{path}:{r.lines['variable']}: result {rname!r}: parameter {pname!r} has no variable {var!r} "
-                f"(its variables: {parameters[pname].variables})")
+        for pname in pnames:
+            if pname not in parameters:
+                raise DatasheetError(f"{path}:{r.lines['parameter']}: result {rname!r}: no parameter {pname!r} in the datasheet")
+            if var not in parameters[pname].named_results:
+                raise DatasheetError(
+                    f"{path}:{r.lines['variable']}: result {rname!r}: parameter {pname!r} has no variable {var!r} "
+                    f"(its variables: {parameters[pname].variables})")
+        pname = pnames[0]
+        valid = {}
+        for vvar, win in (r.get("valid") or {}).items():
+            w = f"{path}:{r.lines.get('valid', line)}"
+            for p in pnames:
+                if vvar not in parameters[p].variables:
+                    raise DatasheetError(f"{w}: result {rname!r}: valid-if variable {vvar!r} is not "
+                                         f"a variable of parameter {p!r}")
+            valid[str(vvar)] = _window(win, w, f"result {rname!r} valid {vvar}")
+        state_from = r.get("state_from") or []
+        if not isinstance(state_from, list) or any(p not in parameters for p in state_from):
+            raise DatasheetError(f"{path}:{r.lines.get('state_from', line)}: result {rname!r}: "
+                                 f"state_from must list parameters of the datasheet")
+        at_cond = r.get("at") or {}
+        if not isinstance(at_cond, dict):
+            raise DatasheetError(f"{path}:{r.lines['at']}: result {rname!r}: at must map "
+                                 f"conditions to values")
+        trace = r.get("trace")
+        if trace is not None and (not isinstance(trace, str) or "/" in trace):
+            raise DatasheetError(f"{path}:{r.lines['trace']}: result {rname!r}: trace must be a "
+                                 f"file name the bench writes beside its data")
         method = r.get("method", "value")
         if method not in RESULT_METHODS:
             raise DatasheetError(f"{path}:{r.lines['method']}: result {rname!r}: method {method!r} is not one of {RESULT_METHODS}")
@@ -798,6 +955,8 @@ def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
             raise DatasheetError(f"{path}:{r.lines['unit']}: result {rname!r}: unit {unit!r} is not one of {sorted(UNIT_FROM_SI)}")
         if method == "tc_box" and unit != "ppm/C":
             raise DatasheetError(f"{path}:{r.lines['unit']}: result {rname!r}: a box-method TC is in ppm/C, not {unit!r}")
+        if method == "three_sigma" and unit not in UNIT_FROM_SI:
+            raise DatasheetError(f"{path}:{r.lines['unit']}: result {rname!r}: unit {unit!r} is not one of {sorted(UNIT_FROM_SI)}")
         rng = r.get("range")
         if rng is not None:
             if (not isinstance(rng, list) or len(rng) != 2
@@ -806,13 +965,16 @@ def _load_results(raw, parameters, path) -> dict[str, ResultSpec]:
             rng = (float(rng[0]), float(rng[1]))
         curve = r.get("curve")
         if curve is not None:
-            param = parameters[pname]
-            if curve not in param.variables or not param.collate:
-                raise DatasheetError(
-                    f"{path}:{r.lines['curve']}: result {rname!r}: curve {curve!r} must be a variable "
-                    f"of parameter {pname!r}, collated over its collate condition (collate: "
-                    f"{param.collate!r})")
+            for p in pnames:
+                param = parameters[p]
+                if curve not in param.variables or not param.collate:
+                    raise DatasheetError(
+                        f"{path}:{r.lines['curve']}: result {rname!r}: curve {curve!r} must be a variable "
+                        f"of parameter {p!r}, collated over its collate condition (collate: "
+                        f"{param.collate!r})")
         out[rname] = ResultSpec(name=rname, line=line, row=str(r["row"]), unit=unit, parameter=pname,
                                 variable=var, method=method, over=str(r.get("over", "temperature")),
-                                range=rng, curve=curve)
+                                range=rng, curve=curve, parameters=tuple(pnames), valid=valid,
+                                trace=trace, state_from=tuple(state_from),
+                                at={str(k): v for k, v in at_cond.items()})
     return out

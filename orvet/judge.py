@@ -41,15 +41,17 @@ import yaml
 
 from . import spec as S
 from .provenance import changed_inputs
-from .stats import box_tc
+from .stats import box_tc, line_regulation
 
 REPO = Path(__file__).resolve().parents[1]
 
-FORMAT = "orvet-results-2"
+FORMAT = "orvet-results-3"
 REQUIRED_TOP = ("format", "status", "cell", "view", "path", "command", "commit", "date",
                 "inputs", "figures", "parameters")
 TC_TOLERANCE_REL = 0.01   # reported TC vs box_tc of its own curve
 TC_TOLERANCE_ABS = 1e-3   # ppm/C
+LINEREG_TOLERANCE_REL = 0.01   # reported line regulation vs its own VDD curve
+LINEREG_TOLERANCE_ABS = 1e-4   # mV/V
 
 
 class ResultsError(ValueError):
@@ -126,6 +128,10 @@ class Sample:
     value: float | None              # None when the file holds null/NaN/inf
     curve: list[tuple[float, float]] | None = None  # vref_vs_temp
     line: int = 0
+    failure: str | None = None       # a failed sample: counts as past the limit, never a figure
+    undecided: str | None = None     # a sample that may not be held against the limit
+    vdd_curve: list[tuple[float, float]] | None = None  # vref_vs_vdd (line regulation)
+    extra: dict = field(default_factory=dict)   # mean, sigma, n (a spread), trace
 
     @property
     def finite(self) -> bool:
@@ -328,21 +334,32 @@ def _samples(p: dict, where: str, err) -> list[Sample]:
         ok, val = _num_or_none(s["value"])
         if not ok:
             raise err(s, f"{sw}.value", f"{s['value']!r} is not a number or null")
-        curve = None
-        if "vref_vs_temp" in s:
-            c = s["vref_vs_temp"]
+        curves = {}
+        for key in ("vref_vs_temp", "vref_vs_vdd"):
+            if key not in s:
+                continue
+            c = s[key]
             if not isinstance(c, list):
-                raise err(s, f"{sw}.vref_vs_temp", "must be a list of [T, V] pairs")
+                raise err(s, f"{sw}.{key}", "must be a list of [x, V] pairs")
             curve = []
             for j, pt in enumerate(c):
                 if not (isinstance(pt, list) and len(pt) == 2):
-                    raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not a [T, V] pair")
+                    raise err(c, f"{sw}.{key}[{j}]", f"{pt!r} is not an [x, V] pair")
                 okt, t = _num_or_none(pt[0])
                 okv, v = _num_or_none(pt[1])
                 if not (okt and okv):
-                    raise err(c, f"{sw}.vref_vs_temp[{j}]", f"{pt!r} is not numeric")
-                curve.append((t, v))   # None kept: box_tc refuses it later
-        samples.append(Sample(dict(cond), val, curve, 0))
+                    raise err(c, f"{sw}.{key}[{j}]", f"{pt!r} is not numeric")
+                curve.append((t, v))   # None kept: the checks refuse it later
+            curves[key] = curve
+        for key in ("failure", "undecided", "trace"):
+            if key in s and (not isinstance(s[key], str) or not s[key].strip()):
+                raise err(s, f"{sw}.{key}", f"must be a non-empty string, got {s[key]!r}")
+        if s.get("failure") and val is not None:
+            raise err(s, f"{sw}.failure", "a failed sample carries no value")
+        extra = {k: s[k] for k in ("mean", "sigma", "n", "trace") if k in s}
+        samples.append(Sample(dict(cond), val, curves.get("vref_vs_temp"), 0,
+                              failure=s.get("failure"), undecided=s.get("undecided"),
+                              vdd_curve=curves.get("vref_vs_vdd"), extra=extra))
     return samples
 
 
@@ -458,11 +475,12 @@ class Built:
     views: tuple[str, ...] = ()
     results: dict[str, str] = field(default_factory=dict)
     items: dict[str, str] = field(default_factory=dict)
-    rows: dict[str, tuple[str, ...]] = field(default_factory=dict)
+    # row -> view -> condition sets the row is built to be judged over in that view
+    rows: dict[str, dict[str, tuple[str, ...]]] = field(default_factory=dict)
     notes: dict[str, str] = field(default_factory=dict)
 
-    def sets(self, row_id: str) -> tuple[str, ...]:
-        return self.rows.get(row_id, ())
+    def sets(self, row_id: str, view: str = "schematic") -> tuple[str, ...]:
+        return self.rows.get(row_id, {}).get(view, ())
 
     def item_built(self, item_id: str) -> bool:
         return item_id in self.items
@@ -496,25 +514,36 @@ def validate_built(data: Any, file: Path, node: Any = None) -> Built:
     rows = data.get("rows") or {}
     if not isinstance(rows, dict):
         raise err("rows must map a row id to a list of condition sets", "rows")
-    out_rows: dict[str, tuple[str, ...]] = {}
-    for rid, sets in rows.items():
+    out_rows: dict[str, dict[str, tuple[str, ...]]] = {}
+    for rid, decl in rows.items():
         row = S.ROW_BY_ID.get(rid)
         if row is None:
             raise err(f"rows: {rid!r} is not a row of the specification", "rows", rid)
-        if not isinstance(sets, list):
-            raise err(f"rows: {rid} needs a list of condition set names", "rows", rid)
+        # one list for every view, or a list per view
+        if isinstance(decl, list):
+            per_view = {v: decl for v in S.VIEWS}
+        elif isinstance(decl, dict) and decl and set(decl) <= set(S.VIEWS):
+            per_view = dict(decl)
+        else:
+            raise err(f"rows: {rid} needs a list of condition set names, or one per view "
+                      f"({', '.join(S.VIEWS)})", "rows", rid)
         known = {c.name: c for c in S.condition_sets(row)}
-        if not row.binding and sets not in ([], ["measured"]):
-            raise err(f"rows: stretch row {rid} takes [measured] or []", "rows", rid)
-        for n in sets:
-            if row.binding and n not in known:
-                raise err(f"rows: {rid} has no condition set {n!r} (known: {sorted(known)})",
-                          "rows", rid)
-            cs = known.get(n)
-            for dep in (cs.depends_on if cs else ()):
-                if dep not in items:
-                    raise err(f"rows: {rid} set {n!r} needs {dep} built first", "rows", rid)
-        out_rows[rid] = tuple(sets)
+        out_rows[rid] = {}
+        for view, sets in per_view.items():
+            keys = ("rows", rid) if isinstance(decl, list) else ("rows", rid, view)
+            if not isinstance(sets, list):
+                raise err(f"rows: {rid} needs a list of condition set names", *keys)
+            if not row.binding and sets not in ([], ["measured"]):
+                raise err(f"rows: stretch row {rid} takes [measured] or []", *keys)
+            for n in sets:
+                if row.binding and n not in known:
+                    raise err(f"rows: {rid} has no condition set {n!r} (known: {sorted(known)})",
+                              *keys)
+                cs = known.get(n)
+                for dep in (cs.depends_on if cs else ()):
+                    if dep not in items:
+                        raise err(f"rows: {rid} set {n!r} needs {dep} built first", *keys)
+            out_rows[rid][view] = tuple(sets)
     notes = data.get("notes") or {}
     if not isinstance(notes, dict) or any(
             (k not in S.ITEM_BY_ID and k not in S.ROW_BY_ID) or not isinstance(v, str)
@@ -648,18 +677,36 @@ def format_conditions(c: dict[str, Any]) -> str:
     return " ".join(parts) or "(no conditions)"
 
 
-def covered(cs: S.ConditionSet, samples: list[Sample]) -> list[str]:
-    """What of a condition set the samples leave out (empty: fully covered)."""
+def covered(cs: S.ConditionSet, samples: list[Sample], short: int | None = None) -> list[str]:
+    """What of a condition set the samples leave out (empty: fully covered).
+
+    A set with ``distinct`` (the Monte Carlo set) needs that many distinct values of
+    its key at each of its needs; ``short`` (a run's declared Monte Carlo short form)
+    asks for that many instead, and the unmet list says so (see judge)."""
     gaps = []
     for need in cs.needs:
         if not any(matches(need, s.conditions) for s in samples):
             gaps.append(need.label)
     if cs.distinct:
         key, count = cs.distinct
-        vals = {s.conditions[key] for s in samples if key in s.conditions}
-        if len(vals) < count:
-            gaps.append(f"{count} distinct {key} (have {len(vals)})")
+        count = short if short is not None else count
+        for need in cs.needs or (S.Need(()),):
+            vals = {s.conditions[key] for s in samples
+                    if key in s.conditions and matches(need, s.conditions)}
+            if len(vals) < count:
+                at = f" at {need.label}" if need.match else ""
+                gaps.append(f"{count} distinct {key}{at} (have {len(vals)})")
     return gaps
+
+
+def short_form(results: Results | None) -> int | None:
+    """The Monte Carlo seeds a run ran when it ran fewer than the datasheet lists (CI's
+    short form), else None."""
+    if results is None:
+        return None
+    mc = ((results.raw or {}).get("form") or {}).get("monte_carlo") or {}
+    seeds = {int(v.get("seeds")) for v in mc.values() if isinstance(v, dict) and v.get("seeds")}
+    return min(seeds) if seeds else None
 
 
 # --------------------------------------------------------------------------
@@ -687,6 +734,7 @@ class RowVerdict:
     samples: list[Sample] = field(default_factory=list)
     results: Results | None = None
     figure_inside: bool | None = None   # the figure against the limit, even if not built
+    failed: list[Sample] = field(default_factory=list)   # failed samples (misses, no figure)
 
     @property
     def met(self) -> bool:
@@ -751,9 +799,30 @@ class Judgement:
 
 
 def _sample_problem(row: S.Row, s: Sample) -> str | None:
-    """Why a sample cannot be held against the limit, or None."""
+    """Why a sample cannot be held against the limit, or None (a failed sample is not
+    judged here: it is a miss, see judge_row)."""
+    if s.failure:
+        return None
+    if s.undecided:
+        return f"sample at {format_conditions(s.conditions)} undecided: {s.undecided}"
     if s.value is None:
         return f"value at {format_conditions(s.conditions)} is NaN/null"
+    if row.vdd_range is not None:
+        if s.vdd_curve is None:
+            return f"no vref_vs_vdd curve at {format_conditions(s.conditions)}"
+        try:
+            lr = line_regulation([d for d, _ in s.vdd_curve], [v for _, v in s.vdd_curve],
+                                 vdd_min=row.vdd_range[0], vdd_max=row.vdd_range[1])
+        except (ValueError, TypeError) as e:
+            return f"VDD curve at {format_conditions(s.conditions)}: {e}"
+        if abs(lr - s.value) > LINEREG_TOLERANCE_REL * abs(lr) + LINEREG_TOLERANCE_ABS:
+            return (f"reported line regulation {s.value:.6g} at {format_conditions(s.conditions)} "
+                    f"disagrees with {lr:.6g} from its own VDD curve")
+    if row.sweep_points and s.conditions.get("corner") != S.MONTE_CARLO_CORNER:
+        n = len(s.curve or [])
+        if n < row.sweep_points:
+            return (f"sweep at {format_conditions(s.conditions)} has {n} temperatures, "
+                    f"fewer than {row.sweep_points}")
     if row.temperature_range is not None:
         if s.curve is None:
             return f"no vref_vs_temp curve at {format_conditions(s.conditions)}"
@@ -770,7 +839,7 @@ def _sample_problem(row: S.Row, s: Sample) -> str | None:
 
 def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> RowVerdict:
     """Verdict of one row in one view."""
-    declared = built.sets(row.id)
+    declared = built.sets(row.id, view)
     own_built = (row.own is None) or ("own" in declared)
     param = results.by_row().get(row.id) if results is not None else None
     v = RowVerdict(row, view, "not built", results=results)
@@ -796,7 +865,8 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
             v.status = "not built"
         return v
     problems = [p for p in (_sample_problem(row, s) for s in param.samples) if p]
-    good = [s for s in param.samples if _sample_problem(row, s) is None]
+    failed = [s for s in param.samples if s.failure]
+    good = [s for s in param.samples if not s.failure and _sample_problem(row, s) is None]
     sides = row.sides or ("max",)
     worst: list[Worst] = []
     for side in sides:
@@ -817,14 +887,17 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
                                 f"{'upper' if side == 'max' else 'lower'} limit "
                                 f"(specification: {row.limit_text})")
     gaps = []
+    short = short_form(results)
     for name in declared:
         if name == "measured":
             continue
-        g = covered(S.condition_set(row, name), param.samples)
+        cs = S.condition_set(row, name)
+        g = covered(cs, param.samples, short if cs.distinct else None)
         if g:
             gaps.append(f"{name}: no samples at {', '.join(g)}")
     v.sets_judged = tuple(n for n in declared if n != "measured")
-    if outside:
+    v.failed = failed
+    if outside or failed:
         v.figure_inside = False
     elif problems or not good:
         v.figure_inside = None
@@ -832,8 +905,9 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
         v.figure_inside = True
 
     if not row.binding:
-        if problems or not good:
-            v.status, v.reason = "undecided", "; ".join(problems)
+        if problems or failed or not good:
+            v.status = "undecided"
+            v.reason = "; ".join(problems + ([_failed_text(failed)] if failed else []))
         else:
             v.status, v.reason = "measured", "stretch: gates nothing"
         return v
@@ -843,12 +917,12 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
         if problems:
             v.reason += "; " + "; ".join(problems)
         return v
-    if outside:
+    if outside or failed:
         v.status = "missed"
-        v.reason = "; ".join(f"{w.side} {w.value:.6g} {row.unit} at "
-                             f"{format_conditions(w.conditions)} past the datasheet's limit "
-                             f"{w.limit:.6g} {row.unit} ({param.limit_source})"
-                             for w in outside)
+        v.reason = "; ".join([f"{w.side} {w.value:.6g} {row.unit} at "
+                              f"{format_conditions(w.conditions)} past the datasheet's limit "
+                              f"{w.limit:.6g} {row.unit} ({param.limit_source})"
+                              for w in outside] + ([_failed_text(failed)] if failed else []))
     elif problems or gaps or not good:
         v.status = "undecided"
         v.reason = "; ".join(problems + gaps)
@@ -856,6 +930,13 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
         v.status = "met"
         v.reason = f"within {row.limit_text}"
     return v
+
+
+def _failed_text(failed: list[Sample], show: int = 3) -> str:
+    """The failed samples of a row, named with their conditions (the first few)."""
+    parts = [f"{format_conditions(s.conditions)} ({s.failure})" for s in failed[:show]]
+    more = f" and {len(failed) - show} more" if len(failed) > show else ""
+    return f"{len(failed)} failed sample{'s' if len(failed) != 1 else ''}: " + "; ".join(parts) + more
 
 
 @dataclass
@@ -971,7 +1052,7 @@ def _row_unmet(row: S.Row, verdicts: list[RowVerdict], built: Built) -> list[Unm
                 out.append(UnmetItem(row.id, f"{head} [{v.view}]: {v.status}, {v.reason}"))
     missing = [n for n in (c.name for c in S.acceptance_sets(row)) if n not in built.sets(row.id)]
     if missing:
-        out.append(UnmetItem(row.id, f"{row.id} at {'/'.join(missing)} extremes: not built"))
+        out.append(UnmetItem(row.id, f"{row.id} at {'/'.join(missing)}: not built"))
     return out
 
 
@@ -1038,6 +1119,12 @@ def judge(results: list[Results], built: Built | None = None,
     unmet: list[UnmetItem] = []
     for row in S.BINDING_ROWS:
         unmet += _row_unmet(row, [v for v in verdicts if v.row is row], built)
+    for r in results:
+        n = short_form(r)
+        if n is not None:
+            unmet.append(UnmetItem(
+                "C1", f"C1 {S.ITEM_BY_ID['C1'].title} [{r.view}]: this run is the short form, "
+                f"{n} of {S.MC_RUNS} seeds (the full set runs in `make datasheet`)"))
     for item in S.ITEMS + S.ACCEPTANCE_ITEMS:
         if not built.item_built(item.id):
             note = built.notes.get(item.id)
@@ -1070,8 +1157,11 @@ def _figures(results: list[Results]) -> tuple[list[FigureVerdict], list[str]]:
 
 def _figure_has_row(v: FigureVerdict, results: list[Results]) -> bool:
     r = next(x for x in results if x.view == v.view)
-    return any(p.get("figure") == [v.figure.parameter, v.figure.result]
-               for p in (r.raw.get("parameters") or {}).values())
+    for p in (r.raw.get("parameters") or {}).values():
+        fig = p.get("figure") or [None, None]
+        if fig[1] == v.figure.result and v.figure.parameter in (p.get("parameters") or fig[:1]):
+            return True
+    return False
 
 
 def check(j: Judgement) -> None:
@@ -1088,7 +1178,10 @@ def new_met_entries(j: Judgement) -> list[MetEntry]:
     for v in j.verdicts:
         if not (v.row.binding and v.met):
             continue
-        conds = [dict(s.conditions) for s in v.samples]
+        # Monte Carlo samples are recorded by their set only: CI runs a short form of it,
+        # whose seeds are checked through the set (see covered), not sample by sample
+        conds = [dict(s.conditions) for s in v.samples
+                 if s.conditions.get("corner") != S.MONTE_CARLO_CORNER]
         e = index.get((v.row.id, v.view))
         if e is None:
             e = MetEntry(v.row.id, v.view, v.sets_judged, conds, v.figure_text(),

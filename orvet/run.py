@@ -49,7 +49,7 @@ from orvet.stats import box_tc
 VIEWS = ("schematic", "extracted")
 PATHS = ("auto", "cace", "ngspice")
 DEFAULT_JOBS = 2
-RESULTS_FORMAT = "orvet-results-2"
+RESULTS_FORMAT = "orvet-results-3"
 DEFAULT_TIMEOUT_S = 3000.0
 
 CACE_EXIT = {0: "pass", 1: "error", 2: "spec fail", 3: "unknown", 4: "cancelled"}
@@ -75,6 +75,12 @@ class _CaceUnusable(Exception):
 class RunRecord:
     point: RunPoint
     values: dict  # variable -> list of floats (SI, as written by the bench)
+    # why this run is a failed sample (no data, unparsed, a zero measurement, or a state
+    # outside the datasheet's working state); None for a run that gave its figures
+    failure: str | None = None
+    folder: Path | None = None   # the run's folder (traces the bench wrote beside its data)
+    # the raw values as CACE reads them, even for a failed sample (None: unreadable)
+    raw: dict | None = None
 
 
 # ---------------------------------------------------------------- public API
@@ -82,8 +88,11 @@ class RunRecord:
 def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=None,
                   path: str = "auto", jobs: int = DEFAULT_JOBS,
                   timeout_s: float = DEFAULT_TIMEOUT_S, run_dir=None,
-                  results_path=None, block=None, extra_inputs=()) -> dict:
+                  results_path=None, block=None, extra_inputs=(), mc_seeds=None) -> dict:
     """Run one datasheet for one view and return (and write) the results.
+
+    ``mc_seeds``: run only the first that many values of the datasheet's Monte Carlo
+    condition (orvet.monte_carlo), CI's short form; the results record it.
 
     ``run_dir`` defaults to build/run/<datasheet file stem> under the current folder; the
     results go to ``results_path`` (default <run_dir>/results_<view>.json).
@@ -108,6 +117,8 @@ def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=Non
         raise RunError("the extracted view needs an extracted netlist")
     if view == "schematic" and extracted_netlist:
         raise RunError("an extracted netlist was given for the schematic view")
+    if mc_seeds is not None and (not isinstance(mc_seeds, int) or mc_seeds < 1):
+        raise RunError(f"mc_seeds must be a whole number >= 1, not {mc_seeds!r}")
     deadline = time.monotonic() + float(timeout_s)
 
     stem = Path(datasheet_path).stem
@@ -124,7 +135,7 @@ def run_datasheet(datasheet_path, view: str = "schematic", extracted_netlist=Non
     _write_json(results_path, marker)
     try:
         results = _run(datasheet_path, view, extracted_netlist, path, jobs, timeout_s, deadline,
-                       run_dir, block, extra_inputs)
+                       run_dir, block, extra_inputs, mc_seeds)
     except BaseException as e:
         marker.update(status="failed", error=f"{type(e).__name__}: {e}")
         _write_json(results_path, marker)
@@ -154,8 +165,8 @@ def _write_json(path: Path, data: dict) -> None:
 
 
 def _run(datasheet_path, view, extracted_netlist, path, jobs, timeout_s, deadline, run_dir,
-         block, extra_inputs) -> dict:
-    ds = load_datasheet(datasheet_path)
+         block, extra_inputs, mc_seeds=None) -> dict:
+    ds, form = load_datasheet(datasheet_path).for_run(view, mc_seeds)
     view_dir = run_dir / view
     if view_dir.exists():
         shutil.rmtree(view_dir)
@@ -174,7 +185,7 @@ def _run(datasheet_path, view, extracted_netlist, path, jobs, timeout_s, deadlin
     except ProvenanceError as e:
         raise RunError(str(e)) from e
     inputs = record_inputs(ds.inputs() + ([extracted] if extracted else []) + list(extra_inputs))
-    command = _command_line(ds.path, view, extracted, path, jobs, timeout_s, block)
+    command = _command_line(ds.path, view, extracted, path, jobs, timeout_s, block, mc_seeds)
     log.write(f"command: {command}\ncommit: {commit}")
 
     reasons = []
@@ -214,7 +225,8 @@ def _run(datasheet_path, view, extracted_netlist, path, jobs, timeout_s, deadlin
 
     binfo = None if block is None else {"name": block.name, "folder": str(block.folder)}
     return build_results(ds, runs, view=view, ran=ran, reason=reason, command=command,
-                         commit=commit, cace_summary=summary, inputs=inputs, block=binfo)
+                         commit=commit, cace_summary=summary, inputs=inputs, block=binfo,
+                         form=form)
 
 
 # ---------------------------------------------------------------- results
@@ -235,9 +247,19 @@ def _number(text):
 
 
 def _report_conditions(ds: Datasheet, pname: str, point: RunPoint) -> dict:
+    """The conditions a sample records: the datasheet's declared ones, with a corner-set
+    section (orvet.corner_sets) written out as the section of each kit library it takes."""
     declared = ds.declared_conditions(pname)
-    return {k: _number(v) for k, v in point.conditions.items()
+    cond = {k: _number(v) for k, v in point.conditions.items()
             if k in declared and k not in RESERVED}
+    if ds.corner_sets and ds.corner_sets in cond:
+        from orvet import models
+        section = str(cond.pop(ds.corner_sets))
+        try:
+            cond = {**models.conditions_of(section), **cond}
+        except models.ModelLibraryError as e:
+            raise RunError(f"{ds.path}: {e}") from e
+    return cond
 
 
 def _collated_groups(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[tuple[dict, list[RunRecord]]]:
@@ -262,11 +284,12 @@ def _collate_name(param) -> str | None:
     return str(param.collate).split("[", 1)[0]
 
 
-def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[tuple[dict, dict, list]]:
+def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[tuple[dict, dict, list, str | None]]:
     """Run a parameter's post-processing script as CACE 2.13.0 does
     (parameter_ngspice.py: ``postprocess(collated_values, condition_set)`` once per
     outer condition set) and return (conditions, {variable: values}, collate values)
-    per set.  Raises RunError naming the script on any fault."""
+    per set, and why the set is a failed sample (None when it is not: a set with a
+    failed run gets no values).  Raises RunError naming the script on any fault."""
     import importlib.util
 
     param = ds.parameters[pname]
@@ -283,6 +306,14 @@ def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[t
     cname = _collate_name(param)
     out = []
     for cond, recs in _collated_groups(ds, pname, records):
+        failed = [r for r in recs if r.failure]
+        if failed:
+            # a collated set with a failed run is a failed sample: no script value is made
+            # from the runs that are left
+            why = "; ".join(f"{r.point.reldir}: {r.failure}" for r in failed)
+            cvals = [_number(r.point.conditions[cname]) for r in recs] if cname else []
+            out.append((cond, {var: None for var in param.script_variables}, cvals, why))
+            continue
         collated = {v: [] for v in param.variables if v is not None}
         for rec in recs:
             for v in collated:
@@ -311,36 +342,116 @@ def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[t
             if not all(math.isfinite(x) for x in xs):
                 raise RunError(f"{param.script}: {var} = {v!r} at {cond} is not finite")
             vals[var] = xs
-        out.append((cond, vals, cvals))
+        out.append((cond, vals, cvals, None))
     return out
 
 
 def _raw_samples(ds: Datasheet, pname: str, variable: str, records, scripted) -> list[dict]:
-    """Every value of one named result in SI, with its conditions."""
+    """Every value of one named result in SI as CACE reads it, with its conditions (for
+    the figures held against the datasheet's limits as CACE holds them).  A value the
+    bench did not write is None."""
     samples = []
     if variable in ds.parameters[pname].script_variables:
-        for cond, vals, _ in scripted:
-            samples += [{"conditions": cond, "value": v} for v in vals[variable]]
+        for cond, vals, _, _why in scripted:
+            if vals[variable] is None:
+                samples.append({"conditions": cond, "value": None})
+            else:
+                samples += [{"conditions": cond, "value": v} for v in vals[variable]]
     else:
         for rec in records:
             cond = _report_conditions(ds, pname, rec.point)
-            samples += [{"conditions": cond, "value": v} for v in rec.values[variable]]
+            vals = (rec.raw or {}).get(variable)
+            if not vals:
+                samples.append({"conditions": cond, "value": None})
+            else:
+                samples += [{"conditions": cond, "value": v} for v in vals]
     return samples
 
 
-def _curve(ds: Datasheet, r, records) -> dict[tuple, list]:
+def _row_samples(ds: Datasheet, r, pname: str, records, scripted) -> list[dict]:
+    """The samples of one result from one parameter, in the result's unit, each with its
+    conditions and, where it applies, why it failed ("failure": no figure, counts as a
+    miss), why it is undecided ("undecided"), its curve and its trace file."""
+    scale = UNIT_FROM_SI[r.unit]
+    param = ds.parameters[pname]
+    cname = _collate_name(param)
+    out = []
+    if r.variable in param.script_variables:
+        curves = _curve(ds, r, pname, records) if r.curve else {}
+        for cond, vals, _, why in scripted:
+            if why:
+                out.append({"conditions": cond, "value": None, "failure": why})
+                continue
+            for v in vals[r.variable]:
+                sample = {"conditions": cond, "value": v * scale}
+                if r.curve:
+                    sample[_curve_key(r.curve, cname)] = curves[_key(cond)]
+                out.append(sample)
+        return out
+    for rec in records:
+        cond = _report_conditions(ds, pname, rec.point)
+        if not _at(cond, r.at):
+            continue
+        if rec.failure:
+            out.append({"conditions": cond, "value": None, "failure": rec.failure})
+            continue
+        for v in rec.values[r.variable]:
+            sample = {"conditions": cond, "value": v * scale}
+            bad = [f"{var} = {rec.values[var][0]:.6g} outside {_window_text(lo, hi)}"
+                   for var, (lo, hi) in r.valid.items()
+                   if not _inside(rec.values[var][0], lo, hi)]
+            if bad:
+                sample["undecided"] = "; ".join(bad)
+            if r.trace and rec.folder is not None:
+                sample["trace"] = _repo_relative(rec.folder / r.trace)
+            out.append(sample)
+    return out
+
+
+def _at(cond: dict, at: dict) -> bool:
+    """Whether a run's recorded conditions hold every condition of a result's ``at``."""
+    def same(a, b) -> bool:
+        a, b = _number(a), _number(b)
+        if isinstance(a, (int, float)) and isinstance(b, (int, float)):
+            return float(a) == float(b)
+        return str(a) == str(b)
+    return all(k in cond and same(cond[k], v) for k, v in at.items())
+
+
+def _inside(x: float, lo, hi) -> bool:
+    return (lo is None or x >= lo) and (hi is None or x <= hi)
+
+
+def _window_text(lo, hi) -> str:
+    if lo is None:
+        return f"<= {hi:g}"
+    if hi is None:
+        return f">= {lo:g}"
+    return f"{lo:g}..{hi:g}"
+
+
+def _curve_key(curve: str, cname: str | None) -> str:
+    """The name a sample's curve goes under: vref_vs_temp over temperature (the name the
+    judge's TC check reads), <variable>_vs_<condition> otherwise."""
+    return f"{curve}_vs_{'temp' if cname == 'temperature' else cname}"
+
+
+def _curve(ds: Datasheet, r, pname, records) -> dict[tuple, list]:
     """outer conditions -> [[collate value, value of r.curve]] for a curve result."""
     out = {}
-    cname = _collate_name(ds.parameters[r.parameter])
-    for cond, recs in _collated_groups(ds, r.parameter, records):
+    cname = _collate_name(ds.parameters[pname])
+    for cond, recs in _collated_groups(ds, pname, records):
         pts = []
         for rec in recs:
+            if rec.failure:
+                break
             vals = rec.values[r.curve]
             if len(vals) != 1:
                 raise RunError(f"result {r.name}: run {rec.point.reldir} gave {len(vals)} values of "
                                f"{r.curve}; a curve needs one per {cname}")
             pts.append([_number(rec.point.conditions[cname]), vals[0]])
-        out[_key(cond)] = sorted(pts, key=lambda tv: float(tv[0]))
+        else:
+            out[_key(cond)] = sorted(pts, key=lambda tv: float(tv[0]))
     return out
 
 
@@ -366,9 +477,90 @@ def _limits(entries, scale: float) -> dict:
     return {"lo": lo, "hi": hi, "entries": src}
 
 
+def _tc_box_samples(ds: Datasheet, r, pname: str, records) -> list[dict]:
+    groups: dict = {}
+    for rec in records:
+        cond = _report_conditions(ds, pname, rec.point)
+        if r.over not in cond:
+            raise RunError(f"result {r.name}: run {rec.point.reldir} has no {r.over!r} condition")
+        key = tuple(sorted((k, str(v)) for k, v in cond.items() if k != r.over))
+        g = groups.setdefault(key, ({k: v for k, v in cond.items() if k != r.over}, [], []))
+        if rec.failure:
+            g[2].append(f"{cond[r.over]}: {rec.failure}")
+            continue
+        vals = rec.values[r.variable]
+        if len(vals) != 1:
+            raise RunError(f"result {r.name}: run {rec.point.reldir} gave {len(vals)} values of "
+                           f"{r.variable}; a TC needs one per temperature")
+        g[1].append((cond[r.over], vals[0]))
+    out = []
+    for gcond, pts, failed in groups.values():
+        if failed:
+            out.append({"conditions": gcond, "value": None, "failure": "; ".join(failed)})
+            continue
+        pts.sort(key=lambda tv: float(tv[0]))
+        temps = [float(t) for t, _ in pts]
+        try:
+            tc = box_tc(temps, [v for _, v in pts], t_range=r.range)
+        except ValueError as e:
+            raise RunError(f"result {r.name} at {gcond}: {e}") from e
+        out.append({"conditions": gcond, "value": tc, "vref_vs_temp": [[t, v] for t, v in pts]})
+    return out
+
+
+def _three_sigma_samples(ds: Datasheet, r, pname: str, records) -> list[dict]:
+    """One sample per set of conditions other than the Monte Carlo condition: three
+    times the sample standard deviation of the variable over the Monte Carlo samples,
+    with their mean, sigma and count.  A failed run leaves the figure undecided: its
+    value over the runs that are left is printed, never judged."""
+    import statistics
+    mc = ds.monte_carlo
+    scale = UNIT_FROM_SI[r.unit]
+    groups: dict = {}
+    for rec in records:
+        cond = _report_conditions(ds, pname, rec.point)
+        if not _at(cond, r.at):
+            continue
+        if mc is None or mc not in cond:
+            raise RunError(f"result {r.name}: run {rec.point.reldir} of {pname} has no Monte Carlo "
+                           f"condition (orvet.monte_carlo)")
+        key = tuple(sorted((k, str(v)) for k, v in cond.items() if k != mc))
+        g = groups.setdefault(key, ({k: v for k, v in cond.items() if k != mc}, [], []))
+        if rec.failure:
+            g[2].append(f"{mc} {cond[mc]}: {rec.failure}")
+        else:
+            g[1].extend(rec.values[r.variable])
+    out = []
+    for gcond, xs, failed in groups.values():
+        sample = {"conditions": gcond, "n": len(xs), "value": None}
+        if len(xs) >= 2:
+            sigma = statistics.stdev(xs)
+            sample.update(value=3 * sigma * scale, mean=statistics.fmean(xs), sigma=sigma)
+        if failed or len(xs) < 2:
+            sample["undecided"] = (f"{len(failed)} of {len(failed) + len(xs)} samples failed: "
+                                   + "; ".join(failed)) if failed else "fewer than two samples"
+        out.append(sample)
+    return out
+
+
+def _state_failures(ds: Datasheet, r, runs: dict) -> list[dict]:
+    """Failed samples of ``r`` from the runs of its state_from parameters: a run there
+    that failed (or ended outside the working state) fails this figure, named with its
+    conditions; a run that ended in the working state adds nothing."""
+    out = []
+    for pname in r.state_from:
+        for rec in runs.get(pname, []):
+            if rec.failure:
+                cond = _report_conditions(ds, pname, rec.point)
+                out.append({"conditions": cond, "value": None,
+                            "failure": f"{pname}: {rec.failure}"})
+    return out
+
+
 def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str,
                   command: str, commit: str, cace_summary: list | None = None,
-                  inputs: list | None = None, block: dict | None = None) -> dict:
+                  inputs: list | None = None, block: dict | None = None,
+                  form: dict | None = None) -> dict:
     """The results document (see the module doc of orvet.judge for its use)."""
     scripted = {pname: script_values(ds, pname, runs[pname]) for pname in ds.parameters}
     figures = []
@@ -385,48 +577,43 @@ def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str
     for pname, other in ds.other_tools.items():
         figures.append({"parameter": pname, "result": None, "tool": other.tool,
                         "line": other.line, "not_run": f"not run by Orvet ({other.tool})"})
+    skipped = (form or {}).get("skipped") or {}
+    for pname, why in skipped.items():
+        figures.append({"parameter": pname, "result": None, "tool": "ngspice",
+                        "line": 0, "not_run": why})
     params = {}
     for rname, r in ds.results.items():
-        records = runs[r.parameter]
+        pnames = [p for p in r.parameters if p in ds.parameters]
+        if not pnames:
+            continue   # every parameter of this figure is left out of this view
         samples = []
         limits = {"lo": None, "hi": None, "entries": []}
-        if r.method == "value":
-            scale = UNIT_FROM_SI[r.unit]
-            curves = _curve(ds, r, records) if r.curve else {}
-            for s in _raw_samples(ds, r.parameter, r.variable, records, scripted[r.parameter]):
-                sample = {"conditions": s["conditions"], "value": s["value"] * scale}
-                if r.curve:
-                    sample["vref_vs_temp"] = curves[_key(s["conditions"])]
-                samples.append(sample)
-            limits = _limits([e for e in ds.parameters[r.parameter].limits
-                              if e.result == r.variable], scale)
-        elif r.method == "tc_box":
-            groups: dict = {}
-            for rec in records:
-                cond = _report_conditions(ds, r.parameter, rec.point)
-                if r.over not in cond:
-                    raise RunError(f"result {rname}: run {rec.point.reldir} has no {r.over!r} condition")
-                key = tuple(sorted((k, str(v)) for k, v in cond.items() if k != r.over))
-                g = groups.setdefault(key, ({k: v for k, v in cond.items() if k != r.over}, []))
-                vals = rec.values[r.variable]
-                if len(vals) != 1:
-                    raise RunError(f"result {rname}: run {rec.point.reldir} gave {len(vals)} values of "
-                                   f"{r.variable}; a TC needs one per temperature")
-                g[1].append((cond[r.over], vals[0]))
-            for gcond, pts in groups.values():
-                pts.sort(key=lambda tv: float(tv[0]))
-                temps = [float(t) for t, _ in pts]
-                try:
-                    tc = box_tc(temps, [v for _, v in pts], t_range=r.range)
-                except ValueError as e:
-                    raise RunError(f"result {rname} at {gcond}: {e}") from e
-                samples.append({"conditions": gcond, "value": tc,
-                                "vref_vs_temp": [[t, v] for t, v in pts]})
+        for pname in pnames:
+            records = runs[pname]
+            if r.method == "value":
+                samples += _row_samples(ds, r, pname, records, scripted[pname])
+                lim = _limits([e for e in ds.parameters[pname].limits
+                               if e.result == r.variable], UNIT_FROM_SI[r.unit])
+                if pname == pnames[0]:
+                    limits = lim
+                elif (lim["lo"], lim["hi"]) != (limits["lo"], limits["hi"]):
+                    raise RunError(f"{ds.path}:{r.line}: result {rname}: parameter {pname} holds "
+                                   f"{r.variable} to other limits than {pnames[0]}")
+            elif r.method == "tc_box":
+                samples += _tc_box_samples(ds, r, pname, records)
+            else:
+                samples += _three_sigma_samples(ds, r, pname, records)
+        samples += _state_failures(ds, r, runs)
         if not samples:
             raise RunError(f"result {rname}: no samples")
         params[rname] = {"row": r.row, "unit": r.unit, "samples": samples,
                          "limits": limits, "source": f"{ds.path}:{r.line}",
-                         "figure": [r.parameter, r.variable]}
+                         "figure": [pnames[0], r.variable], "parameters": pnames}
+    states = {}
+    for pname, records in runs.items():
+        failed = [{"conditions": _report_conditions(ds, pname, rec.point), "failure": rec.failure}
+                  for rec in records if rec.failure]
+        states[pname] = {"runs": len(records), "failed": failed}
     return {
         "format": RESULTS_FORMAT, "status": "ok",
         "block": (block or {}).get("name"), "block_dir": (block or {}).get("folder"),
@@ -435,9 +622,11 @@ def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str
         "command": command, "commit": commit,
         "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
         "inputs": inputs or [],
+        "form": form or {"view": view, "skipped": {}, "restricted": {}},
         "cace_summary": cace_summary,
         "figures": figures,
         "parameters": params,
+        "runs": states,
     }
 
 
@@ -508,9 +697,56 @@ def read_parameter_runs(ds: Datasheet, pname: str, param_dir: Path) -> list[RunR
             check_bench_netlist(deck.read_text(), ds.name, str(deck))
         except BenchError as e:
             raise _ReadError(str(e)) from e
-        values = parse_data_file(d / f"{stem}_{p.index}{param.suffix}", param.variables)
-        records.append(RunRecord(p, values))
+        raw = failure = None
+        try:
+            raw = parse_data_file(d / f"{stem}_{p.index}{param.suffix}", param.variables)
+        except _ReadError as e:
+            failure = f"{e}{_ngspice_tail(d)}"
+        if raw is not None:
+            failure = run_failure(raw, ds.working_state)
+            if failure and failure.startswith("measurement of exactly 0"):
+                failure += _ngspice_stop(d)
+        values = raw if failure is None else {}
+        records.append(RunRecord(p, values, failure, d, raw))
     return records
+
+
+def run_failure(values: dict, working_state: dict) -> str | None:
+    """Why one run's values are a failed sample, or None.  A value of exactly 0 is what
+    ngspice's ``meas`` leaves after a run that stopped ("timestep too small"): never a
+    figure.  A variable of the working state outside its window is the circuit in
+    another state than the working one (the low-current state of a bandgap)."""
+    zero = [v for v, xs in values.items() if any(x == 0.0 for x in xs)]
+    if zero:
+        return f"measurement of exactly 0 ({', '.join(zero)}): the simulation did not run to the end"
+    out = []
+    for var, (lo, hi) in working_state.items():
+        for x in values.get(var, []):
+            if not _inside(x, lo, hi):
+                out.append(f"{var} = {x:.6g} outside the working state {_window_text(lo, hi)}")
+    return ("not in the working state: " + "; ".join(out)) if out else None
+
+
+def _ngspice_stop(d: Path) -> str:
+    """The line where ngspice said it stopped a run early, if it did."""
+    for name in ("ngspice.stderr", "ngspice.stdout"):
+        f = d / name
+        if f.is_file():
+            for line in f.read_text(errors="replace").splitlines():
+                if "too small" in line or "aborted" in line:
+                    return f" (ngspice: {line.strip()[:200]})"
+    return ""
+
+
+def _ngspice_tail(d: Path) -> str:
+    """The last lines ngspice printed in a run folder, for a failed run's reason."""
+    for name in ("ngspice.stderr", "ngspice.stdout"):
+        f = d / name
+        if f.is_file():
+            lines = [x.strip() for x in f.read_text(errors="replace").splitlines() if x.strip()]
+            if lines:
+                return " (ngspice: " + " | ".join(lines[-2:])[:300] + ")"
+    return ""
 
 
 # ---------------------------------------------------------------- CACE path
@@ -537,7 +773,14 @@ def _run_cace(ds: Datasheet, jobs: int, deadline: float, work: Path, env: dict, 
     # .include of it (seen with CACE 2.13.0 and xschem 3.4.7).
     for p in ds.parameters.values():
         shutil.copyfile(p.template_path, templates / p.template)
+    write_run_files(ds, templates, env)
     plain = yaml.safe_load(ds.path.read_text())
+    # the run's own conditions (a view's corner sets, CI's Monte Carlo short form) and
+    # the parameters it leaves out
+    skipped = [p for p in plain.get("parameters") or {} if p not in ds.parameters
+               and p not in ds.other_tools]
+    for pname, param in ds.parameters.items():
+        plain["parameters"][pname]["conditions"] = json.loads(json.dumps(param.conditions))
     paths = plain["paths"]
     root = ds.root
     for key, value in list(paths.items()):
@@ -557,12 +800,17 @@ def _run_cace(ds: Datasheet, jobs: int, deadline: float, work: Path, env: dict, 
     cmd = [sys.executable, "-m", "cace", str(staged), "-s", "schematic", "-j", str(jobs),
            "--parallel-parameters", "1", "--no-plot", "--no-progress-bar",
            "--run-path", str(work / "runs"), "-l", "INFO"]
-    if ds.other_tools:
+    if ds.other_tools or skipped:
         # parameters of tools Orvet does not run are not run by CACE either here: the
         # report lists them as not run by Orvet
-        cmd += ["--skip-parameter", *ds.other_tools]
+        cmd += ["--skip-parameter", *ds.other_tools, *skipped]
     log.write("cace: " + " ".join(cmd))
-    res = run_tool(cmd, stage, env, deadline, work / "cace")
+    total = sum(len(ds.expand(p)) for p in ds.parameters)
+    watch = _CaceProgress(work / "runs", Progress(total, log, f"{ds.name} CACE"))
+    try:
+        res = run_tool(cmd, stage, env, deadline, work / "cace")
+    finally:
+        watch.stop()
     if res.returncode not in CACE_EXIT_WITH_RESULTS:
         raise _CaceUnusable(f"CACE exited {res.returncode} ({CACE_EXIT.get(res.returncode, '?')}); "
                             f"log {work / 'cace.stdout'}")
@@ -651,6 +899,9 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
         for note in stage_extracted(extracted, ds.name, sch_netlist, dut_path):
             log.write(note)
     prim = primitive_symbol((ds.schematic_dir / f"{ds.name}.sym").read_text())
+    templates = work / "templates"
+    templates.mkdir(parents=True, exist_ok=True)
+    write_run_files(ds, templates, env)
 
     tasks = []
     for pname, param in ds.parameters.items():
@@ -664,7 +915,7 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
         d = work / "parameters" / pname / point.reldir
         d.mkdir(parents=True, exist_ok=True)
         stem = Path(param.template).stem
-        reserved = reserved_values(ds, param, point, d, source, dut_path, pdk_root)
+        reserved = reserved_values(ds, param, point, d, source, dut_path, pdk_root, templates)
         values = {k: (reserved[k] if k in reserved else v) for k, v in point.conditions.items()}
         (d / "conditions.yaml").write_text(yaml.safe_dump(values, allow_unicode=True))
         bench = d / param.template
@@ -673,12 +924,13 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
         deck = netlist_schematic(bench, d, f"{stem}.spice", env, deadline, rc)
         check_bench_netlist(deck.read_text(), ds.name, str(deck))
         shutil.copyfile(spiceinit, d / ".spiceinit")
-        res = run_tool(["ngspice", "-b", deck.name], d, env, deadline, d / "ngspice")
-        if res.returncode != 0:
-            tail = " | ".join((res.stdout + res.stderr).strip().splitlines()[-3:])
-            raise BenchError(f"ngspice exited {res.returncode} in {d}: {tail}")
+        # An ngspice run that stops is a failed sample (read below from its missing or
+        # garbled data file, with the end of its log), never the end of the whole run.
+        run_tool(["ngspice", "-b", deck.name], d, env, deadline, d / "ngspice")
+        progress.done()
 
     log.write(f"ngspice: {len(tasks)} runs, {jobs} at a time, DUT netlist {dut_path}")
+    progress = Progress(len(tasks), log, f"{ds.name} {view}")
     pool = cf.ThreadPoolExecutor(max_workers=jobs)
     try:
         futures = [pool.submit(one, t) for t in tasks]
@@ -696,10 +948,12 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
 
 
 def reserved_values(ds: Datasheet, param, point: RunPoint, d: Path, source: str, dut_path: Path,
-                    pdk_root: str) -> dict:
-    """The names CACE fills itself, as the plain ngspice path fills them for one run."""
+                    pdk_root: str, templates: Path | None = None) -> dict:
+    """The names CACE fills itself, as the plain ngspice path fills them for one run.
+    ``templates``: the folder of the run's files beside the benches (the model library)."""
     return {
-        "filename": Path(param.template).stem, "templates": str(ds.templates_dir),
+        "filename": Path(param.template).stem,
+        "templates": str(templates if templates is not None else ds.templates_dir),
         "root": str(ds.root), "simpath": str(d), "DUT_name": ds.name,
         "netlist_source": source, "jobs": "1", "N": str(point.index),
         "DUT_path": str(dut_path), "PDK_ROOT": pdk_root, "PDK": ds.pdk,
@@ -710,6 +964,60 @@ def reserved_values(ds: Datasheet, param, point: RunPoint, d: Path, source: str,
 
 
 # ---------------------------------------------------------------- helpers
+
+def write_run_files(ds: Datasheet, folder: Path, env: dict) -> list[Path]:
+    """The files a run writes beside its benches (CACE's templates folder, which benches
+    reach as CACE{templates}): the kit's model library by corner-set name
+    (orvet.models) when the datasheet names a corner-set condition."""
+    out = []
+    if ds.corner_sets:
+        from orvet import models
+        try:
+            out.append(models.write_model_library(folder, env.get("PDK_ROOT"), ds.pdk))
+        except models.ModelLibraryError as e:
+            raise RunError(f"model library for {ds.path}: {e}") from e
+    return out
+
+
+class _CaceProgress:
+    """Counts the result files CACE has written, for the progress line, while it runs."""
+
+    def __init__(self, runs: Path, progress: Progress, every_s: float = 5.0):
+        import threading
+        self.runs, self.progress, self.every = runs, progress, every_s
+        self.stopped = threading.Event()
+        self.thread = threading.Thread(target=self._loop, daemon=True)
+        self.thread.start()
+
+    def _loop(self) -> None:
+        while not self.stopped.wait(self.every):
+            n = sum(1 for _ in self.runs.glob("RUN_*/parameters/*/**/*.data"))
+            if n > self.progress.count:
+                self.progress.done(n - self.progress.count)
+
+    def stop(self) -> None:
+        self.stopped.set()
+        self.thread.join(timeout=10)
+
+
+class Progress:
+    """Simulations done of total, printed to stderr (and the run log) every tenth."""
+
+    def __init__(self, total: int, log, what: str):
+        import threading
+        self.total, self.count, self.log, self.what = total, 0, log, what
+        self.step = max(1, total // 10)
+        self.lock = threading.Lock()
+
+    def done(self, n: int = 1) -> None:
+        with self.lock:
+            before = self.count
+            self.count = min(self.total, self.count + n)
+            if self.count // self.step != before // self.step or self.count == self.total:
+                line = f"orvet run: {self.what}: {self.count} of {self.total} simulations done"
+                print(line, file=sys.stderr, flush=True)
+                self.log.write(line)
+
 
 class _Log:
     def __init__(self, path: Path):
@@ -745,8 +1053,11 @@ def _repo_relative(p: Path) -> str:
     return str(p)
 
 
-def _command_line(ds_path: Path, view, extracted, path, jobs, timeout_s, block=None) -> str:
+def _command_line(ds_path: Path, view, extracted, path, jobs, timeout_s, block=None,
+                  mc_seeds=None) -> str:
     cmd = f"orvet run {_repo_relative(ds_path)} --view {view}"
+    if mc_seeds is not None:
+        cmd += f" --mc-seeds {mc_seeds}"
     if block is not None:
         cmd += f" --block {_repo_relative(block.folder / 'block.yaml').rsplit('/', 1)[0]}"
     if extracted is not None:
@@ -775,6 +1086,9 @@ def add_run_arguments(parser: argparse.ArgumentParser) -> argparse.ArgumentParse
                         help=f"limit for the whole run in seconds (default {DEFAULT_TIMEOUT_S:g})")
     parser.add_argument("--run-dir", default=None,
                         help="work folder (default build/<block>/run, or build/run/<datasheet stem>)")
+    parser.add_argument("--mc-seeds", type=int, default=None,
+                        help="run only the first N Monte Carlo seeds (CI's short form; "
+                             "default: every seed the datasheet lists)")
     parser.add_argument("--out", default=None,
                         help="results JSON (default build/<block>/results/<cell>_<view>.json, "
                              "or <run-dir>/results_<view>.json)")
@@ -805,7 +1119,8 @@ def cli_run(args: argparse.Namespace) -> int:
                     extra.append(block.layout)
         res = run_datasheet(datasheet, view=args.view, extracted_netlist=netlist,
                             path=args.path, jobs=args.jobs, timeout_s=args.timeout,
-                            run_dir=run_dir, results_path=out, block=block, extra_inputs=extra)
+                            run_dir=run_dir, results_path=out, block=block, extra_inputs=extra,
+                            mc_seeds=args.mc_seeds)
     except (RunError, DatasheetError, BlockError) as e:
         print(f"orvet run: FAILED: {e}", file=sys.stderr)
         return 1

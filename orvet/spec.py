@@ -334,10 +334,7 @@ MONTE_CARLO_CORNER = "mc"     # the corner a Monte Carlo sample records (orvet.m
 
 def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
     """The acceptance rule's condition sets for a binding row: typical is in the
-    row's own set; here the two extremes of each corner set, leaving out a set
-    whose every condition the row's own set already holds (R2's ss and ff,
-    R6's every corner)."""
-    own = set(row.own.needs) if row.own is not None else set()
+    row's own set; here the two extremes of each corner set, and the Monte Carlo set."""
     out = []
     for cset, (a, b) in EXTREMES.items():
         key = CORNER_KEY[cset]
@@ -347,8 +344,9 @@ def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
             needs = (Need((("corner", "mos_tt"), (key, a))),
                      Need((("corner", "mos_tt"), (key, b))))
         needs = at_temperatures(needs, row.temperatures)
-        if not set(needs) <= own:
-            out.append(ConditionSet(cset, f"{cset} extremes", needs=needs))
+        # kept even where the row's own set holds it too (R2's ss and ff, R6's every
+        # corner): a view that runs only the extremes (the extracted view) is judged on it
+        out.append(ConditionSet(cset, f"{cset} extremes", needs=needs))
     # C1: the Monte Carlo set, every sample at each of the row's temperatures (R2: its
     # own sweep per sample).  R1's own set is already the Monte Carlo set after trim.
     if not (row.own is not None and row.own.distinct):

@@ -119,12 +119,14 @@ def box_tc(temps: Sequence[float], vref: Sequence[float], *,
 
 def line_regulation(vdd: Sequence[float], vref: Sequence[float], *,
                     vdd_min: float, vdd_max: float) -> float:
-    """Line regulation in mV/V over [vdd_min, vdd_max].
+    """Line regulation in mV/V over [vdd_min, vdd_max]: the largest |dVREF/dVDD| between
+    neighbouring supply points of the sweep inside the range (1.08-1.2 and 1.2-1.32 V
+    for the reference).
 
-    As in *CMOS Voltage References*, Section 2.1.1 (Equation 2.2): the
-    variation of VREF measured within the input range, divided by the input
-    range, ``(max VREF - min VREF) / (vdd_max - vdd_min)``, here in mV/V.
-    The sweep must reach both ends of the range; points outside it are ignored.
+    *CMOS Voltage References*, Section 2.1.1 (Equation 2.2) defines line regulation as
+    the change of VREF over a change of the input; taken step by step, a curve that
+    rises and then falls is not averaged away.  The sweep must reach both ends of the
+    range; points outside it are ignored.
     """
     if len(vdd) != len(vref):
         raise ValueError(f"{len(vdd)} VDD values but {len(vref)} VREF values")
@@ -132,13 +134,15 @@ def line_regulation(vdd: Sequence[float], vref: Sequence[float], *,
         raise ValueError(f"empty VDD range {vdd_min}..{vdd_max}")
     eps = 1e-9 * max(abs(vdd_min), abs(vdd_max))
     pts = [(_finite(d, "VDD"), _finite(v, f"VREF at VDD {d}")) for d, v in zip(vdd, vref)]
-    inside = [v for d, v in pts if vdd_min - eps <= d <= vdd_max + eps]
     ds = [d for d, _ in pts]
     if not ds or min(ds) > vdd_min + eps or max(ds) < vdd_max - eps:
         raise ValueError(f"sweep does not cover VDD {vdd_min}..{vdd_max} V")
+    inside = sorted((d, v) for d, v in pts if vdd_min - eps <= d <= vdd_max + eps)
     if len(inside) < 2:
         raise ValueError("fewer than two points inside the VDD range")
-    return (max(inside) - min(inside)) / (vdd_max - vdd_min) * 1e3
+    if len({d for d, _ in inside}) != len(inside):
+        raise ValueError("two points at one VDD")
+    return max(abs(vb - va) / (db - da) for (da, va), (db, vb) in zip(inside, inside[1:])) * 1e3
 
 
 def within(value: float, lo: float | None, hi: float | None) -> bool:

@@ -69,7 +69,7 @@ def res(d, name="mem.json"):
 
 def built(rows, items=None, views=("schematic",)):
     return J.Built(Path("test-built.yaml"), tuple(views), {}, dict(items or {}),
-                   {k: tuple(v) for k, v in rows.items()}, {})
+                   {k: {vw: tuple(v) for vw in S.VIEWS} for k, v in rows.items()}, {})
 
 
 def verdict(d, rows, items=None, met=(), row=None, view="schematic"):

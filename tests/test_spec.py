@@ -150,9 +150,12 @@ def test_condition_sets_per_row():
     for rid in ("R3", "R4", "R5"):
         assert names[rid] == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP",
                               "montecarlo"]
-    # R2's own set holds ss and ff; R6's own set holds every corner
-    assert names["R2"] == ["own", "cornerHBT", "cornerRES", "cornerCAP", "montecarlo"]
-    assert names["R6"] == ["own", "montecarlo"]
+    # R2's own set holds ss and ff and R6's every corner; their extremes are still sets of
+    # their own (the extracted view runs only the MOS extremes)
+    assert names["R2"] == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP",
+                           "montecarlo"]
+    assert names["R6"] == ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP",
+                           "montecarlo"]
     assert S.condition_set(S.ROW_BY_ID["R1"], "own").depends_on == ("T1", "C1")
     assert S.condition_set(S.ROW_BY_ID["R1"], "own").distinct == ("iterations", 30)
     assert S.condition_set(S.ROW_BY_ID["R3"], "montecarlo").distinct == ("iterations", 30)

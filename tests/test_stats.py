@@ -128,6 +128,21 @@ def test_line_regulation_ignores_points_outside_range():
     assert stats.line_regulation(d, v, vdd_min=1.08, vdd_max=1.32) == pytest.approx(2.5)
 
 
+@pytest.mark.parametrize("v,want", [
+    # the steeper step decides, whichever interval it is in (the figure is the largest)
+    ([0.6000, 0.6001, 0.6004], 2.5),
+    ([0.6000, 0.6003, 0.6004], 2.5),
+    # a curve that rises then falls: (max - min) / range would say 0.4 mV/V
+    ([0.6000, 0.6003, 0.6001], 2.5),
+    ([0.6003, 0.6000, 0.6001], 2.5),
+])
+def test_line_regulation_is_the_largest_step(v, want):
+    d = [1.08, 1.2, 1.32]
+    assert stats.line_regulation(d, v, vdd_min=1.08, vdd_max=1.32) == pytest.approx(want)
+    assert stats.line_regulation(d[::-1], v[::-1], vdd_min=1.08, vdd_max=1.32) == \
+        pytest.approx(want)
+
+
 @pytest.mark.parametrize("d,v", [
     ([1.1, 1.2, 1.32], [0.6, 0.6, 0.6]),
     ([1.08, 1.2, 1.3], [0.6, 0.6, 0.6]),
