@@ -37,19 +37,21 @@ setplot const
 let vref_t = \{$tranplot\}.vref_avg
 let idd_t = -\{$tranplot\}.isup_avg
 setplot $tranplot
-wrnodev CACE\{simpath\}/state.ic
+* state.ic and ac.spice in ngspice's working folder (the run's folder): ngspice lowercases
+* the path given to wrnodev, so an absolute path with capitals would point elsewhere
+wrnodev state.ic
 * ngspice's shell drops quotes, ^ and redirections: an in-place sed with no spaces
-shell sed -i -e s/.ic/.nodeset/ CACE\{simpath\}/state.ic
-echo orvet ac deck of tb_bgr_core_ac > CACE\{simpath\}/ac.spice
-echo .lib CACE\{templates\}/orvet_models.lib CACE\{corners\} >> CACE\{simpath\}/ac.spice
-echo .option seed=CACE\{iterations=1\} >> CACE\{simpath\}/ac.spice
-echo .include CACE\{DUT_path\} >> CACE\{simpath\}/ac.spice
-echo .include CACE\{simpath\}/state.ic >> CACE\{simpath\}/ac.spice
-echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> CACE\{simpath\}/ac.spice
-echo x1 vdd vref 0 bgr_core >> CACE\{simpath\}/ac.spice
-echo .temp CACE\{temperature\} >> CACE\{simpath\}/ac.spice
-echo .end >> CACE\{simpath\}/ac.spice
-source CACE\{simpath\}/ac.spice
+shell sed -i -e s/.ic/.nodeset/ state.ic
+echo orvet ac deck of tb_bgr_core_ac > ac.spice
+echo .lib CACE\{templates\}/orvet_models.lib CACE\{corners\} >> ac.spice
+echo .option seed=CACE\{iterations=1\} >> ac.spice
+echo .include CACE\{DUT_path\} >> ac.spice
+echo .include state.ic >> ac.spice
+echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> ac.spice
+echo x1 vdd vref 0 bgr_core >> ac.spice
+echo .temp CACE\{temperature\} >> ac.spice
+echo .end >> ac.spice
+source ac.spice
 op
 let vref_op = v(vref)
 let op_gap = abs(vref_op - vref_t)
