@@ -14,11 +14,11 @@ data lines held against numbers found another way:
   devices as the transient's.
 
 Two planted bench bugs (tests/faults, applied to a copy) must show in the data
-line the way the kit reads it: an AC deck whose op is taken at the ramp's first
-value (VDD = 0 V, as the *Recipes* page warns) gives an op_gap past 0.1 mV, the
-window past which the kit leaves the sample undecided; a start-up bench that
-averages VREF during the ramp reads a VREF outside the working state (0.45 to
-0.75 V, idd >= 5 uA), a failed sample.
+line the way the kit reads it, with the datasheet's own windows: an AC deck whose
+op is taken at the ramp's first value (VDD = 0 V, as the *Recipes* page warns)
+gives an op_gap past the PSRR result's valid window (0.1 mV), an undecided sample;
+a start-up bench that averages VREF during the ramp reads a VREF outside the
+working state, which orvet.run.run_failure makes a failed sample.
 """
 
 from __future__ import annotations
@@ -33,10 +33,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from orvet.datasheet import RESERVED, template_conditions
+from orvet.datasheet import RESERVED, load_datasheet, template_conditions
 from orvet.models import write_model_library
 from orvet.netlist import (check_bench_netlist, netlist_schematic, primitive_symbol, run_tool,
                            substitute, xschem_home, xschemrc)
+from orvet.run import run_failure
 from tests.faultlib import REPO, apply_fault
 
 CELL = "bgr_core"
@@ -47,9 +48,14 @@ PDK = "ihp-sg13g2"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 JOBS = max(1, min(2, int(os.environ.get("ORVET_JOBS") or os.cpu_count() or 1)))
 NOMINAL = {"corners": "mos_tt", "temperature": "27", "vdd": "1.2"}
-WORKING_VREF = (0.45, 0.75)   # V: the working state of the core
-WORKING_IDD = 5e-6            # A, at least
-OP_GAP_MAX = 1e-4             # V: past it the AC bench's op is not the transient's state
+DATASHEET = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
+WORKING = DATASHEET.working_state                        # variable -> (low, high)
+OP_GAP_MAX = DATASHEET.results["psrr"].valid["op_gap"][1]
+
+
+def failure(names, values):
+    """orvet.run's verdict on one run's data line: None for a sample in the working state."""
+    return run_failure({n: [x] for n, x in zip(names, values)}, WORKING)
 
 
 class Stage:
@@ -199,7 +205,7 @@ def test_startup_bench_at_nominal(runs):
     plain = result(runs, "plain")
     assert abs(vref - plain["vref"]) < 1e-4, (vref, plain)
     assert idd == pytest.approx(plain["idd"], rel=1e-3)
-    assert WORKING_VREF[0] < vref < WORKING_VREF[1] and idd >= WORKING_IDD
+    assert failure(("vref", "idd", "tsettle"), (vref, idd, tsettle)) is None
     assert 10e-6 < tsettle < 50e-6
     t, vdd, v = trace(runs["folder"] / "tran").T
     assert vdd[-1] == pytest.approx(1.2) and np.interp(5e-6, t, vdd) == pytest.approx(0.6, rel=1e-3)
@@ -226,6 +232,8 @@ def test_ac_bench_at_nominal(runs):
     tran = result(runs, "tran", 3)
     assert abs(vref - tran[0]) < 2e-6 and idd == pytest.approx(tran[1], rel=1e-5)
     assert abs(vref_op - vref) < 1e-4 and 0 < op_gap < 1e-6
+    assert failure(("vref", "idd", "vref_op", "op_gap", "psrr", "noise"),
+                   (vref, idd, vref_op, op_gap, psrr, noise)) is None
     assert abs(vref_op - plain["vref"]) < 1e-4
     assert abs(psrr - plain["psrr"]) < 0.1, (psrr, plain["psrr"])
     assert noise == pytest.approx(plain["noise"], rel=0.01)
@@ -251,5 +259,6 @@ def test_planted_ac_op_at_the_ramps_first_value_is_undecided(runs):
 
 
 def test_planted_startup_read_before_startup_is_a_failed_sample(runs):
-    vref, idd = result(runs, "fault_b", 3)[:2]
-    assert not WORKING_VREF[0] <= vref <= WORKING_VREF[1] or idd < WORKING_IDD, (vref, idd)
+    line = result(runs, "fault_b", 3)
+    why = failure(("vref", "idd", "tsettle"), line)
+    assert why and "outside the working state" in why, (line, why)
