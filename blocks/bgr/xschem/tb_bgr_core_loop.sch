@@ -1,0 +1,104 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {tb_bgr_core_loop: loop gain of bgr_core at the mirror gate vg (unity-gain frequency, phase and gain margin).} -400 -620 0 0 0.4 0.4 {}
+T {The loop is opened in bgr_core_loop, a copy of the cell's netlist written for this bench (orvet.loopgain):} -400 -590 0 0 0.3 0.3 {}
+T {no ideal source may stay in the cell itself. Port 4 is vg as the amplifier drives it, port 5 the gates of} -400 -565 0 0 0.3 0.3 {}
+T {MP1 MP2 MP3 MPT MP5. Vinj (0 V) joins them and carries the AC voltage injection, Iinj the AC current} -400 -540 0 0 0.3 0.3 {}
+T {injection; one run each (Middlebrook's double injection), T = (Tv Ti - 1)/(Tv + Ti + 2).} -400 -515 0 0 0.3 0.3 {}
+T {Operating point: a settled transient (VDD ramp 0 to vdd in 10 us, 100 us, uic, gear), its node voltages as} -400 -490 0 0 0.3 0.3 {}
+T {.nodeset of a second deck at DC VDD = vdd (same models, seed, elements in the same order), op there.} -400 -465 0 0 0.3 0.3 {}
+T {Result file: vref (settled, V) op_gap (|VREF op - VREF settled|, V) ugf (Hz) pm (deg) gm (dB), one line;} -400 -440 0 0 0.3 0.3 {}
+T {nan where the 1 Hz - 10 GHz sweep holds no gain crossover (ugf, pm) or no phase crossover (gm).} -400 -415 0 0 0.3 0.3 {}
+T {loop_curve.txt: frequency, |T| (dB), phase of T (deg). x1, the cell itself (in mc another sample, drawn before} -400 -390 0 0 0.3 0.3 {}
+T {xl in both decks), is there for the kit's bench check, which wants the DUT instantiated.} -400 -365 0 0 0.3 0.3 {}
+C {bgr_core.sym} 0 0 0 0 {name=x1}
+C {devices/vsource.sym} -200 0 0 0 {name=Vsup value="PWL(0 0 10u CACE\{vdd\})" savecurrent=false}
+C {devices/gnd.sym} -200 30 0 0 {name=l1 lab=GND}
+C {devices/gnd.sym} 0 60 0 0 {name=l2 lab=GND}
+C {devices/lab_pin.sym} -200 -30 0 0 {name=p1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 0 -60 0 0 {name=p2 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 80 0 2 0 {name=p3 sig_type=std_logic lab=vref_cell}
+C {devices/code_shown.sym} -400 120 0 0 {name=SETUP only_toplevel=false value="
+.lib CACE\{templates\}/orvet_models.lib CACE\{corners\}
+.option seed=CACE\{iterations=1\}
+.temp CACE\{temperature\}
+.include CACE\{DUT_path\}
+.include CACE\{templates\}/bgr_core_loop.spice
+xl vdd vref GND vg_drive vg_load bgr_core_loop
+Vinj vg_load vg_drive DC 0 AC 0
+Iinj GND vg_drive DC 0 AC 0
+.control
+set num_threads=1
+set s_op_gap = nan
+set s_ugf = nan
+set s_pm = nan
+set s_gm = nan
+option method=gear
+tran 0.1u 100u 0 0.1u uic
+meas tran vref_tran avg v(vref) from=90u to=100u
+set s_vref = $&vref_tran
+* the settled VREF kept at full precision in the const plot: the next analyses make new plots
+set tranplot = $curplot
+setplot const
+let vref_t = \{$tranplot\}.vref_tran
+setplot $tranplot
+wrnodev CACE\{simpath\}/state.ic
+* ngspice's shell drops quotes, ^ and redirections: an in-place sed with no spaces
+shell sed -i -e s/.ic/.nodeset/ CACE\{simpath\}/state.ic
+echo tb_bgr_core_loop_op_ac > CACE\{simpath\}/loop.spice
+echo .lib CACE\{templates\}/orvet_models.lib CACE\{corners\} >> CACE\{simpath\}/loop.spice
+echo .option seed=CACE\{iterations=1\} >> CACE\{simpath\}/loop.spice
+echo .temp CACE\{temperature\} >> CACE\{simpath\}/loop.spice
+echo .include CACE\{DUT_path\} >> CACE\{simpath\}/loop.spice
+echo .include CACE\{templates\}/bgr_core_loop.spice >> CACE\{simpath\}/loop.spice
+echo x1 vdd vref_cell GND bgr_core >> CACE\{simpath\}/loop.spice
+echo Vsup vdd GND DC CACE\{vdd\} >> CACE\{simpath\}/loop.spice
+echo xl vdd vref GND vg_drive vg_load bgr_core_loop >> CACE\{simpath\}/loop.spice
+echo Vinj vg_load vg_drive DC 0 AC 1 >> CACE\{simpath\}/loop.spice
+echo Iinj GND vg_drive DC 0 AC 0 >> CACE\{simpath\}/loop.spice
+echo .include CACE\{simpath\}/state.ic >> CACE\{simpath\}/loop.spice
+echo .end >> CACE\{simpath\}/loop.spice
+source CACE\{simpath\}/loop.spice
+op
+let op_gap = abs(v(vref) - vref_t)
+set s_op_gap = $&op_gap
+ac dec 50 1 10G
+* Tv = -v(drive)/v(load) with the voltage injection; Ti from the current injection
+* (1 A into vg_drive): the load side takes ix = -i(Vinj), the drive side gives ix - 1
+let tv = -v(vg_drive)/v(vg_load)
+set vplot = $curplot
+alter Vinj acmag=0
+alter Iinj acmag=1
+ac dec 50 1 10G
+let ix = -i(Vinj)
+let ti = (1 - ix)/ix
+let tv = \{$vplot\}.tv
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tdb = db(t)
+let tph = cph(t)*180/pi
+* a crossover not in the sweep leaves its frequency at 0 (meas keeps the old value) and its figures nan
+let ugf = 0
+let f180 = 0
+meas ac ugf when tdb=0 fall=1
+meas ac f180 when tph=-180 fall=1
+if ugf > 0
+  meas ac ph_ugf find tph when tdb=0 fall=1
+  let pm = 180 + ph_ugf
+  set s_ugf = $&ugf
+  set s_pm = $&pm
+end
+if f180 > 0
+  meas ac t180 find tdb when tph=-180 fall=1
+  let gm = -t180
+  set s_gm = $&gm
+end
+set wr_singlescale
+set wr_vecnames
+wrdata CACE\{simpath\}/loop_curve.txt tdb tph
+echo $s_vref $s_op_gap $s_ugf $s_pm $s_gm > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+.endc
+"}
