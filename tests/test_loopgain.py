@@ -198,7 +198,10 @@ def test_margins_refuses_a_bad_curve():
 
 def run_bench(folder: Path, templates: Path, dut: Path, corners: str, temperature: float,
               iterations: int = 1, vdd: float = 1.2, edit=None) -> tuple[list[str], Path]:
-    """Run tb_bgr_core_loop as orvet.run's plain ngspice path does; the data line split."""
+    """Run tb_bgr_core_loop as orvet.run's plain ngspice path does; the data line split.
+    The run folder has capitals in its path, as CACE's RUN_ folders have: ngspice
+    lowercases some paths (wrnodev's)."""
+    folder = folder / "RUN_loop" / "run_0"
     folder.mkdir(parents=True)
     values = {"corners": corners, "iterations": str(iterations), "temperature": str(temperature),
               "vdd": str(vdd), "templates": str(templates), "simpath": str(folder),

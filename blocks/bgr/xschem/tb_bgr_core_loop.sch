@@ -46,23 +46,25 @@ set tranplot = $curplot
 setplot const
 let vref_t = \{$tranplot\}.vref_tran
 setplot $tranplot
-wrnodev CACE\{simpath\}/state.ic
+* state.ic and loop.spice in ngspice's working folder (the run's folder): ngspice lowercases
+* the path given to wrnodev, so an absolute path with capitals would point elsewhere
+wrnodev state.ic
 * ngspice's shell drops quotes, ^ and redirections: an in-place sed with no spaces
-shell sed -i -e s/.ic/.nodeset/ CACE\{simpath\}/state.ic
-echo tb_bgr_core_loop_op_ac > CACE\{simpath\}/loop.spice
-echo .lib CACE\{templates\}/orvet_models.lib CACE\{corners\} >> CACE\{simpath\}/loop.spice
-echo .option seed=CACE\{iterations=1\} >> CACE\{simpath\}/loop.spice
-echo .temp CACE\{temperature\} >> CACE\{simpath\}/loop.spice
-echo .include CACE\{DUT_path\} >> CACE\{simpath\}/loop.spice
-echo .include CACE\{templates\}/bgr_core_loop.spice >> CACE\{simpath\}/loop.spice
-echo x1 vdd vref_cell GND bgr_core >> CACE\{simpath\}/loop.spice
-echo Vsup vdd GND DC CACE\{vdd\} >> CACE\{simpath\}/loop.spice
-echo xl vdd vref GND vg_drive vg_load bgr_core_loop >> CACE\{simpath\}/loop.spice
-echo Vinj vg_load vg_drive DC 0 AC 1 >> CACE\{simpath\}/loop.spice
-echo Iinj GND vg_drive DC 0 AC 0 >> CACE\{simpath\}/loop.spice
-echo .include CACE\{simpath\}/state.ic >> CACE\{simpath\}/loop.spice
-echo .end >> CACE\{simpath\}/loop.spice
-source CACE\{simpath\}/loop.spice
+shell sed -i -e s/.ic/.nodeset/ state.ic
+echo tb_bgr_core_loop_op_ac > loop.spice
+echo .lib CACE\{templates\}/orvet_models.lib CACE\{corners\} >> loop.spice
+echo .option seed=CACE\{iterations=1\} >> loop.spice
+echo .temp CACE\{temperature\} >> loop.spice
+echo .include CACE\{DUT_path\} >> loop.spice
+echo .include CACE\{templates\}/bgr_core_loop.spice >> loop.spice
+echo x1 vdd vref_cell GND bgr_core >> loop.spice
+echo Vsup vdd GND DC CACE\{vdd\} >> loop.spice
+echo xl vdd vref GND vg_drive vg_load bgr_core_loop >> loop.spice
+echo Vinj vg_load vg_drive DC 0 AC 1 >> loop.spice
+echo Iinj GND vg_drive DC 0 AC 0 >> loop.spice
+echo .include state.ic >> loop.spice
+echo .end >> loop.spice
+source loop.spice
 op
 let op_gap = abs(v(vref) - vref_t)
 set s_op_gap = $&op_gap
