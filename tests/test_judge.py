@@ -1,8 +1,12 @@
-"""orvet.judge: verdicts at each limit, removed/garbled input, met record, views, CLI."""
+"""orvet.judge: verdicts at each limit, over every corner set, temperature and Monte Carlo
+sample, failed and undecided samples, removed/garbled input, met record, views, CLI, and
+planted judge bugs (tests/faults/judge_*.patch) that these cases catch."""
 
 import copy
+import importlib.util
 import json
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +17,7 @@ from orvet import cli
 from orvet import judge as J
 from orvet import spec as S
 from orvet.provenance import sha256
+from tests.faultlib import apply_fault
 
 CASES = Path(__file__).parent / "cases" / "judge"
 COMMIT = "0123456789abcdef0123456789abcdef01234567"
@@ -47,39 +52,56 @@ def sample(value, **cond):
     return {"conditions": cond, "value": value}
 
 
+def tc_curve(tc, temps, v27=0.6):
+    """A linear VREF(T) over ``temps`` whose box-method TC is exactly ``tc``."""
+    return [[t, v27 * (1 + tc * 1e-6 * (t - 27))] for t in temps]
+
+
 def tc_sample(corner, tc, v27=0.6):
     """A linear VREF(T) whose box-method TC is exactly ``tc``."""
     temps = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
-    curve = [[t, v27 * (1 + tc * 1e-6 * (t - 27))] for t in temps]
-    return {"conditions": {"corner": corner}, "value": tc, "vref_vs_temp": curve}
+    return {"conditions": {"corner": corner}, "value": tc, "vref_vs_temp": tc_curve(tc, temps, v27)}
 
 
-def doc(row_id, samples, view="schematic", name=None):
+def doc(row_id, samples, view="schematic", name=None, form=None):
     d = header(view)
     row = S.ROW_BY_ID[row_id]
     d["parameters"][name or row_id.lower()] = {"row": row_id, "unit": row.unit,
                                                "samples": samples,
                                                "limits": spec_limits(row_id)}
+    if form is not None:
+        d["form"] = form
     return d
 
 
-def res(d, name="mem.json"):
-    return J.validate_results(d, name)
+def multi_doc(samples_by_row, view="schematic"):
+    """One results document holding several rows."""
+    d = header(view)
+    for rid, samples in samples_by_row.items():
+        d["parameters"][rid.lower()] = doc(rid, samples)["parameters"][rid.lower()]
+    return d
 
 
-def built(rows, items=None, views=("schematic",)):
-    return J.Built(Path("test-built.yaml"), tuple(views), {}, dict(items or {}),
-                   {k: {vw: tuple(v) for vw in S.VIEWS} for k, v in rows.items()}, {})
+def res(d, name="mem.json", JM=J):
+    return JM.validate_results(d, name)
 
 
-def verdict(d, rows, items=None, met=(), row=None, view="schematic"):
-    j = J.judge([res(d)], built(rows, items), list(met))
+def built(rows, items=None, views=("schematic",), JM=J):
+    """A declaration: rows map to one list of sets for both views, or to {view: [sets]}."""
+    per_view = {k: ({vw: tuple(v) for vw in S.VIEWS} if isinstance(v, (list, tuple))
+                    else {vw: tuple(s) for vw, s in v.items()}) for k, v in rows.items()}
+    return JM.Built(Path("test-built.yaml"), tuple(views), {}, dict(items or {}), per_view, {})
+
+
+def verdict(d, rows, items=None, met=(), row=None, view="schematic", JM=J):
+    j = JM.judge([res(d, JM=JM)], built(rows, items, JM=JM), list(met))
     rid = row or next(iter(rows))
     return j.verdict(rid, view), j
 
 
 def r1_samples(edge=None, at=0):
-    out = [sample(0.600, corner="mos_tt", temperature=27, trim_code=16, iterations=i)
+    # R1's own set is the Monte Carlo set at 27 C after trim: 30 seeds of corner mc
+    out = [sample(0.600, corner="mc", temperature=27, trim_code=16, iterations=i)
            for i in range(1, S.MC_RUNS + 1)]
     if edge is not None:
         out[at]["value"] = edge
@@ -96,6 +118,79 @@ def r6_samples(edge=None, at=0):
 
 
 TRIM_BUILT = {"T1": "test", "C1": "test"}
+
+# The *Orvet specification*, Temperature paragraph: R3-R6 are judged at these
+# temperatures at every corner set and Monte Carlo sample.
+TEMPS = (-40, 27, 125)
+# Every condition set a binding row of bgr_core is built to be judged over (its built.yaml).
+FULL_SETS = ["own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP", "montecarlo"]
+# The corner-set sections the benches of bgr_core run (its datasheet); start-up (R6)
+# runs every MOS corner.
+SECTIONS = ("mos_tt", "mos_ss", "mos_ff", "hbt_bcs", "hbt_wcs", "res_bcs", "res_wcs",
+            "cap_bcs", "cap_wcs")
+SECTIONS_R6 = SECTIONS[:3] + ("mos_sf", "mos_fs") + SECTIONS[3:]
+SEEDS = 30
+INSIDE = {"R3": 10.0, "R4": 1.0, "R5": 70.0, "R6": 20.0}
+PAST = {"R3": 20.001, "R4": 3.001, "R5": 49.999, "R6": 50.001}
+JUST_INSIDE = {"R3": 19.999, "R4": 2.999, "R5": 50.001, "R6": 49.999}
+FAILURE = "not in the working state: vref = 0.31 outside the working state 0.45..0.75"
+
+
+def section_conditions(section):
+    """What a run at one corner-set section records: that library at the section, the
+    other three typical."""
+    c = {"corner": "mos_tt", "hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ"}
+    key = {"mos": "corner", "hbt": "hbt", "res": "res", "cap": "cap"}[section.split("_")[0]]
+    c[key] = section
+    return c
+
+
+def vdd_curve(lr, sign=1):
+    """VREF at 1.08, 1.2 and 1.32 V whose steepest step is ``lr`` mV/V (the first step half
+    as steep); ``sign`` -1 gives the falling curve of the same |slope|."""
+    v2 = 0.6 + sign * 0.5 * lr * 1e-3 * 0.12
+    return [[1.08, 0.6], [1.2, v2], [1.32, v2 + sign * lr * 1e-3 * 0.12]]
+
+
+def row_sample(rid, value, **cond):
+    """A sample of R3-R6 with the conditions its bench records (R5's row names 100 Hz; R4's
+    VDD is swept, its curve goes with the sample)."""
+    c = dict(cond)
+    if rid in ("R3", "R5", "R6"):
+        c.setdefault("vdd", 1.2)
+    if rid == "R5":
+        c.setdefault("frequency", 100)
+    s = {"conditions": c, "value": value}
+    if rid == "R4":
+        s["vref_vs_vdd"] = vdd_curve(value)
+    return s
+
+
+def corner_samples(rid, value=None):
+    secs = SECTIONS_R6 if rid == "R6" else SECTIONS
+    return [row_sample(rid, INSIDE[rid] if value is None else value,
+                       **section_conditions(s), temperature=t) for s in secs for t in TEMPS]
+
+
+def mc_samples(rid, seeds=SEEDS, value=None):
+    return [row_sample(rid, INSIDE[rid] if value is None else value, corner="mc",
+                       iterations=k, temperature=t) for t in TEMPS for k in range(1, seeds + 1)]
+
+
+def place(group, at):
+    return {"first": 0, "middle": len(group) // 2, "last": len(group) - 1}[at]
+
+
+def load_planted(name, tmp_path, monkeypatch):
+    """orvet/judge.py with tests/faults/<name> applied, from a copy (the package's other
+    modules are the real ones)."""
+    root = apply_fault(name, ["orvet/judge.py"], tmp_path)
+    mod_name = "orvet.judge_planted_" + re.sub(r"\W", "_", name)
+    spec = importlib.util.spec_from_file_location(mod_name, root / "orvet" / "judge.py")
+    mod = importlib.util.module_from_spec(spec)
+    monkeypatch.setitem(sys.modules, mod_name, mod)   # dataclasses look their module up there
+    spec.loader.exec_module(mod)
+    return mod
 
 
 # -- limits: just past each side fails, just inside passes, in both orders -------
@@ -119,13 +214,10 @@ def _edge_doc(rid, edge, at):
     if rid == "R6":
         n = len(S.ROW_BY_ID["R6"].own.needs)
         return doc("R6", r6_samples(edge, n // 2 if at == "mid" else at))
-    cond = {"R3": {"corner": "mos_tt"},
-            "R4": {"corner": "mos_tt", "vdd_min": 1.08, "vdd_max": 1.32},
-            "R5": {"corner": "mos_tt", "frequency": 100}}[rid]
-    inside = {"R3": 10.0, "R4": 1.0, "R5": 70.0}[rid]
-    samples = [sample(inside, **dict(cond, corner=c)) for c in ("mos_tt", "mos_ss", "mos_ff")]
-    i = 1 if at == "mid" else at
-    samples[i]["value"] = edge
+    samples = [row_sample(rid, INSIDE[rid], **section_conditions(c), temperature=t)
+               for c in ("mos_tt", "mos_ss", "mos_ff") for t in TEMPS]
+    i = len(samples) // 2 if at == "mid" else at
+    samples[i] = row_sample(rid, edge, **samples[i]["conditions"])
     return doc(rid, samples)
 
 
@@ -147,6 +239,98 @@ def test_limit_edges(rid, edge, status, at):
     w = next(w for w in v.worst if w.side == side)
     assert w.value == edge
     assert w.conditions == _at(d["parameters"][rid.lower()]["samples"], at)["conditions"]
+
+
+@pytest.mark.parametrize("order", ["as run", "reversed"])
+@pytest.mark.parametrize("at", ["first", "middle", "last"])
+@pytest.mark.parametrize("group", ["corner sets", "montecarlo"])
+@pytest.mark.parametrize("where", ["past", "inside"])
+@pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
+def test_one_condition_at_the_limit_over_every_set(rid, where, group, at, order):
+    # every corner-set section and Monte Carlo seed at -40, 27 and 125 C, one of them just
+    # past (or just inside) the limit at the first, a middle or the last place of its set
+    corners, mc = corner_samples(rid), mc_samples(rid)
+    target = corners if group == "corner sets" else mc
+    i = place(target, at)
+    edge = PAST[rid] if where == "past" else JUST_INSIDE[rid]
+    target[i] = row_sample(rid, edge, **target[i]["conditions"])
+    samples = corners + mc
+    if order == "reversed":
+        samples.reverse()
+    v, _ = verdict(doc(rid, samples), {rid: FULL_SETS})
+    assert v.status == ("missed" if where == "past" else "met"), v.reason
+    (w,) = v.worst
+    assert w.side == ("min" if rid == "R5" else "max")
+    assert w.value == edge and w.conditions == target[i]["conditions"]
+    assert v.sets_judged == tuple(FULL_SETS)
+
+
+@pytest.mark.parametrize("rid,far", [("R3", 0.1), ("R4", 0.0), ("R5", 1000.0), ("R6", 0.1)])
+def test_a_one_sided_row_has_no_limit_on_its_other_side(rid, far):
+    corners = corner_samples(rid)
+    corners[4] = row_sample(rid, far, **corners[4]["conditions"])
+    v, _ = verdict(doc(rid, corners + mc_samples(rid)), {rid: FULL_SETS})
+    assert v.status == "met", v.reason
+    assert len(v.worst) == 1
+
+
+def _psrr_one_low_case(at, order, group="corner sets"):
+    """R5 over every set with one sample just under 50 dB: a lower limit, so the least
+    sample is the one judged."""
+    corners, mc = corner_samples("R5"), mc_samples("R5")
+    target = corners if group == "corner sets" else mc
+    i = place(target, at)
+    target[i] = row_sample("R5", PAST["R5"], **target[i]["conditions"])
+    samples = corners + mc
+    return doc("R5", samples if order == "as run" else samples[::-1]), target[i]["conditions"]
+
+
+@pytest.mark.parametrize("order", ["as run", "reversed"])
+@pytest.mark.parametrize("at", ["first", "middle", "last"])
+def test_psrr_is_a_minimum(at, order):
+    # PSRR is held from below: the least sample is its figure, in both orders
+    d, cond = _psrr_one_low_case(at, order)
+    v, _ = verdict(d, {"R5": FULL_SETS})
+    assert v.status == "missed"
+    assert [(w.side, w.value, w.conditions) for w in v.worst] == [("min", 49.999, cond)]
+
+
+@pytest.mark.parametrize("order", ["as run", "reversed"])
+@pytest.mark.parametrize("at", ["first", "middle", "last"])
+def test_planted_greatest_psrr_against_its_lower_limit_is_caught(at, order, tmp_path,
+                                                                 monkeypatch):
+    # tests/faults/judge_min_for_max_lower_limit.patch: the judge takes the greatest
+    # sample against a lower limit.  It still meets an all-inside set, and meets the set
+    # test_psrr_is_a_minimum misses: that test is what catches it.
+    bad = load_planted("judge_min_for_max_lower_limit.patch", tmp_path, monkeypatch)
+    good, _ = verdict(doc("R5", corner_samples("R5") + mc_samples("R5")), {"R5": FULL_SETS},
+                      JM=bad)
+    assert good.status == "met"
+    for group in ("corner sets", "montecarlo"):
+        d, _ = _psrr_one_low_case(at, order, group)
+        v, _ = verdict(d, {"R5": FULL_SETS}, JM=bad)
+        assert v.status == "met" and v.worst[0].value == INSIDE["R5"]
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+@pytest.mark.parametrize("rid,step", [("R3", 0.1), ("R4", 0.02), ("R5", 0.1), ("R6", 0.3)])
+def test_worst_monte_carlo_sample_of_unequal_inputs(rid, step, order):
+    # every Monte Carlo sample its own value, all inside; the greatest (an upper limit) or
+    # the least (PSRR) is the figure, named with its seed and temperature, in both orders
+    mc = mc_samples(rid)
+    sign = -1 if rid == "R5" else 1
+    base = 60.0 if rid == "R5" else INSIDE[rid]
+    mc = [row_sample(rid, base + sign * step * k, **s["conditions"]) for k, s in enumerate(mc)]
+    if order == "falling":
+        mc.reverse()
+    worst = max(mc, key=lambda s: sign * s["value"])
+    assert worst["conditions"]["iterations"] == 30 and worst["conditions"]["temperature"] == 125
+    v, _ = verdict(doc(rid, corner_samples(rid) + mc), {rid: FULL_SETS})
+    assert v.status == "met", v.reason
+    (w,) = v.worst
+    assert w.value == pytest.approx(base + sign * step * (len(mc) - 1))
+    assert w.conditions == worst["conditions"]
+    assert v.worst_at() == J.format_conditions(worst["conditions"])
 
 
 @pytest.mark.parametrize("bad_corner", ["mos_tt", "mos_ss", "mos_ff"])
@@ -178,6 +362,17 @@ def test_band_worst_both_sides_both_orders():
         got = {w.side: w.value for w in v.worst}
         assert got == {"min": 0.5985, "max": 0.6021}
         assert v.status == "met"
+        assert v.figure_text() == "min 0.5985 / max 0.6021 V"
+
+
+def test_untrimmed_vref_range_on_the_list_in_both_orders():
+    s = [sample(0.5985, corner="mos_tt", temperature=27), sample(0.6021, corner="mos_ss",
+                                                                 temperature=27),
+         sample(0.6002, corner="mos_ff", temperature=27)]
+    for order in (s, s[::-1]):
+        j = J.judge([res(doc("R1", order, name="vref"))], built({}), [])
+        assert ("R1: untrimmed VREF 0.5985..0.6021 V measured at 3 conditions; trim (T1) and "
+                "Monte Carlo set (C1) not built") in [str(u) for u in j.unmet]
 
 
 def test_worst_condition_named_in_both_orders():
@@ -188,6 +383,18 @@ def test_worst_condition_named_in_both_orders():
         assert v.worst[0].value == 13.1
         assert v.worst[0].conditions == {"corner": "mos_ff"}
         assert v.worst_at() == "mos_ff"
+
+
+@pytest.mark.parametrize("rid,name", [("S1", "noise"), ("S2", "spread")])
+def test_stretch_figure_is_the_greatest_in_both_orders(rid, name):
+    s = [sample(3.1, corner="mos_tt"), sample(5.2, corner="mos_ss"), sample(4.0, corner="mc")]
+    for order in (s, s[::-1]):
+        d = header()
+        d["parameters"][name] = {"row": rid, "unit": S.ROW_BY_ID[rid].unit, "samples": order,
+                                 "limits": {"lo": None, "hi": None, "entries": []}}
+        v = J.judge([res(d)], built({}), []).verdict(rid)
+        assert v.status == "measured"
+        assert [(w.value, w.conditions) for w in v.worst] == [(5.2, {"corner": "mos_ss"})]
 
 
 # -- removed and garbled input -----------------------------------------------
@@ -235,7 +442,20 @@ def test_missing_section_names_file():
     (lambda d: d["parameters"].__setitem__("idd2", copy.deepcopy(d["parameters"]["idd"])),
      "already given"),
     (lambda d: d["parameters"]["tc"]["samples"][0]["vref_vs_temp"].__setitem__(3, [1.0]),
-     "not a \\[T, V\\] pair"),
+     "not an \\[x, V\\] pair"),
+    # the samples of orvet-results-3: failed, undecided, and R4's VREF(VDD) curve
+    (lambda d: d["parameters"]["idd"]["samples"][1].__setitem__("failure", "no data"),
+     "a failed sample carries no value"),
+    (lambda d: d["parameters"]["idd"]["samples"][1].update(value=None, failure=3),
+     "failure: must be a non-empty string"),
+    (lambda d: d["parameters"]["idd"]["samples"][1].update(undecided=" "),
+     "undecided: must be a non-empty string"),
+    (lambda d: d["parameters"]["idd"]["samples"][1].update(vref_vs_vdd=0.6),
+     "vref_vs_vdd: must be a list"),
+    (lambda d: d["parameters"]["idd"]["samples"][1].update(vref_vs_vdd=[[1.08, 0.6], [1.2]]),
+     "vref_vs_vdd\\[1\\]: .* is not an \\[x, V\\] pair"),
+    (lambda d: d["parameters"]["idd"]["samples"][1].update(vref_vs_vdd=[[1.08, "0.6"]]),
+     "vref_vs_vdd\\[0\\]: .* is not numeric"),
 ])
 def test_schema_breaks_name_file_and_line(tmp_path, mutate, match):
     d = json.loads((CASES / "results_schematic.json").read_text())
@@ -273,7 +493,8 @@ def test_empty_samples_undecided():
 
 @pytest.mark.parametrize("bad", [None, math.nan, math.inf])
 def test_nan_value_undecided(bad):
-    d = doc("R3", [sample(10.0, corner="mos_tt"), sample(bad, corner="mos_ss")])
+    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=t) for t in TEMPS]
+            + [sample(bad, corner="mos_ss", temperature=27)])
     v, _ = verdict(d, {"R3": ["own"]})
     assert v.status == "undecided" and "NaN" in v.reason
 
@@ -302,7 +523,9 @@ def test_tc_without_curve_undecided():
     s = [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")]
     del s[1]["vref_vs_temp"]
     v, _ = verdict(doc("R2", s), {"R2": ["own"]})
-    assert v.status == "undecided" and "no vref_vs_temp" in v.reason
+    # a corner set's sample is first held to R2's sweep of at least 8 temperatures
+    assert v.status == "undecided" and "mos_ss" in v.reason
+    assert "no vref_vs_temp" in v.reason or "has 0 temperatures" in v.reason
 
 
 def test_tc_curve_short_of_range_undecided():
@@ -320,10 +543,12 @@ def test_tc_value_disagreeing_with_its_curve_undecided():
 
 
 def test_declared_corner_set_not_covered_undecided():
-    d = doc("R3", [sample(10.0, corner="mos_tt"), sample(10.0, corner="mos_ss")])
+    d = doc("R3", [sample(10.0, corner=c, temperature=t) for c in ("mos_tt", "mos_ss")
+                   for t in TEMPS])
     v, _ = verdict(d, {"R3": ["own", "cornerMOSlv"]})
     assert v.status == "undecided" and "corner=mos_ff" in v.reason
-    d2 = doc("R3", [sample(10.0, corner=c) for c in ("mos_tt", "mos_ss", "mos_ff")])
+    d2 = doc("R3", [sample(10.0, corner=c, temperature=t) for c in ("mos_tt", "mos_ss", "mos_ff")
+                    for t in TEMPS])
     v2, _ = verdict(d2, {"R3": ["own", "cornerMOSlv"]})
     assert v2.status == "met"
 
@@ -366,18 +591,23 @@ def test_unmet_list_holds_every_id_when_nothing_is_built():
     assert ids == set(S.ROW_BY_ID) | set(S.ITEM_BY_ID)
     texts = [str(u) for u in j.unmet]
     assert "R4 line regulation: bench not built" in texts
-    assert "R2 at cornerHBT/cornerRES/cornerCAP extremes: not built" in texts
-    assert not any(t.startswith("R6 at ") for t in texts)
+    # every binding row's acceptance sets stand on the list, R6's too (the extracted view
+    # is judged over cornerMOSlv alone), R1's without the Monte Carlo set that is its own
+    for rid in ("R2", "R3", "R4", "R5", "R6"):
+        assert f"{rid} at cornerMOSlv/cornerHBT/cornerRES/cornerCAP/montecarlo: not built" \
+            in texts
+    assert "R1 at cornerMOSlv/cornerHBT/cornerRES/cornerCAP: not built" in texts
     assert all(len(t.splitlines()) == 1 for t in texts)
     assert not j.failures
 
 
 def test_met_row_leaves_the_list_and_other_sets_stay():
-    d = doc("R3", [sample(10.0, corner="mos_tt")])
+    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=t) for t in TEMPS])
     j = J.judge([res(d)], built({"R3": ["own"]}), [])
+    assert j.verdict("R3").met
     texts = [str(u) for u in j.unmet]
     assert not any(t.startswith("R3 supply current") for t in texts)
-    assert "R3 at cornerMOSlv/cornerHBT/cornerRES/cornerCAP extremes: not built" in texts
+    assert "R3 at cornerMOSlv/cornerHBT/cornerRES/cornerCAP/montecarlo: not built" in texts
 
 
 def test_missed_row_on_the_list_with_worst_and_condition():
@@ -436,8 +666,10 @@ def test_recorded_row_without_results_fails():
 
 def test_recorded_row_losing_a_condition_fails():
     met = J.load_met(CASES / "met_r3_schematic.yaml")
-    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=27, vdd=1.2)])
+    # still met over its own set (tt at each temperature), but ss and ff are gone
+    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=t, vdd=1.2) for t in TEMPS])
     j = J.judge([res(d)], built({"R3": ["own"]}), met)
+    assert j.verdict("R3").met
     assert any("no longer judged" in f and "mos_ss" in f for f in j.failures)
 
 
@@ -459,7 +691,8 @@ def test_record_adds_met_rows_and_reloads(tmp_path, monkeypatch):
     again = J.load_met(p)
     assert [(e.row, e.view, e.sets) for e in again] == [(e.row, e.view, e.sets)
                                                         for e in entries]
-    assert len(again[1].conditions) == 3
+    # R3's five samples of the case: tt at -40, 27 and 125 C, ss and ff at 27 C
+    assert len(again[1].conditions) == 5
     # recording twice changes nothing
     J.record(J.judge([r], J.load_built(CASES / "built_r2_r3.yaml"), again), p)
     assert len(J.load_met(p)) == 2
@@ -499,8 +732,9 @@ def test_views_compared_with_shift():
 
 
 def test_met_at_schematic_missed_when_extracted_fails():
-    a = doc("R3", [sample(19.0, corner="mos_tt")])
-    b = doc("R3", [sample(20.001, corner="mos_tt")], view="extracted")
+    a = doc("R3", [sample(19.0, corner="mos_tt", temperature=t) for t in TEMPS])
+    b = doc("R3", [sample(19.0 if t != 125 else 20.001, corner="mos_tt", temperature=t)
+                   for t in TEMPS], view="extracted")
     j = J.judge([res(a, "s.json"), res(b, "e.json")], built({"R3": ["own"]}), [])
     assert j.verdict("R3", "schematic").met
     assert j.verdict("R3", "extracted").status == "missed"
@@ -775,11 +1009,13 @@ def test_cli_unexpected_error_is_one_line_not_a_traceback(capsys):
 def test_a_condition_left_out_takes_no_default():
     # R3 at the cornerHBT extremes needs samples that recorded hbt; a sample that left
     # hbt out is not taken as hbt_typ, nor as anything else
-    d = doc("R3", [sample(10.0, corner=c) for c in ("mos_tt", "mos_ss", "mos_ff")]
-            + [sample(10.0, corner="mos_tt", hbt="hbt_bcs")])
+    d = doc("R3", [sample(10.0, corner=c, temperature=t) for c in ("mos_tt", "mos_ss", "mos_ff")
+                   for t in TEMPS]
+            + [sample(10.0, corner="mos_tt", hbt="hbt_bcs", temperature=t) for t in TEMPS])
     v, _ = verdict(d, {"R3": ["own", "cornerHBT"]})
     assert v.status == "undecided" and "hbt=hbt_wcs" in v.reason
-    d["parameters"]["r3"]["samples"].append(sample(10.0, corner="mos_tt", hbt="hbt_wcs"))
+    d["parameters"]["r3"]["samples"] += [sample(10.0, corner="mos_tt", hbt="hbt_wcs",
+                                                temperature=t) for t in TEMPS]
     v, _ = verdict(d, {"R3": ["own", "cornerHBT"]})
     assert v.status == "met", v.reason
     assert J.full_conditions({"corner": "mos_tt"}) == {"corner": "mos_tt"}

@@ -1,10 +1,12 @@
-# Test record: R3 met at schematic level at tt, ss and ff.
+# Test record: R3 met at schematic level at tt (-40, 27 and 125 C), ss and ff.
 met:
 - row: R3
   view: schematic
   sets: [own]
   conditions:
+  - {corner: mos_tt, temperature: -40, vdd: 1.2}
   - {corner: mos_tt, temperature: 27, vdd: 1.2}
+  - {corner: mos_tt, temperature: 125, vdd: 1.2}
   - {corner: mos_ss, temperature: 27, vdd: 1.2}
   - {corner: mos_ff, temperature: 27, vdd: 1.2}
   value: 13.1 uA
