@@ -1027,3 +1027,437 @@ def test_a_recorded_condition_must_match_exactly():
     del s[1]["conditions"]["corner"]
     v, _ = verdict(doc("R2", s), {"R2": ["own"]})
     assert v.status == "undecided" and "corner=mos_ss" in v.reason
+
+
+# -- failed and undecided samples --------------------------------------------------
+
+FAILED_AT = [("corner sets", "first"), ("corner sets", "last"), ("montecarlo", "middle"),
+             ("montecarlo", "last")]
+
+
+def _with_one(rid, group, at, make):
+    """The full set of a row with the sample at ``at`` of ``group`` replaced by make(cond)."""
+    corners, mc = corner_samples(rid), mc_samples(rid)
+    target = corners if group == "corner sets" else mc
+    i = place(target, at)
+    cond = target[i]["conditions"]
+    target[i] = make(cond)
+    return doc(rid, corners + mc), cond
+
+
+def _failed(cond):
+    return {"conditions": cond, "value": None, "failure": FAILURE}
+
+
+@pytest.mark.parametrize("group,at", FAILED_AT)
+@pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
+def test_a_failed_sample_misses_the_row_and_is_named(rid, group, at):
+    d, cond = _with_one(rid, group, at, _failed)
+    v, j = verdict(d, {rid: FULL_SETS})
+    assert v.status == "missed", v.reason
+    assert [s.conditions for s in v.failed] == [cond]
+    assert v.figure_inside is False
+    # no figure from it: the worst is that of the samples that ran
+    assert [w.value for w in v.worst] == [INSIDE[rid]]
+    line = next(str(u) for u in j.unmet if str(u).startswith(f"{rid} ") and "[schematic]"
+                in str(u))
+    assert f": missed, 1 failed sample: {J.format_conditions(cond)} ({FAILURE})" in line
+
+
+def test_a_failed_sample_is_named_with_its_conditions():
+    d, cond = _with_one("R3", "corner sets", "middle", _failed)
+    assert cond == section_conditions("hbt_wcs") | {"temperature": 27, "vdd": 1.2}
+    j = J.judge([res(d)], built({"R3": FULL_SETS}), [])
+    assert (f"R3 supply current [schematic]: missed, 1 failed sample: mos_tt hbt_wcs res_typ "
+            f"cap_typ 27 C VDD 1.2 V ({FAILURE})") in [str(u) for u in j.unmet]
+
+
+def test_several_failed_samples_are_counted_and_the_first_named():
+    corners, mc = corner_samples("R6"), mc_samples("R6")
+    for i in (3, 40, 77, 89):
+        mc[i] = _failed(mc[i]["conditions"])
+    v, _ = verdict(doc("R6", corners + mc), {"R6": FULL_SETS})
+    assert v.status == "missed" and len(v.failed) == 4
+    assert "4 failed samples: " in v.reason and "and 1 more" in v.reason
+    assert J.format_conditions(mc[3]["conditions"]) in v.reason
+
+
+def test_a_failed_sample_beats_an_undecided_one():
+    d, _ = _with_one("R5", "montecarlo", "first", _failed)
+    s = d["parameters"]["r5"]["samples"]
+    s[-1]["undecided"] = "op_gap = 0.0002 outside <= 0.0001"
+    v, _ = verdict(d, {"R5": FULL_SETS})
+    assert v.status == "missed"
+
+
+@pytest.mark.parametrize("group,at", FAILED_AT)
+def test_planted_failed_samples_ignored_is_caught(group, at, tmp_path, monkeypatch):
+    # tests/faults/judge_failed_samples_ignored.patch: the copy meets the set whose failed
+    # sample test_a_failed_sample_misses_the_row_and_is_named misses
+    bad = load_planted("judge_failed_samples_ignored.patch", tmp_path, monkeypatch)
+    for rid in ("R3", "R5"):
+        d, _ = _with_one(rid, group, at, _failed)
+        v, _ = verdict(d, {rid: FULL_SETS}, JM=bad)
+        assert v.status == "met"
+
+
+UNDECIDED = "op_gap = 0.0002 outside <= 0.0001"
+
+
+@pytest.mark.parametrize("value", ["just inside", "past"])
+@pytest.mark.parametrize("group,at", FAILED_AT)
+@pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
+def test_an_undecided_sample_is_never_met_nor_a_figure(rid, group, at, value):
+    x = JUST_INSIDE[rid] if value == "just inside" else PAST[rid]
+
+    def undecided(cond):
+        s = row_sample(rid, x, **cond)
+        s["undecided"] = UNDECIDED
+        return s
+    d, cond = _with_one(rid, group, at, undecided)
+    v, j = verdict(d, {rid: FULL_SETS})
+    assert v.status == "undecided", v.reason
+    assert f"sample at {J.format_conditions(cond)} undecided: {UNDECIDED}" in v.reason
+    assert [w.value for w in v.worst] == [INSIDE[rid]]
+    assert v.figure_inside is None
+    assert not any(str(u).startswith(f"{rid} ") and ": met" in str(u) for u in j.unmet)
+
+
+def test_a_sample_past_the_limit_beats_an_undecided_one():
+    d, _ = _with_one("R3", "montecarlo", "middle",
+                     lambda c: dict(row_sample("R3", 10.0, **c), undecided=UNDECIDED))
+    d["parameters"]["r3"]["samples"][0]["value"] = 20.001
+    v, _ = verdict(d, {"R3": FULL_SETS})
+    assert v.status == "missed"
+
+
+@pytest.mark.parametrize("group,at", FAILED_AT)
+def test_planted_undecided_sample_judged_is_caught(group, at, tmp_path, monkeypatch):
+    bad = load_planted("judge_undecided_sample_judged.patch", tmp_path, monkeypatch)
+
+    def undecided(cond):
+        return dict(row_sample("R5", JUST_INSIDE["R5"], **cond), undecided=UNDECIDED)
+    d, _ = _with_one("R5", group, at, undecided)
+    v, _ = verdict(d, {"R5": FULL_SETS}, JM=bad)
+    assert v.status == "met" and v.worst[0].value == JUST_INSIDE["R5"]
+
+
+# -- every corner set at every temperature, and the Monte Carlo set -------------------
+
+@pytest.mark.parametrize("section,temp,setname", [
+    ("mos_tt", -40, "own"), ("mos_ss", -40, "cornerMOSlv"), ("mos_ff", 125, "cornerMOSlv"),
+    ("hbt_wcs", 27, "cornerHBT"), ("res_bcs", -40, "cornerRES"), ("cap_wcs", 125, "cornerCAP"),
+    ("mc", -40, "montecarlo")])
+@pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
+def test_a_missing_temperature_leaves_the_row_undecided(rid, section, temp, setname):
+    def dropped(c):
+        if c["temperature"] != temp:
+            return False
+        if section == "mc":
+            return c["corner"] == "mc"
+        return {k: c.get(k) for k in ("corner", "hbt", "res", "cap")} == \
+            section_conditions(section)
+    samples = [s for s in corner_samples(rid) + mc_samples(rid)
+               if not dropped(s["conditions"])]
+    assert len(samples) == len(corner_samples(rid)) + len(mc_samples(rid)) \
+        - (SEEDS if section == "mc" else 1)
+    v, _ = verdict(doc(rid, samples), {rid: FULL_SETS})
+    assert v.status == "undecided", v.reason
+    key = "corner" if section.startswith(("mos", "mc")) else section.split("_")[0]
+    assert re.search(rf"{setname}: no samples at [^;]*{key}={section}[^;]*"
+                     rf"temperature={float(temp)}", v.reason), v.reason
+
+
+@pytest.mark.parametrize("seed,temp", [(1, -40), (15, 27), (30, 125)])
+@pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
+def test_monte_carlo_set_29_of_30_seeds_at_one_temperature_undecided(rid, seed, temp):
+    samples = [s for s in corner_samples(rid) + mc_samples(rid)
+               if s["conditions"].get("iterations") != seed or s["conditions"]["temperature"] != temp]
+    v, _ = verdict(doc(rid, samples), {rid: FULL_SETS})
+    assert v.status == "undecided"
+    assert (f"montecarlo: no samples at 30 distinct iterations at corner=mc, "
+            f"temperature={float(temp)} (have 29)") in v.reason
+
+
+def test_a_seed_given_twice_counts_once():
+    mc = mc_samples("R3")
+    i = next(i for i, s in enumerate(mc) if s["conditions"] == {"corner": "mc", "iterations": 6,
+                                                                "temperature": 27, "vdd": 1.2})
+    mc[i] = row_sample("R3", 10.0, corner="mc", iterations=5, temperature=27)
+    v, _ = verdict(doc("R3", corner_samples("R3") + mc), {"R3": FULL_SETS})
+    assert v.status == "undecided" and "temperature=27.0 (have 29)" in v.reason
+
+
+@pytest.mark.parametrize("seed,temp", [(1, -40), (30, 125)])
+def test_planted_seeds_counted_over_all_temperatures_is_caught(seed, temp, tmp_path,
+                                                               monkeypatch):
+    bad = load_planted("judge_mc_seeds_counted_over_all_temperatures.patch", tmp_path,
+                       monkeypatch)
+    samples = [s for s in corner_samples("R3") + mc_samples("R3")
+               if s["conditions"].get("iterations") != seed or s["conditions"]["temperature"] != temp]
+    v, _ = verdict(doc("R3", samples), {"R3": FULL_SETS}, JM=bad)
+    assert v.status == "met"
+
+
+def _short_form(seeds):
+    """What a run of CI's short form records (orvet.datasheet, for_run)."""
+    return {"view": "schematic", "skipped": {}, "restricted": {},
+            "monte_carlo": {p: {"condition": "iterations", "seeds": seeds, "declared": 30}
+                            for p in ("tc_mc", "linereg_mc", "psrr_mc", "startup_mc")}}
+
+
+C1_SHORT = ("C1 Monte Carlo acceptance set [schematic]: this run is the short form, 5 of 30 "
+            "seeds (the full set runs in `make datasheet`)")
+
+
+@pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
+def test_short_form_is_judged_over_its_seeds_and_listed(rid):
+    d = doc(rid, corner_samples(rid) + mc_samples(rid, seeds=5), form=_short_form(5))
+    v, j = verdict(d, {rid: FULL_SETS})
+    assert v.status == "met", v.reason
+    assert C1_SHORT in [str(u) for u in j.unmet]
+    # the same five seeds without the run's declaration are short of the set
+    del d["form"]
+    v, j = verdict(d, {rid: FULL_SETS})
+    assert v.status == "undecided" and "30 distinct iterations" in v.reason
+    assert "(have 5)" in v.reason
+    assert not any(str(u).startswith("C1 ") and "short form" in str(u) for u in j.unmet)
+
+
+def test_short_form_with_a_seed_missing_at_one_temperature_undecided():
+    mc = [s for s in mc_samples("R5", seeds=5)
+          if (s["conditions"]["iterations"], s["conditions"]["temperature"]) != (3, 125)]
+    v, _ = verdict(doc("R5", corner_samples("R5") + mc, form=_short_form(5)), {"R5": FULL_SETS})
+    assert v.status == "undecided"
+    assert "montecarlo: no samples at 5 distinct iterations at corner=mc, temperature=125.0 " \
+        "(have 4)" in v.reason
+
+
+@pytest.mark.parametrize("at", ["first", "middle", "last"])
+def test_short_form_sample_past_the_limit_misses(at):
+    mc = mc_samples("R6", seeds=5)
+    i = place(mc, at)
+    mc[i] = row_sample("R6", PAST["R6"], **mc[i]["conditions"])
+    v, _ = verdict(doc("R6", corner_samples("R6") + mc, form=_short_form(5)), {"R6": FULL_SETS})
+    assert v.status == "missed" and v.worst[0].conditions == mc[i]["conditions"]
+
+
+def test_a_full_run_lists_no_short_form():
+    d = doc("R3", corner_samples("R3") + mc_samples("R3"))
+    j = J.judge([res(d)], built({"R3": FULL_SETS}), [])
+    assert j.verdict("R3").met
+    assert not any("short form" in str(u) for u in j.unmet)
+
+
+# -- R4: the line regulation of its own VREF(VDD) curve ------------------------------
+
+def test_r4_reported_value_disagreeing_with_its_curve_undecided():
+    corners = corner_samples("R4")
+    corners[4]["value"] = 1.2      # its curve's steepest step is 1.0 mV/V
+    v, _ = verdict(doc("R4", corners + mc_samples("R4")), {"R4": FULL_SETS})
+    assert v.status == "undecided"
+    assert (f"reported line regulation 1.2 at {J.format_conditions(corners[4]['conditions'])} "
+            f"disagrees with 1 from its own VDD curve") in v.reason
+
+
+@pytest.mark.parametrize("lr", [1.0, 2.999, 3.001])
+def test_r4_falling_curve_is_the_same_figure(lr):
+    # VREF falling with VDD: the same |dVREF/dVDD|, the same figure and verdict
+    verdicts = []
+    for sign in (1, -1):
+        corners = corner_samples("R4")
+        corners[7] = row_sample("R4", lr, **corners[7]["conditions"])
+        corners[7]["vref_vs_vdd"] = vdd_curve(lr, sign)
+        v, _ = verdict(doc("R4", corners + mc_samples("R4")), {"R4": FULL_SETS})
+        verdicts.append((v.status, v.figure_text(), v.worst_at()))
+    assert verdicts[0] == verdicts[1]
+    assert verdicts[0][0] == ("missed" if lr > 3 else "met")
+
+
+@pytest.mark.parametrize("curve,why", [
+    (None, "no vref_vs_vdd curve"),
+    ([[1.08, 0.6], [1.2, 0.60006]], "does not cover VDD 1.08..1.32"),
+    ([[1.08, 0.6], [1.2, None], [1.32, 0.60018]], "is not a number"),
+    ([[1.08, 0.6], [1.2, 0.60006], [1.2, 0.60006], [1.32, 0.60018]], "two points at one VDD"),
+])
+def test_r4_sample_without_a_usable_curve_undecided(curve, why):
+    mc = mc_samples("R4")
+    if curve is None:
+        del mc[50]["vref_vs_vdd"]
+    else:
+        mc[50]["vref_vs_vdd"] = curve
+    v, _ = verdict(doc("R4", corner_samples("R4") + mc), {"R4": FULL_SETS})
+    assert v.status == "undecided" and why in v.reason
+    assert J.format_conditions(mc[50]["conditions"]) in v.reason
+
+
+def test_r4_points_outside_the_vdd_span_do_not_count():
+    # a steep step below 1.08 V is outside the row's span
+    corners = corner_samples("R4")
+    corners[0]["vref_vs_vdd"] = [[0.9, 0.5]] + corners[0]["vref_vs_vdd"]
+    v, _ = verdict(doc("R4", corners + mc_samples("R4")), {"R4": FULL_SETS})
+    assert v.status == "met", v.reason
+
+
+def test_planted_linereg_curve_unchecked_is_caught(tmp_path, monkeypatch):
+    bad = load_planted("judge_linereg_curve_unchecked.patch", tmp_path, monkeypatch)
+    corners = corner_samples("R4")
+    corners[4]["vref_vs_vdd"] = vdd_curve(3.5)     # reported 1.0, its curve 3.5 mV/V
+    v, _ = verdict(doc("R4", corners + mc_samples("R4")), {"R4": FULL_SETS}, JM=bad)
+    assert v.status == "met"
+    v, _ = verdict(doc("R4", corners + mc_samples("R4")), {"R4": FULL_SETS})
+    assert v.status == "undecided"
+
+
+@pytest.mark.parametrize("rid,reported,recomputed", [("R4", 2.999, 3.02), ("R2", 59.9, 60.4)])
+def test_a_figure_inside_whose_own_curve_is_past_the_limit_is_not_met(rid, reported,
+                                                                        recomputed):
+    # the judge recomputes the figure from the sample's own curve; when that figure is past
+    # the limit, the reported one just inside (within the agreement tolerance) must not meet
+    # the row
+    if rid == "R4":
+        samples = corner_samples("R4") + mc_samples("R4")
+        samples[5]["value"] = reported
+        samples[5]["vref_vs_vdd"] = vdd_curve(recomputed)
+        sets = FULL_SETS
+    else:
+        samples = [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")]
+        samples[1]["vref_vs_temp"] = tc_sample("mos_ss", recomputed)["vref_vs_temp"]
+        samples[1]["value"] = reported
+        sets = ["own"]
+    v, _ = verdict(doc(rid, samples), {rid: sets})
+    assert v.status in ("missed", "undecided"), (v.status, v.reason)
+
+
+# -- R2: a corner set's sweep of at least 8 temperatures -----------------------------
+
+TEMPS8 = [-40, -20, 0, 27, 50, 75, 100, 125]      # the tc bench of bgr_core
+TEMPS_MC = [-40, 0, 27, 75, 125]                   # its Monte Carlo sweep
+
+
+def r2_samples(corner_temps=TEMPS8, mc_temps=TEMPS_MC, tc=20.0):
+    out = [{"conditions": section_conditions(s) | {"vdd": 1.2}, "value": tc,
+            "vref_vs_temp": tc_curve(tc, corner_temps)} for s in SECTIONS]
+    out += [{"conditions": {"corner": "mc", "iterations": k, "vdd": 1.2}, "value": tc,
+             "vref_vs_temp": tc_curve(tc, mc_temps)} for k in range(1, SEEDS + 1)]
+    return out
+
+
+def test_r2_every_set_with_an_8_point_sweep_and_5_point_monte_carlo_met():
+    v, _ = verdict(doc("R2", r2_samples()), {"R2": FULL_SETS})
+    assert v.status == "met", v.reason
+
+
+@pytest.mark.parametrize("at", [0, 4, 8], ids=["mos_tt", "hbt_wcs", "cap_wcs"])
+def test_r2_corner_set_sweep_of_7_temperatures_undecided(at):
+    samples = r2_samples()
+    samples[at]["vref_vs_temp"] = tc_curve(20.0, [t for t in TEMPS8 if t != -20])
+    v, _ = verdict(doc("R2", samples), {"R2": FULL_SETS})
+    assert v.status == "undecided"
+    assert (f"sweep at {J.format_conditions(samples[at]['conditions'])} has 7 temperatures, "
+            f"fewer than 8") in v.reason
+
+
+def test_r2_monte_carlo_sample_past_the_limit_on_its_short_sweep_misses():
+    samples = r2_samples()
+    samples[-1]["value"] = 60.001
+    samples[-1]["vref_vs_temp"] = tc_curve(60.001, TEMPS_MC)
+    v, _ = verdict(doc("R2", samples), {"R2": FULL_SETS})
+    assert v.status == "missed" and v.worst[0].conditions["iterations"] == 30
+
+
+# -- condition sets per view ---------------------------------------------------------
+
+def test_per_view_sets_judge_each_view_over_its_own():
+    b = J.load_built(CASES / "built_per_view.yaml")
+    assert b.sets("R3", "schematic") == tuple(FULL_SETS)
+    assert b.sets("R3", "extracted") == ("own", "cornerMOSlv")
+    ext = [row_sample("R3", 10.0, **section_conditions(c), temperature=t)
+           for c in ("mos_tt", "mos_ss", "mos_ff") for t in TEMPS]
+    full = doc("R3", corner_samples("R3") + mc_samples("R3"))
+    j = J.judge([res(full, "s.json"), res(doc("R3", ext, view="extracted"), "e.json")], b, [])
+    e = j.verdict("R3", "extracted")
+    assert e.status == "met" and e.sets_judged == ("own", "cornerMOSlv"), e.reason
+    assert j.verdict("R3", "schematic").status == "met"
+    assert not j.failures
+    # the schematic view is held to every set: the extracted view's samples leave it short
+    j = J.judge([res(doc("R3", ext), "s.json")], b, [])
+    s = j.verdict("R3", "schematic")
+    assert s.status == "undecided" and "cornerHBT: no samples at" in s.reason
+    assert "montecarlo: no samples at" in s.reason
+
+
+def test_per_view_sets_a_miss_in_the_extracted_view_still_fails():
+    b = J.load_built(CASES / "built_per_view.yaml")
+    ext = [row_sample("R3", 10.0, **section_conditions(c), temperature=t)
+           for c in ("mos_tt", "mos_ss", "mos_ff") for t in TEMPS]
+    ext[-1]["value"] = 20.001
+    full = doc("R3", corner_samples("R3") + mc_samples("R3"))
+    j = J.judge([res(full, "s.json"), res(doc("R3", ext, view="extracted"), "e.json")], b, [])
+    assert j.verdict("R3", "extracted").status == "missed"
+    assert any("R3 is met at schematic level and missed at extracted level" in f
+               for f in j.failures)
+
+
+def test_committed_per_view_sets_judge_rows_inside_in_both_views_without_failure():
+    # the block's declaration: R3-R5 extracted over [own, cornerMOSlv], R6 over
+    # [cornerMOSlv]; every sample inside in both views must give no judge failure
+    b = J.load_built()
+    sch, ext = {}, {}
+    for rid in ("R3", "R4", "R5", "R6"):
+        sch[rid] = corner_samples(rid) + mc_samples(rid)
+        ext[rid] = [row_sample(rid, INSIDE[rid], **section_conditions(c), temperature=t)
+                    for c in ("mos_tt", "mos_ss", "mos_ff") for t in TEMPS]
+    j = J.judge([res(multi_doc(sch), "s.json"), res(multi_doc(ext, "extracted"), "e.json")],
+                b, [])
+    for rid in ("R3", "R4", "R5", "R6"):
+        assert j.verdict(rid, "schematic").met, j.verdict(rid, "schematic").reason
+    assert j.failures == []
+
+
+@pytest.mark.parametrize("text,line,match", [
+    ("views: [schematic]\nrows:\n  R3:\n    schematic: [own]\n    layout: [own]\n", 4,
+     "R3 needs a list of condition set names, or one per view (schematic, extracted)"),
+    ("views: [schematic]\nrows:\n  R3: {}\n", 3, "R3 needs a list of condition set names, or "
+     "one per view"),
+    ("views: [schematic]\nrows:\n  R3: own\n", 3, "R3 needs a list of condition set names"),
+    ("views: [schematic]\nrows:\n  R3:\n    schematic: own\n", 4,
+     "R3 needs a list of condition set names"),
+    ("views: [schematic]\nrows:\n  R3:\n    schematic: [own]\n    extracted: [own, cornerFOO]\n",
+     5, "R3 has no condition set 'cornerFOO'"),
+    ("views: [schematic]\nrows:\n  S1:\n    schematic: [measured]\n    extracted: [own]\n", 5,
+     "stretch row S1 takes [measured] or []"),
+    ("views: [schematic]\nitems: {}\nrows:\n  R1:\n    schematic: []\n    extracted: [own]\n", 6,
+     "R1 set 'own' needs T1 built first"),
+])
+def test_malformed_per_view_declaration_names_file_and_line(tmp_path, text, line, match):
+    p = tmp_path / "built.yaml"
+    p.write_text(text)
+    with pytest.raises(J.DeclarationError, match=rf"built\.yaml:{line}: .*{re.escape(match)}"):
+        J.load_built(p)
+
+
+# -- the met record and the Monte Carlo set -------------------------------------------
+
+def test_met_record_leaves_monte_carlo_samples_to_their_set(tmp_path):
+    full = doc("R3", corner_samples("R3") + mc_samples("R3"))
+    j = J.judge([res(full)], built({"R3": FULL_SETS}), [])
+    (e,) = J.new_met_entries(j)
+    assert e.sets == tuple(FULL_SETS)
+    assert len(e.conditions) == len(SECTIONS) * len(TEMPS)
+    assert not any(c.get("corner") == "mc" or "iterations" in c for c in e.conditions)
+    p = tmp_path / "met.yaml"
+    J.write_met(p, [e])
+    met = J.load_met(p)
+    # CI's short form runs 5 of the 30 seeds: the recorded row is still met, nothing lost
+    short = doc("R3", corner_samples("R3") + mc_samples("R3", seeds=5), form=_short_form(5))
+    j = J.judge([res(short)], built({"R3": FULL_SETS}), met)
+    assert j.verdict("R3").met and j.ok, j.failures
+    # a short-form run that loses a recorded corner condition still fails
+    lost = [s for s in short["parameters"]["r3"]["samples"]
+            if s["conditions"] != section_conditions("mos_ss") | {"temperature": -40, "vdd": 1.2}]
+    j = J.judge([res(doc("R3", lost, form=_short_form(5)))], built({"R3": FULL_SETS}), met)
+    assert any("R3 [schematic] is recorded as met" in f and "undecided" in f for f in j.failures)
+    # and one no longer declared over a recorded set fails
+    j = J.judge([res(short)], built({"R3": ["own", "montecarlo"]}), met)
+    assert any("no longer judged over cornerMOSlv" in f for f in j.failures), j.failures
