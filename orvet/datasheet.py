@@ -464,6 +464,12 @@ class Datasheet:
     working_state: dict = field(default_factory=dict)
     # orvet.views: view -> {"conditions": {name: [allowed values]}, "skip": [parameters]}
     views: dict = field(default_factory=dict)
+    # orvet.may_be_zero: variables whose value may be exactly 0 (any other zero is what
+    # ngspice's meas leaves after a run that stopped: a failed sample)
+    may_be_zero: tuple = ()
+    # orvet.loop_break: {net, loads, line}: the run writes <cell>_loop.spice beside the
+    # benches, the cell's netlist with its loop opened at ``net`` (orvet.loopgain)
+    loop_break: dict | None = None
 
     def inputs(self) -> list[Path]:
         """Every file a run of this datasheet reads: the datasheet, the DUT schematic and
@@ -858,9 +864,26 @@ def _window(value, where: str, what: str) -> tuple:
 def _load_run_settings(raw, parameters, default_conditions, path) -> dict:
     """orvet.corner_sets, monte_carlo, working_state and views (all optional)."""
     orvet = raw.get("orvet")
-    out = {"corner_sets": None, "monte_carlo": None, "working_state": {}, "views": {}}
+    out = {"corner_sets": None, "monte_carlo": None, "working_state": {}, "views": {},
+           "may_be_zero": (), "loop_break": None}
     if not isinstance(orvet, dict):
         return out
+    mbz = orvet.get("may_be_zero") or []
+    if not isinstance(mbz, list) or not all(
+            any(v in p.variables for p in parameters.values()) for v in mbz):
+        raise DatasheetError(f"{path}:{orvet.lines.get('may_be_zero', orvet.line)}: "
+                             f"orvet.may_be_zero must list variables of the benches")
+    out["may_be_zero"] = tuple(mbz)
+    lb = orvet.get("loop_break")
+    if lb is not None:
+        w = f"{path}:{orvet.lines['loop_break']}"
+        if (not isinstance(lb, dict) or not isinstance(lb.get("net"), str)
+                or not isinstance(lb.get("loads"), list) or not lb["loads"]
+                or not all(isinstance(x, str) for x in lb["loads"])):
+            raise DatasheetError(f"{w}: orvet.loop_break needs net (a net of the cell) and "
+                                 f"loads (instance names on the load side)")
+        out["loop_break"] = {"net": lb["net"], "loads": list(lb["loads"]),
+                             "line": orvet.lines["loop_break"]}
     for key in ("corner_sets", "monte_carlo"):
         if key in orvet:
             if not isinstance(orvet[key], str):

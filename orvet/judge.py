@@ -953,10 +953,14 @@ class FigureVerdict:
 
     @property
     def agrees(self) -> bool:
+        """Whether CACE's word and Orvet's verdict say the same: a pass, no pass (Orvet's
+        fail or undecided: CACE's Fail, or Error for a parameter whose simulation stopped),
+        or not run."""
         if self.cace is None:
             return True
-        want = {"pass": "Pass", "measured": "Pass", "fail": "Fail", "not run": "Skip"}
-        return want.get(self.status) == self.cace
+        want = {"pass": ("Pass",), "measured": ("Pass",), "fail": ("Fail",),
+                "undecided": ("Fail", "Error"), "not run": ("Skip",)}
+        return self.cace in want.get(self.status, ())
 
 
 _CALC = {"minimum": min, "maximum": max, "median": statistics.median,
@@ -1024,6 +1028,36 @@ def _shifts(sch: list[RowVerdict], ext: list[RowVerdict]) -> list[Shift]:
                 seen.add((wa.value, wb.value))
                 out.append(Shift(a.row, wa.side, wa.value, wb.value,
                                  max(deltas) if deltas else None))
+    return out
+
+
+def _recorded_problems(v: RowVerdict, e: MetEntry) -> list[str] | None:
+    """What keeps a row from being met at the conditions its met record lists (empty:
+    met there), or None when the row cannot be judged there at all (no results, no
+    samples, a recorded condition set no longer judged)."""
+    if v.results is None or not v.samples or any(x not in v.sets_judged for x in e.sets):
+        return None
+    param = v.results.by_row().get(v.row.id)
+    if param is None:
+        return None
+    by = {}
+    for smp in v.samples:
+        by.setdefault(canonical(smp.conditions), []).append(smp)
+    out = []
+    for c in e.conditions:
+        got = by.get(canonical(c))
+        where = format_conditions(c)
+        if not got:
+            out.append(f"no sample at {where}")
+            continue
+        for smp in got:
+            if smp.failure:
+                out.append(f"failed at {where}: {smp.failure}")
+            elif _sample_problem(v.row, smp):
+                out.append(_sample_problem(v.row, smp))
+            elif ((param.hi is not None and smp.value > param.hi)
+                  or (param.lo is not None and smp.value < param.lo)):
+                out.append(f"{smp.value:.6g} {v.row.unit} at {where} past the datasheet's limit")
     return out
 
 
@@ -1095,8 +1129,18 @@ def judge(results: list[Results], built: Built | None = None,
         except StopIteration:
             v = judge_row(S.ROW_BY_ID[e.row], e.view, None, built)
         if not v.met:
-            failures.append(f"{e.row} [{e.view}] is recorded as met in met_rows.yaml and "
-                            f"is now {v.status}: {v.reason}")
+            # judged over more conditions than when it was recorded (a new corner set, the
+            # Monte Carlo set), a row can miss at a new condition: that stands on the unmet
+            # list; at a recorded condition it is a regression and fails
+            bad = _recorded_problems(v, e)
+            if bad is None or bad:
+                failures.append(f"{e.row} [{e.view}] is recorded as met in met_rows.yaml and "
+                                f"is now {v.status}"
+                                + (f" at recorded conditions: {'; '.join(bad[:3])}" if bad
+                                   else f": {v.reason}"))
+                continue
+            v.reason += (f" (met at its {len(e.conditions)} conditions recorded in "
+                         f"met_rows.yaml at {e.commit[:12]})")
             continue
         lost_sets = [s for s in e.sets if s not in v.sets_judged]
         have = {canonical(s.conditions) for s in v.samples}
@@ -1160,6 +1204,9 @@ def _figure_has_row(v: FigureVerdict, results: list[Results]) -> bool:
     for p in (r.raw.get("parameters") or {}).values():
         fig = p.get("figure") or [None, None]
         if fig[1] == v.figure.result and v.figure.parameter in (p.get("parameters") or fig[:1]):
+            return True
+        # a parameter whose runs count for a row by the state they end in stands for it
+        if v.figure.parameter in (p.get("state_from") or []):
             return True
     return False
 

@@ -307,17 +307,18 @@ def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[t
     out = []
     for cond, recs in _collated_groups(ds, pname, records):
         failed = [r for r in recs if r.failure]
-        if failed:
-            # a collated set with a failed run is a failed sample: no script value is made
-            # from the runs that are left
-            why = "; ".join(f"{r.point.reldir}: {r.failure}" for r in failed)
+        # a collated set with a failed run is a failed sample of its row (``why``); its
+        # script value is still made from the raw values, as CACE makes it, when every
+        # run wrote them (a run in another state), and is None when one did not
+        why = "; ".join(f"{r.point.reldir}: {r.failure}" for r in failed) or None
+        if any(r.raw is None for r in recs):
             cvals = [_number(r.point.conditions[cname]) for r in recs] if cname else []
             out.append((cond, {var: None for var in param.script_variables}, cvals, why))
             continue
         collated = {v: [] for v in param.variables if v is not None}
         for rec in recs:
             for v in collated:
-                collated[v].extend(rec.values[v])
+                collated[v].extend(rec.raw[v])
         cset = dict(cond)
         cvals = []
         if cname:
@@ -342,7 +343,7 @@ def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[t
             if not all(math.isfinite(x) for x in xs):
                 raise RunError(f"{param.script}: {var} = {v!r} at {cond} is not finite")
             vals[var] = xs
-        out.append((cond, vals, cvals, None))
+        out.append((cond, vals, cvals, why))
     return out
 
 
@@ -352,8 +353,8 @@ def _raw_samples(ds: Datasheet, pname: str, variable: str, records, scripted) ->
     bench did not write is None."""
     samples = []
     if variable in ds.parameters[pname].script_variables:
-        for cond, vals, _, _why in scripted:
-            if vals[variable] is None:
+        for cond, vals, _, why in scripted:
+            if vals[variable] is None or "measurement of exactly 0" in (why or ""):
                 samples.append({"conditions": cond, "value": None})
             else:
                 samples += [{"conditions": cond, "value": v} for v in vals[variable]]
@@ -361,11 +362,17 @@ def _raw_samples(ds: Datasheet, pname: str, variable: str, records, scripted) ->
         for rec in records:
             cond = _report_conditions(ds, pname, rec.point)
             vals = (rec.raw or {}).get(variable)
-            if not vals:
+            if not vals or _did_not_finish(rec):
                 samples.append({"conditions": cond, "value": None})
             else:
                 samples += [{"conditions": cond, "value": v} for v in vals]
     return samples
+
+
+def _did_not_finish(rec: RunRecord) -> bool:
+    """A run that left no data or a zero measurement (ngspice stopped): CACE reports such
+    a parameter as an error; its values are no figure, even by CACE's rules."""
+    return rec.raw is None or (rec.failure or "").startswith("measurement of exactly 0")
 
 
 def _row_samples(ds: Datasheet, r, pname: str, records, scripted) -> list[dict]:
@@ -608,7 +615,8 @@ def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str
             raise RunError(f"result {rname}: no samples")
         params[rname] = {"row": r.row, "unit": r.unit, "samples": samples,
                          "limits": limits, "source": f"{ds.path}:{r.line}",
-                         "figure": [pnames[0], r.variable], "parameters": pnames}
+                         "figure": [pnames[0], r.variable], "parameters": pnames,
+                         "state_from": [p for p in r.state_from if p in ds.parameters]}
     states = {}
     for pname, records in runs.items():
         failed = [{"conditions": _report_conditions(ds, pname, rec.point), "failure": rec.failure}
@@ -703,7 +711,7 @@ def read_parameter_runs(ds: Datasheet, pname: str, param_dir: Path) -> list[RunR
         except _ReadError as e:
             failure = f"{e}{_ngspice_tail(d)}"
         if raw is not None:
-            failure = run_failure(raw, ds.working_state)
+            failure = run_failure(raw, ds.working_state, ds.may_be_zero)
             if failure and failure.startswith("measurement of exactly 0"):
                 failure += _ngspice_stop(d)
         values = raw if failure is None else {}
@@ -711,12 +719,14 @@ def read_parameter_runs(ds: Datasheet, pname: str, param_dir: Path) -> list[RunR
     return records
 
 
-def run_failure(values: dict, working_state: dict) -> str | None:
+def run_failure(values: dict, working_state: dict, may_be_zero=()) -> str | None:
     """Why one run's values are a failed sample, or None.  A value of exactly 0 is what
     ngspice's ``meas`` leaves after a run that stopped ("timestep too small"): never a
-    figure.  A variable of the working state outside its window is the circuit in
-    another state than the working one (the low-current state of a bandgap)."""
-    zero = [v for v, xs in values.items() if any(x == 0.0 for x in xs)]
+    figure, except for the variables the datasheet names in orvet.may_be_zero (a
+    difference that may come out exactly 0).  A variable of the working state outside
+    its window is the circuit in another state than the working one (the low-current
+    state of a bandgap)."""
+    zero = [v for v, xs in values.items() if v not in may_be_zero and any(x == 0.0 for x in xs)]
     if zero:
         return f"measurement of exactly 0 ({', '.join(zero)}): the simulation did not run to the end"
     out = []
@@ -773,7 +783,13 @@ def _run_cace(ds: Datasheet, jobs: int, deadline: float, work: Path, env: dict, 
     # .include of it (seen with CACE 2.13.0 and xschem 3.4.7).
     for p in ds.parameters.values():
         shutil.copyfile(p.template_path, templates / p.template)
-    write_run_files(ds, templates, env)
+    cell_netlist = None
+    if ds.loop_break:
+        # the loop copy is made from the cell's netlist, which CACE writes only later
+        rc = xschemrc(env["PDK_ROOT"], ds.pdk)
+        cell_netlist = netlist_schematic(ds.schematic_dir / f"{ds.name}.sch", work / "cell",
+                                         f"{ds.name}.spice", env, deadline, rc, subckt=True)
+    write_run_files(ds, templates, env, cell_netlist)
     plain = yaml.safe_load(ds.path.read_text())
     # the run's own conditions (a view's corner sets, CI's Monte Carlo short form) and
     # the parameters it leaves out
@@ -901,7 +917,7 @@ def _run_ngspice(ds: Datasheet, view: str, extracted: Path | None, jobs: int, de
     prim = primitive_symbol((ds.schematic_dir / f"{ds.name}.sym").read_text())
     templates = work / "templates"
     templates.mkdir(parents=True, exist_ok=True)
-    write_run_files(ds, templates, env)
+    write_run_files(ds, templates, env, sch_netlist if view == "schematic" else None)
 
     tasks = []
     for pname, param in ds.parameters.items():
@@ -965,10 +981,14 @@ def reserved_values(ds: Datasheet, param, point: RunPoint, d: Path, source: str,
 
 # ---------------------------------------------------------------- helpers
 
-def write_run_files(ds: Datasheet, folder: Path, env: dict) -> list[Path]:
+def write_run_files(ds: Datasheet, folder: Path, env: dict,
+                    cell_netlist: Path | None = None) -> list[Path]:
     """The files a run writes beside its benches (CACE's templates folder, which benches
     reach as CACE{templates}): the kit's model library by corner-set name
-    (orvet.models) when the datasheet names a corner-set condition."""
+    (orvet.models) when the datasheet names a corner-set condition, and the cell's
+    netlist with its loop opened for a loop-gain bench (orvet.loopgain) when the
+    datasheet declares orvet.loop_break and ``cell_netlist`` is the cell's schematic
+    netlist (the extracted view has no named net to open: its loop bench is skipped)."""
     out = []
     if ds.corner_sets:
         from orvet import models
@@ -976,6 +996,15 @@ def write_run_files(ds: Datasheet, folder: Path, env: dict) -> list[Path]:
             out.append(models.write_model_library(folder, env.get("PDK_ROOT"), ds.pdk))
         except models.ModelLibraryError as e:
             raise RunError(f"model library for {ds.path}: {e}") from e
+    if ds.loop_break and cell_netlist is not None:
+        from orvet import loopgain
+        lb = ds.loop_break
+        try:
+            out.append(loopgain.write_loop_copy(
+                cell_netlist.read_text(), ds.name, lb["net"], lb["loads"],
+                folder / f"{ds.name}_loop.spice", where=str(cell_netlist)))
+        except loopgain.LoopCopyError as e:
+            raise RunError(f"{ds.path}:{lb['line']}: orvet.loop_break: {e}") from e
     return out
 
 
@@ -1127,6 +1156,11 @@ def cli_run(args: argparse.Namespace) -> int:
     n = sum(len(f.get("samples") or []) for f in res["figures"])
     print(f"orvet run: {res['cell']} {res['view']}: {n} values via {res['path']} "
           f"({res['path_reason']})")
+    runs = sum(st["runs"] for st in res["runs"].values())
+    failed = sum(len(st["failed"]) for st in res["runs"].values())
+    if failed:
+        print(f"orvet run: {failed} of {runs} runs are failed samples (no data, a zero "
+              f"measurement or outside the working state); the judge holds them as misses")
     return 0
 
 

@@ -23,78 +23,156 @@ from tests.faultlib import REPO
 DATASHEET = REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml"
 
 
+FIGURES = {"vref": "R1", "tc": "R2", "idd": "R3", "linereg": "R4", "psrr": "R5",
+           "tsettle": "R6", "noise": "S1", "spread": "S2"}
+
+
+def planned_samples(ds, r) -> list:
+    """The samples a run of the datasheet gives result ``r``, with the conditions they
+    will record (orvet.run's expansion of corner sets), before anything is simulated:
+    one per run, or one per collated set for a script's figure."""
+    from orvet import run as R
+    from orvet.judge import Sample
+    out = []
+    for pname in r.parameters:
+        param = ds.parameters[pname]
+        cname = R._collate_name(param)
+        seen = set()
+        for point in ds.expand(pname):
+            cond = R._report_conditions(ds, pname, point)
+            if not R._at(cond, r.at):
+                continue
+            if r.variable in param.script_variables or r.method == "three_sigma":
+                drop = {cname} if r.method != "three_sigma" else {ds.monte_carlo}
+                cond = {k: v for k, v in cond.items() if k not in drop}
+                key = tuple(sorted((k, str(v)) for k, v in cond.items()))
+                if key in seen:
+                    continue
+                seen.add(key)
+            out.append(Sample(cond, 0.0))
+    return out
+
+
 def bench_problems(path: Path) -> list[str]:
-    """Differences between one datasheet's benches and the specification rows R1-R3."""
+    """Differences between one datasheet's benches and the specification: each figure's
+    row, the corner sets, temperatures, supply values and Monte Carlo seeds its runs
+    cover against every condition set of its row (the specification's Temperature
+    paragraph: R3-R6 at -40, 27 and 125 C at every corner set and Monte Carlo sample),
+    R2's sweeps, R4's supply steps, R6's ramp, and the limits."""
+    from orvet import judge as J
     ds = load_datasheet(path)
     out = []
-    r2 = S.ROW_BY_ID["R2"]
     res = ds.results
-    for fig, row in (("vref", "R1"), ("tc", "R2"), ("idd", "R3")):
+    for fig, row in FIGURES.items():
         if fig not in res or res[fig].row != row:
             out.append(f"figure {fig} is not mapped to row {row}")
     if out:
         return out
+    for fig, rid in FIGURES.items():
+        row = S.ROW_BY_ID[rid]
+        planned = planned_samples(ds, res[fig])
+        if row.own is not None and row.own.depends_on:
+            # R1 after trim is not built (T1): its untrimmed figure is measured at mos_tt and
+            # over the Monte Carlo set, at 27 C only
+            got = {(s.conditions.get("corner"), float(s.conditions["temperature"]))
+                   for s in planned}
+            if got != {("mos_tt", 27.0), (S.MONTE_CARLO_CORNER, 27.0)}:
+                out.append(f"{ds.path}:{res[fig].line}: untrimmed VREF measured at {sorted(got)}, "
+                           f"not at mos_tt and the Monte Carlo set at 27 C")
+            continue
+        for cs in S.condition_sets(row):
+            gaps = J.covered(cs, planned)
+            if gaps:
+                out.append(f"{ds.path}:{res[fig].line}: {rid} {cs.name}: the runs of "
+                           f"{list(res[fig].parameters)} leave out {gaps[:4]}"
+                           + (f" and {len(gaps) - 4} more" if len(gaps) > 4 else ""))
 
-    # R2: the TC runs cover exactly mos_tt, mos_ss, mos_ff and -40 .. 125 C
-    tc_points = ds.expand(res["tc"].parameter)
-    corners = {p.conditions.get("corner") for p in tc_points}
-    want = {n.match[0][1] for n in r2.own.needs}
-    if corners != want:
-        out.append(f"TC corners {sorted(corners)} != specification {sorted(want)}")
-    temps = sorted({float(p.conditions["temperature"]) for p in tc_points})
-    if (temps[0], temps[-1]) != tuple(r2.temperature_range):
-        out.append(f"TC temperatures {temps[0]}..{temps[-1]} C != specification "
-                   f"{r2.temperature_range}")
-    for p in tc_points:
-        if float(p.conditions.get("vdd", "nan")) != 1.2:
-            out.append(f"TC run at VDD {p.conditions.get('vdd')} V, not the nominal 1.2 V")
-            break
-
-    # R1: the untrimmed VREF at 27 C, mos_tt
-    vpts = ds.expand(res["vref"].parameter)
-    if {(p.conditions.get("corner"), float(p.conditions["temperature"])) for p in vpts} != {("mos_tt", 27.0)}:
-        out.append("VREF is not measured at mos_tt, 27 C")
+    # R2: every corner set sweeps -40 .. 125 C at at least 8 temperatures at VDD 1.2 V
+    r2 = S.ROW_BY_ID["R2"]
+    for pname in res["tc"].parameters:
+        pts = ds.expand(pname)
+        temps = sorted({float(p.conditions["temperature"]) for p in pts})
+        if (temps[0], temps[-1]) != tuple(r2.temperature_range):
+            out.append(f"TC temperatures of {pname} {temps[0]}..{temps[-1]} C != specification "
+                       f"{r2.temperature_range}")
+        if not pname.endswith("_mc") and len(temps) < r2.sweep_points:
+            out.append(f"TC sweep of {pname} has {len(temps)} temperatures, fewer than "
+                       f"{r2.sweep_points}")
+        if {float(p.conditions.get("vdd", "nan")) for p in pts} != {1.2}:
+            out.append(f"TC runs of {pname} not all at the nominal VDD 1.2 V")
+    # R4: the supply steps span the specification's range
+    r4 = S.ROW_BY_ID["R4"]
+    for pname in res["linereg"].parameters:
+        vdds = sorted({float(p.conditions["vdd"]) for p in ds.expand(pname)})
+        if (vdds[0], vdds[-1]) != r4.vdd_range or len(vdds) < 3:
+            out.append(f"line regulation VDD {vdds} of {pname} != specification {r4.vdd_range}")
+    # R6: VDD ramped 0 to 1.2 V in 10 us
+    ramp = S.ROW_TEXT_NUMBERS["R6"]["ramp"]
+    for pname in res["tsettle"].parameters:
+        for p in ds.expand(pname):
+            got = (float(p.conditions.get("vstart") or 0), float(p.conditions["vdd"]),
+                   float(to_si("s", p.conditions.get("ramp"))) * 1e6)
+            if got != tuple(ramp):
+                out.append(f"start-up of {pname} ramps {got[0]} to {got[1]} V in {got[2]:g} us, "
+                           f"not {ramp[0]} to {ramp[1]} V in {ramp[2]:g} us")
+                break
     return out + limit_problems(ds)
+
+
+def to_si(unit, value) -> float:
+    from orvet.datasheet import cace_unit_to_si
+    s = str(value)
+    for suffix, scale in (("m", 1e-3), ("u", 1e-6), ("n", 1e-9)):
+        if s.endswith(suffix):
+            return float(s[:-1]) * scale
+    return cace_unit_to_si(unit, s)
 
 
 def limit_problems(ds) -> list[str]:
     """Each row's limits in the datasheet against the specification's, in SI as CACE
     compares them; each problem names the datasheet's file and line."""
-    from orvet.datasheet import cace_unit_to_si
     out = []
     for rname, r in ds.results.items():
         row = S.ROW_BY_ID[r.row]
-        entries = [e for e in ds.parameters[r.parameter].limits
-                   if e.result == r.variable and e.judged]
-        where = f"{ds.path}:{r.line}"
-        if row.figure_name or not row.binding:
-            # measures no binding row yet (or a stretch row): it carries no limit
-            for e in entries:
-                out.append(f"{ds.path}:{e.line}: {r.parameter}.{r.variable} measures "
-                           f"{row.figure_name or row.title} for {row.id} and carries a limit "
-                           f"({e.text()}); it must carry none")
-            continue
-        for side, want, kind in (("lower", row.lo, "above"), ("upper", row.hi, "below")):
-            got = [e for e in entries if e.limit == kind]
-            if want is None:
-                for e in got:
-                    out.append(f"{ds.path}:{e.line}: {row.id} has no {side} limit in the "
-                               f"specification; the datasheet gives {e.text()}")
-                continue
-            want_si = cace_unit_to_si(row.unit, want)
-            if len(got) != 1:
-                out.append(f"{where}: {row.id} needs one {side} limit ({row.limit_text}); "
-                           f"the datasheet gives {len(got)}")
-                continue
-            e = got[0]
-            if abs(e.si - want_si) > 1e-9 * abs(want_si):
-                out.append(f"{ds.path}:{e.line}: {row.id} {side} limit {e.value} {e.unit} "
-                           f"({e.si:.6g} in SI) != specification {row.limit_text} "
-                           f"({want_si:.6g} in SI)")
+        for pname in r.parameters:
+            out += _limit_problems(ds, r, row, pname)
+    return out
+
+
+def _limit_problems(ds, r, row, pname) -> list[str]:
+    from orvet.datasheet import cace_unit_to_si
+    out = []
+    entries = [e for e in ds.parameters[pname].limits
+               if e.result == r.variable and e.judged]
+    where = f"{ds.path}:{r.line}"
+    if row.figure_name or not row.binding:
+        # measures no binding row yet (or a stretch row): it carries no limit
         for e in entries:
-            if e.limit == "exact":
-                out.append(f"{ds.path}:{e.line}: {row.id}: an exact limit is not the "
-                           f"specification's {row.limit_text}")
+            out.append(f"{ds.path}:{e.line}: {pname}.{r.variable} measures "
+                       f"{row.figure_name or row.title} for {row.id} and carries a limit "
+                       f"({e.text()}); it must carry none")
+        return out
+    for side, want, kind in (("lower", row.lo, "above"), ("upper", row.hi, "below")):
+        got = [e for e in entries if e.limit == kind]
+        if want is None:
+            for e in got:
+                out.append(f"{ds.path}:{e.line}: {row.id} has no {side} limit in the "
+                           f"specification; the datasheet gives {e.text()}")
+            continue
+        want_si = cace_unit_to_si(row.unit, want)
+        if len(got) != 1:
+            out.append(f"{where}: {row.id} needs one {side} limit ({row.limit_text}); "
+                       f"the datasheet gives {len(got)}")
+            continue
+        e = got[0]
+        if abs(e.si - want_si) > 1e-9 * abs(want_si):
+            out.append(f"{ds.path}:{e.line}: {row.id} {side} limit {e.value} {e.unit} "
+                       f"({e.si:.6g} in SI) != specification {row.limit_text} "
+                       f"({want_si:.6g} in SI)")
+    for e in entries:
+        if e.limit == "exact":
+            out.append(f"{ds.path}:{e.line}: {row.id}: an exact limit is not the "
+                       f"specification's {row.limit_text}")
     return out
 
 
@@ -123,13 +201,42 @@ def _garbled(tmp_path, edit) -> Path:
     return out
 
 
+def _cond(d, pname, cname):
+    return d["parameters"][pname]["conditions"][cname]
+
+
 @pytest.mark.parametrize("name,edit,expect", [
-    ("corner dropped", lambda d: d["parameters"]["tc"]["conditions"]["corner"].update(
-        enumerate=["mos_tt", "mos_ss"]), "TC corners"),
-    ("hot end moved", lambda d: d["parameters"]["tc"]["conditions"]["temperature"].update(
+    ("MOS corner dropped from the TC sweep", lambda d: _cond(d, "tc", "corners").update(
+        enumerate=["mos_tt", "mos_ss", "hbt_bcs", "hbt_wcs", "res_bcs", "res_wcs", "cap_bcs",
+                   "cap_wcs"]), r"R2 (own|cornerMOSlv): .*mos_ff"),
+    ("resistor corner dropped from PSRR", lambda d: _cond(d, "psrr", "corners").update(
+        enumerate=["mos_tt", "mos_ss", "mos_ff", "hbt_bcs", "hbt_wcs", "res_bcs", "cap_bcs",
+                   "cap_wcs"]), r"R5 cornerRES: .*res_wcs"),
+    ("fs dropped from start-up", lambda d: _cond(d, "startup", "corners").update(
+        enumerate=["mos_tt", "mos_ss", "mos_ff", "mos_sf", "hbt_bcs", "hbt_wcs", "res_bcs",
+                   "res_wcs", "cap_bcs", "cap_wcs"]), r"R6 own: .*mos_fs"),
+    ("125 C dropped from line regulation", lambda d: _cond(d, "linereg", "temperature").update(
+        enumerate=[-40, 27]), r"R4 own: .*temperature=125"),
+    ("-40 C dropped from Monte Carlo PSRR", lambda d: _cond(d, "psrr_mc", "temperature").update(
+        enumerate=[27, 125]), r"R5 montecarlo: .*temperature=-40"),
+    ("29 seeds in Monte Carlo start-up", lambda d: _cond(d, "startup_mc", "iterations").update(
+        enumerate=list(range(1, 30))), r"R6 montecarlo: .*30 distinct iterations"),
+    ("27 C moved to 25 C for the supply current", lambda d: [
+        _cond(d, p, "temperature").update(enumerate=[t if t != 27 else 25 for t in
+                                                      _cond(d, p, "temperature")["enumerate"]])
+        for p in ("tc", "linereg", "tc_mc", "linereg_mc")], r"R3 own: .*temperature=27"),
+    ("hot end moved", lambda d: _cond(d, "tc", "temperature").update(
         enumerate=[-40, -20, 0, 27, 50, 75, 100, 120]), "TC temperatures"),
-    ("cold end moved", lambda d: d["parameters"]["tc"]["conditions"]["temperature"].update(
+    ("cold end moved", lambda d: _cond(d, "tc", "temperature").update(
         enumerate=[-35, -20, 0, 27, 50, 75, 100, 125]), "TC temperatures"),
+    ("TC sweep of 7 points", lambda d: _cond(d, "tc", "temperature").update(
+        enumerate=[-40, -20, 0, 27, 75, 100, 125]), "TC sweep of tc has 7"),
+    ("line regulation to 1.30 V", lambda d: _cond(d, "linereg", "vdd").update(
+        enumerate=[1.08, 1.2, 1.3]), "line regulation VDD"),
+    ("start-up ramp of 20 us", lambda d: d["parameters"]["startup"]["conditions"].update(
+        ramp={"enumerate": ["20u"]}), "start-up of startup ramps 0.0 to 1.2 V in 20 us"),
+    ("PSRR at 1 kHz", lambda d: _cond(d, "psrr", "frequency").update(enumerate=[1000]),
+     r"R5 own: .*frequency=100"),
     ("current limit just past", lambda d: d["parameters"]["tc"]["spec"]["idd"]["maximum"].update(
         value=20.001), r"bgr_core\.yaml:\d+: R3 upper limit"),
     ("current limit just tighter", lambda d: d["parameters"]["tc"]["spec"]["idd"]["maximum"]
@@ -142,12 +249,29 @@ def _garbled(tmp_path, edit) -> Path:
      .update(fail=False), r"R3 needs one upper limit"),
     ("current lower limit added", lambda d: d["parameters"]["tc"]["spec"]["idd"].update(
         minimum={"value": 1}), r"bgr_core\.yaml:\d+: R3 has no lower limit"),
+    ("Monte Carlo current limit just past", lambda d: d["parameters"]["linereg_mc"]["spec"]
+     ["idd"]["maximum"].update(value=20.001), r"bgr_core\.yaml:\d+: R3 upper limit"),
     ("TC limit just past", lambda d: d["parameters"]["tc"]["spec"]["tc"]["maximum"].update(
         value=60.001), r"bgr_core\.yaml:\d+: R2 upper limit"),
     ("TC limit just tighter", lambda d: d["parameters"]["tc"]["spec"]["tc"]["maximum"].update(
         value=59.999), r"bgr_core\.yaml:\d+: R2 upper limit"),
     ("TC limit in %/C", lambda d: d["parameters"]["tc"]["spec"]["tc"].update(
         unit="%/C"), r"R2 upper limit"),
+    ("line regulation limit just past", lambda d: d["parameters"]["linereg"]["spec"]["linereg"]
+     ["maximum"].update(value=3.001), r"bgr_core\.yaml:\d+: R4 upper limit"),
+    ("line regulation limit just tighter", lambda d: d["parameters"]["linereg"]["spec"]
+     ["linereg"]["maximum"].update(value=2.999), r"bgr_core\.yaml:\d+: R4 upper limit"),
+    ("PSRR limit just past", lambda d: d["parameters"]["psrr"]["spec"]["psrr"]["minimum"]
+     .update(value=49.999), r"bgr_core\.yaml:\d+: R5 lower limit"),
+    ("PSRR limit just tighter", lambda d: d["parameters"]["psrr_mc"]["spec"]["psrr"]["minimum"]
+     .update(value=50.001), r"bgr_core\.yaml:\d+: R5 lower limit"),
+    ("PSRR given as a maximum", lambda d: d["parameters"]["psrr"]["spec"]["psrr"].update(
+        maximum=d["parameters"]["psrr"]["spec"]["psrr"].pop("minimum")),
+     r"R5 (needs one lower limit|has no upper limit)"),
+    ("start-up limit just past", lambda d: d["parameters"]["startup"]["spec"]["tsettle"]
+     ["maximum"].update(value=50.001), r"bgr_core\.yaml:\d+: R6 upper limit"),
+    ("start-up limit in ms", lambda d: d["parameters"]["startup_mc"]["spec"]["tsettle"].update(
+        unit="ms"), r"bgr_core\.yaml:\d+: R6 upper limit"),
     ("untrimmed VREF given the after-trim band", lambda d: d["parameters"]["vref"]["spec"]
      ["vref"].update(minimum={"value": 0.597}, maximum={"value": 0.603}),
      r"bgr_core\.yaml:\d+: vref\.vref measures untrimmed VREF for R1 and carries a limit"),

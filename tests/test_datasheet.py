@@ -72,19 +72,48 @@ def test_expansion_follows_cace_order():
     assert [p.conditions["temperature"] for p in ds.expand("vout")] == ["27"]
 
 
-def test_bgr_core_datasheet_expands_to_25_runs():
-    # 1 run of vref + 24 of tc (3 corners x 8 temperatures)
+CORNER_SETS9 = ["mos_tt", "mos_ss", "mos_ff", "hbt_bcs", "hbt_wcs", "res_bcs", "res_wcs",
+                "cap_bcs", "cap_wcs"]
+
+
+def test_bgr_core_datasheet_expansion():
     ds = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
     assert len(ds.expand("vref")) == 1
     pts = ds.expand("tc")
-    assert len(pts) == 24
-    assert {p.conditions["corner"] for p in pts} == {"mos_tt", "mos_ss", "mos_ff"}
+    # 9 corner sets x 8 temperatures; the corner set is a section of the model library
+    assert len(pts) == 72
+    assert [p.conditions["corners"] for p in pts[::8]] == CORNER_SETS9
     assert sorted({int(p.conditions["temperature"]) for p in pts}) == [-40, -20, 0, 27, 50, 75, 100, 125]
-    assert {(p.conditions["hbt"], p.conditions["res"], p.conditions["cap"]) for p in pts} == {
-        ("hbt_typ", "res_typ", "cap_typ")}
-    # collate: temperature: one run folder per corner, one sub-folder per temperature
+    # collate: temperature: one run folder per corner set, one sub-folder per temperature
     assert [str(p.reldir) for p in pts][:2] == ["run_0/run_0", "run_0/run_1"]
-    assert {r.row for r in ds.results.values()} == {"R1", "R2", "R3"}
+    lr = ds.expand("linereg")
+    assert len(lr) == 9 * 3 * 3
+    assert sorted({float(p.conditions["vdd"]) for p in lr}) == [1.08, 1.2, 1.32]
+    # start-up at every section of every corner library (the typical ones are mos_tt)
+    su = ds.expand("startup")
+    assert sorted({p.conditions["corners"] for p in su}) == sorted(CORNER_SETS9 + ["mos_sf", "mos_fs"])
+    for pname in ("tc_mc", "linereg_mc", "startup_mc", "startup_slow_mc", "startup_rest_mc",
+                  "psrr_mc", "loop_mc"):
+        pts = ds.expand(pname)
+        assert {p.conditions["corners"] for p in pts} == {"mc"}
+        assert sorted({int(p.conditions["iterations"]) for p in pts}) == list(range(1, 31))
+    assert {r.row for r in ds.results.values()} == {"R1", "R2", "R3", "R4", "R5", "R6", "S1", "S2"}
+    assert (ds.corner_sets, ds.monte_carlo) == ("corners", "iterations")
+
+
+def test_bgr_core_run_forms():
+    """CI's short form runs the first 5 seeds; the extracted view runs mos_tt and the two
+    MOS extremes and no Monte Carlo parameter."""
+    ds = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
+    short, form = ds.for_run("schematic", 5)
+    assert sorted({int(p.conditions["iterations"]) for p in short.expand("psrr_mc")}) == [1, 2, 3, 4, 5]
+    assert form["monte_carlo"]["psrr_mc"] == {"condition": "iterations", "seeds": 5, "declared": 30}
+    assert len(short.expand("tc")) == 72 and not form["skipped"]
+    ext, form = ds.for_run("extracted")
+    assert not [p for p in ext.parameters if p.endswith("_mc")]
+    assert set(form["skipped"]) == {"tc_mc", "linereg_mc", "startup_mc", "startup_slow_mc",
+                                    "startup_rest_mc", "psrr_mc", "loop", "loop_mc"}
+    assert {p.conditions["corners"] for p in ext.expand("startup")} == {"mos_tt", "mos_ss", "mos_ff"}
 
 
 def test_collate_expansion(tmp_path):

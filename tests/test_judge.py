@@ -60,7 +60,8 @@ def tc_curve(tc, temps, v27=0.6):
 def tc_sample(corner, tc, v27=0.6):
     """A linear VREF(T) whose box-method TC is exactly ``tc``."""
     temps = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
-    return {"conditions": {"corner": corner}, "value": tc, "vref_vs_temp": tc_curve(tc, temps, v27)}
+    return {"conditions": {"corner": corner}, "value": tc,
+            "vref_vs_temp": tc_curve(tc, temps, v27)}
 
 
 def doc(row_id, samples, view="schematic", name=None, form=None):
@@ -1168,11 +1169,15 @@ def test_a_missing_temperature_leaves_the_row_undecided(rid, section, temp, setn
                      rf"temperature={float(temp)}", v.reason), v.reason
 
 
+def _seed_at(s):
+    return s["conditions"].get("iterations"), s["conditions"]["temperature"]
+
+
 @pytest.mark.parametrize("seed,temp", [(1, -40), (15, 27), (30, 125)])
 @pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
 def test_monte_carlo_set_29_of_30_seeds_at_one_temperature_undecided(rid, seed, temp):
     samples = [s for s in corner_samples(rid) + mc_samples(rid)
-               if s["conditions"].get("iterations") != seed or s["conditions"]["temperature"] != temp]
+               if _seed_at(s) != (seed, temp)]
     v, _ = verdict(doc(rid, samples), {rid: FULL_SETS})
     assert v.status == "undecided"
     assert (f"montecarlo: no samples at 30 distinct iterations at corner=mc, "
@@ -1194,7 +1199,7 @@ def test_planted_seeds_counted_over_all_temperatures_is_caught(seed, temp, tmp_p
     bad = load_planted("judge_mc_seeds_counted_over_all_temperatures.patch", tmp_path,
                        monkeypatch)
     samples = [s for s in corner_samples("R3") + mc_samples("R3")
-               if s["conditions"].get("iterations") != seed or s["conditions"]["temperature"] != temp]
+               if _seed_at(s) != (seed, temp)]
     v, _ = verdict(doc("R3", samples), {"R3": FULL_SETS}, JM=bad)
     assert v.status == "met"
 

@@ -27,7 +27,7 @@ CASES = REPO / "tests" / "cases" / "run"
 GOOD = CASES / "divider.yaml"
 TOP_KEYS = {"format", "status", "block", "block_dir", "cell", "datasheet", "view", "path",
             "path_reason", "command", "commit", "date", "inputs", "cace_summary", "figures",
-            "parameters"}
+            "parameters", "form", "runs"}
 
 
 def _failed_marker(path: Path) -> dict:
@@ -161,27 +161,48 @@ def test_cace_missing_fails_when_cace_is_required(tmp_path, monkeypatch):
 
 # ---------------------------------------------------------------- failures
 
-@pytest.mark.parametrize("path,expect", [
-    ("ngspice", "no result file"),
-    ("cace", "CACE exited 1"),
-    ("auto", r"no result file \(the bench wrote no data\) \(after: CACE path failed: CACE exited 1"),
-])
-def test_bench_without_data_fails(tmp_path, path, expect):
-    with pytest.raises(R.RunError, match=expect):
-        _run(tmp_path, CASES / "divider_nodata.yaml", path=path)
+def _every_sample_failed(res: dict, why: str) -> None:
+    """A run whose bench wrote no usable data: its results exist, every figure of the
+    datasheet has no value, and the judge holds every one as a failure, never a pass."""
+    from orvet import judge as J
+    assert res["status"] == "ok"
+    for f in res["figures"]:
+        assert f["samples"] and all(s["value"] is None for s in f["samples"]), f["result"]
+    for pname, st in res["runs"].items():
+        assert st["runs"] and len(st["failed"]) == st["runs"], pname
+        assert all(why in x["failure"] for x in st["failed"]), st["failed"][0]
+    j = J.judge([J.validate_results(res, "mem.json", check_inputs=False)])
+    assert not j.ok
+    assert all(v.status == "undecided" for v in j.figures), [v.status for v in j.figures]
+
+
+def test_bench_without_data_gives_failed_samples(tmp_path):
+    res = _run(tmp_path, CASES / "divider_nodata.yaml", path="ngspice")
+    _every_sample_failed(res, "no result file (the bench wrote no data)")
+
+
+def test_bench_without_data_fails_cace(tmp_path):
+    with pytest.raises(R.RunError, match="CACE exited 1"):
+        _run(tmp_path, CASES / "divider_nodata.yaml", path="cace")
     _failed_marker(tmp_path / "results_schematic.json")
 
 
-def test_bench_with_words_for_numbers_fails(tmp_path):
-    with pytest.raises(R.RunError, match=r"vref = 'vref' is not a number"):
-        _run(tmp_path, CASES / "divider_garbled.yaml", path="ngspice")
+def test_bench_without_data_falls_back_and_fails_its_samples(tmp_path):
+    res = _run(tmp_path, CASES / "divider_nodata.yaml", path="auto")
+    assert res["path"] == "ngspice" and "CACE path failed: CACE exited 1" in res["path_reason"]
+    _every_sample_failed(res, "no result file (the bench wrote no data)")
+
+
+def test_bench_with_words_for_numbers_gives_failed_samples(tmp_path):
+    res = _run(tmp_path, CASES / "divider_garbled.yaml", path="ngspice")
+    _every_sample_failed(res, "vref = 'vref' is not a number")
 
 
 def test_failed_run_removes_stale_results(tmp_path):
     stale = tmp_path / "results_schematic.json"
     stale.write_text('{"stale": true}')
     with pytest.raises(R.RunError):
-        _run(tmp_path, CASES / "divider_nodata.yaml", path="ngspice")
+        _run(tmp_path, CASES / "divider_nodata.yaml", path="cace")
     _failed_marker(stale)
 
 
@@ -260,9 +281,18 @@ def test_extracted_view_on_required_cace_fails(tmp_path):
 # ---------------------------------------------------------------- CLI
 
 def test_cli_failure_exit_and_message(tmp_path, capsys):
-    rc = R.main([str(CASES / "divider_nodata.yaml"), "--path", "ngspice", "--run-dir", str(tmp_path)])
+    rc = R.main([str(CASES / "divider_nodata.yaml"), "--path", "cace", "--run-dir", str(tmp_path)])
     assert rc == 1
     assert "orvet run: FAILED:" in capsys.readouterr().err
+
+
+def test_cli_says_how_many_runs_failed(tmp_path, capsys):
+    """Results exist (exit 0: the judge rules on them), and the command says plainly
+    that every run is a failed sample."""
+    rc = R.main([str(CASES / "divider_nodata.yaml"), "--path", "ngspice", "--run-dir", str(tmp_path)])
+    out = capsys.readouterr()
+    assert rc == 0
+    assert "7 of 7 runs are failed samples" in out.out, out.out
 
 
 def test_cli_bad_datasheet_names_file_and_line(tmp_path, capsys):
@@ -419,9 +449,9 @@ def test_script_runs_once_per_collated_set_as_cace_calls_it(tmp_path):
                       "    assert conditions['temperature'] == [-40, 27, 125]\n"
                       "    return {'spread': [max(results['vref']) - min(results['vref'])]}\n")
     got = R.script_values(ds, "tc", _script_records(ds)["tc"])
-    assert [(c["corner"], v["spread"]) for c, v, _ in got] == [
+    assert [(c["corner"], v["spread"]) for c, v, _, _ in got] == [
         ("mos_tt", [pytest.approx(0.001)]), ("mos_ff", [pytest.approx(0.001)])]
-    assert all("temperature" not in c for c, _, _ in got)
+    assert all("temperature" not in c for c, _, _, _ in got)
 
 
 @pytest.mark.parametrize("body,match", [

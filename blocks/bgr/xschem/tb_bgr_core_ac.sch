@@ -27,7 +27,9 @@ C {devices/code_shown.sym} -400 120 0 0 {name=SETUP only_toplevel=false value="
 .temp CACE\{temperature\}
 .control
 set num_threads=1
-option method=gear
+* reltol 1e-4 (default 1e-3): with the default the npn13G2 self-heating node stopped the
+* transient (timestep too small) at mos_sf and res_wcs, -40 C, from rest and on a 1 ms ramp
+option method=gear reltol=1e-4
 tran 0.1u 100u 0 0.1u uic
 meas tran vref_avg avg v(vref) from=90u to=100u
 meas tran isup_avg avg i(Vsup) from=90u to=100u
@@ -58,8 +60,8 @@ let op_gap = abs(vref_op - vref_t)
 set vref_op_s = $&vref_op
 set op_gap_s = $&op_gap
 ac dec 10 0.1 10Meg
-meas ac vdb_100 find vdb(vref) at=100
-let psrr = -vdb_100
+meas ac vdb_f find vdb(vref) at=CACE\{frequency=100\}
+let psrr = -vdb_f
 set psrr_s = $&psrr
 let psrr_db = -vdb(vref)
 set wr_singlescale

@@ -37,7 +37,9 @@ set s_op_gap = nan
 set s_ugf = nan
 set s_pm = nan
 set s_gm = nan
-option method=gear
+* reltol 1e-4 (default 1e-3): with the default the npn13G2 self-heating node stopped the
+* transient (timestep too small) at mos_sf and res_wcs, -40 C, from rest and on a 1 ms ramp
+option method=gear reltol=1e-4
 tran 0.1u 100u 0 0.1u uic
 meas tran vref_tran avg v(vref) from=90u to=100u
 set s_vref = $&vref_tran

@@ -27,7 +27,9 @@ C {devices/code_shown.sym} -400 120 0 0 {name=SETUP only_toplevel=false value="
 .temp CACE\{temperature\}
 .control
 set num_threads=1
-option method=gear
+* reltol 1e-4 (default 1e-3): with the default the npn13G2 self-heating node stopped the
+* transient (timestep too small) at mos_sf and res_wcs, -40 C, from rest and on a 1 ms ramp
+option method=gear reltol=1e-4
 let tstop = CACE\{tstop=100u\}
 * 0.1 us at the 100 us runs; a slow ramp run keeps tstop/1000
 let tmax = tstop/1000
