@@ -1121,7 +1121,10 @@ def test_an_undecided_sample_is_never_met_nor_a_figure(rid, group, at, value):
     assert f"sample at {J.format_conditions(cond)} undecided: {UNDECIDED}" in v.reason
     assert [w.value for w in v.worst] == [INSIDE[rid]]
     assert v.figure_inside is None
-    assert not any(str(u).startswith(f"{rid} ") and ": met" in str(u) for u in j.unmet)
+    # it stands on the unmet list, undecided, with the sample's reason
+    line = next(str(u) for u in j.unmet if str(u).startswith(f"{rid} ") and "[schematic]"
+                in str(u))
+    assert ": undecided, " in line and UNDECIDED in line
 
 
 def test_a_sample_past_the_limit_beats_an_undecided_one():
@@ -1351,6 +1354,16 @@ def r2_samples(corner_temps=TEMPS8, mc_temps=TEMPS_MC, tc=20.0):
 def test_r2_every_set_with_an_8_point_sweep_and_5_point_monte_carlo_met():
     v, _ = verdict(doc("R2", r2_samples()), {"R2": FULL_SETS})
     assert v.status == "met", v.reason
+
+
+def test_r2_without_its_typical_sample_undecided():
+    # tt is the run with every library typical: the HBT, resistor and capacitor extremes
+    # also record corner mos_tt, but none of them is the typical run
+    samples = [s for s in r2_samples() if s["conditions"] != section_conditions("mos_tt")
+               | {"vdd": 1.2}]
+    v, _ = verdict(doc("R2", samples), {"R2": FULL_SETS})
+    assert v.status == "undecided", v.reason
+    assert "own: no samples at corner=mos_tt" in v.reason
 
 
 @pytest.mark.parametrize("at", [0, 4, 8], ids=["mos_tt", "hbt_wcs", "cap_wcs"])
