@@ -82,6 +82,10 @@ class RunRecord:
     # the raw values as CACE reads them, even for a failed sample (None: unreadable)
     raw: dict | None = None
 
+    def __post_init__(self):
+        if self.raw is None and self.failure is None:
+            self.raw = self.values   # a run that gave its figures: its values are its raw
+
 
 # ---------------------------------------------------------------- public API
 
