@@ -818,6 +818,7 @@ def _sample_problem(row: S.Row, s: Sample) -> str | None:
         if abs(lr - s.value) > LINEREG_TOLERANCE_REL * abs(lr) + LINEREG_TOLERANCE_ABS:
             return (f"reported line regulation {s.value:.6g} at {format_conditions(s.conditions)} "
                     f"disagrees with {lr:.6g} from its own VDD curve")
+        s.extra["from_curve"] = lr
     if row.sweep_points and s.conditions.get("corner") != S.MONTE_CARLO_CORNER:
         n = len(s.curve or [])
         if n < row.sweep_points:
@@ -834,13 +835,28 @@ def _sample_problem(row: S.Row, s: Sample) -> str | None:
         if abs(tc - s.value) > TC_TOLERANCE_REL * abs(tc) + TC_TOLERANCE_ABS:
             return (f"reported TC {s.value:.6g} at {format_conditions(s.conditions)} "
                     f"disagrees with the box-method TC {tc:.6g} of its own curve")
+        s.extra["from_curve"] = tc
     return None
+
+
+def _held(s: Sample, side: str) -> float:
+    """The value a sample is held against one side of a limit: the reported figure, or
+    the one recomputed from its own curve where that is worse (the two agree within the
+    check's tolerance, and a figure whose curve is past the limit is not met)."""
+    fc = s.extra.get("from_curve")
+    if fc is None:
+        return s.value
+    return max(s.value, fc) if side == "max" else min(s.value, fc)
 
 
 def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> RowVerdict:
     """Verdict of one row in one view."""
     declared = built.sets(row.id, view)
-    own_built = (row.own is None) or ("own" in declared)
+    # a view may judge a row over other sets than its own (the extracted view's R6 over
+    # the MOS extremes); only an own set that depends on items not built (R1 after trim)
+    # keeps the row not built
+    own_built = (row.own is None) or ("own" in declared) or (
+        bool([d for d in declared if d != "measured"]) and not row.own.depends_on)
     param = results.by_row().get(row.id) if results is not None else None
     v = RowVerdict(row, view, "not built", results=results)
     v.sets_missing = tuple(c.name for c in S.condition_sets(row) if c.name not in declared)
@@ -873,11 +889,12 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
         if not good:
             break
         pick = max if side == "max" else min
-        s = pick(good, key=lambda x: x.value)  # first of ties kept by max/min
+        s = pick(good, key=lambda x: _held(x, side))  # first of ties kept by max/min
+        value = _held(s, side)
         # the limit is the datasheet's (the one CACE holds too), in the row's unit
         limit = param.hi if side == "max" else param.lo
-        inside = limit is None or (s.value <= limit if side == "max" else s.value >= limit)
-        worst.append(Worst(side, s.value, s.conditions, limit, inside))
+        inside = limit is None or (value <= limit if side == "max" else value >= limit)
+        worst.append(Worst(side, value, s.conditions, limit, inside))
     v.worst = worst
     outside = [w for w in worst if not w.inside]
     if row.binding and own_built:
@@ -1055,8 +1072,8 @@ def _recorded_problems(v: RowVerdict, e: MetEntry) -> list[str] | None:
                 out.append(f"failed at {where}: {smp.failure}")
             elif _sample_problem(v.row, smp):
                 out.append(_sample_problem(v.row, smp))
-            elif ((param.hi is not None and smp.value > param.hi)
-                  or (param.lo is not None and smp.value < param.lo)):
+            elif ((param.hi is not None and _held(smp, "max") > param.hi)
+                  or (param.lo is not None and _held(smp, "min") < param.lo)):
                 out.append(f"{smp.value:.6g} {v.row.unit} at {where} past the datasheet's limit")
     return out
 

@@ -193,15 +193,15 @@ def specification_path() -> Path:
 
 def _every_corner() -> tuple[Need, ...]:
     # "at every corner": each section of each set, the other sets typical.
-    needs = []
-    for cset, sections in CORNER_SETS.items():
-        key = CORNER_KEY[cset]
-        for sec in sections:
-            if key == "corner":
-                needs.append(Need((("corner", sec),)))
-            else:
-                needs.append(Need((("corner", TYPICAL["cornerMOSlv"]), (key, sec))))
-    return tuple(needs)
+    return tuple(corner_need(cset, sec) for cset, sections in CORNER_SETS.items()
+                 for sec in sections)
+
+
+def corner_need(cset: str, section: str) -> Need:
+    """A need for one section of one corner library with every other library at its
+    typical section, all four named: a run at hbt_bcs also records corner mos_tt, and
+    must not stand for the typical run."""
+    return Need(tuple((CORNER_KEY[c], section if c == cset else TYPICAL[c]) for c in CORNER_SETS))
 
 
 @dataclass
@@ -337,13 +337,7 @@ def acceptance_sets(row: Row) -> tuple[ConditionSet, ...]:
     row's own set; here the two extremes of each corner set, and the Monte Carlo set."""
     out = []
     for cset, (a, b) in EXTREMES.items():
-        key = CORNER_KEY[cset]
-        if key == "corner":
-            needs = (Need((("corner", a),)), Need((("corner", b),)))
-        else:
-            needs = (Need((("corner", "mos_tt"), (key, a))),
-                     Need((("corner", "mos_tt"), (key, b))))
-        needs = at_temperatures(needs, row.temperatures)
+        needs = at_temperatures((corner_need(cset, a), corner_need(cset, b)), row.temperatures)
         # kept even where the row's own set holds it too (R2's ss and ff, R6's every
         # corner): a view that runs only the extremes (the extracted view) is judged on it
         out.append(ConditionSet(cset, f"{cset} extremes", needs=needs))
