@@ -40,12 +40,13 @@ CACE reduces it; values in the datasheet's unit.
 ## Figures against the specification
 
 Worst sample against each side of the limit; "worst at" names the condition
-that gave it.  Verdicts: met, missed, undecided, not built.
+that gave it; "failed" counts the samples that failed (no data, a zero, outside
+the working state), each held as a miss.  Verdicts: met, missed, undecided, not built.
 
-| row | parameter | view | figure | limit | verdict | worst at | run |
-|---|---|---|---|---|---|---|---|
+| row | parameter | view | figure | limit | verdict | worst at | run | failed |
+|---|---|---|---|---|---|---|---|---|
 {% for f in rows %}
-| {{ f.id }} | {{ f.title | cell }} | {{ f.view }} | {{ f.figure | cell }} | {{ f.limit | cell }} | {{ f.verdict }} | {{ f.worst_at | cell }} | {{ f.run | cell }} |
+| {{ f.id }} | {{ f.title | cell }} | {{ f.view }} | {{ f.figure | cell }} | {{ f.limit | cell }} | {{ f.verdict }} | {{ f.worst_at | cell }} | {{ f.run | cell }} | {{ f.failed }} |
 {% endfor %}
 
 {% for f in rows if f.verdict != "met" %}
@@ -53,15 +54,25 @@ that gave it.  Verdicts: met, missed, undecided, not built.
 Why not met:
 
 {% endif %}
-- {{ f.id }} [{{ f.view }}]: {{ f.reason }}
+- {{ f.id }} [{{ f.view }}]: {{ f.reason }}{% if f.failed_names %}; {{ f.failed_names }}{% endif %}
+
 {% endfor %}
 
 ## Stretch rows (measured and printed, gate nothing)
 
-| row | parameter | view | figure | status | worst at | run |
-|---|---|---|---|---|---|---|
+| row | parameter | view | figure | status | worst at | run | failed |
+|---|---|---|---|---|---|---|---|
 {% for f in stretch %}
-| {{ f.id }} | {{ f.title | cell }} | {{ f.view }} | {{ f.figure | cell }} | {{ f.verdict }} | {{ f.worst_at | cell }} | {{ f.run | cell }} |
+| {{ f.id }} | {{ f.title | cell }} | {{ f.view }} | {{ f.figure | cell }} | {{ f.verdict }} | {{ f.worst_at | cell }} | {{ f.run | cell }} | {{ f.failed }} |
+{% endfor %}
+
+{% for f in stretch if f.verdict == "undecided" %}
+{% if loop.first %}
+Why undecided:
+
+{% endif %}
+- {{ f.id }} [{{ f.view }}]: {{ f.reason }}{% if f.failed_names %}; {{ f.failed_names }}{% endif %}
+
 {% endfor %}
 
 ## Schematic against extracted
@@ -86,6 +97,89 @@ TC by the box method of *CMOS Voltage References*, Section 2.1.2:
 (VREF max - VREF min) / ((T max - T min) * VREF nom) * 1e6 ppm/C over
 {{ tc_range[0] | int }} to {{ tc_range[1] | int }} C, VREF nom taken at {{ tc_nominal | int }} C.
 Solid lines: schematic; dashed: extracted.
+{% endif %}
+
+{% if psrr %}
+
+## PSRR against frequency
+
+![PSRR against frequency]({{ psrr_png }})
+
+PSRR (dB) of VREF against frequency from the traces the PSRR bench wrote for each
+sample of R5 (psrr_curve.txt; grey: every judged sample, red: the least PSRR, other
+colours: mos_tt 27 C; a dot at each one's figure at its frequency; dotted: the
+datasheet's limit). Solid lines: schematic; dashed: extracted.
+
+{% for p in psrr %}
+- {{ p.view }} ({{ p.n }} samples; {{ p.run }}): least {{ p.worst }}; {{ p.typical }}
+{% endfor %}
+{% endif %}
+{% if startup %}
+
+## Start-up at the slowest condition
+
+![Start-up at the slowest condition]({{ startup_png }})
+
+VREF and VDD against time from the trace the start-up bench wrote (vref_trace.txt) at
+the R6 sample with the greatest settling time, with the +-1 % band of its final value
+(VREF averaged over the last 10 us, as the bench takes it) and its settling time.
+
+{% for s in startup %}
+- {{ s.view }} (slowest of {{ s.n }} samples; {{ s.run }}): {{ s.value }} at {{ s.at }}, final VREF {{ s.final }}
+{% endfor %}
+{% endif %}
+{% if hist %}
+
+## Untrimmed VREF over the Monte Carlo set
+
+{% if hist.views %}
+![Untrimmed VREF over the Monte Carlo set]({{ hist_png }})
+
+VREF at 27 C of every Monte Carlo sample of R1 (corner mc, process and mismatch drawn
+together), before trim; the lines are the S2 spread's mean and mean +-3 sigma.
+
+{% for h in hist.views %}
+- {{ h.view }} ({{ h.run }}): n = {{ h.n }}{% if h.failed %} ({{ h.failed }} failed samples left out){% endif %}; S2 over {{ h.spread_n }} samples: mean {{ h.mean }}, sigma {{ h.sigma }}, 3 sigma {{ h.three_sigma }}
+{% endfor %}
+{% endif %}
+{% for s in hist.skipped %}
+- The {{ s.view }} view runs no Monte Carlo set (its run leaves out {{ s.params }}): {% if hist.views %}the histogram is made from the {{ hist.views | map(attribute="view") | join(", ") }} view only{% else %}no histogram{% endif %}.
+{% endfor %}
+{% endif %}
+{% if starts %}
+
+## Start-up from every start
+
+Runs of each start of the core, corner runs and Monte Carlo runs apart: the 10 us
+ramp gives R6's figure; the runs of the harder starts give no figure, but a run of any
+start that ends outside the working state (the core's low-current state) fails R6.
+"Seeds dead": Monte Carlo samples with a run (at any temperature) ending outside the
+working state.
+
+| start | runs of | view | runs | outside the working state | other failed runs | seeds dead | first failed runs |
+|---|---|---|---|---|---|---|---|
+{% for s in starts %}
+| {{ s.start | cell }} | {{ s.set }} | {{ s.view }} | {{ s.runs }} | {{ s.dead }} | {{ s.other }} | {{ s.seeds }} | {{ s.first | cell }} |
+{% endfor %}
+{% endif %}
+{% if loop %}
+
+## Loop gain (printed, gates nothing)
+
+Loop gain of the core by double injection at the amplifier output (the loop-gain
+bench), over its corner and Monte Carlo runs; runs that failed give no figure. These
+figures are printed only: no row of the specification holds them.
+
+{% for l in loop %}
+{% if l.skipped %}
+- {{ l.view }}: not run (its run leaves out {{ l.skipped }})
+{% else %}
+- {{ l.view }} ({{ l.params }}: {{ l.runs }} runs, {{ l.failed }} failed; {{ l.run }}):
+{% for x in l.lines %}
+  - {{ x.what }}: {{ x.value }} at {{ x.at }}
+{% endfor %}
+{% endif %}
+{% endfor %}
 {% endif %}
 
 {% if failures %}
