@@ -44,6 +44,26 @@ def _show_path(p: Path) -> str:
         return Path(p).name
 
 
+def _scrubber(results: list[J.Results]):
+    """Text of the judge (reasons, unmet list) with the machine's paths made
+    repo-relative, or the bare name outside the repository: a run records its
+    datasheet and results files by absolute path."""
+    pairs = []
+    for r in results:
+        for p in (r.file, Path(r.file).resolve()):
+            pairs.append((str(p), _show_path(p)))
+        if r.datasheet and Path(r.datasheet).is_absolute():
+            pairs.append((r.datasheet, _show_path(Path(r.datasheet))))
+    pairs.append((str(J.REPO) + os.sep, ""))
+    pairs.sort(key=lambda kv: -len(kv[0]))
+
+    def scrub(text: str) -> str:
+        for a, b in pairs:
+            text = text.replace(a, b)
+        return text
+    return scrub
+
+
 def _cell(x: object) -> str:
     return str(x).replace("|", "\\|").replace("\n", " ")
 
@@ -281,6 +301,7 @@ def psrr_plot(results: list[J.Results], out_png: Path) -> list[dict] | None:
             ax.plot([float(s.conditions.get("frequency", 100))], [s.value], "o",
                     color=colour[id(s)], ms=5)
         out.append({"view": r.view, "run": _run_label(r), "n": len(judged),
+                    "limit": f"{p.lo:g} dB", "worst_trace": _trace_file(r, worst, "PSRR"),
                     "worst": f"{worst.value:.4g} dB at {J.format_conditions(worst.conditions)}",
                     "typical": "; ".join(f"{t.value:.4g} dB at {J.format_conditions(t.conditions)}"
                                          for t in typical)})
@@ -334,7 +355,7 @@ def startup_plot(results: list[J.Results], out_png: Path) -> list[dict] | None:
                      fontsize=9)
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7, loc="lower right")
-        out.append({"view": r.view, "run": _run_label(r), "n": len(judged),
+        out.append({"view": r.view, "run": _run_label(r), "n": len(judged), "trace": path,
                     "value": f"{slow.value:.4g} us", "at": J.format_conditions(slow.conditions),
                     "final": f"{final:.4f} V"})
     fig.tight_layout()
@@ -641,6 +662,7 @@ def _render(results, out_md: Path, pngs: dict[str, Path], built, met, block) -> 
                 and r.raw["path_reason"].strip() else ""), "command": r.command,
              "commit": r.commit, "date": r.date, "file": _show_path(r.file)}
             for r in results]
+    scrub = _scrubber(results)
     figures, stretch = [], []
     for v in j.verdicts:
         if v.results is None or not v.samples:
@@ -650,7 +672,7 @@ def _render(results, out_md: Path, pngs: dict[str, Path], built, met, block) -> 
         entry = {"id": v.row.id, "title": v.row.title, "view": v.view,
                  "figure": v.figure_text(), "limit": v.row.limit_text,
                  "verdict": v.status, "worst_at": v.worst_at(), "run": run,
-                 "reason": v.reason, "failed": failed_count(v),
+                 "reason": scrub(v.reason), "failed": failed_count(v),
                  # a missed row's reason names its failed samples already
                  "failed_names": failed_names(v.failed)
                  if v.failed and "failed sample" not in v.reason else ""}
@@ -679,7 +701,7 @@ def _render(results, out_md: Path, pngs: dict[str, Path], built, met, block) -> 
         psrr=psrr, psrr_png=pngs["psrr"].name, startup=startup,
         startup_png=pngs["startup"].name, hist=hist, hist_png=pngs["vref_hist"].name,
         starts=starts, loop=loop,
-        unmet=[str(u) for u in j.unmet], failures=j.failures,
+        unmet=[scrub(str(u)) for u in j.unmet], failures=[scrub(f) for f in j.failures],
         tc_range=row.temperature_range if row else None,
         tc_nominal=S.NOMINAL_TEMPERATURE_C, methods=methods,
         datasheet=_show_path(Path(results[0].datasheet)),

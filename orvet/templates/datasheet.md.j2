@@ -111,7 +111,7 @@ colours: mos_tt 27 C; a dot at each one's figure at its frequency; dotted: the
 datasheet's limit). Solid lines: schematic; dashed: extracted.
 
 {% for p in psrr %}
-- {{ p.view }} ({{ p.n }} samples; {{ p.run }}): least {{ p.worst }}; {{ p.typical }}
+- {{ p.view }} ({{ p.n }} samples; {{ p.run }}): least {{ p.worst }}; {{ p.typical }}; the datasheet's limit {{ p.limit }}
 {% endfor %}
 {% endif %}
 {% if startup %}

@@ -1,0 +1,2 @@
+# Test record: no row met.
+met: []
