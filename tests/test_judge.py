@@ -52,15 +52,29 @@ def sample(value, **cond):
     return {"conditions": cond, "value": value}
 
 
+def section_conditions(section):
+    """What a run at one corner-set section records (orvet.models CONDITIONS): that
+    library at the section, the other three typical."""
+    c = {"corner": "mos_tt", "hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ"}
+    key = {"mos": "corner", "hbt": "hbt", "res": "res", "cap": "cap"}[section.split("_")[0]]
+    c[key] = section
+    return c
+
+
+def at(section, **more):
+    """The conditions of a run at one corner-set section, with ``more`` (temperature, vdd)."""
+    return section_conditions(section) | more
+
+
 def tc_curve(tc, temps, v27=0.6):
     """A linear VREF(T) over ``temps`` whose box-method TC is exactly ``tc``."""
     return [[t, v27 * (1 + tc * 1e-6 * (t - 27))] for t in temps]
 
 
-def tc_sample(corner, tc, v27=0.6):
-    """A linear VREF(T) whose box-method TC is exactly ``tc``."""
+def tc_sample(section, tc, v27=0.6):
+    """A run at one corner-set section whose linear VREF(T) has box-method TC ``tc``."""
     temps = [-40, -25, -10, 5, 20, 27, 35, 50, 65, 80, 95, 110, 125]
-    return {"conditions": {"corner": corner}, "value": tc,
+    return {"conditions": section_conditions(section), "value": tc,
             "vref_vs_temp": tc_curve(tc, temps, v27)}
 
 
@@ -135,15 +149,6 @@ INSIDE = {"R3": 10.0, "R4": 1.0, "R5": 70.0, "R6": 20.0}
 PAST = {"R3": 20.001, "R4": 3.001, "R5": 49.999, "R6": 50.001}
 JUST_INSIDE = {"R3": 19.999, "R4": 2.999, "R5": 50.001, "R6": 49.999}
 FAILURE = "not in the working state: vref = 0.31 outside the working state 0.45..0.75"
-
-
-def section_conditions(section):
-    """What a run at one corner-set section records: that library at the section, the
-    other three typical."""
-    c = {"corner": "mos_tt", "hbt": "hbt_typ", "res": "res_typ", "cap": "cap_typ"}
-    key = {"mos": "corner", "hbt": "hbt", "res": "res", "cap": "cap"}[section.split("_")[0]]
-    c[key] = section
-    return c
 
 
 def vdd_curve(lr, sign=1):
@@ -343,7 +348,7 @@ def test_tc_one_corner_just_past_fails(bad_corner, order):
     samples = [tc_sample(c, 60.001 if c == bad_corner else 59.999) for c in corners]
     v, _ = verdict(doc("R2", samples), {"R2": ["own"]})
     assert v.status == "missed", v.reason
-    assert v.worst[0].conditions == {"corner": bad_corner}
+    assert v.worst[0].conditions == section_conditions(bad_corner)
     assert v.worst[0].value == 60.001
 
 
@@ -367,9 +372,9 @@ def test_band_worst_both_sides_both_orders():
 
 
 def test_untrimmed_vref_range_on_the_list_in_both_orders():
-    s = [sample(0.5985, corner="mos_tt", temperature=27), sample(0.6021, corner="mos_ss",
-                                                                 temperature=27),
-         sample(0.6002, corner="mos_ff", temperature=27)]
+    s = [sample(0.5985, **at("mos_tt", temperature=27)),
+         sample(0.6021, **at("mos_ss", temperature=27)),
+         sample(0.6002, **at("mos_ff", temperature=27))]
     for order in (s, s[::-1]):
         j = J.judge([res(doc("R1", order, name="vref"))], built({}), [])
         assert ("R1: untrimmed VREF 0.5985..0.6021 V measured at 3 conditions; trim (T1) and "
@@ -377,25 +382,26 @@ def test_untrimmed_vref_range_on_the_list_in_both_orders():
 
 
 def test_worst_condition_named_in_both_orders():
-    s = [sample(11.8, corner="mos_tt"), sample(10.9, corner="mos_ss"),
-         sample(13.1, corner="mos_ff")]
+    s = [sample(11.8, **at("mos_tt")), sample(10.9, **at("mos_ss")),
+         sample(13.1, **at("mos_ff"))]
     for order in (s, s[::-1]):
         v, _ = verdict(doc("R3", order), {"R3": ["own"]})
         assert v.worst[0].value == 13.1
-        assert v.worst[0].conditions == {"corner": "mos_ff"}
-        assert v.worst_at() == "mos_ff"
+        assert v.worst[0].conditions == section_conditions("mos_ff")
+        assert v.worst_at() == "mos_ff hbt_typ res_typ cap_typ"
 
 
 @pytest.mark.parametrize("rid,name", [("S1", "noise"), ("S2", "spread")])
 def test_stretch_figure_is_the_greatest_in_both_orders(rid, name):
-    s = [sample(3.1, corner="mos_tt"), sample(5.2, corner="mos_ss"), sample(4.0, corner="mc")]
+    s = [sample(3.1, **at("mos_tt")), sample(5.2, **at("mos_ss")),
+         sample(4.0, corner="mc", iterations=1)]
     for order in (s, s[::-1]):
         d = header()
         d["parameters"][name] = {"row": rid, "unit": S.ROW_BY_ID[rid].unit, "samples": order,
                                  "limits": {"lo": None, "hi": None, "entries": []}}
         v = J.judge([res(d)], built({}), []).verdict(rid)
         assert v.status == "measured"
-        assert [(w.value, w.conditions) for w in v.worst] == [(5.2, {"corner": "mos_ss"})]
+        assert [(w.value, w.conditions) for w in v.worst] == [(5.2, at("mos_ss"))]
 
 
 # -- removed and garbled input -----------------------------------------------
@@ -478,11 +484,17 @@ def test_schema_error_line_points_at_the_sample(tmp_path):
     with pytest.raises(J.ResultsError) as e:
         J.load_results(p)
     line = int(str(e.value).split(":")[1])
-    assert '"value": "bad"' in "\n".join(text.splitlines()[line - 1:line + 6])
+    # the line opens the sample's object, and its value lies inside that object
+    lines = text.splitlines()
+    opening = lines[line - 1]
+    assert opening.strip() == "{"
+    end = next(i for i in range(line, len(lines))
+               if lines[i].startswith(opening.replace("{", "}")))
+    assert '"value": "bad"' in "\n".join(lines[line - 1:end + 1])
 
 
 def test_declared_parameter_missing_is_undecided():
-    d = doc("R3", [sample(10.0, corner="mos_tt")])
+    d = doc("R3", [sample(10.0, **at("mos_tt"))])
     v, _ = verdict(d, {"R2": ["own"]}, row="R2")
     assert v.status == "undecided" and "lack R2" in v.reason
 
@@ -494,22 +506,23 @@ def test_empty_samples_undecided():
 
 @pytest.mark.parametrize("bad", [None, math.nan, math.inf])
 def test_nan_value_undecided(bad):
-    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=t) for t in TEMPS]
-            + [sample(bad, corner="mos_ss", temperature=27)])
+    d = doc("R3", [sample(10.0, **at("mos_tt", temperature=t)) for t in TEMPS]
+            + [sample(bad, **at("mos_ss", temperature=27))])
     v, _ = verdict(d, {"R3": ["own"]})
     assert v.status == "undecided" and "NaN" in v.reason
+    assert "no samples" not in v.reason
 
 
 def test_nan_in_file_undecided(tmp_path):
     p = tmp_path / "nan.json"
-    text = json.dumps(doc("R3", [sample(10.0, corner="mos_tt")]))
+    text = json.dumps(doc("R3", [sample(10.0, **at("mos_tt", temperature=t)) for t in TEMPS]))
     p.write_text(text.replace("10.0", "NaN"))
     v = J.judge([J.load_results(p)], built({"R3": ["own"]}), []).verdict("R3")
-    assert v.status == "undecided"
+    assert v.status == "undecided" and "NaN" in v.reason
 
 
 def test_a_sample_past_the_limit_beats_nan():
-    d = doc("R3", [sample(None, corner="mos_tt"), sample(25.0, corner="mos_ss")])
+    d = doc("R3", [sample(None, **at("mos_tt")), sample(25.0, **at("mos_ss"))])
     v, _ = verdict(d, {"R3": ["own"]})
     assert v.status == "missed"
 
@@ -544,11 +557,11 @@ def test_tc_value_disagreeing_with_its_curve_undecided():
 
 
 def test_declared_corner_set_not_covered_undecided():
-    d = doc("R3", [sample(10.0, corner=c, temperature=t) for c in ("mos_tt", "mos_ss")
+    d = doc("R3", [sample(10.0, **at(c, temperature=t)) for c in ("mos_tt", "mos_ss")
                    for t in TEMPS])
     v, _ = verdict(d, {"R3": ["own", "cornerMOSlv"]})
-    assert v.status == "undecided" and "corner=mos_ff" in v.reason
-    d2 = doc("R3", [sample(10.0, corner=c, temperature=t) for c in ("mos_tt", "mos_ss", "mos_ff")
+    assert v.status == "undecided" and "cornerMOSlv: no samples at corner=mos_ff" in v.reason
+    d2 = doc("R3", [sample(10.0, **at(c, temperature=t)) for c in ("mos_tt", "mos_ss", "mos_ff")
                     for t in TEMPS])
     v2, _ = verdict(d2, {"R3": ["own", "cornerMOSlv"]})
     assert v2.status == "met"
@@ -567,12 +580,13 @@ def test_built_view_without_results_undecided():
 # -- not built, the unmet list -------------------------------------------------
 
 def test_untrimmed_vref_is_a_figure_not_a_met_row():
-    d = doc("R1", [sample(0.6012, corner="mos_tt", temperature=27)], name="vref")
+    d = doc("R1", [sample(0.6012, **at("mos_tt", temperature=27))], name="vref")
     j = J.judge([res(d)], built({}), [])
     v = j.verdict("R1")
     assert v.status == "not built" and v.figure_inside is True
     lines = [str(u) for u in j.unmet]
-    assert ("R1: untrimmed VREF 0.6012 V measured at mos_tt 27 C; trim (T1) and "
+    assert ("R1: untrimmed VREF 0.6012 V measured at mos_tt hbt_typ res_typ cap_typ 27 C; "
+            "trim (T1) and "
             "Monte Carlo set (C1) not built") in lines
 
 
@@ -603,7 +617,7 @@ def test_unmet_list_holds_every_id_when_nothing_is_built():
 
 
 def test_met_row_leaves_the_list_and_other_sets_stay():
-    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=t) for t in TEMPS])
+    d = doc("R3", [sample(10.0, **at("mos_tt", temperature=t)) for t in TEMPS])
     j = J.judge([res(d)], built({"R3": ["own"]}), [])
     assert j.verdict("R3").met
     texts = [str(u) for u in j.unmet]
@@ -612,7 +626,7 @@ def test_met_row_leaves_the_list_and_other_sets_stay():
 
 
 def test_missed_row_on_the_list_with_worst_and_condition():
-    d = doc("R3", [sample(10.0, corner="mos_tt"), sample(20.5, corner="mos_ff")])
+    d = doc("R3", [sample(10.0, **at("mos_tt")), sample(20.5, **at("mos_ff"))])
     j = J.judge([res(d)], built({"R3": ["own"]}), [])
     line = next(str(u) for u in j.unmet if str(u).startswith("R3 supply current"))
     assert "missed" in line and "20.5" in line and "mos_ff" in line
@@ -621,7 +635,7 @@ def test_missed_row_on_the_list_with_worst_and_condition():
 def test_stretch_rows_printed_and_gate_nothing():
     d = header()
     d["parameters"]["noise"] = {"row": "S1", "unit": "uVrms",
-                                "samples": [sample(1e6, corner="mos_tt")],
+                                "samples": [sample(1e6, **at("mos_tt"))],
                                 "limits": {"lo": None, "hi": None, "entries": []}}
     j = J.judge([res(d)], built({}), [])
     v = j.verdict("S1")
@@ -641,9 +655,9 @@ def test_committed_declarations_load():
 
 def test_recorded_row_missed_fails():
     met = J.load_met(CASES / "met_r3_schematic.yaml")
-    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=27, vdd=1.2),
-                   sample(10.0, corner="mos_ss", temperature=27, vdd=1.2),
-                   sample(20.001, corner="mos_ff", temperature=27, vdd=1.2)])
+    d = doc("R3", [sample(10.0, **at("mos_tt", temperature=27, vdd=1.2)),
+                   sample(10.0, **at("mos_ss", temperature=27, vdd=1.2)),
+                   sample(20.001, **at("mos_ff", temperature=27, vdd=1.2))])
     j = J.judge([res(d)], built({"R3": ["own"]}), met)
     assert j.failures and "R3 [schematic]" in j.failures[0]
     with pytest.raises(J.JudgeFailure):
@@ -668,7 +682,7 @@ def test_recorded_row_without_results_fails():
 def test_recorded_row_losing_a_condition_fails():
     met = J.load_met(CASES / "met_r3_schematic.yaml")
     # still met over its own set (tt at each temperature), but ss and ff are gone
-    d = doc("R3", [sample(10.0, corner="mos_tt", temperature=t, vdd=1.2) for t in TEMPS])
+    d = doc("R3", [sample(10.0, **at("mos_tt", temperature=t, vdd=1.2)) for t in TEMPS])
     j = J.judge([res(d)], built({"R3": ["own"]}), met)
     assert j.verdict("R3").met
     assert any("no longer judged" in f and "mos_ss" in f for f in j.failures)
@@ -733,8 +747,8 @@ def test_views_compared_with_shift():
 
 
 def test_met_at_schematic_missed_when_extracted_fails():
-    a = doc("R3", [sample(19.0, corner="mos_tt", temperature=t) for t in TEMPS])
-    b = doc("R3", [sample(19.0 if t != 125 else 20.001, corner="mos_tt", temperature=t)
+    a = doc("R3", [sample(19.0, **at("mos_tt", temperature=t)) for t in TEMPS])
+    b = doc("R3", [sample(19.0 if t != 125 else 20.001, **at("mos_tt", temperature=t))
                    for t in TEMPS], view="extracted")
     j = J.judge([res(a, "s.json"), res(b, "e.json")], built({"R3": ["own"]}), [])
     assert j.verdict("R3", "schematic").met
@@ -745,7 +759,7 @@ def test_met_at_schematic_missed_when_extracted_fails():
 def test_two_files_for_one_view_refused(tmp_path):
     p1, p2 = tmp_path / "a.json", tmp_path / "b.json"
     for p in (p1, p2):
-        p.write_text(json.dumps(doc("R3", [sample(1.0, corner="mos_tt")])))
+        p.write_text(json.dumps(doc("R3", [sample(1.0, **at("mos_tt"))])))
     with pytest.raises(J.ResultsError, match="b.json: second results file"):
         J.load_all([p1, p2])
 
@@ -845,7 +859,7 @@ def test_console_entry_point_runs():
 
 def test_duplicate_key_names_file_and_line(tmp_path):
     p = tmp_path / "dup.json"
-    text = json.dumps(doc("R3", [sample(10.0, corner="mos_tt")]), indent=1)
+    text = json.dumps(doc("R3", [sample(10.0, **at("mos_tt"))]), indent=1)
     text = text.replace('"value": 10.0', '"value": 10.0, "value": 25.0')
     p.write_text(text)
     with pytest.raises(J.ResultsError, match=r"dup\.json:\d+: not valid JSON: key 'value' "
@@ -859,7 +873,7 @@ def test_row_limit_is_the_datasheets():
     # a datasheet that tightens R3 to 10 uA: 13 uA misses it, though the
     # specification's 20 uA would pass (the test of the committed datasheet holds its
     # limits equal to the specification's: tests/test_bench_vs_spec.py)
-    d = doc("R3", [sample(13.0, corner="mos_tt")])
+    d = doc("R3", [sample(13.0, **at("mos_tt", temperature=t)) for t in TEMPS])
     d["parameters"]["r3"]["limits"] = {"lo": None, "hi": 10.0, "entries": [
         {"entry": "maximum", "calculation": "maximum", "limit": "below", "value": 10,
          "unit": "uA", "line": 57}]}
@@ -869,8 +883,8 @@ def test_row_limit_is_the_datasheets():
 
 @pytest.mark.parametrize("rid,side", [("R3", "upper"), ("R5", "lower")])
 def test_binding_row_without_a_datasheet_limit_is_undecided(rid, side):
-    cond = {"R3": {"corner": "mos_tt"}, "R5": {"corner": "mos_tt", "frequency": 100}}[rid]
-    d = doc(rid, [sample(15.0 if rid == "R3" else 70.0, **cond)])
+    cond = {"R3": at("mos_tt"), "R5": at("mos_tt", frequency=100)}[rid]
+    d = doc(rid, [sample(15.0 if rid == "R3" else 70.0, **cond, temperature=t) for t in TEMPS])
     d["parameters"][rid.lower()]["limits"] = {"lo": None, "hi": None, "entries": []}
     v, _ = verdict(d, {rid: ["own"]})
     assert v.status == "undecided" and f"no {side} limit" in v.reason
@@ -885,7 +899,7 @@ def fig(values, *entries, result="idd", unit="uA", parameter="tc", conds=None):
     lim = [{"entry": e, "value": v, "si": None if v == "any" else cace_unit_to_si(unit, v),
             "unit": unit, "fail": fail, "calculation": calc, "limit": kind, "line": 7}
            for e, v, kind, calc, fail in entries]
-    conds = conds or [{"corner": c} for c in ("mos_tt", "mos_ss", "mos_ff")]
+    conds = conds or [section_conditions(c) for c in ("mos_tt", "mos_ss", "mos_ff")]
     return {"parameter": parameter, "result": result, "tool": "ngspice", "line": 3,
             "unit": unit, "limits": lim,
             "samples": [{"conditions": c, "value": x} for c, x in zip(conds, values)]}
@@ -1008,15 +1022,18 @@ def test_cli_unexpected_error_is_one_line_not_a_traceback(capsys):
 # -- a condition is only what the run recorded -----------------------------------
 
 def test_a_condition_left_out_takes_no_default():
-    # R3 at the cornerHBT extremes needs samples that recorded hbt; a sample that left
-    # hbt out is not taken as hbt_typ, nor as anything else
-    d = doc("R3", [sample(10.0, corner=c, temperature=t) for c in ("mos_tt", "mos_ss", "mos_ff")
-                   for t in TEMPS]
-            + [sample(10.0, corner="mos_tt", hbt="hbt_bcs", temperature=t) for t in TEMPS])
+    # R3's typical run and its cornerHBT extremes need samples that recorded hbt; a
+    # sample that left hbt out is not taken as hbt_typ, nor as anything else (hbt_wcs)
+    left_out = [sample(10.0, corner="mos_tt", res="res_typ", cap="cap_typ", temperature=t)
+                for t in TEMPS]
+    d = doc("R3", left_out + [sample(10.0, **at(c, temperature=t))
+                              for c in ("mos_ss", "mos_ff", "hbt_bcs") for t in TEMPS])
     v, _ = verdict(d, {"R3": ["own", "cornerHBT"]})
-    assert v.status == "undecided" and "hbt=hbt_wcs" in v.reason
-    d["parameters"]["r3"]["samples"] += [sample(10.0, corner="mos_tt", hbt="hbt_wcs",
-                                                temperature=t) for t in TEMPS]
+    assert v.status == "undecided", v.reason
+    assert "own: no samples at corner=mos_tt, hbt=hbt_typ, res=res_typ" in v.reason
+    assert "cornerHBT: no samples at corner=mos_tt, hbt=hbt_wcs, res=res_typ" in v.reason
+    d["parameters"]["r3"]["samples"] += [sample(10.0, **at(c, temperature=t))
+                                         for c in ("mos_tt", "hbt_wcs") for t in TEMPS]
     v, _ = verdict(d, {"R3": ["own", "cornerHBT"]})
     assert v.status == "met", v.reason
     assert J.full_conditions({"corner": "mos_tt"}) == {"corner": "mos_tt"}
@@ -1058,8 +1075,9 @@ def test_a_failed_sample_misses_the_row_and_is_named(rid, group, at):
     assert v.status == "missed", v.reason
     assert [s.conditions for s in v.failed] == [cond]
     assert v.figure_inside is False
-    # no figure from it: the worst is that of the samples that ran
-    assert [w.value for w in v.worst] == [INSIDE[rid]]
+    # no figure from it: the worst is that of the samples that ran (R4's as recomputed from
+    # its own VDD curve where that is worse, by rounding here)
+    assert [w.value for w in v.worst] == pytest.approx([INSIDE[rid]], rel=1e-9)
     line = next(str(u) for u in j.unmet if str(u).startswith(f"{rid} ") and "[schematic]"
                 in str(u))
     assert f": missed, 1 failed sample: {J.format_conditions(cond)} ({FAILURE})" in line
@@ -1119,7 +1137,7 @@ def test_an_undecided_sample_is_never_met_nor_a_figure(rid, group, at, value):
     v, j = verdict(d, {rid: FULL_SETS})
     assert v.status == "undecided", v.reason
     assert f"sample at {J.format_conditions(cond)} undecided: {UNDECIDED}" in v.reason
-    assert [w.value for w in v.worst] == [INSIDE[rid]]
+    assert [w.value for w in v.worst] == pytest.approx([INSIDE[rid]], rel=1e-9)
     assert v.figure_inside is None
     # it stands on the unmet list, undecided, with the sample's reason
     line = next(str(u) for u in j.unmet if str(u).startswith(f"{rid} ") and "[schematic]"
@@ -1170,6 +1188,37 @@ def test_a_missing_temperature_leaves_the_row_undecided(rid, section, temp, setn
     key = "corner" if section.startswith(("mos", "mc")) else section.split("_")[0]
     assert re.search(rf"{setname}: no samples at [^;]*{key}={section}[^;]*"
                      rf"temperature={float(temp)}", v.reason), v.reason
+
+
+def _typical(c):
+    return {k: c.get(k) for k in ("corner", "hbt", "res", "cap")} == section_conditions("mos_tt")
+
+
+@pytest.mark.parametrize("stand_in", ["hbt_bcs", "hbt_wcs", "res_bcs", "cap_wcs"])
+@pytest.mark.parametrize("rid", ["R3", "R4", "R5", "R6"])
+def test_a_run_at_another_librarys_extreme_does_not_stand_for_the_typical_run(rid, stand_in):
+    # a run at hbt_bcs records corner mos_tt too (the MOS library typical); without the run
+    # at every library typical the row is undecided, over its own set alone or over all
+    alone = [s for s in corner_samples(rid) if s["conditions"]["corner"] == "mos_tt"
+             and s["conditions"][stand_in.split("_")[0]] == stand_in]
+    assert len(alone) == len(TEMPS) and all(s["conditions"]["corner"] == "mos_tt" for s in alone)
+    for samples, sets in ((alone, ["own"]),
+                          ([s for s in corner_samples(rid) + mc_samples(rid)
+                            if not _typical(s["conditions"])], FULL_SETS)):
+        v, _ = verdict(doc(rid, samples), {rid: sets})
+        assert v.status == "undecided", v.reason
+        for t in TEMPS:
+            assert re.search(rf"own: no samples at [^;]*corner=mos_tt, hbt=hbt_typ, res=res_typ, "
+                             rf"cap=cap_typ(, [a-z]+=[^,;]+)*, temperature={float(t)}",
+                             v.reason), v.reason
+    # the typical run added: met (R6's own set is every corner, so it is judged on all)
+    full = corner_samples(rid) + mc_samples(rid)
+    v, _ = verdict(doc(rid, full), {rid: FULL_SETS})
+    assert v.status == "met", v.reason
+    if rid != "R6":
+        typical = [s for s in corner_samples(rid) if _typical(s["conditions"])]
+        v, _ = verdict(doc(rid, alone + typical), {rid: ["own"]})
+        assert v.status == "met", v.reason
 
 
 def _seed_at(s):
@@ -1317,24 +1366,62 @@ def test_planted_linereg_curve_unchecked_is_caught(tmp_path, monkeypatch):
     assert v.status == "undecided"
 
 
-@pytest.mark.parametrize("rid,reported,recomputed", [("R4", 2.999, 3.02), ("R2", 59.9, 60.4)])
-def test_a_figure_inside_whose_own_curve_is_past_the_limit_is_not_met(rid, reported,
-                                                                        recomputed):
-    # the judge recomputes the figure from the sample's own curve; when that figure is past
-    # the limit, the reported one just inside (within the agreement tolerance) must not meet
-    # the row
+def _curve_case(rid, reported, recomputed):
+    """R4 over every set, or R2 over its own, with one sample (R4: a corner of
+    cornerMOSlv at 125 C; R2: ss) reporting ``reported`` while its own curve gives
+    ``recomputed``."""
     if rid == "R4":
         samples = corner_samples("R4") + mc_samples("R4")
-        samples[5]["value"] = reported
-        samples[5]["vref_vs_vdd"] = vdd_curve(recomputed)
-        sets = FULL_SETS
+        i, sets = 5, FULL_SETS
+        samples[i]["vref_vs_vdd"] = vdd_curve(recomputed)
     else:
         samples = [tc_sample(c, 10.0) for c in ("mos_tt", "mos_ss", "mos_ff")]
-        samples[1]["vref_vs_temp"] = tc_sample("mos_ss", recomputed)["vref_vs_temp"]
-        samples[1]["value"] = reported
-        sets = ["own"]
-    v, _ = verdict(doc(rid, samples), {rid: sets})
-    assert v.status in ("missed", "undecided"), (v.status, v.reason)
+        i, sets = 1, ["own"]
+        samples[i]["vref_vs_temp"] = tc_sample("mos_ss", recomputed)["vref_vs_temp"]
+    samples[i]["value"] = reported
+    return doc(rid, samples), sets, samples[i]["conditions"]
+
+
+CURVE_CASES = [("R4", 2.999, 3.02), ("R2", 59.9, 60.4),     # reported inside, curve past
+               ("R4", 3.02, 2.999), ("R2", 60.4, 59.9)]     # reported past, curve inside
+
+
+@pytest.mark.parametrize("rid,reported,recomputed", CURVE_CASES)
+def test_a_figure_is_held_by_the_worse_of_its_reported_value_and_its_curves(rid, reported,
+                                                                             recomputed):
+    # the judge recomputes the figure from the sample's own curve; the two agree within the
+    # check's tolerance, and the worse of them is held against the limit: a reported figure
+    # just inside whose own curve is past the limit does not meet the row
+    d, sets, cond = _curve_case(rid, reported, recomputed)
+    v, _ = verdict(d, {rid: sets})
+    assert v.status == "missed", v.reason
+    (w,) = v.worst
+    assert w.value == pytest.approx(max(reported, recomputed), rel=1e-6)
+    assert w.conditions == cond and not w.inside
+
+
+@pytest.mark.parametrize("rid,reported,recomputed", CURVE_CASES[:2])
+def test_a_recorded_row_whose_curve_goes_past_the_limit_fails(rid, reported, recomputed):
+    # the met record holds each recorded condition the same way
+    inside, sets, cond = _curve_case(rid, 10.0 if rid == "R2" else 1.0,
+                                     10.0 if rid == "R2" else 1.0)
+    j = J.judge([res(inside)], built({rid: sets}), [])
+    assert j.verdict(rid).met, j.verdict(rid).reason
+    met = J.new_met_entries(j)
+    d, _, _ = _curve_case(rid, reported, recomputed)
+    j = J.judge([res(d)], built({rid: sets}), met)
+    where = J.format_conditions(cond)
+    assert any(f"at {where} past the datasheet's limit" in f for f in j.failures), j.failures
+
+
+def test_planted_reported_figure_only_is_caught(tmp_path, monkeypatch):
+    # tests/faults/judge_reported_figure_only.patch: the copy holds the reported figure and
+    # meets the rows whose own curves are past the limit
+    bad = load_planted("judge_reported_figure_only.patch", tmp_path, monkeypatch)
+    for rid, reported, recomputed in CURVE_CASES[:2]:
+        d, sets, _ = _curve_case(rid, reported, recomputed)
+        v, _ = verdict(d, {rid: sets}, JM=bad)
+        assert v.status == "met" and v.worst[0].value == reported
 
 
 # -- R2: a corner set's sweep of at least 8 temperatures -----------------------------
@@ -1430,7 +1517,44 @@ def test_committed_per_view_sets_judge_rows_inside_in_both_views_without_failure
                 b, [])
     for rid in ("R3", "R4", "R5", "R6"):
         assert j.verdict(rid, "schematic").met, j.verdict(rid, "schematic").reason
+        e = j.verdict(rid, "extracted")
+        assert e.met and e.sets_judged == b.sets(rid, "extracted"), (rid, e.reason)
+    assert j.verdict("R6", "extracted").sets_judged == ("cornerMOSlv",)
     assert j.failures == []
+
+
+def _extracted_verdict(rid, ext, extracted_sets):
+    """The extracted view's verdict of one row built over ``extracted_sets`` there."""
+    b = J.Built(Path("test-built.yaml"), ("schematic", "extracted"), {}, {},
+                {rid: {"schematic": tuple(FULL_SETS), "extracted": tuple(extracted_sets)}}, {})
+    return J.judge([res(doc(rid, ext, view="extracted"), "e.json")], b, []).verdict(
+        rid, "extracted")
+
+
+def test_a_view_judges_a_row_over_other_sets_than_its_own():
+    # the block's extracted view: R6 over cornerMOSlv alone (its own set is every corner of
+    # every library), judged, not "not built"
+    ext = [row_sample("R6", INSIDE["R6"], **at(c, temperature=t))
+           for c in ("mos_ss", "mos_ff") for t in TEMPS]
+    v = _extracted_verdict("R6", ext, ["cornerMOSlv"])
+    assert v.status == "met" and v.sets_judged == ("cornerMOSlv",), v.reason
+    assert "own" in v.sets_missing
+    # a sample past the limit misses it, a missing one leaves it undecided
+    past = copy.deepcopy(ext)
+    past[4] = row_sample("R6", PAST["R6"], **past[4]["conditions"])
+    v = _extracted_verdict("R6", past, ["cornerMOSlv"])
+    assert v.status == "missed" and v.worst[0].conditions == past[4]["conditions"], v.reason
+    v = _extracted_verdict("R6", ext[:-1], ["cornerMOSlv"])
+    assert v.status == "undecided", v.reason
+    assert re.search(r"cornerMOSlv: no samples at corner=mos_ff[^;]*temperature=125.0", v.reason)
+
+
+def test_a_row_whose_own_set_waits_on_items_stays_not_built_over_other_sets():
+    # R1's own set is the Monte Carlo set after trim: without T1 and C1 the row is not built,
+    # whatever other set a view names
+    ext = [sample(0.6, **at(c, temperature=27)) for c in ("mos_ss", "mos_ff")]
+    v = _extracted_verdict("R1", ext, ["cornerMOSlv"])
+    assert v.status == "not built" and "trim (T1) and Monte Carlo set (C1) not built" in v.reason
 
 
 @pytest.mark.parametrize("text,line,match", [

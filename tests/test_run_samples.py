@@ -478,8 +478,15 @@ def test_both_views_inside_every_limit_give_no_judge_failure(ds):
     for view in ("schematic", "extracted"):
         short, form = ds.for_run(view, 2)
         out.append(results(short, all_records(short), form=form, view=view)[1])
-    j = J.judge(out, J.load_built(BUILT), [])
+    b = J.load_built(BUILT)
+    j = J.judge(out, b, [])
     assert j.failures == []
+    # each row is judged in the extracted view over the sets declared for it, R6 over the
+    # MOS extremes alone (its own set, every corner, is not run there)
+    for row in ("R2", "R3", "R4", "R5", "R6"):
+        v = j.verdict(row, "extracted")
+        assert v.status == "met" and v.sets_judged == b.sets(row, "extracted"), (row, v.reason)
+    assert j.verdict("R6", "extracted").sets_judged == ("cornerMOSlv",)
 
 
 def test_line_regulation_samples_carry_their_vdd_curve(clean_short_run):
