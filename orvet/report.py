@@ -1,16 +1,24 @@
-"""Generated datasheet: markdown (jinja2) plus a VREF-vs-temperature plot.
+"""Generated datasheet: markdown (jinja2) plus its plots.
 
 ``render_datasheet`` judges the results files with ``orvet.judge`` and writes
 one markdown datasheet (by default under build/<block>/docs/; ``orvet report
 --publish`` writes the block's committed copy) with, for every figure, the
 path that ran (CACE or plain ngspice) and the run behind it (command and
 commit), every limit of the CACE datasheet with Orvet's verdict and CACE's,
-the specification rows with verdicts (for a block), the schematic-vs-extracted
-shifts, the TC plot (PNG beside the markdown, when a row measures a curve over
-temperature) and the unmet list.  The block's own prose on how its figures
-are measured comes from the file its block.yaml names.  Any missing section of
-a results file, or a temperature row without its curve, raises: a datasheet is
-never written from partial input.
+the specification rows with verdicts, worst conditions and failed samples (for
+a block), the schematic-vs-extracted shifts, and the unmet list.  Plots (PNG
+beside the markdown, each named in it with its run): VREF against temperature
+(when a row measures a curve over temperature), PSRR against frequency from the
+R5 samples' traces, the start-up waveform at the slowest R6 sample, and the
+untrimmed VREF at 27 C over the Monte Carlo set with its S2 spread.  Then a table
+of R6's runs from every start (its own and those whose end state counts for it)
+and the loop-gain figures of the datasheet's loop-gain parameters (printed, gating
+nothing).  The block's own prose on how its figures are measured comes from the
+file its block.yaml names.  Any missing section of a results file, a temperature
+row without its curve, a trace file missing or unreadable, or a view that ran its
+Monte Carlo parameters without Monte Carlo samples raises: a datasheet is never
+written from partial input (a view whose run leaves the Monte Carlo parameters
+out, as an extracted view may, is named instead).
 """
 
 from __future__ import annotations
@@ -301,7 +309,7 @@ def psrr_plot(results: list[J.Results], out_png: Path) -> list[dict] | None:
             ax.plot([float(s.conditions.get("frequency", 100))], [s.value], "o",
                     color=colour[id(s)], ms=5)
         out.append({"view": r.view, "run": _run_label(r), "n": len(judged),
-                    "limit": f"{p.lo:g} dB", "worst_trace": _trace_file(r, worst, "PSRR"),
+                    "limit": f"{p.lo:g} dB", "file": _trace_file(r, worst, "PSRR").name, "worst_trace": _trace_file(r, worst, "PSRR"),
                     "worst": f"{worst.value:.4g} dB at {J.format_conditions(worst.conditions)}",
                     "typical": "; ".join(f"{t.value:.4g} dB at {J.format_conditions(t.conditions)}"
                                          for t in typical)})
@@ -356,6 +364,7 @@ def startup_plot(results: list[J.Results], out_png: Path) -> list[dict] | None:
         ax.grid(True, lw=0.3)
         ax.legend(fontsize=7, loc="lower right")
         out.append({"view": r.view, "run": _run_label(r), "n": len(judged), "trace": path,
+                    "file": path.name,
                     "value": f"{slow.value:.4g} us", "at": J.format_conditions(slow.conditions),
                     "final": f"{final:.4f} V"})
     fig.tight_layout()

@@ -106,9 +106,9 @@ Solid lines: schematic; dashed: extracted.
 ![PSRR against frequency]({{ psrr_png }})
 
 PSRR (dB) of VREF against frequency from the traces the PSRR bench wrote for each
-sample of R5 (psrr_curve.txt; grey: every judged sample, red: the least PSRR, other
-colours: mos_tt 27 C; a dot at each one's figure at its frequency; dotted: the
-datasheet's limit). Solid lines: schematic; dashed: extracted.
+sample of R5 ({{ psrr | map(attribute="file") | unique | join(", ") }}; grey: every judged
+sample, red: the least PSRR, other colours: mos_tt 27 C; a dot at each one's figure at
+its frequency; dotted: the datasheet's limit). Solid lines: schematic; dashed: extracted.
 
 {% for p in psrr %}
 - {{ p.view }} ({{ p.n }} samples; {{ p.run }}): least {{ p.worst }}; {{ p.typical }}; the datasheet's limit {{ p.limit }}
@@ -120,9 +120,10 @@ datasheet's limit). Solid lines: schematic; dashed: extracted.
 
 ![Start-up at the slowest condition]({{ startup_png }})
 
-VREF and VDD against time from the trace the start-up bench wrote (vref_trace.txt) at
-the R6 sample with the greatest settling time, with the +-1 % band of its final value
-(VREF averaged over the last 10 us, as the bench takes it) and its settling time.
+VREF and VDD against time from the trace the start-up bench wrote
+({{ startup | map(attribute="file") | unique | join(", ") }}) at the R6 sample with the
+greatest settling time, with the +-1 % band of its final value (VREF averaged over
+the trace's last 10 us) and its settling time.
 
 {% for s in startup %}
 - {{ s.view }} (slowest of {{ s.n }} samples; {{ s.run }}): {{ s.value }} at {{ s.at }}, final VREF {{ s.final }}
@@ -150,9 +151,9 @@ together), before trim; the lines are the S2 spread's mean and mean +-3 sigma.
 
 ## Start-up from every start
 
-Runs of each start of the core, corner runs and Monte Carlo runs apart: the 10 us
-ramp gives R6's figure; the runs of the harder starts give no figure, but a run of any
-start that ends outside the working state (the core's low-current state) fails R6.
+Runs of each start, corner runs and Monte Carlo runs apart: the start marked "the R6
+figure" gives R6's figure; the runs of the other starts give no figure, but a run of
+any start that ends outside the datasheet's working state fails R6.
 "Seeds dead": Monte Carlo samples with a run (at any temperature) ending outside the
 working state.
 
@@ -166,9 +167,9 @@ working state.
 
 ## Loop gain (printed, gates nothing)
 
-Loop gain of the core by double injection at the amplifier output (the loop-gain
-bench), over its corner and Monte Carlo runs; runs that failed give no figure. These
-figures are printed only: no row of the specification holds them.
+The figures of the datasheet's loop-gain parameters (phase margin, gain margin,
+unity-gain frequency), over their corner and Monte Carlo runs; runs that failed give
+no figure. These figures are printed only: no row of the specification holds them.
 
 {% for l in loop %}
 {% if l.skipped %}
