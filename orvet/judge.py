@@ -856,7 +856,8 @@ def judge_row(row: S.Row, view: str, results: Results | None, built: Built) -> R
     # the MOS extremes); only an own set that depends on items not built (R1 after trim)
     # keeps the row not built
     own_built = (row.own is None) or ("own" in declared) or (
-        bool([d for d in declared if d != "measured"]) and not row.own.depends_on)
+        bool([d for d in declared if d != "measured"])
+        and all(built.item_built(x) for x in row.own.depends_on))
     param = results.by_row().get(row.id) if results is not None else None
     v = RowVerdict(row, view, "not built", results=results)
     v.sets_missing = tuple(c.name for c in S.condition_sets(row) if c.name not in declared)
@@ -1072,9 +1073,12 @@ def _recorded_problems(v: RowVerdict, e: MetEntry) -> list[str] | None:
                 out.append(f"failed at {where}: {smp.failure}")
             elif _sample_problem(v.row, smp):
                 out.append(_sample_problem(v.row, smp))
-            elif ((param.hi is not None and _held(smp, "max") > param.hi)
-                  or (param.lo is not None and _held(smp, "min") < param.lo)):
-                out.append(f"{smp.value:.6g} {v.row.unit} at {where} past the datasheet's limit")
+            elif param.hi is not None and _held(smp, "max") > param.hi:
+                out.append(f"{_held(smp, 'max'):.6g} {v.row.unit} at {where} past the "
+                           f"datasheet's limit")
+            elif param.lo is not None and _held(smp, "min") < param.lo:
+                out.append(f"{_held(smp, 'min'):.6g} {v.row.unit} at {where} past the "
+                           f"datasheet's limit")
     return out
 
 

@@ -80,5 +80,21 @@ def test_judge_holds_every_recorded_row(schematic_run, extracted_run):
     met = J.load_met()
     assert met, "no row is recorded as met"
     for e in met:
+        # met over everything, or at least at every condition it was recorded at (a miss
+        # at a condition judged since stands on the unmet list)
         v = next(x for x in j.verdicts if x.row.id == e.row and x.view == e.view)
-        assert v.met, f"{e.row} [{e.view}]: {v.status}"
+        assert v.met or J._recorded_problems(v, e) == [], f"{e.row} [{e.view}]: {v.status}"
+
+
+def test_schematic_run_is_the_short_form_of_every_row(schematic_run):
+    # CI runs the first 5 Monte Carlo seeds of every Monte Carlo bench, and every corner
+    # set at -40, 27 and 125 C: the judge covers each row's declared sets
+    form = schematic_run["form"]["monte_carlo"]
+    assert form and {v["seeds"] for v in form.values()} == {5}
+    assert {v["declared"] for v in form.values()} == {30}
+    j = J.judge(J.load_all([RESULTS["schematic"]]))
+    for rid in ("R2", "R3", "R4", "R5", "R6"):
+        v = j.verdict(rid, "schematic")
+        assert "no samples at" not in v.reason and "distinct" not in v.reason, (rid, v.reason)
+        assert v.status in ("met", "missed"), (rid, v.status, v.reason)
+    assert any(u.id == "C1" and "short form, 5 of 30 seeds" in u.text for u in j.unmet)
