@@ -1,19 +1,58 @@
-VREF and the supply current at each corner and temperature come from a settled
-transient: VDD ramps 0 to 1.2 V in 10 us and VREF and the current drawn from VDD are
-averaged over 90-100 us (bench `tb_bgr_core_tran.sch`; the raw sweep settles for 200 us).
-The temperature runs of each corner are collated and the datasheet's script
-`cace/scripts/tc_box.py` gives the box-method TC of *CMOS Voltage References*,
-Section 2.1.2, with VREF at 27 C as the nominal value; the judge recomputes it from the
-VREF curve. Neither `op` nor `dc temp` is used: on this core a `dc temp` sweep started
-from a 27 C `op` settles in the low-current state (both npn nearly off) and misses the
-settled transients by hundreds of mV; `orvet rawsweep` runs both and prints that gap. The
-same script re-measures VREF, TC and current independently of CACE and of the bench
-(34 temperatures per corner) and CI requires its agreement with these figures.
+Conditions. Every binding row is judged at mos_tt and at the two extremes of each corner
+library (cornerMOSlv ss/ff, and sf/fs too for start-up; cornerHBT bcs/wcs; cornerRES
+bcs/wcs; cornerCAP bcs/wcs), one library at a time with the others typical, and over the
+Monte Carlo set: process and mismatch drawn together (the model library's section `mc`,
+built at run time from the kit's `*_stat` and `*_mod_mismatch` files by `orvet/models.py`),
+30 fixed seeds (`.option seed=<n>`, n = 1..30; CI runs the first 5). Supply current, line
+regulation, PSRR and start-up are judged at -40, 27 and 125 C (the *Orvet specification*,
+Temperature paragraph); the TC over a sweep of 8 temperatures per corner set and a short
+sweep of 5 per Monte Carlo sample. All transients use gear integration with reltol 1e-4:
+with the default 1e-3 the npn13G2 self-heating node stopped some -40 C transients
+("timestep too small").
 
-The untrimmed VREF carries no limit in the datasheet: the specification's band
-(0.600 V +-0.5 %) is for VREF after trim over the Monte Carlo set (R1), which is not
-built yet; the figure is printed on the unmet list beside R1.
+Settled VREF and supply current (`tb_bgr_core_tran.sch`): VDD ramps 0 to VDD in 10 us (all
+nodes from 0 V, `uic`), VREF and the current drawn from VDD are averaged over the last
+10 us of 100 us. Neither `op` nor `dc temp` is used for these: on this core a `dc temp`
+sweep started from a 27 C `op` lands in the low-current state; `orvet rawsweep` prints
+that gap. The temperature runs of each corner set are collated and `cace/scripts/tc_box.py`
+gives the box-method TC of *CMOS Voltage References*, Section 2.1.2, with VREF at 27 C as
+the nominal value; the judge recomputes it from the VREF curve and holds the worse of the
+two.
 
-The extracted view runs the same bench on the core after RC extraction with
-KLayout-PEX (2.5D, RC; diffusion and well resistance, the substrate, the npn contact
+Line regulation: settled VREF at VDD 1.08, 1.2 and 1.32 V; `cace/scripts/line_reg.py`
+gives the largest |dVREF/dVDD| of the two steps in mV/V; the judge recomputes it from the
+VREF(VDD) curve.
+
+Start-up: the same bench; the settling time is the last time VREF crosses either edge of
+the +-1 % band around its final value (10 us ramp, the R6 figure). Two harder starts are
+run beside it at every corner set and Monte Carlo sample and reported: a 1 ms ramp, and
+release from rest (VDD held at 1.2 V from t = 0, every node at 0 V). A run of any start that
+ends outside the working state (VREF 0.45-0.75 V and at least 5 uA: the second stable state
+of this core sits at VREF 0.14-0.35 V with both npn nearly off) is a failed sample of R6,
+named with its conditions.
+
+PSRR at 100 Hz and output noise (`tb_bgr_core_ac.sch`): a settled transient first; its node
+voltages are written (`wrnodev`) and turned into `.nodeset` lines for a second deck with the
+same models, seed and DC supply; `op`, then `ac` with 1 V on VDD (PSRR = -20 log10 |VREF|,
+at VDD 1.08 and 1.2 V) and `noise` integrated over 0.1-10 Hz. An AC source on the ramped
+supply would take its operating point at the ramp's first value (0 V) and read a PSRR about
+40 dB too good; so the op's VREF must equal the transient's within 0.1 mV, else the sample
+is undecided and gives no figure.
+
+Loop gain (`tb_bgr_core_loop.sch`, printed, gates nothing): the loop is opened at the
+amplifier output `vg` in a copy of the cell's netlist written for the bench
+(`orvet/loopgain.py`: the gates of MP1-MP3, MPT and MP5 on the load side); Middlebrook's
+double injection (voltage and current) at that point, at an op seeded from a settled
+transient as above; unity-gain frequency, phase and gain margins.
+
+A failed sample is never a figure: a run that wrote no data, a field that is not a number,
+a measurement of exactly 0 (what `meas` leaves after ngspice stopped), or a run outside the
+working state fails its row. The untrimmed VREF carries no limit: the specification's band
+(0.600 V +-0.5 %) is for VREF after trim over the Monte Carlo set (R1), which is not built
+yet. S2 is three times the sample standard deviation of the untrimmed VREF at 27 C over the
+Monte Carlo set.
+
+The extracted view runs the same benches at mos_tt, mos_ss and mos_ff (no Monte Carlo, no
+loop gain: the opened copy needs the schematic's net names) on the core after RC extraction
+with KLayout-PEX (2.5D, RC; diffusion and well resistance, the substrate, the npn contact
 resistance and inductance are left out; the substrate node is tied to VSS).
