@@ -25,6 +25,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures as cf
 import datetime
+import functools
 import json
 import math
 import os
@@ -618,7 +619,7 @@ def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str
         if not samples:
             raise RunError(f"result {rname}: no samples")
         params[rname] = {"row": r.row, "unit": r.unit, "samples": samples,
-                         "limits": limits, "source": f"{ds.path}:{r.line}",
+                         "limits": limits, "source": f"{_repo_relative(ds.path)}:{r.line}",
                          "figure": [pnames[0], r.variable], "parameters": pnames,
                          "state_from": [p for p in r.state_from if p in ds.parameters]}
     states = {}
@@ -629,7 +630,7 @@ def build_results(ds: Datasheet, runs: dict, *, view: str, ran: str, reason: str
     return {
         "format": RESULTS_FORMAT, "status": "ok",
         "block": (block or {}).get("name"), "block_dir": (block or {}).get("folder"),
-        "cell": ds.name, "datasheet": str(ds.path),
+        "cell": ds.name, "datasheet": _repo_relative(ds.path),
         "view": view, "path": ran, "path_reason": reason,
         "command": command, "commit": commit,
         "date": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds"),
@@ -1077,13 +1078,22 @@ def _tool_env(ds: Datasheet, home: Path) -> dict:
 
 def _repo_relative(p: Path) -> str:
     try:
-        top = subprocess.run(["git", "rev-parse", "--show-toplevel"], cwd=p.parent,
-                             capture_output=True, text=True, timeout=60).stdout.strip()
+        top = _git_top(str(Path(p).parent))
         if top:
-            return str(p.resolve().relative_to(Path(top).resolve()))
+            return str(Path(p).resolve().relative_to(Path(top).resolve()))
     except (OSError, ValueError, subprocess.TimeoutExpired):
         pass
     return str(p)
+
+
+@functools.lru_cache(maxsize=4096)
+def _git_top(folder: str) -> str:
+    """The top of the git checkout holding ``folder`` ("" outside one): the nearest
+    folder with a .git entry (a run names thousands of trace files; no git process each)."""
+    for d in (Path(folder).resolve(), *Path(folder).resolve().parents):
+        if (d / ".git").exists():
+            return str(d)
+    return ""
 
 
 def _command_line(ds_path: Path, view, extracted, path, jobs, timeout_s, block=None,
