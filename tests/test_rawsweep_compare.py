@@ -536,27 +536,12 @@ def test_ngspice_dc_temp_output_reads_at_every_grid_temperature(tmp_path):
         RS.parse_dc(tmp_path / "short.txt", RS.EXTRACTED_TEMPS)
 
 
-def _fake_ngspice(write_dc):
-    """Stands in for subprocess.run of ngspice: prints settled values at every temperature
-    of the deck and writes the dc temp file only when write_dc."""
-    def run(cmd, cwd, **kw):
-        deck = (cwd / cmd[-1]).read_text()
-        temps = [line.split("=")[1] for line in deck.splitlines() if line.startswith("option temp=")][:-1]
-        if write_dc:
-            _dc_file(cwd / "rawsweep_dc.txt", [float(t) for t in temps], value=0.59)
-        out = "\n".join(f"RAWSWEEP T={t} V=0.6045 I=-1.3e-05" for t in temps)
-        return subprocess.CompletedProcess(cmd, 0, out, "")
-    return run
-
-
 @pytest.mark.parametrize("write_dc", [False, True])
 def test_rawsweep_command_fails_on_a_missing_dc_file(write_dc, tmp_path, monkeypatch, capsys):
     # the command end to end with ngspice replaced: a missing dc temp file fails the run with
     # one line naming the file, and no figure line (and no placeholder) is printed
-    monkeypatch.setattr(RS.subprocess, "run", _fake_ngspice(write_dc))
-    monkeypatch.setattr(RS.shutil, "which", lambda name: "/usr/bin/" + name)
-    netlist = tmp_path / "core.spice"
-    netlist.write_text("* stand-in core netlist\n")
+    from tests.test_rawsweep_k4 import FakeNgspice, fake_run
+    netlist = fake_run(monkeypatch, tmp_path, FakeNgspice(write_dc=write_dc))
     run_dir = tmp_path / "run"
     rc = RS.main(["--points", "--netlist", str(netlist), "--run-dir", str(run_dir), "--jobs", "1"])
     out, err = capsys.readouterr()
