@@ -429,6 +429,7 @@ def core_nodes(netlist: Path, cell: str, instance: str = "xdut") -> list[str]:
     if cell.lower() not in subckts:
         raise RawSweepError(f"{netlist}: no .subckt {cell}")
     out: list[str] = []
+    seen: set = set()
 
     def walk(name: str, path: str, depth: int) -> None:
         ports, lines = subckts[name]
@@ -451,8 +452,9 @@ def core_nodes(netlist: Path, cell: str, instance: str = "xdut") -> list[str]:
                 continue
             for n in nets:
                 full = f"{path}.{n.lower()}"
-                if n.lower() in ports or n == "0" or not _NODE_NAME.fullmatch(n) or full in out:
+                if n.lower() in ports or n == "0" or not _NODE_NAME.fullmatch(n) or full in seen:
                     continue
+                seen.add(full)
                 out.append(full)
 
     walk(cell.lower(), instance, 0)
@@ -496,10 +498,10 @@ def _points_deck(core: Path, target: Target, temp: float, nodes: list[str]) -> s
 
 def _op_deck(core: Path, target: Target, temp: float, nodeset: dict[str, float],
              noise: bool, ac_check: bool) -> str:
-    """From an op seeded with the settled node voltages: optionally the output noise and
-    an AC check at the PSRR frequency, then the PSRR transient, the sine on VDD from the
-    op (no ramp; its first time point is the op).  Every analysis solves the op again:
-    at 125 C on the extracted core that costs 27 s, hence the options."""
+    """From an op seeded with the settled node voltages: optionally the op and the output
+    noise, and an AC check at the PSRR frequency; then the PSRR transient, the sine on
+    VDD from the op (no ramp; its first time point is the op).  Every analysis solves
+    the op again: at 125 C on the extracted core that costs 27 s, hence the options."""
     vdd = target.vdd
     tstop = (PSRR_SETTLE_PERIODS + PSRR_FIT_PERIODS) / PSRR_FREQ
     lines = [f"* orvet raw sweep of {target.cell}: op, noise and PSRR at {POINT_CORNER}, {temp} C "
@@ -514,7 +516,8 @@ def _op_deck(core: Path, target: Target, temp: float, nodeset: dict[str, float],
         lines += [f"ac lin 1 {PSRR_FREQ} {PSRR_FREQ}", "let ac_db = vdb(vref)", "print ac_db"]
     if noise:
         lo, hi = NOISE_BAND
-        lines += [f"noise v(vref) Vsupply dec 20 {lo} {hi}", "setplot noise1",
+        lines += ["op", "let op_v = v(vref)", "print op_v",
+                  f"noise v(vref) Vsupply dec 20 {lo} {hi}", "setplot noise1",
                   "wrdata rawsweep_noise.txt onoise_spectrum"]
     lines += [f"tran {PSRR_TMAX} {tstop} 0 {PSRR_TMAX}", "wrdata rawsweep_psrr.txt v(vref)",
               ".endc", ".end"]
@@ -651,9 +654,11 @@ def _point_run(su: Setup, temp: float, nodes: list[str], noise: bool, ac_check: 
     out, where = su.ngspice(pdir / "settle.spice", _points_deck(su.core, su.target, temp, nodes))
     names = [f"rp_{q}{k}" for k in range(len(vdds)) for q in "vi"]
     got = parse_printed(out, where, names + [f"v({n})[last]" for n in nodes])
-    missing = [vdd for k, vdd in enumerate(vdds) if f"rp_v{k}" not in got or f"rp_i{k}" not in got]
+    # a transient that stopped ("timestep too small") can leave a measurement of exactly 0
+    missing = [vdd for k, vdd in enumerate(vdds) if not got.get(f"rp_v{k}") or not got.get(f"rp_i{k}")]
     if missing:
-        raise RawSweepError(f"{where}: no settled VREF at {missing} V, {temp} C")
+        raise RawSweepError(f"{where}: no settled VREF at {missing} V, {temp} C "
+                            f"(not printed, or exactly 0: the transient did not run to the end)")
     curve = [[vdd, got[f"rp_v{k}"]] for k, vdd in enumerate(vdds)]
     slopes, linereg = line_regulation(curve)
     k_nom = vdds.index(su.target.vdd)
@@ -661,6 +666,8 @@ def _point_run(su: Setup, temp: float, nodes: list[str], noise: bool, ac_check: 
     idd_ua = -got[f"rp_i{k_nom}"] * 1e6
     startup = pdir / "rawsweep_startup.txt"
     t, v = read_columns(startup, "start-up waveform")
+    if t[-1] < T_POINT_SETTLE * (1 - 1e-9):
+        raise RawSweepError(f"{startup}: the transient stopped at {t[-1]:g} s")
     try:
         tsettle = startup_time(t, v, settled)
     except RawSweepError as e:
@@ -672,6 +679,12 @@ def _point_run(su: Setup, temp: float, nodes: list[str], noise: bool, ac_check: 
 
     out, where = su.ngspice(pdir / "op.spice",
                             _op_deck(su.core, su.target, temp, nodeset, noise, ac_check))
+    got = parse_printed(out, where, ["op_v", "ac_db"])
+    if noise:
+        if "op_v" not in got:
+            raise RawSweepError(f"{where}: no op VREF printed (the op failed)")
+        # the noise is taken at this op
+        check_op(got["op_v"], settled, f"{where}: the op")
     wave = pdir / "rawsweep_psrr.txt"
     t, v = read_columns(wave, "PSRR waveform")
     check_op(float(v[0]), settled, f"{wave}: the op (first time point)")
@@ -679,7 +692,6 @@ def _point_run(su: Setup, temp: float, nodes: list[str], noise: bool, ac_check: 
     check_op(mean, settled, f"{wave}: the mean of the PSRR transient")
     psrr_ac = None
     if ac_check:
-        got = parse_printed(out, where, ["ac_db"])
         if "ac_db" not in got:
             raise RawSweepError(f"{where}: no AC figure printed (the AC check failed)")
         psrr_ac = -got["ac_db"]
@@ -746,8 +758,9 @@ def _mc_run(su: Setup, include: Path, seed: int) -> dict:
     mdir = su.folder(f"mc_seed{seed}")
     out, where = su.ngspice(mdir / "mc.spice", _mc_deck(su.core, su.target, include, seed, MC_TEMP))
     got = parse_printed(out, where, ["rm_v", "rm_i"])
-    if len(got) != 2:
-        raise RawSweepError(f"{where}: no settled VREF for Monte Carlo seed {seed}")
+    if not got.get("rm_v") or not got.get("rm_i"):
+        raise RawSweepError(f"{where}: no settled VREF for Monte Carlo seed {seed} (not printed, "
+                            f"or exactly 0: the transient did not run to the end)")
     return {"seed": seed, "temperature": MC_TEMP, "vref": got["rm_v"], "idd_ua": -got["rm_i"] * 1e6}
 
 
@@ -1182,7 +1195,12 @@ FIGURE = {f.result: f for f in FIGURES}
 def _at_point(fig: Figure, cond: dict, vdd) -> bool:
     """A datasheet sample of ``fig`` at the raw sweep's point conditions (temperature
     aside): mos_tt with the other libraries typical; the raw sweep's supply (line
-    regulation: none, the supply is its curve); start-up: the 10 us ramp from 0 V."""
+    regulation: none, the supply is its curve); start-up: the 10 us ramp from 0 V; PSRR:
+    the raw sweep's frequency.  A condition the sample leaves out is the datasheet's
+    default, taken as the raw sweep's."""
+    def at(key, value) -> bool:
+        return key not in cond or _same(cond[key], value)
+
     if corner_of(cond) != POINT_CORNER:
         return False
     if fig.result == "linereg":
@@ -1190,8 +1208,9 @@ def _at_point(fig: Figure, cond: dict, vdd) -> bool:
     if not _at_vdd(cond, vdd):
         return False
     if fig.result == "tsettle":
-        return (("ramp" not in cond or _same(cond["ramp"], RAMP))
-                and ("vstart" not in cond or _same(cond["vstart"], 0.0)))
+        return at("ramp", RAMP) and at("vstart", 0.0)
+    if fig.result == "psrr":
+        return at("frequency", PSRR_FREQ)
     return True
 
 

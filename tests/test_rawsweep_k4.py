@@ -85,7 +85,8 @@ def results_for(raw):
                 "vref_vs_vdd": [[1.08, 0.5], [1.2, 0.6], [1.32, 0.7]]},
                {"conditions": {"corner": "mc", "iterations": 1, "temperature": t}, "value": 77.0,
                 "vref_vs_vdd": [[1.08, 0.5], [1.2, 0.6], [1.32, 0.7]]}]
-        ps += [{"conditions": _cond(t), "value": p["psrr_db"]},
+        ps += [{"conditions": _cond(t, frequency=100), "value": p["psrr_db"]},
+               {"conditions": _cond(t, frequency=1000), "value": 30.0},
                {"conditions": _cond(t, vdd=1.08), "value": 20.0},
                {"conditions": _cond(t, hbt="hbt_wcs"), "value": 10.0}]
         ts += [{"conditions": _cond(t), "value": p["tsettle_us"]},
@@ -817,11 +818,13 @@ def test_point_decks_on_a_divider(tmp_path):
 class FakeNgspice:
     """Stands in for subprocess.run of ngspice: answers each deck of the raw sweep with the
     figures of FIGURES and MC_VREF (its own parsing and arithmetic then run on them).
-    ``off`` plants a different figure: {("psrr", 27.0): 50.0, ...}."""
+    ``off`` plants a different figure: {("psrr", 27.0): 50.0, ...}; ``op_shift`` moves the
+    op's VREF at a temperature away from the settled one: {125.0: 2e-4}."""
 
-    def __init__(self, write_dc=True, off=None):
+    def __init__(self, write_dc=True, off=None, op_shift=None):
         self.write_dc = write_dc
         self.off = off or {}
+        self.op_shift = op_shift or {}
 
     def fig(self, name, t):
         k = {"curve": 0, "tsettle": 1, "psrr": 2, "noise": 3}[name]
@@ -848,10 +851,12 @@ class FakeNgspice:
             (cwd / "rawsweep_startup.txt").write_text("".join(f" {a:.12e} {b:.12e}\n" for a, b in zip(ts, v)))
         elif "op, noise and PSRR" in title:
             t = temps[0]
-            psrr, vref = self.fig("psrr", t), self.fig("curve", t)[1]
+            psrr, vref = self.fig("psrr", t), self.fig("curve", t)[1] + self.op_shift.get(t, 0.0)
             ts = np.arange(0, 0.04 + 1e-9, 50e-6)
             v = vref + 10e-3 * 10 ** (-psrr / 20) * np.sin(2 * np.pi * 100 * ts)
             (cwd / "rawsweep_psrr.txt").write_text("".join(f" {a:.12e} {b:.15e}\n" for a, b in zip(ts, v)))
+            if "op" in lines:
+                out.append(f"op_v = {vref!r}")
             if any(ln.startswith("noise ") for ln in lines):
                 f = np.logspace(-1, 1, 41)
                 s = self.fig("noise", t) * 1e-6 / math.sqrt(math.log(100)) / np.sqrt(f)
@@ -918,3 +923,23 @@ def test_rawsweep_command_fails_naming_a_disagreeing_figure(tmp_path, monkeypatc
     assert rc == 1
     problems = out.split("raw sweep DISAGREES with the datasheet:\n")[1].splitlines()
     assert problems[0].strip() == expected, out
+
+
+@pytest.mark.parametrize("fault", ["stopped", "op"])
+def test_rawsweep_command_fails_naming_a_run_that_is_no_figure(tmp_path, monkeypatch, capsys, fault):
+    # a transient that stopped leaves a VREF of exactly 0; an op 0.2 mV off the settled VREF
+    # is not the working state: either fails the run, named, and prints no figure
+    if fault == "stopped":
+        fake = FakeNgspice(off={("curve", 27.0): (0.604265, 0.0, 0.603888)})
+        expected = ("points_27C/settle.out: no settled VREF at [1.2] V, 27 C (not printed, or "
+                    "exactly 0: the transient did not run to the end)")
+    else:
+        fake = FakeNgspice(op_shift={125.0: 2e-4})
+        expected = ("points_125C/op.out: the op: VREF 0.604289 V against the settled transient's "
+                    "0.604089 V, more than 0.1 mV apart: not the working state")
+    netlist = fake_run(monkeypatch, tmp_path, fake)
+    rc = RS.main(["--netlist", str(netlist), "--run-dir", str(tmp_path / "run"), "--jobs", "2"])
+    out, err = capsys.readouterr()
+    assert rc == 1 and out == ""
+    assert err.startswith("raw sweep FAILED: ") and err.strip().endswith(expected), err
+    assert not (tmp_path / "run" / "rawsweep.json").exists()
