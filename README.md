@@ -66,7 +66,9 @@ neighbour, **V** hand-over views, **X** later items, and **C1** the 30-sample Mo
 set of the acceptance rule. The unmet list names each id that is not built, or built and
 not met, with its figure where there is one. What is built is declared in
 `blocks/bgr/built.yaml` with its evidence; rows once met are in `blocks/bgr/met_rows.yaml`
-and a miss of one fails CI.
+with the conditions they were met at, and a miss at one of those fails CI (a miss at a
+condition judged since, such as a new corner set or the Monte Carlo set, stands on the
+unmet list).
 
 ## Running your own block
 
@@ -104,13 +106,13 @@ a git checkout the commit reads "commit unknown (not a git checkout)".
 |---|---|
 | `specification.yaml` | the specification as data (ids, rows, limits, condition sets), held to the page by `tests/test_spec.py` |
 | `blocks/bgr/block.yaml` | the block declaration |
-| `blocks/bgr/xschem/` | `bgr_core.sch`/`.sym` (the untrimmed core), `tb_bgr_core_tran.sch` (the bench) |
-| `blocks/bgr/cace/` | the CACE datasheet (format 5.2) of rows R1-R3 and its TC script `scripts/tc_box.py` |
+| `blocks/bgr/xschem/` | `bgr_core.sch`/`.sym` (the untrimmed core); benches `tb_bgr_core_tran.sch` (settled VREF, current, start-up), `tb_bgr_core_ac.sch` (PSRR, noise), `tb_bgr_core_loop.sch` (loop gain) |
+| `blocks/bgr/cace/` | the CACE datasheet (format 5.2) of rows R1-R6, S1, S2 and its scripts `scripts/tc_box.py`, `scripts/line_reg.py` |
 | `blocks/bgr/layout/bgr_core.py` | the layout, drawn whole with klayout.db and SG13_dev PCells |
 | `blocks/bgr/sizing/bgr_core_sizing.py` | PTAT/CTAT weights recomputed from the book's equations |
 | `blocks/bgr/docs/` | how the figures are measured (`methods.md`), the committed datasheet, TC plot, layout picture |
 | `blocks/bgr/built.yaml`, `met_rows.yaml` | what is declared built; rows once met (a miss fails CI) |
-| `orvet/` | the kit: `block`, `spec`, `datasheet`, `run`, `netlist`, `provenance`, `judge`, `stats`, `report`, `rawsweep`, `signoff/{drc,lvs,pex,flow}`, `cli` |
+| `orvet/` | the kit: `block`, `spec`, `datasheet`, `run`, `models` (the model library by corner-set name), `loopgain` (a cell's netlist with its loop opened, for a loop-gain bench), `netlist`, `provenance`, `judge`, `stats`, `report`, `rawsweep`, `signoff/{drc,lvs,pex,flow}`, `cli` |
 | `tests/` | tests; `cases/` (inputs we wrote), `fixtures/` (from elsewhere), `faults/` (deliberate test bugs, applied to copies) |
 
 ## The core, `bgr_core`
@@ -141,20 +143,29 @@ The resistive-divided-VBE current-mode bandgap of *CMOS Voltage References*, Sec
 
 ## How figures are measured, and why
 
-VREF at each corner and temperature is a settled transient: VDD ramps 0 to 1.2 V in 10 us,
-VREF and the supply current are averaged over 90-100 us (the raw sweep settles for 200 us
-and agrees). The temperature runs of each corner are collated by CACE and the datasheet's
-script `cace/scripts/tc_box.py` gives the TC, so CACE holds the TC limit itself; the judge
-recomputes it from the VREF curve. Neither `op` nor `dc temp` is used: on this core a `dc temp` sweep from a 27 C `op` lands in the low-current state and
-differs from the settled transients by up to about 0.42 V (measured by `orvet rawsweep`,
-which runs both and reports the gap; run named under "Figures"). The TC is the box method of *CMOS Voltage
-References*, Section 2.1.2, with VREF(27 C) as the nominal value.
+The block's own account is `blocks/bgr/docs/methods.md` (it is printed in the generated
+datasheet). In short: every binding row at mos_tt and the two extremes of each corner
+library (one at a time, the others typical), supply current, line regulation, PSRR and
+start-up at -40, 27 and 125 C, and 30 fixed Monte Carlo seeds with process and mismatch
+drawn together (`orvet/models.py` builds that model section from the kit's `*_stat` and
+`*_mod_mismatch` files at run time; CI runs the first 5 seeds, `make datasheet` all 30).
+VREF and the supply current come from settled transients, never `op` or `dc temp` (on
+this core a `dc temp` sweep from a 27 C `op` lands in the low-current state; the raw
+sweep measures that gap). PSRR and noise are taken at an `op` seeded with `.nodeset`
+lines written from a settled transient and checked against it (within 0.1 mV, else the
+sample is undecided): an AC source on the ramped supply would take its op at 0 V. Start-up
+is judged on the 10 us ramp; a 1 ms ramp and a release from rest run beside it, and a run
+of any start that ends outside the working state (VREF 0.45-0.75 V, at least 5 uA) fails
+R6, named. A run that wrote no data, an unparsed field or a measurement of exactly 0 (what
+ngspice's `meas` leaves after a stopped run) is a failed sample, never a figure.
 
-The raw sweep (`orvet/rawsweep.py`) re-measures VREF, TC and current with its own decks
-(34 temperatures per corner, gear integration), independent of CACE and of the bench, and
-`tests/test_bgr_core_flow.py` requires agreement with the datasheet (tolerances that a
-factor of 2, a reversed temperature axis or min-for-max cannot pass). A raw sweep whose
-`dc temp` comparison writes nothing fails.
+The raw sweep (`orvet/rawsweep.py`) re-measures with its own decks and its own Monte Carlo
+include, independent of CACE, of the benches and of `orvet/models.py`: VREF, TC and
+current over 34 temperatures at mos_tt/ss/ff; at mos_tt, -40/27/125 C, line regulation,
+start-up time, PSRR as a transient (a 10 mV, 100 Hz sine on VDD), 0.1-10 Hz noise at an op
+it seeds itself; and the untrimmed VREF of Monte Carlo seeds 1-5.
+`tests/test_bgr_core_flow.py` requires its agreement with the datasheet (PSRR within 1 dB;
+each tolerance is one a factor of 2, a swapped sign or min-for-max cannot pass).
 
 ## Sign-off
 
