@@ -73,6 +73,11 @@ RAMP = 10e-6                               # the supply ramp of every settled ru
 # 190-200 us agreed within 0.5 nV at every MOS corner, -40 and 125 C, VDD 1.08 and 1.32 V,
 # and an extracted transient costs 16 to 35 s of CPU per 200 us.
 T_POINT_SETTLE = 100e-6
+# The points' transients resolve the start-up's ringing: on the extracted core at -40 C,
+# VREF undershoots to 0.6018 V at 10.31 us with a 0.02 us step ceiling (inside the 1 %
+# band, 0.5981 V; start-up 10.18 us), where the default reltol (1e-3) drew 0.5970 V, out of
+# the band (start-up 10.39 us); reltol 1e-5 gives 0.6014 V and 10.18 us.
+POINT_RELTOL = 1e-5
 
 # The points: line regulation, start-up, noise and PSRR at mos_tt with the other
 # libraries typical, at the three temperatures the datasheet takes them.
@@ -481,8 +486,8 @@ def _points_deck(core: Path, target: Target, temp: float, nodes: list[str]) -> s
     lines = [f"* orvet raw sweep of {target.cell}: settled points at {POINT_CORNER}, {temp} C "
              f"(written by orvet/rawsweep.py)", *_corner_lines(POINT_CORNER),
              f".include {core}", f"Vsupply vdd 0 pwl(0 0 {RAMP} {vdds[0]})", target.instance(),
-             ".control", "set num_threads=1", "set numdgt=12", "option method=gear",
-             f"option temp={temp}"]
+             ".control", "set num_threads=1", "set numdgt=12",
+             f"option method=gear reltol={POINT_RELTOL}", f"option temp={temp}"]
     for k, vdd in enumerate(vdds):
         lines += [f"alter @Vsupply[pwl] = [ 0 0 {RAMP} {vdd} ]",
                   f"tran 0.2u {T_POINT_SETTLE} 0 0.1u",
@@ -883,16 +888,19 @@ TOL_IDD_REL = 0.005        # the corners' currents differ by about 2.5 %
 # The points, as (absolute, share of the larger of the two figures).  Both sides settle
 # the same core at the same supply, so their VREF agree to the 1 uV the datasheet
 # prints; the tolerances leave room for that rounding and for the datasheet's methods
-# (AC against a transient, ngspice's noise integral against the one here, its step
-# against this one), and stay below the smallest gap a fault would open on this core:
+# (AC against a transient, ngspice's noise integral against the one here, its time
+# steps against these), and stay below the smallest gap a fault would open on this core:
 # line regulation slopes -12.8 / -5.2, -2.5 / -0.6, +5.7 / +3.6 mV/V at -40 / 27 / 125 C
-# (a flipped 0.6 moves 1.2 mV/V), start-up 10.25 .. 10.55 us, PSRR 42.7 .. 58.3 dB,
-# noise 379 .. 481 uV rms, Monte Carlo VREF 13 .. 50 mV from the nominal 0.604 V.
+# (a flipped 0.6 moves 1.2 mV/V), start-up 10.18 .. 10.50 us, PSRR 42.7 .. 58.3 dB,
+# noise 379 .. 481 uV rms, Monte Carlo VREF 13 .. 50 mV from the nominal 0.604 V.  Against
+# the datasheet's schematic and extracted runs the largest differences were 0.005 mV/V,
+# 0.018 dB, 0.028 us (at 125 C; a 0.01 us step ceiling puts the start-up 0.017 us above
+# the raw sweep's and 0.045 us above the datasheet's), 0.0001 % and 0 V.
 TOL_LINE_VREF_V = 0.1e-3     # VREF at each supply of the line regulation
 TOL_LINEREG = (0.1, 0.02)    # mV/V; the datasheet's 1 uV rounding moves a slope 0.02 mV/V
 TOL_PSRR = (1.0, 0.0)        # dB, as the specification item asks; a factor of 2 is 6 dB
-TOL_TSETTLE = (0.1, 0.0)     # us: both interpolate the 1 % crossing on a 0.1 us step
-TOL_NOISE = (0.0, 0.03)      # the two integrals of the same spectrum agree within 0.5 %
+TOL_TSETTLE = (0.1, 0.0)     # us
+TOL_NOISE = (0.0, 0.03)      # one spectrum, two integrals; 379 uV for 481 uV is 21 % off
 TOL_MC_VREF_V = 0.5e-3       # same seed, same draws: the sample's VREF to the 1 uV printed
 TYPICAL = (("hbt", "hbt_typ"), ("res", "res_typ"), ("cap", "cap_typ"))
 

@@ -19,14 +19,17 @@ orvet/rawsweep.py, and the test shows the copy passing what the real module reje
 import copy
 import json
 import math
+import os
 import shutil
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+from orvet import models
 from orvet import rawsweep as RS
-from tests.faultlib import apply_fault
+from tests.test_rawsweep_compare import _load_patched, _raw, _results
 
 EDGE = 0.01          # how far past or inside a tolerance the edge cases sit, as a share of it
 TEMPS = (-40.0, 27.0, 125.0)
@@ -35,9 +38,9 @@ VDDS = (1.08, 1.2, 1.32)
 # The raw sweep's own figures of bgr_core at mos_tt (schematic): VREF at 1.08 / 1.2 / 1.32 V,
 # start-up time (us), PSRR at 100 Hz (dB), 0.1-10 Hz noise (uV rms).
 FIGURES = {
-    -40.0: ((0.605136, 0.603606, 0.602984), 10.195, 42.67, 378.7),
-    27.0: ((0.604265, 0.603959, 0.603888), 10.270, 58.32, 425.2),
-    125.0: ((0.603411, 0.604089, 0.604518), 10.462, 47.38, 481.2),
+    -40.0: ((0.605136, 0.603606, 0.602984), 10.183, 42.67, 378.7),
+    27.0: ((0.604265, 0.603959, 0.603888), 10.277, 58.32, 425.2),
+    125.0: ((0.603411, 0.604089, 0.604518), 10.503, 47.38, 481.2),
 }
 MC_VREF = {1: 0.55410, 2: 0.62149, 3: 0.59099, 4: 0.57784, 5: 0.56691}
 LABEL = {f.result: f.label for f in RS.FIGURES}
@@ -135,19 +138,6 @@ def _edge(b, tol, side, where):
         return -_edge(-b, tol, -side, where)
     edge = (b + tol[0]) / (1 - tol[1]) if side > 0 else b - tol[0] - tol[1] * b
     return edge + side * abs(edge - b) * (EDGE if where == "past" else -EDGE)
-
-
-def _load_patched(name, tmp_path, monkeypatch):
-    """orvet/rawsweep.py with tests/faults/<name> applied, from a copy."""
-    import importlib.util
-    import sys
-    root = apply_fault(name, ["orvet/rawsweep.py"], tmp_path)
-    mod_name = "rawsweep_" + name.replace(".", "_")
-    spec = importlib.util.spec_from_file_location(mod_name, root / "orvet" / "rawsweep.py")
-    mod = importlib.util.module_from_spec(spec)
-    monkeypatch.setitem(sys.modules, mod_name, mod)   # dataclasses look their module up there
-    spec.loader.exec_module(mod)
-    return mod
 
 
 # ---- agreement, and the samples the comparison leaves alone ---------------------------------
@@ -506,7 +496,6 @@ def test_fault_line_regulation_figure_min_for_max(tmp_path, monkeypatch):
 # ---- the whole comparison -------------------------------------------------------------------
 
 def _full(raw_points):
-    from tests.test_rawsweep_compare import _raw, _results
     corners = _raw()
     raw = raw_points
     raw["corners"] = corners
@@ -561,7 +550,6 @@ def test_compare_all_refuses_another_view_and_an_unknown_plan():
 @pytest.mark.parametrize("where", ["compare", "compare_points"])
 def test_tc_sample_of_another_corner_set_recording_mos_tt_is_left_alone(where):
     # hbt_bcs records corner mos_tt: it is neither a second mos_tt TC nor its curve
-    from tests.test_rawsweep_compare import _raw, _results
     raw = _raw()
     res = _results(raw)
     for s in res["parameters"]["tc"]["samples"]:
@@ -586,7 +574,6 @@ def test_tc_sample_of_another_corner_set_recording_mos_tt_is_left_alone(where):
 
 def test_compare_takes_only_the_raw_supply_for_the_largest_current():
     # line-regulation runs at 1.32 V draw more current: not the raw sweep's 1.2 V figure
-    from tests.test_rawsweep_compare import _raw, _results
     raw = _raw()
     res = _results(raw)
     res["parameters"]["idd"]["samples"].append(
@@ -597,7 +584,6 @@ def test_compare_takes_only_the_raw_supply_for_the_largest_current():
 
 @pytest.mark.parametrize("case", ["failure", "undecided"])
 def test_failed_tc_sample_fails(case):
-    from tests.test_rawsweep_compare import _raw, _results
     raw = _raw()
     res = _results(raw)
     res["parameters"]["tc"]["samples"][1][case] = "vref 0.3 outside the working state"
@@ -709,8 +695,6 @@ def test_core_nodes_flatten_the_cell(tmp_path):
 # ---- the Monte Carlo include ------------------------------------------------------------------
 
 def _models():
-    import os
-    from pathlib import Path
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
 
 
@@ -746,7 +730,6 @@ def test_mc_include_refuses_a_kit_without_a_part(tmp_path, broken):
 
 
 def _ngspice_env():
-    import os
     assert shutil.which("ngspice"), "ngspice not found on PATH"
     return dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=os.environ.get("PDK_ROOT") or "/opt/pdk")
 
@@ -766,7 +749,6 @@ def test_mc_include_draws_as_the_datasheet_library(tmp_path):
     # sweep's Monte Carlo VREF can then be held against the datasheet's sample by sample.
     # Another seed draws other values.  One rppd, one MOS and one npn, each drawing
     # process and mismatch.
-    from orvet import models
     env = _ngspice_env()
     shutil.copy(_models().parent / ".spiceinit", tmp_path / ".spiceinit")
     inc = tmp_path / "rawsweep_mc.lib"
@@ -900,7 +882,7 @@ def test_rawsweep_command_prints_the_new_figures_and_agrees(tmp_path, monkeypatc
     assert rc == 0, out + err
     assert "mos_tt -40 C: VREF 0.605136 V at 1.08 V" in out
     assert "line regulation -12.750 / -5.183 mV/V (largest 12.750)" in out
-    assert "start-up 10.195 us  PSRR 100 Hz 42.67 dB (transient; own AC 42.67 dB)" in out
+    assert "start-up 10.183 us  PSRR 100 Hz 42.67 dB (transient; own AC 42.67 dB)" in out
     assert "noise 0.1-10 Hz 378.7 uV rms" in out
     assert "Monte Carlo VREF at 27 C: seed 1 0.55410 V" in out
     assert out.rstrip().endswith("raw sweep agrees with the datasheet figures")
@@ -910,7 +892,7 @@ def test_rawsweep_command_prints_the_new_figures_and_agrees(tmp_path, monkeypatc
 
 @pytest.mark.parametrize("off,expected", [
     ({("psrr", 125.0): 40.0}, "PSRR at 100 Hz at mos_tt, 125 C: datasheet 47.380 dB, raw sweep 40.000 dB"),
-    ({("tsettle", -40.0): 20.39}, "start-up time at mos_tt, -40 C: datasheet 10.195 us, raw sweep 20.390 us"),
+    ({("tsettle", -40.0): 20.37}, "start-up time at mos_tt, -40 C: datasheet 10.183 us, raw sweep 20.370 us"),
     ({("noise", 27.0): 850.4}, "0.1-10 Hz noise at mos_tt, 27 C: datasheet 425.200 uV rms, raw sweep 850.400 uV rms"),
 ])
 def test_rawsweep_command_fails_naming_a_disagreeing_figure(tmp_path, monkeypatch, capsys, off, expected):
