@@ -21,11 +21,12 @@ def test_schematic_figures_come_through_cace(schematic_run):
 
 
 def test_raw_sweep_agrees_with_the_datasheet(schematic_run):
-    # K4 (TC part): an independent 34-point settled-transient sweep of the netlisted core
-    sweeps = RS.sweep(FLOW / "rawsweep", RS.target_of(block()), jobs=JOBS)
-    summary = RS.summary(sweeps)
-    (FLOW / "rawsweep" / "rawsweep.json").write_text(json.dumps(summary, indent=1))
-    assert RS.compare(schematic_run, summary) == []
+    # K4: the raw sweep's own decks (34-point settled TC sweeps; line regulation, start-up,
+    # PSRR as a 100 Hz transient and noise at mos_tt, -40/27/125 C; Monte Carlo VREF of
+    # seeds 1-5) against every figure of the datasheet at those conditions
+    summ = RS.raw_sweep(FLOW / "rawsweep", RS.target_of(block()), view="schematic", jobs=JOBS)
+    (FLOW / "rawsweep" / "rawsweep.json").write_text(json.dumps(summ, indent=1))
+    assert RS.compare_all(schematic_run, summ) == []
 
 
 # ---- sign-off ------------------------------------------------------------------
@@ -66,10 +67,9 @@ def test_extracted_figures_name_their_path(extracted_run):
 def test_raw_sweep_agrees_with_the_extracted_figures(extracted_run, signoff_run):
     # the extracted figures against the raw sweep's own decks on the same extracted core,
     # at mos_tt, -40 / 27 / 125 C (see rawsweep.EXTRACTED_TEMPS for why only there)
-    sweeps = RS.sweep(FLOW / "rawsweep_extracted", RS.target_of(block()),
-                      core_netlist=signoff_run.rc_netlist,
-                      corners=RS.EXTRACTED_CORNERS, temps=RS.EXTRACTED_TEMPS, jobs=JOBS)
-    assert RS.compare_points(extracted_run, RS.summary(sweeps)) == []
+    summ = RS.raw_sweep(FLOW / "rawsweep_extracted", RS.target_of(block()),
+                        core_netlist=signoff_run.rc_netlist, view="extracted", jobs=JOBS)
+    assert RS.compare_all(extracted_run, summ) == []
 
 
 def test_judge_holds_every_recorded_row(schematic_run, extracted_run):
