@@ -147,13 +147,6 @@ def test_agreeing_figures_pass():
     assert check(results_for(raw), raw) == []
 
 
-def test_the_raw_figures_of_the_points_are_the_core_s():
-    # the line-regulation figure is the largest |slope| of the two intervals
-    p = _point(-40.0)
-    assert p["slopes_mv_v"] == pytest.approx([-12.75, -5.1833], abs=1e-4)
-    assert p["linereg_mv_v"] == pytest.approx(12.75, abs=0.01)
-
-
 @pytest.mark.parametrize("name", ["linereg", "psrr", "tsettle", "noise"])
 def test_a_sample_at_another_corner_set_is_not_the_raw_point(name):
     # hbt_bcs and hbt_wcs record corner mos_tt too: without the typical sample the raw point
@@ -482,7 +475,8 @@ def test_fault_worst_reversed_passes_the_wrong_worst(name, tmp_path, monkeypatch
 def test_line_regulation_figure_is_the_largest_slope():
     curve = [[d, v] for d, v in zip(VDDS, FIGURES[-40.0][0])]
     slopes, figure = RS.line_regulation(curve)
-    assert figure == max(abs(x) for x in slopes) == pytest.approx(12.75, abs=0.01)
+    assert slopes == pytest.approx([-12.75, -5.1833], abs=1e-4)
+    assert figure == pytest.approx(12.75, abs=1e-9)
 
 
 def test_fault_line_regulation_figure_min_for_max(tmp_path, monkeypatch):
