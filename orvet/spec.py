@@ -192,9 +192,10 @@ def specification_path() -> Path:
 
 
 def _every_corner() -> tuple[Need, ...]:
-    # "at every corner": each section of each set, the other sets typical.
-    return tuple(corner_need(cset, sec) for cset, sections in CORNER_SETS.items()
-                 for sec in sections)
+    # "at every corner": each section of each set, the other sets typical (the typical
+    # sections of the four sets are one and the same need)
+    return tuple(dict.fromkeys(corner_need(cset, sec) for cset, sections in CORNER_SETS.items()
+                               for sec in sections))
 
 
 def corner_need(cset: str, section: str) -> Need:

@@ -159,8 +159,11 @@ def test_condition_sets_per_row():
     assert S.condition_set(S.ROW_BY_ID["R1"], "own").depends_on == ("T1", "C1")
     assert S.condition_set(S.ROW_BY_ID["R1"], "own").distinct == ("iterations", 30)
     assert S.condition_set(S.ROW_BY_ID["R3"], "montecarlo").distinct == ("iterations", 30)
-    # R6 "at every corner": every section of every set, at each temperature
-    assert len(S.ROW_BY_ID["R6"].own.needs) == 3 * sum(len(v) for v in S.CORNER_SETS.values())
+    # R6 "at every corner": every section of every set (the four typical sections are one
+    # run), at each temperature
+    distinct = 1 + sum(len(v) - 1 for v in S.CORNER_SETS.values())
+    assert distinct == 11
+    assert len(S.ROW_BY_ID["R6"].own.needs) == 3 * distinct
 
 
 def test_rows_are_judged_at_the_pages_temperatures():
