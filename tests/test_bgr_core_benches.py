@@ -173,7 +173,8 @@ def test_benches_declare_their_conditions():
           template_conditions((REPO / AC).read_text()).items() if n not in RESERVED}
     assert tran == {"corners": None, "iterations": "1", "temperature": None, "vdd": None,
                     "vstart": "0", "ramp": "10u", "tstop": "100u"}
-    assert ac == {"corners": None, "iterations": "1", "temperature": None, "vdd": None}
+    assert ac == {"corners": None, "iterations": "1", "temperature": None, "vdd": None,
+                  "frequency": "100"}
 
 
 def trace(folder: Path) -> np.ndarray:
