@@ -743,8 +743,9 @@ def run_failure(values: dict, working_state: dict, may_be_zero=()) -> str | None
 
 
 def _ngspice_stop(d: Path) -> str:
-    """The line where ngspice said it stopped a run early, if it did."""
-    for name in ("ngspice.stderr", "ngspice.stdout"):
+    """The line where ngspice said it stopped a run early, if it did (the plain path's logs,
+    or CACE's)."""
+    for name in ("ngspice.stderr", "ngspice.stdout", "ngspice_stderr.out", "ngspice_stdout.out"):
         f = d / name
         if f.is_file():
             for line in f.read_text(errors="replace").splitlines():
@@ -755,7 +756,7 @@ def _ngspice_stop(d: Path) -> str:
 
 def _ngspice_tail(d: Path) -> str:
     """The last lines ngspice printed in a run folder, for a failed run's reason."""
-    for name in ("ngspice.stderr", "ngspice.stdout"):
+    for name in ("ngspice.stderr", "ngspice.stdout", "ngspice_stderr.out", "ngspice_stdout.out"):
         f = d / name
         if f.is_file():
             lines = [x.strip() for x in f.read_text(errors="replace").splitlines() if x.strip()]
