@@ -187,25 +187,40 @@ each tolerance is one a factor of 2, a swapped sign or min-for-max cannot pass).
 
 ## Figures
 
-The generated datasheet (committed copy `blocks/bgr/docs/bgr_core_datasheet.md`) gives
-every figure with the command and commit of the run that made it, every limit of the
-CACE datasheet with Orvet's verdict and CACE's, and the unmet list. CI prints the same
-tables and list at the end of `make test`. The figures below come from `make datasheet`
-then `make docs` at commit 194cbc6 in a fresh clone (schematic view through CACE,
-extracted view through plain ngspice), run on 6 cores (`taskset -c 2-7`, `JOBS=6`) while
-a 2-core CI run shared the machine: 283 s including the set-up of both venvs; `build/`
-then held 12 MB.
+The generated datasheet (committed copy `blocks/bgr/docs/bgr_core_datasheet.md`, with its
+PSRR, start-up, Monte Carlo and TC plots) gives every figure with the command and commit of
+the run that made it, every limit of the CACE datasheet with Orvet's verdict and CACE's,
+the start-up table of every start, the loop-gain figures and the unmet list. CI prints the
+same tables and list at the end of `make test` (from the 5-seed short form). The figures
+below come from `make datasheet JOBS=6` then `make docs` in this checkout (`taskset -c 2-7`,
+while a 2-core CI run shared the machine): 15 min 35 s wall (58 min of CPU), `build/bgr`
+then held 139 MB (the 30-seed CACE run folders). The schematic view ran through CACE at
+099da39 (1294 simulations, 30 seeds); the extracted view through plain ngspice at fde94e0
+(a test-only commit made while the flow ran; 97 simulations at mos_tt/ss/ff).
 
-| row | figure | schematic | after RC extraction | limit |
-|---|---|---|---|---|
-| R1 (untrimmed, not the after-trim row) | VREF, 27 C, mos_tt | 0.603959 V | 0.604485 V | 0.600 V +-0.5 % after trim |
-| R2 | worst box-method TC over mos_tt/ss/ff, -40..125 C (mos_ff) | 13.30 ppm/C | 12.44 ppm/C | <= 60 ppm/C |
-| R3 | largest supply current over those runs (mos_ff, -40 C) | 13.43 uA | 13.41 uA | <= 20 uA |
+Worst figure of each row and the condition that gave it (corner sets, and the Monte
+Carlo set apart); "failed" counts samples that are no figure (a run outside the working
+state, or a stopped simulation):
 
-CACE's own verdict on the schematic view: Pass on every limit of the datasheet (the TC
-and the supply current; the untrimmed VREF carries no limit), in agreement with Orvet's.
-Same run: the raw sweep gave TC 4.85 / 3.72 / 13.30 ppm/C at mos_tt / ss / ff and a
-largest gap of 413.7 / 389.2 / 419.1 mV between `dc temp` and the settled transients;
-sign-off gave 0 DRC items over 893 rules (31 of them antenna rules), an LVS match, and
-1192 R and 4171 C after extraction; the layout is 72.50 um x 100.05 um. The sizing figures
-in "The core" come from `python blocks/bgr/sizing/bgr_core_sizing.py` at commit 9bcde21.
+| row | limit | schematic, corner sets | schematic, Monte Carlo (30 seeds) | after RC extraction | verdict (sch / ext) |
+|---|---|---|---|---|---|
+| R1 untrimmed VREF, 27 C (after trim not built) | 0.600 V +-0.5 % after trim | 0.603959 V (mos_tt) | 0.5275 .. 0.6444 V | 0.604485 V (mos_tt) | not built |
+| R2 TC, box, -40..125 C | <= 60 ppm/C | 30.16 ppm/C (hbt_wcs) | 222.4 ppm/C (seed 3), 1 failed | 12.44 ppm/C (mos_ff) | missed / met |
+| R3 supply current | <= 20 uA | 14.91 uA (res_bcs, -40 C, 1.32 V) | 14.58 uA (seed 27), 5 failed | 13.66 uA (mos_ff, -40 C, 1.32 V) | missed / met |
+| R4 line regulation | <= 3 mV/V | 14.12 mV/V (res_bcs, -40 C) | 15.41 mV/V (seed 27, -40 C) | 12.89 mV/V (mos_ff, -40 C) | missed / missed |
+| R5 PSRR at 100 Hz | >= 50 dB | 31.63 dB (res_bcs, -40 C, 1.08 V) | 30.18 dB (seed 27, -40 C, 1.08 V) | 32.88 dB (mos_ff, -40 C, 1.08 V) | missed / missed |
+| R6 start-up, 10 us ramp | 50 us | 10.56 us (cap_wcs, 125 C) | 10.70 us (seed 10, 125 C); 59 failed | 10.46 us (mos_ss, 125 C) | missed / met |
+| S1 noise 0.1-10 Hz | measured | 497.4 uV rms (mos_ss, 125 C) | 508.9 uV rms (seed 20, 125 C) | 497.8 uV rms | undecided (failed samples) / measured |
+| S2 untrimmed 3-sigma spread | measured | - | 90.0 mV (mean 594.0 mV, sigma 30.0 mV, n = 30) | - | measured |
+
+Dead samples (Monte Carlo seeds with a run ending outside the working state, of 30): 10 us
+ramp 1 (seed 20 at -40 C), 1 ms ramp 16 (37 runs outside the working state, and 6 runs that
+ngspice stopped with "timestep too small" on the npn13G2 self-heating node), release from
+rest 15; no corner run of any start is dead. PSRR is above 50 dB only at 27 C and VDD
+1.2 V; the second stable state sits at VREF 0.14-0.35 V. Loop gain (printed, gates
+nothing): phase margin at least 70.4 deg, gain margin at least 37.1 dB, unity-gain
+frequency 0.63 to 1.71 MHz over the corner sets and seeds. Same run: the raw sweep agreed
+with both views (PSRR as a 100 Hz transient 42.67 / 58.32 / 47.38 dB at -40 / 27 / 125 C,
+mos_tt); sign-off gave 0 DRC items over 893 rules, an LVS match; the layout is 72.50 um x
+100.05 um. The sizing figures in "The core" come from
+`python blocks/bgr/sizing/bgr_core_sizing.py` at commit 9bcde21.
