@@ -553,7 +553,6 @@ class Datasheet:
         parameters (orvet.views), and with ``mc_seeds`` the first that many values of the
         Monte Carlo condition (CI's short form).  Returns (datasheet, form) where form
         records what was left out, for the results file."""
-        import copy
         form: dict = {"view": view, "skipped": {}, "restricted": {}}
         vdecl = self.views.get(view) or {}
         allowed = vdecl.get("conditions") or {}
@@ -565,41 +564,41 @@ class Datasheet:
                 continue
             conds = dict(param.conditions)
             merged = self.merged_conditions(pname)
+            left_out = None
             for cname, keep in allowed.items():
                 if cname not in merged:
                     continue
                 vals = merged[cname].values()
                 new = [v for v in vals if str(v) in {str(k) for k in keep}]
-                if new == vals:
-                    continue
                 if not new:
-                    form["skipped"][pname] = (f"none of its {cname} values {vals} is run in the "
-                                              f"{view} view")
+                    left_out = f"none of its {cname} values {vals} is run in the {view} view"
                     break
-                spec = copy.deepcopy(dict(param.conditions.get(cname) or {}))
-                spec.pop("typical", None)
-                spec.pop("minimum", None)
-                spec.pop("maximum", None)
-                spec.pop("step", None)
-                spec["enumerate"] = new
-                conds[cname] = spec
-                form["restricted"].setdefault(pname, {})[cname] = new
-            else:
-                mc = self.monte_carlo
-                if mc_seeds is not None and mc and mc in merged:
-                    vals = merged[mc].values()
-                    if len(vals) > mc_seeds:
-                        spec = copy.deepcopy(dict(param.conditions.get(mc) or {}))
-                        spec.pop("typical", None)
-                        spec.pop("step", None)
-                        spec["enumerate"] = vals[:mc_seeds]
-                        conds[mc] = spec
-                        form.setdefault("monte_carlo", {})[pname] = {
-                            "condition": mc, "seeds": mc_seeds, "declared": len(vals)}
-                params[pname] = replace(param, conditions=conds)
+                if new != vals:
+                    conds[cname] = _enumerated(param.conditions.get(cname), new)
+                    form["restricted"].setdefault(pname, {})[cname] = new
+            if left_out:
+                form["skipped"][pname] = left_out
+                continue
+            mc = self.monte_carlo
+            if mc_seeds is not None and mc and mc in merged:
+                vals = merged[mc].values()
+                if len(vals) > mc_seeds:
+                    conds[mc] = _enumerated(param.conditions.get(mc), vals[:mc_seeds])
+                    form.setdefault("monte_carlo", {})[pname] = {
+                        "condition": mc, "seeds": mc_seeds, "declared": len(vals)}
+            params[pname] = replace(param, conditions=conds)
         if not params:
             raise DatasheetError(f"{self.path}: no parameter is left to run in the {view} view")
         return replace(self, parameters=params), form
+
+
+def _enumerated(spec: Any, values: list) -> dict:
+    """A condition's declaration with its values replaced by ``values`` (its unit and
+    text kept; every other way of giving values dropped)."""
+    out = {k: v for k, v in dict(spec or {}).items()
+           if k not in ("enumerate", "typical", "minimum", "maximum", "step", "stepsize")}
+    out["enumerate"] = list(values)
+    return out
 
 
 def _condition(name: str, spec: Any) -> Condition:
