@@ -612,8 +612,10 @@ def load_met(path: str | os.PathLike | None = None) -> list[MetEntry]:
 
 MET_HEADER = """\
 # Rows of the specification met once, per view and condition set.
-# The judge fails (CI fails) when any row listed here is missed or undecided,
-# or is no longer judged over every condition listed.  Entries are added by
+# The judge fails (CI fails) when a row listed here is missed or undecided at any
+# condition listed, or is no longer judged over every set and condition listed.
+# A miss at a condition judged since (a corner set or the Monte Carlo set added
+# later) stands on the unmet list with the row's figure.  Entries are added by
 # `orvet judge --record` from a run where the row was met; CI never records.
 """
 
