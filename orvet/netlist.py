@@ -316,3 +316,18 @@ def stage_extracted(extracted: Path, cell: str, schematic_netlist: Path, out: Pa
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     return notes
+
+
+_SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+def spice_number(text: str) -> float:
+    """A SPICE number with an optional scale suffix ('2.6k', '0.19f', '5e-06'); ValueError otherwise."""
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    scale = match.group(2)
+    return value * _SPICE_SCALE[scale.lower()] if scale else value

@@ -31,6 +31,8 @@ import jinja2
 
 from . import judge as J
 from .datasheet import unit_scale
+from .netlist import spice_number
+from .run import OUTSIDE
 from . import spec as S
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -190,7 +192,7 @@ def _descriptions(results: list[J.Results]) -> list[dict]:
 
 SETTLE_WINDOW_S = 10e-6    # the start-up bench takes VREF's final value over its last 10 us
 SETTLE_BAND = 0.01         # and settling into +-1 % of it
-WORKING_STATE_TEXT = "not in the working state"   # how orvet.run names a run in another state
+WORKING_STATE_TEXT = OUTSIDE   # how orvet.run names a run in another state
 LOOP_RESULTS = ("pm", "gm", "ugf")
 
 
@@ -471,18 +473,12 @@ def vref_histogram(results: list[J.Results], out_png: Path, ds) -> dict | None:
 # ---------------------------------------------------------------- start-up from every start
 
 START_KEYS = ("ramp", "vstart", "tstop")   # conditions that make a start, not a corner
-_SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3,
-                "meg": 1e6, "g": 1e9}
-
-
 def _spice_number(text) -> float | None:
     """A condition value as ngspice reads it ("10u", "1m", 1.2), or None."""
-    import re
-    m = re.fullmatch(r"\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(meg|[fpnumkg])?\s*",
-                     str(text), re.I)
-    if not m:
+    try:
+        return spice_number(str(text))
+    except ValueError:
         return None
-    return float(m.group(1)) * _SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)
 
 
 def _time_text(x: float) -> str:

@@ -53,6 +53,10 @@ DEFAULT_JOBS = 2
 RESULTS_FORMAT = "orvet-results-3"
 DEFAULT_TIMEOUT_S = 3000.0
 
+# How a failed run's reason begins, by kind (the report counts runs in another state).
+STOPPED = "measurement of exactly 0"   # ngspice stopped: meas left 0
+OUTSIDE = "not in the working state"   # the circuit settled in another state
+
 CACE_EXIT = {0: "pass", 1: "error", 2: "spec fail", 3: "unknown", 4: "cancelled"}
 # CACE exits 2 when a limit in its own spec is missed: the runs finished and
 # their results are read; Orvet's judge, not CACE, rules on limits.
@@ -316,7 +320,7 @@ def script_values(ds: Datasheet, pname: str, records: list[RunRecord]) -> list[t
         # script value is still made from the raw values, as CACE makes it, when every
         # run wrote them (a run in another state), and is None when one did not
         why = "; ".join(f"{r.point.reldir}: {r.failure}" for r in failed) or None
-        if any(r.raw is None for r in recs):
+        if any(_did_not_finish(r) for r in recs):
             cvals = [_number(r.point.conditions[cname]) for r in recs] if cname else []
             out.append((cond, {var: None for var in param.script_variables}, cvals, why))
             continue
@@ -359,7 +363,7 @@ def _raw_samples(ds: Datasheet, pname: str, variable: str, records, scripted) ->
     samples = []
     if variable in ds.parameters[pname].script_variables:
         for cond, vals, _, why in scripted:
-            if vals[variable] is None or "measurement of exactly 0" in (why or ""):
+            if vals[variable] is None:
                 samples.append({"conditions": cond, "value": None})
             else:
                 samples += [{"conditions": cond, "value": v} for v in vals[variable]]
@@ -377,7 +381,7 @@ def _raw_samples(ds: Datasheet, pname: str, variable: str, records, scripted) ->
 def _did_not_finish(rec: RunRecord) -> bool:
     """A run that left no data or a zero measurement (ngspice stopped): CACE reports such
     a parameter as an error; its values are no figure, even by CACE's rules."""
-    return rec.raw is None or (rec.failure or "").startswith("measurement of exactly 0")
+    return rec.raw is None or (rec.failure or "").startswith(STOPPED)
 
 
 def _row_samples(ds: Datasheet, r, pname: str, records, scripted) -> list[dict]:
@@ -717,7 +721,7 @@ def read_parameter_runs(ds: Datasheet, pname: str, param_dir: Path) -> list[RunR
             failure = f"{e}{_ngspice_tail(d)}"
         if raw is not None:
             failure = run_failure(raw, ds.working_state, ds.may_be_zero)
-            if failure and failure.startswith("measurement of exactly 0"):
+            if failure and failure.startswith(STOPPED):
                 failure += _ngspice_stop(d)
         values = raw if failure is None else {}
         records.append(RunRecord(p, values, failure, d, raw))
@@ -733,13 +737,13 @@ def run_failure(values: dict, working_state: dict, may_be_zero=()) -> str | None
     state of a bandgap)."""
     zero = [v for v, xs in values.items() if v not in may_be_zero and any(x == 0.0 for x in xs)]
     if zero:
-        return f"measurement of exactly 0 ({', '.join(zero)}): the simulation did not run to the end"
+        return f"{STOPPED} ({', '.join(zero)}): the simulation did not run to the end"
     out = []
     for var, (lo, hi) in working_state.items():
         for x in values.get(var, []):
             if not _inside(x, lo, hi):
                 out.append(f"{var} = {x:.6g} outside the working state {_window_text(lo, hi)}")
-    return ("not in the working state: " + "; ".join(out)) if out else None
+    return (f"{OUTSIDE}: " + "; ".join(out)) if out else None
 
 
 def _ngspice_stop(d: Path) -> str:

@@ -18,6 +18,7 @@ import yaml
 from orvet import rawsweep as RS
 from orvet import spec as S
 from orvet.datasheet import load_datasheet
+from orvet.netlist import spice_number
 from tests.faultlib import REPO
 
 DATASHEET = REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml"
@@ -111,21 +112,12 @@ def bench_problems(path: Path) -> list[str]:
     for pname in res["tsettle"].parameters:
         for p in ds.expand(pname):
             got = (float(p.conditions.get("vstart") or 0), float(p.conditions["vdd"]),
-                   float(to_si("s", p.conditions.get("ramp"))) * 1e6)
+                   spice_number(str(p.conditions.get("ramp"))) * 1e6)
             if got != tuple(ramp):
                 out.append(f"start-up of {pname} ramps {got[0]} to {got[1]} V in {got[2]:g} us, "
                            f"not {ramp[0]} to {ramp[1]} V in {ramp[2]:g} us")
                 break
     return out + limit_problems(ds)
-
-
-def to_si(unit, value) -> float:
-    from orvet.datasheet import cace_unit_to_si
-    s = str(value)
-    for suffix, scale in (("m", 1e-3), ("u", 1e-6), ("n", 1e-9)):
-        if s.endswith(suffix):
-            return float(s[:-1]) * scale
-    return cace_unit_to_si(unit, s)
 
 
 def limit_problems(ds) -> list[str]:

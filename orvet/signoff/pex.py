@@ -36,6 +36,8 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from orvet.netlist import spice_number
+
 KPEX_VERSION = "0.6.12"
 REPO_ROOT = Path(__file__).resolve().parents[2]
 KPEX_VENV = REPO_ROOT / ".venv-kpex"
@@ -231,21 +233,6 @@ def patch_kpex_deck(src: Path, dst: Path) -> str:
 # --------------------------------------------------------------------------------------
 # SPICE reading
 # --------------------------------------------------------------------------------------
-
-_SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
-                "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
-
-
-def spice_number(text: str) -> float:
-    """A SPICE number with an optional scale suffix ('2.6k', '0.19f', '5e-06'); ValueError otherwise."""
-    match = _NUMBER.match(text.strip())
-    if not match:
-        raise ValueError(f"not a number: {text!r}")
-    value = float(match.group(1))
-    scale = match.group(2)
-    return value * _SPICE_SCALE[scale.lower()] if scale else value
-
 
 def _logical_lines(path: Path) -> list[tuple[int, str]]:
     """(first line number, text) of each SPICE statement: '+' lines joined, comments dropped."""
