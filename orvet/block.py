@@ -16,6 +16,7 @@ layout/, docs/) and declares, in ``block.yaml``, what the kit needs to know::
     specification: ../../specification.yaml   # the specification data it is judged against
     build: ../../build             # where runs write their outputs
     rawsweep: {supply: VDD, output: VREF, ground: VSS, vdd: 1.2}   # the independent sweep
+    aims: aims.yaml                # the block's own design aims (orvet.aims); gate nothing
 
 Paths are relative to the block folder.  Nothing in the kit names a block: the
 default block folder of a repository is ``[tool.orvet] block`` in its
@@ -38,7 +39,7 @@ class BlockError(Exception):
 
 
 REQUIRED = ("name", "cell", "schematic", "symbol", "datasheet", "built", "met", "build")
-OPTIONAL = ("layout", "docs", "methods", "specification", "rawsweep", "description")
+OPTIONAL = ("layout", "docs", "methods", "specification", "rawsweep", "description", "aims")
 
 
 @dataclass
@@ -59,6 +60,7 @@ class Block:
     specification: Path | None = None
     rawsweep: dict[str, Any] = field(default_factory=dict)
     description: str = ""
+    aims: Path | None = None         # the block's own design aims (orvet.aims), if any
 
     # ---- where each step writes (all under build/<name>/)
     @property
@@ -157,7 +159,8 @@ def load_block(folder: str | os.PathLike | None = None) -> Block:
         built=path("built"), met=path("met"), build=path("build", must_exist=False),
         layout=path("layout"), docs=path("docs", is_dir=True),
         methods=path("methods"), specification=path("specification"),
-        rawsweep=dict(rawsweep), description=str(raw.get("description") or ""))
+        rawsweep=dict(rawsweep), description=str(raw.get("description") or ""),
+        aims=path("aims"))
 
 
 def block_of_results(results_file: Path, block_dir: str | None) -> Block | None:

@@ -13,7 +13,8 @@ R5 samples' traces, the start-up waveform at the slowest R6 sample, and the
 untrimmed VREF at 27 C over the Monte Carlo set with its S2 spread.  Then a table
 of R6's runs from every start (its own and those whose end state counts for it)
 and the loop-gain figures of the datasheet's loop-gain parameters (printed, gating
-nothing).  The block's own prose on how its figures are measured comes from the
+nothing), and the block's own design aims (orvet.aims) with their margins, gating
+nothing either.  The block's own prose on how its figures are measured comes from the
 file its block.yaml names.  Any missing section of a results file, a temperature
 row without its curve, a trace file missing or unreadable, or a view that ran its
 Monte Carlo parameters without Monte Carlo samples raises: a datasheet is never
@@ -29,6 +30,7 @@ from pathlib import Path
 
 import jinja2
 
+from . import aims as A
 from . import judge as J
 from .datasheet import unit_scale
 from .netlist import spice_number
@@ -626,9 +628,11 @@ def loop_figures(results: list[J.Results], ds) -> list[dict] | None:
 
 def render_datasheet(results: list[J.Results], out_md: Path, *,
                      built: J.Built | None = None, met: list[J.MetEntry] | None = None,
-                     block=None) -> Path:
+                     block=None, aims: list | None = None) -> Path:
     """Judge ``results`` and write the datasheet markdown (and its TC plot when a row
-    measures a curve over temperature)."""
+    measures a curve over temperature).  ``aims`` (orvet.aims; default: those the
+    ``block`` declares) are printed in a table of their own and gate nothing; an aims
+    file that cannot be read stops the datasheet (orvet.aims.AimsError)."""
     out_md = Path(out_md)
     pngs = {k: out_md.with_name(out_md.stem.replace("_datasheet", "") + f"_{k}.png")
             for k in PLOTS}
@@ -637,16 +641,18 @@ def render_datasheet(results: list[J.Results], out_md: Path, *,
     for p in pngs.values():
         p.unlink(missing_ok=True)
     try:
-        return _render(results, out_md, pngs, built, met, block)
+        return _render(results, out_md, pngs, built, met, block, aims)
     except BaseException:
         for p in pngs.values():
             p.unlink(missing_ok=True)
         raise
 
 
-def _render(results, out_md: Path, pngs: dict[str, Path], built, met, block) -> Path:
+def _render(results, out_md: Path, pngs: dict[str, Path], built, met, block, aims) -> Path:
     if not results:
         raise ReportError("no results files: nothing to put in a datasheet")
+    if aims is None:
+        aims = A.block_aims(block)   # read first: a bad aims file stops the datasheet
     j = J.judge(results, built, met)
     png = None
     row = _curve_row(results)
@@ -687,6 +693,9 @@ def _render(results, out_md: Path, pngs: dict[str, Path], built, met, block) -> 
                "shift": f"{s.shift:+.4g}", "per_condition": _fmt(s.max_abs_per_condition)}
               for s in j.shifts]
     views = sorted({r.view for r in results}, key=S.VIEWS.index)
+    # the block's own design aims, judged after the judge and apart from it: gate nothing
+    aim_rows = A.table_rows(A.judge_aims(aims, j), scrub) if aims else []
+    aims_file = _show_path(aims[0].file) if aims else ""
     methods = ""
     if block is not None and block.methods is not None:
         try:
@@ -705,7 +714,7 @@ def _render(results, out_md: Path, pngs: dict[str, Path], built, met, block) -> 
         shifts=shifts, views=views, png=png.name if png else None,
         psrr=psrr, psrr_png=pngs["psrr"].name, startup=startup,
         startup_png=pngs["startup"].name, hist=hist, hist_png=pngs["vref_hist"].name,
-        starts=starts, loop=loop,
+        starts=starts, loop=loop, aims=aim_rows, aims_file=aims_file,
         unmet=[scrub(str(u)) for u in j.unmet], failures=[scrub(f) for f in j.failures],
         tc_range=row.temperature_range if row else None,
         tc_nominal=S.NOMINAL_TEMPERATURE_C, methods=methods,

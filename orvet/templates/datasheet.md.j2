@@ -182,6 +182,32 @@ no figure. These figures are printed only: no row of the specification holds the
 {% endif %}
 {% endfor %}
 {% endif %}
+{% if aims %}
+
+## Design aims (the block's own; they gate nothing)
+
+The design's own aims ({{ aims_file }}), not limits of the specification: they never
+stand on the unmet list and never fail CI. Each is read per view from the samples the
+judge reads: "worst" is the worst figure of the samples that give one, "at" the
+condition that gave it; a failed or undecided sample gives no figure, and an aim over
+a set with one is undecided unless missed elsewhere. The margin is signed so that a
+negative margin is a missed aim (the aim minus the worst figure for an upper bound,
+the worst figure minus the aim for a lower one).
+
+| aim | what | view | reads | covers | worst | at | aim | margin | verdict |
+|---|---|---|---|---|---|---|---|---|---|
+{% for a in aims %}
+| {{ a.id | cell }} | {{ a.text | cell }} | {{ a.view }} | {{ a.reads | cell }} | {{ a.covers | cell }} | {{ a.worst | cell }} | {{ a.at | cell }} | {{ a.aim | cell }} | {{ a.margin | cell }} | {{ a.verdict }} |
+{% endfor %}
+
+{% for a in aims if a.verdict != "met" %}
+{% if loop.first %}
+Why not met:
+
+{% endif %}
+- {{ a.id }} [{{ a.view }}]: {{ a.verdict }}, {{ a.reason }}
+{% endfor %}
+{% endif %}
 
 {% if failures %}
 ## Judge failures
