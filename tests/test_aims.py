@@ -504,8 +504,11 @@ def test_missed_aims_do_not_change_the_judges_exit_code(tmp_path, capsys):
     rc_without = cli.main(["judge", "--block", str(no_aims)] + args)
     out_without = capsys.readouterr().out
     assert rc_with == rc_without == 0
-    unmet = out_with.split("UNMET LIST (")[1]
-    assert unmet == out_without.split("UNMET LIST (")[1]
+    # the unmet list is the same with the aims missed as without aims; where the aims are
+    # printed, they stand after it under their own heading
+    unmet, _, aims_text = out_with.split("UNMET LIST (")[1].partition("\nDESIGN AIMS (")
+    assert unmet.rstrip() == out_without.split("UNMET LIST (")[1].rstrip()
+    assert "UNMET" not in aims_text
     assert not re.search(r"\bA\d\b", unmet) and "design aim" not in unmet.lower()
 
 
@@ -564,8 +567,10 @@ def test_datasheet_prints_the_aims_table_apart_from_the_unmet_list(tmp_path):
 
 
 def test_datasheet_without_aims_has_no_aims_section(tmp_path):
-    md = _render(tmp_path, _report_doc())
-    assert "Design aims" not in md.read_text()
+    # a block whose block.yaml has no aims key: no aims section
+    blk = load_block(_block_copy(tmp_path, aims=None))
+    md = _render(tmp_path, _report_doc(), block=blk)
+    assert blk.aims is None and "Design aims" not in md.read_text()
 
 
 # -- bad aims files ----------------------------------------------------------------------
