@@ -121,6 +121,16 @@ def cmd_judge(argv: list[str]) -> int:
     print(J.format_table(j))
     print()
     print(J.format_unmet(j))
+    if block is not None and block.aims is not None:
+        # the block's own design aims: printed apart from the unmet list, gating nothing
+        from . import aims as A
+        try:
+            text = A.format_aims(A.judge_aims(A.block_aims(block), j), str(block.aims))
+        except A.AimsError as e:
+            print(f"orvet judge: {e}", file=sys.stderr)
+            return 1
+        print()
+        print(text)
     rc = 0
     if j.failures:
         print(J.format_failures(j), file=sys.stderr)
