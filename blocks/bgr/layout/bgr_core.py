@@ -135,6 +135,8 @@ M3_SPACE = 0.25               # rule 0.21 plus margin
 M4_W = 0.30                   # horizontal Metal4 track
 TRACK_PITCH = 0.70
 DEV_GAP = 1.6                 # activ-to-activ gap between neighbouring MOS
+TAP_CONT_PITCH = 1.5          # contacts of rails and guard rings: every contact is a node
+                              # (and resistors) in the RC extraction
 
 
 class Gen:
@@ -180,15 +182,15 @@ class Gen:
             out.add((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU))
         return sorted(out)
 
-    def conts_in(self, x1, y1, x2, y2, cell=None):
-        # a row/array of 0.16 contacts, pitch 0.36, centred in the box
-        n_x = max(1, int((x2 - x1 - 0.16) / 0.36 + 1e-9) + 1)
-        n_y = max(1, int((y2 - y1 - 0.16) / 0.36 + 1e-9) + 1)
-        x0 = (x1 + x2) / 2 - ((n_x - 1) * 0.36) / 2
-        y0 = (y1 + y2) / 2 - ((n_y - 1) * 0.36) / 2
+    def conts_in(self, x1, y1, x2, y2, cell=None, pitch=0.36):
+        # a row/array of 0.16 contacts (pitch 0.36 at the least), centred in the box
+        n_x = max(1, int((x2 - x1 - 0.16) / pitch + 1e-9) + 1)
+        n_y = max(1, int((y2 - y1 - 0.16) / pitch + 1e-9) + 1)
+        x0 = (x1 + x2) / 2 - ((n_x - 1) * pitch) / 2
+        y0 = (y1 + y2) / 2 - ((n_y - 1) * pitch) / 2
         for i in range(n_x):
             for j in range(n_y):
-                cx, cy = snap(x0 + i * 0.36), snap(y0 + j * 0.36)
+                cx, cy = snap(x0 + i * pitch), snap(y0 + j * pitch)
                 self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08, cell)
 
     def term(self, net, kind, box, tag):
@@ -574,7 +576,7 @@ class Gen:
         self.rect("Activ", x1 + 0.1, ym - 0.15, x2 - 0.1, ym + 0.15)
         if kind == "p":
             self.rect("pSD", x1, ym - 0.30, x2, ym + 0.30)
-        self.conts_in(x1 + 0.1 + 0.07, ym - 0.08, x2 - 0.1 - 0.07, ym + 0.08)
+        self.conts_in(x1 + 0.1 + 0.07, ym - 0.08, x2 - 0.1 - 0.07, ym + 0.08, pitch=TAP_CONT_PITCH)
 
     def ring(self, x1, y1, x2, y2, kind, width=0.6):
         """Closed guard ring: Activ + Cont + Metal1 (+pSD for a p+ ring); the
@@ -589,10 +591,10 @@ class Gen:
                 self.rect("pSD", sx1, sy1, sx2, sy2)
         c = w / 2
         # contacts: horizontal sides over the full length, vertical sides between
-        self.conts_in(x1 + c - 0.08 + 0.3, y1 + c - 0.08, x2 - c + 0.08 - 0.3, y1 + c + 0.08)
-        self.conts_in(x1 + c - 0.08 + 0.3, y2 - c - 0.08, x2 - c + 0.08 - 0.3, y2 - c + 0.08)
-        self.conts_in(x1 + c - 0.08, y1 + w + 0.3, x1 + c + 0.08, y2 - w - 0.3)
-        self.conts_in(x2 - c - 0.08, y1 + w + 0.3, x2 - c + 0.08, y2 - w - 0.3)
+        self.conts_in(x1 + c - 0.08 + 0.3, y1 + c - 0.08, x2 - c + 0.08 - 0.3, y1 + c + 0.08, pitch=TAP_CONT_PITCH)
+        self.conts_in(x1 + c - 0.08 + 0.3, y2 - c - 0.08, x2 - c + 0.08 - 0.3, y2 - c + 0.08, pitch=TAP_CONT_PITCH)
+        self.conts_in(x1 + c - 0.08, y1 + w + 0.3, x1 + c + 0.08, y2 - w - 0.3, pitch=TAP_CONT_PITCH)
+        self.conts_in(x2 - c - 0.08, y1 + w + 0.3, x2 - c + 0.08, y2 - w - 0.3, pitch=TAP_CONT_PITCH)
 
     def m3_bar(self, net, x, y, x1, x2, tag):
         # horizontal Metal3 access bar through (x, y): the vertical may start
@@ -821,7 +823,7 @@ def main():
         print(f"bgr_core: wrote {png}")
 
 
-def write_png(gds, png, width=1000, height=1250):
+def write_png(gds, png, width=1250, height=900):
     """Picture of the layout with the kit's layer colours (-rd png=FILE)."""
     view = pya.LayoutView()
     view.load_layout(gds, "sg13g2", True)
