@@ -410,16 +410,19 @@ class Gen:
 
     def dummy_npn(self, unit):
         """A dummy npn unit: every shape of the npn13G2 Nx=1 cell except the
-        emitter window EmWind (33/0) and the cell's text.  Without EmWind the
-        kit's LVS deck (and kpex's) extracts no device from it (its npn13G2 is
-        recognised by the emitter window); the rest of the cell (TRANS, Activ,
-        Activ.mask, nSD.block, pSD, contacts, Metal1/Metal2, Via1) is drawn as
-        in the active units."""
+        emitter window EmWind (33/0), the emitter Via1s, the base contact and the
+        cell's text.  Without EmWind the kit's LVS deck (and kpex's) extracts no
+        device from it (its npn13G2 is recognised by the emitter window); the
+        rest of the cell (TRANS, Activ, Activ.mask, nSD.block, pSD, collector
+        contact, Metal1, Metal2) is drawn as in the active units."""
         cell = self.ly.create_cell("npn13G2_dummy")
 
         def reg(layer):
             li = self.ly.find_layer(*layer)
             return pya.Region() if li is None else pya.Region(unit.begin_shapes_rec(li))
+        # The dummy's emitter Via1s are left out too: each via is a node and a
+        # resistor in the RC extraction (the dummy's Metal1 emitter pad floats;
+        # its Metal2 lies under the row's VSS strap).
         # Without the emitter window the deck checks the cell as plain layout:
         # the base contact inside nSD.block breaks nSDB.e and the cell's 0.04 um
         # Metal1 end cover of its contact bars breaks CntB.h1.  The dummy
@@ -430,7 +433,7 @@ class Gen:
         for li in self.ly.layer_indexes():
             info = self.ly.get_info(li)
             key = (info.layer, info.datatype)
-            if key in ((33, 0), (63, 0)):
+            if key in ((33, 0), (63, 0), (19, 0)):
                 continue
             r = reg(key)
             if key == (6, 0):
