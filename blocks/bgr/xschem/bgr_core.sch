@@ -419,17 +419,17 @@ C {lab_pin.sym} 570 -610 0 1 {name=l313 sig_type=std_logic lab=x}
 C {lab_pin.sym} 530 -580 0 0 {name=l314 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 570 -550 0 1 {name=l315 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 570 -580 0 1 {name=l316 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -580 0 0 {name=MN2 l=25u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -580 0 0 {name=MN2 l=25u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -610 0 1 {name=l317 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 680 -580 0 0 {name=l318 sig_type=std_logic lab=x}
 C {lab_pin.sym} 720 -550 0 1 {name=l319 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 720 -580 0 1 {name=l320 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -820 0 0 {name=MP4 l=8u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -820 0 0 {name=MP4 l=8u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -850 0 1 {name=l321 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 -820 0 0 {name=l322 sig_type=std_logic lab=nbp}
 C {lab_pin.sym} 720 -790 0 1 {name=l323 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 720 -820 0 1 {name=l324 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/cap_cmim.sym} 850 -700 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 850 -700 0 0 {name=CC model=cap_cmim w=42e-6 l=42e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 850 -730 0 0 {name=l325 sig_type=std_logic lab=vg}
 C {lab_pin.sym} 850 -670 0 0 {name=l326 sig_type=std_logic lab=xc}
 C {sg13g2_pr/rppd.sym} 850 -580 0 0 {name=RZ[7:0] w=1e-6 l=38e-6 model=rppd body=VSS spiceprefix=X b=0 m=1 value=9.9k}
