@@ -277,6 +277,10 @@ parameters:
       temperature: {enumerate: [-40, 27, 125]}
       vdd: {enumerate: [1.08, 1.2]}
       frequency: {enumerate: [100], unit: Hz}
+  # No Monte Carlo form of the loop gain: its op deck holds two cores (the bench's x1 and the
+  # opened copy, drawn in that order so that the transient and the op see the same sample), and
+  # for some samples at 125 C that op did not converge even at gmin 2e-11, minutes per run; the
+  # loop is printed only, and the design aim on phase margin is over the corner sets.
   loop:
     display: loop gain of the core (printed, gates nothing)
     description: Middlebrook double injection at the amplifier output vg, in a copy of the cell with its loop opened there (orvet.loopgain), at an op seeded from a settled transient
@@ -294,25 +298,6 @@ parameters:
         variables: [vref, op_gap, ugf, pm, gm]
     conditions:
       corners: {enumerate: [mos_tt, mos_ss, mos_ff, hbt_bcs, hbt_wcs, res_bcs, res_wcs, cap_bcs, cap_wcs]}
-      temperature: {enumerate: [-40, 27, 125]}
-  loop_mc:
-    display: loop gain, Monte Carlo (printed, gates nothing)
-    description: as loop, for each Monte Carlo sample
-    spec:
-      vref: {display: VREF (settled transient), unit: V, typical: {value: any}}
-      op_gap: {display: VREF of the op minus the transient's, unit: V, typical: {value: any}}
-      ugf: {display: unity-gain frequency, unit: Hz, typical: {value: any}}
-      pm: {display: phase margin, unit: deg, typical: {value: any}}
-      gm: {display: gain margin, unit: dB, typical: {value: any}}
-    tool:
-      ngspice:
-        template: tb_bgr_core_loop.sch
-        format: ascii
-        suffix: .data
-        variables: [vref, op_gap, ugf, pm, gm]
-    conditions:
-      corners: {enumerate: [mc]}
-      iterations: {enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]}
       temperature: {enumerate: [-40, 27, 125]}
 orvet:
   corner_sets: corners
@@ -334,7 +319,7 @@ orvet:
     extracted:
       conditions: {corners: [mos_tt, mos_ss, mos_ff]}
       # the loop is opened at a named net of the schematic: no such net in the extracted netlist
-      skip: [tc_mc, linereg_mc, startup_mc, startup_slow_mc, startup_rest_mc, psrr_mc, loop, loop_mc]
+      skip: [tc_mc, linereg_mc, startup_mc, startup_slow_mc, startup_rest_mc, psrr_mc, loop]
   results:
     vref: {row: R1, unit: V, parameter: [vref, tc_mc], variable: vref, at: {temperature: 27}}
     tc: {row: R2, unit: ppm/C, parameter: [tc, tc_mc], variable: tc, curve: vref}

@@ -54,7 +54,23 @@ echo x1 vdd vref 0 bgr_core >> ac.spice
 echo .temp CACE\{temperature\} >> ac.spice
 echo .end >> ac.spice
 source ac.spice
+* the op from the transient's node voltages; where it fails (at 125 C the npn13G2 self-heating
+* model ran to NaN for a Monte Carlo sample, seed 4 at 1.08 V), once more at gmin 2e-11 S
+* (default 1e-12), which converged there within 14 uV of the transient.  The op gap below holds
+* every op to the transient's VREF either way.
+let vop_try = 0
+let op_retry = 1
 op
+let vop_try = v(vref)
+if vop_try > 0.3
+  if vop_try < 0.9
+    let op_retry = 0
+  end
+end
+if op_retry > 0
+  option gmin=2e-11
+  op
+end
 let vref_op = v(vref)
 let op_gap = abs(vref_op - vref_t)
 set vref_op_s = $&vref_op
