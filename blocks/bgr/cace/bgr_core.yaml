@@ -302,9 +302,9 @@ parameters:
 orvet:
   corner_sets: corners
   monte_carlo: iterations
-  # The working state of the core: settled VREF near 0.6 V and its current.  The second
-  # stable state seen on this core sits at VREF 0.25-0.35 V with both npn nearly off;
-  # a run outside these windows is a failed sample, never a figure.
+  # The working state of the core: settled VREF near 0.6 V and its current.  The core
+  # drawn before issue 7 had a second stable state at VREF 0.14-0.35 V with both npn
+  # nearly off; a run outside these windows is a failed sample, never a figure.
   working_state:
     vref: [0.45, 0.75]
     idd: [5.0e-6, null]
