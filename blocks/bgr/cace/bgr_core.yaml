@@ -309,8 +309,8 @@ orvet:
     vref: [0.45, 0.75]
     idd: [5.0e-6, null]
   # The loop-gain bench opens the core's loop at the amplifier output in a copy of the
-  # cell's netlist (orvet.loopgain): the gates of the mirror, the tail and the start-up
-  # sense device are its load side.
+  # cell's netlist (orvet.loopgain): the gates of the mirror, the amplifier's tail and the
+  # bias copy MP5 are its load side.
   loop_break: {net: vg, loads: [XMP1, XMP2, XMP3, XMPT, XMP5]}
   # The op check's difference may come out exactly 0; any other exact 0 is a failed run.
   may_be_zero: [op_gap]
