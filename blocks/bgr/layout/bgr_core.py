@@ -53,8 +53,8 @@ MOS = {
     "MPB": ("pmos", "x", "nb", "tail", "VDD", 16.0, 8.0, 4),
     "MNA": ("nmos", "n1", "n1", "VSS", "VSS", 2.0, 25.0, 1),
     "MNB": ("nmos", "x", "n1", "VSS", "VSS", 2.0, 25.0, 1),
-    "MN2": ("nmos", "vg", "x", "VSS", "VSS", 4.0, 25.0, 1),
-    "MP4": ("pmos", "vg", "nbp", "VDD", "VDD", 4.0, 8.0, 1),
+    "MN2": ("nmos", "vg", "x", "VSS", "VSS", 8.0, 25.0, 1),
+    "MP4": ("pmos", "vg", "nbp", "VDD", "VDD", 8.0, 8.0, 1),
     "MP5": ("pmos", "nbn", "vg", "VDD", "VDD", 1.0, 4.0, 1),
     "MN5": ("nmos", "nbn", "nbn", "VSS", "VSS", 1.0, 4.0, 1),
     "MP6": ("pmos", "nbp", "nbp", "VDD", "VDD", 1.0, 4.0, 1),
@@ -108,7 +108,7 @@ NPN_STRAP_Y = {"nc": 2.3, "ne2": 3.2}   # Metal2 straps above each row (cell ori
 # them: they must be in the schematic); False leaves out their emitter window
 # (-rd npn_dummies=full on the command line sets True).
 NPN_FULL_DUMMIES = globals().get("npn_dummies") == "full"
-CAPS = {"CC": ("vg", "xc", 30.0), "CV": ("vcas", "VDD", 10.0)}
+CAPS = {"CC": ("vg", "xc", 42.0), "CV": ("vcas", "VDD", 10.0)}
 
 
 def circuit_nets():

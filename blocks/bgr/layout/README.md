@@ -3,8 +3,9 @@
 `bgr_core.py` draws the whole cell `bgr_core` with KLayout's Python API and
 the kit's `SG13_dev` PCells. It writes GDS only to the folder given on the
 command line, never into the repository. It draws the redesigned core of
-a9070e1 (`blocks/bgr/xschem/bgr_core.sch`): 27 MOS, 169 rppd units in ten
-chains, 32 + 32 npn13G2 with dummies, two cmim.
+a9070e1 with the sizes of 934532d (`blocks/bgr/xschem/bgr_core.sch`: MN2 and
+MP4 8 um wide, CC 42 x 42 um): 27 MOS, 169 rppd units in ten chains,
+32 + 32 npn13G2 with dummies, two cmim.
 
 ## Run
 
@@ -26,7 +27,7 @@ if the router cannot find a free column for a terminal, if a net has a single
 access point, or if the npn array does not hold 32 Q1 and 32 Q2 units. The
 GDS is written without timestamps, so two runs give the same bytes.
 
-Size: **249.72 um x 176.16 um** (43 990 um2).
+Size: **249.72 um x 180.16 um** (44 990 um2).
 
 ## Checks as run (2026-12-18, KLayout 0.30.8, this machine)
 
@@ -36,7 +37,7 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
 
 * **DRC**, kit full deck with the antenna rules (`--antenna`), density left out
   (`--no_density`): **0 items over 893 rule categories (31 antenna)**, 34 to 48 s
-  per run. Runs on the way: the first draft gave V1.b (32, the two Via1 on
+  per run, also with CC at 42 x 42 um. Runs on the way: the first draft gave V1.b (32, the two Via1 on
   each Q2 pad 0.21 apart), TM1.b/MIM.e (the cmim top-plate tab: the 30 um PCell
   insets its TopMetal1 by 0.51 um, so a tab drawn from the plate edge left a
   0.51 um gap), and, with the dummies drawn without emitter window, CntB.h1
@@ -50,9 +51,11 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
   (`... le=900e-9 we=70.0n m=@Nx`), and the kit deck compares Nx and m. With
   the npn lines of that netlist rewritten to `Nx=<n> m=1` the verdict is
   **"Congratulations! Netlists match."**: 23/23 nets, 3/3 pins, 37/37 devices
-  (after the deck's series and parallel reduction), about 8 s. That rewrite
-  belongs in the flow (`orvet/signoff/flow.py`, `lvs_netlist`), not here.
-* **RC extraction** (KLayout-PEX 0.6.12, 2.5D, RC, through the gate): **did not finish**: the gate's kpex run
+  (after the deck's series and parallel reduction), about 8 s; the same after
+  934532d (MN2, MP4 and CC resized here to match). That rewrite belongs in the
+  flow (`orvet/signoff/flow.py`, `lvs_netlist`), not here.
+* **RC extraction** (KLayout-PEX 0.6.12, 2.5D, RC, through the gate, on the
+  layout before 934532d, CC 30 x 30 um): **did not finish**: the gate's kpex run
   stopped at its 1800 s timeout (`kpex extract timed out`), so the gate reports no
   element count and no dead-device check. What kpex had written by then: the
   2.5D capacitance part in about 25 s, then the resistance network for 22.6 min
@@ -97,7 +100,7 @@ From bottom to top (see `blocks/bgr/docs/bgr_core_layout.png`):
   C/B pads of the row's Q1 (nc) and Q2 (ne2) units to a Metal3 column over the
   west (nc) or east (ne2) side of the ring; the columns are the array's access
   points for the router.
-* **cmim** above the array: CC 30 x 30 um (top plate TopMetal1 = vg, bottom
+* **cmim** above the array: CC 42 x 42 um (top plate TopMetal1 = vg, bottom
   plate Metal5 = xc) and CV 10 x 10 um (top vcas, bottom VDD). Each bottom
   plate is brought out north, each top plate east to a TopVia1 on a Metal5
   island; both go down to Metal3 through Via4 and Via3.
