@@ -113,3 +113,26 @@ def test_signoff_cli_on_a_failed_run_exits_1_with_its_own_report(tmp_path, capsy
     rc = cli.main(["signoff", "--block", str(tmp_path / "nowhere"), "--run-dir", str(run_dir)])
     err = capsys.readouterr().err
     assert rc == 1 and "nowhere" in err and "PASS" not in err
+
+
+# ---- the kit symbols' npn LVS lines: Nx written as m, read back as Nx ------------------------
+
+def test_npn_lvs_lines_carry_nx(tmp_path):
+    from orvet.signoff.flow import npn_nx_as_nx
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text(".subckt c a b VSS\nQQ1_1 a a VSS VSS npn13G2 le=900e-9 we=70.0n m=1\n"
+                   "QQ2_1 b b VSS VSS npn13G2 le=900e-9 we=70.0n m=8\nMM1 a b VSS VSS sg13_lv_nmos w=1u l=1u m=2\n.ends\n")
+    npn_nx_as_nx(cdl)
+    lines = cdl.read_text().splitlines()
+    assert lines[1] == "QQ1_1 a a VSS VSS npn13G2 le=900e-9 we=70.0n Nx=1 m=1"
+    assert lines[2] == "QQ2_1 b b VSS VSS npn13G2 le=900e-9 we=70.0n Nx=8 m=1"
+    assert lines[3] == "MM1 a b VSS VSS sg13_lv_nmos w=1u l=1u m=2"     # a MOS m stays
+
+
+@pytest.mark.parametrize("bad", ["m=x8", "m=2.5", "m=0", "", "m=8 Nx=8"])
+def test_npn_lvs_line_garbled_fails_naming_file_and_line(tmp_path, bad):
+    from orvet.signoff.flow import npn_nx_as_nx, SignoffError
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text(f".subckt c a VSS\nQQ2_1 a a VSS VSS npn13G2 le=900e-9 we=70.0n {bad}\n.ends\n")
+    with pytest.raises(SignoffError, match=r"c\.cdl:2: "):
+        npn_nx_as_nx(cdl)

@@ -104,10 +104,45 @@ def lvs_netlist(sch: Path, out_dir: Path, timeout_s: float = 120) -> Path:
     env["HOME"] = str(N.xschem_home(out_dir / "xschem_home"))
     rc = N.xschemrc(env["PDK_ROOT"], env["PDK"])
     try:
-        return N.netlist_schematic(sch, out_dir, f"{sch.stem}.cdl", env, time.monotonic() + timeout_s,
-                                   rc, subckt=True, extra_tcl="set lvs_netlist 1")
+        cdl = N.netlist_schematic(sch, out_dir, f"{sch.stem}.cdl", env, time.monotonic() + timeout_s,
+                                  rc, subckt=True, extra_tcl="set lvs_netlist 1")
     except N.BenchError as e:
         raise SignoffError(str(e)) from e
+    npn_nx_as_nx(cdl)
+    return cdl
+
+
+NPN_LVS_MODELS = ("npn13g2", "npn13g2l", "npn13g2v")
+
+
+def npn_nx_as_nx(cdl: Path) -> None:
+    """Rewrite the kit symbols' npn LVS lines in place: their lvs_format writes the emitter
+    count Nx as a multiplier (``m=@Nx``), while the kit's LVS deck extracts an Nx=8 PCell as
+    one device with Nx=8, so an Nx=8 instance read as m=8 of Nx=1 never matches.  Each
+    ``Q... npn13G2 ... m=<n>`` line becomes ``... Nx=<n> m=1`` (the same emitter count: the
+    sign-off's device count multiplies m by Nx).  A line with no readable m is an error
+    naming the file and line."""
+    from orvet.netlist import spice_number
+    lines = cdl.read_text().split("\n")
+    for no, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or not words[0][:1].upper() == "Q":
+            continue
+        model = next((w for w in words[1:] if w.lower() in NPN_LVS_MODELS), None)
+        if model is None:
+            continue
+        ms = [i for i, w in enumerate(words) if w.lower().startswith("m=")]
+        if len(ms) != 1 or any(w.lower().startswith("nx=") for w in words):
+            raise SignoffError(f"{cdl}:{no}: npn line without exactly one m= (or with an Nx= already): {line}")
+        try:
+            n = spice_number(words[ms[0]].split("=", 1)[1])
+        except ValueError as e:
+            raise SignoffError(f"{cdl}:{no}: {e}") from e
+        if n != int(n) or n < 1:
+            raise SignoffError(f"{cdl}:{no}: npn emitter count {n} is not a positive whole number")
+        words[ms[0]] = f"Nx={int(n)} m=1"
+        lines[no - 1] = " ".join(words)
+    cdl.write_text("\n".join(lines))
 
 
 def bench_ready_rc(rc: Path, cell: str, ports: list[str], out: Path, ground: str = "VSS") -> Path:
