@@ -41,8 +41,8 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
   each Q2 pad 0.21 apart), TM1.b/MIM.e (the cmim top-plate tab: the 30 um PCell
   insets its TopMetal1 by 0.51 um, so a tab drawn from the plate edge left a
   0.51 um gap), and, with the dummies drawn without emitter window, CntB.h1
-  (4) and nSDB.e (1) inside the dummy cell (rules the npn device itself is
-  exempt from); all fixed in the script.
+  (4) and nSDB.e (1) inside the dummy cell (the same shapes pass in the
+  active units); all fixed in the script.
 * **LVS**, kit `run_lvs.py` through the gate (the block as an instance):
   against the netlist the flow writes today, **"ERROR : Netlists don't
   match"**, with exactly one device pair wrong: Q2 (32 x npn13G2 Nx=8) extracts
@@ -54,20 +54,31 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
   (after the deck's series and parallel reduction), about 8 s; the same after
   934532d (MN2, MP4 and CC resized here to match). That rewrite belongs in the
   flow (`orvet/signoff/flow.py`, `lvs_netlist`), not here.
-* **RC extraction** (KLayout-PEX 0.6.12, 2.5D, RC, through the gate, on the
-  layout before 934532d, CC 30 x 30 um): **did not finish**: the gate's kpex run
-  stopped at its 1800 s timeout (`kpex extract timed out`), so the gate reports no
-  element count and no dead-device check. What kpex had written by then: the
-  2.5D capacitance part in about 25 s, then the resistance network for 22.6 min
-  (04:34:52 to 04:57:29), whose element list held **6826 R and 14406 C**
-  (`bgr_core_k25d_pex_netlist.csv`); it was still writing the expanded SPICE
-  netlist when the timeout hit. On cut-outs of the npn array alone kpex took
-  47 s for two rows (824 R) and about 3.5 min for four rows (1659 R, 2659 C), so
-  its time grows faster than the element count. Most of the network sits on
-  VSS: every emitter Via1 of the npn13G2 PCells is a node (8 per emitter: 256
-  for Q1, 2048 for Q2), plus the Metal2 straps and rails. Leaving out the
-  dummies' emitter Via1s and contacting rails and rings at 1.5 um did not bring
-  the run under the timeout.
+* **RC extraction** (KLayout-PEX 0.6.12, 2.5D, RC, through the gate in the
+  `make test` run of tests/test_bgr_core_flow.py at a6f7fe6): **did not
+  finish**: the gate's kpex run stopped at its 1800 s timeout (`kpex extract
+  timed out`), so the gate reports no element count and no dead-device check.
+  What kpex had written by then: the 2.5D capacitance part in about 20 s, then
+  the resistance network for 23.1 min (05:12:33 to 05:35:39), whose element
+  list held **6952 R and 14488 C** (`bgr_core_k25d_pex_netlist.csv`); it was
+  still writing the expanded SPICE netlist when the timeout hit (an earlier
+  run with CC 30 x 30 um: 6826 R, 14406 C, 22.6 min, same timeout). On
+  cut-outs of the npn array alone kpex took 47 s for two rows (824 R) and about
+  3.5 min for four rows (1659 R, 2659 C), so its time grows faster than the
+  element count. Most of the network sits on VSS: every emitter Via1 of the
+  npn13G2 PCells is a node (8 per emitter: 256 for Q1, 2048 for Q2), plus the
+  Metal2 straps and rails. Leaving out the dummies' emitter Via1s and
+  contacting rails and rings at 1.5 um did not bring the run under the timeout.
+* **Tests** (ORVET_JOBS=2, tests/test_bgr_core_faults.py,
+  tests/test_bgr_core_lvs_edges.py and the four sign-off tests of
+  tests/test_bgr_core_flow.py, 2026-12-18, 33 min, most of it the kpex
+  timeout): 10 passed, 8 failed. Passed: the short, the open, the M1.b cut,
+  both antenna plates, the layout syntax error, the cut and the noisy
+  schematic line, the missing VREF label, DRC clean. Failed: the four MP1 W
+  cases, the port swap and "layout matches" (all on the Q2 Nx pair above, in
+  the clean netlist), and the two RC extraction tests (timeout). In a scratch
+  copy whose `lvs_netlist` writes `Nx=<n> m=1`, every LVS test passed and only
+  the two RC extraction tests failed.
 
 ## What it draws
 
