@@ -43,17 +43,14 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
   0.51 um gap), and, with the dummies drawn without emitter window, CntB.h1
   (4) and nSDB.e (1) inside the dummy cell (the same shapes pass in the
   active units); all fixed in the script.
-* **LVS**, kit `run_lvs.py` through the gate (the block as an instance):
-  against the netlist the flow writes today, **"ERROR : Netlists don't
-  match"**, with exactly one device pair wrong: Q2 (32 x npn13G2 Nx=8) extracts
-  as `Nx=8 m=32`, while the flow's netlist carries `Nx=1 m=256`. The kit's
-  xschem symbol `sg13g2_pr/npn13G2.sym` writes Nx as m in its `lvs_format`
-  (`... le=900e-9 we=70.0n m=@Nx`), and the kit deck compares Nx and m. With
-  the npn lines of that netlist rewritten to `Nx=<n> m=1` the verdict is
-  **"Congratulations! Netlists match."**: 23/23 nets, 3/3 pins, 37/37 devices
-  (after the deck's series and parallel reduction), about 8 s; the same after
-  934532d (MN2, MP4 and CC resized here to match). That rewrite belongs in the
-  flow (`orvet/signoff/flow.py`, `lvs_netlist`), not here.
+* **LVS**, kit `run_lvs.py` through the gate (the block as an instance), at
+  aa3af79 (whose `lvs_netlist` writes the npn lines as `Nx=<n> m=1`):
+  **"Congratulations! Netlists match."**, 23/23 nets, 3/3 pins, 37/37 devices
+  (after the deck's series and parallel reduction), about 6 s. Before aa3af79
+  the flow's netlist carried the kit symbol's form (`sg13g2_pr/npn13G2.sym`,
+  `lvs_format ... le=900e-9 we=70.0n m=@Nx`): Q2 (32 x npn13G2 Nx=8) then read
+  `Nx=1 m=256` against the layout's `Nx=8 m=32`, and the kit said "ERROR :
+  Netlists don't match" on that pair only.
 * **RC extraction** (KLayout-PEX 0.6.12, 2.5D, RC, through the gate in the
   `make test` run of tests/test_bgr_core_flow.py at a6f7fe6): **did not
   finish**: the gate's kpex run stopped at its 1800 s timeout (`kpex extract
@@ -72,13 +69,13 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
 * **Tests** (ORVET_JOBS=2, tests/test_bgr_core_faults.py,
   tests/test_bgr_core_lvs_edges.py and the four sign-off tests of
   tests/test_bgr_core_flow.py, 2026-12-18, 33 min, most of it the kpex
-  timeout): 10 passed, 8 failed. Passed: the short, the open, the M1.b cut,
-  both antenna plates, the layout syntax error, the cut and the noisy
-  schematic line, the missing VREF label, DRC clean. Failed: the four MP1 W
-  cases, the port swap and "layout matches" (all on the Q2 Nx pair above, in
+  timeout), run before aa3af79: 10 passed, 8 failed. Passed: the short, the
+  open, the M1.b cut, both antenna plates, the layout syntax error, the cut and
+  the noisy schematic line, the missing VREF label, DRC clean. Failed: the four
+  MP1 W cases, the port swap and "layout matches" (all on the Q2 Nx pair, in
   the clean netlist), and the two RC extraction tests (timeout). In a scratch
-  copy whose `lvs_netlist` writes `Nx=<n> m=1`, every LVS test passed and only
-  the two RC extraction tests failed.
+  copy whose `lvs_netlist` already wrote `Nx=<n> m=1` (as aa3af79 now does):
+  16 passed, only the two RC extraction tests failed.
 
 ## What it draws
 
@@ -218,13 +215,11 @@ reader ignores the value of a poly resistor.
 
 The npn13G2 lines come out as `Q... npn13G2 le=900e-9 we=70.0n m=<Nx>` (the
 kit symbol's `lvs_format`); for LVS against this layout they have to read
-`Nx=<Nx> m=1` (see "Checks as run").
+`Nx=<Nx> m=1`, which `orvet/signoff/flow.py` writes since aa3af79.
 
 ## Not done
 
 * RC extraction does not finish within the gate's 1800 s (see "Checks as run").
-* The flow's LVS netlist still writes Nx as m, so `make signoff` reports the
-  LVS gate as failed on Q2 until `orvet/signoff/flow.py` rewrites those lines.
 * Full dummy npn cells (with emitter window) need 50 schematic instances; the
   default dummies leave the emitter window out (see "npn dummies").
 * No dummy resistor units at the row ends, and the resistor rows are not
