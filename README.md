@@ -123,6 +123,7 @@ start-up) is on branch `issue7-redesign`, with its analysis, layout and record o
 `blocks/bgr/docs/design.md` there; it stays off main until its RC extraction and extracted
 view fit CI's hour (the extraction of its layout did not finish within 1800 s).
 
+The resistive-divided-VBE current-mode bandgap of *CMOS Voltage References*, Section 6.3.1
 (Leung and Mok): `VREF = (R4/R1)(VBE1 + (R1/R3) VT ln 8)`, `R1 = R1A + R1B`.
 
 * npn13G2: Q1 alone at node C, Q2..Q9 (8 separate Nx=1 units) behind R3 at node D;
