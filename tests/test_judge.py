@@ -780,7 +780,10 @@ def test_cli_judge_prints_table_and_unmet(capsys):
     head, _, tail = out.partition("UNMET LIST (")
     assert "R3" in head and "met" in head
     n = int(tail.split(" ", 1)[0])
-    assert len(tail.strip().splitlines()) == n + 1
+    # the block's design aims follow the unmet list under their own heading, apart from it
+    unmet, aims_heading, _ = tail.partition("DESIGN AIMS (")
+    assert aims_heading, "the block declares aims: they are printed after the unmet list"
+    assert len(unmet.strip().splitlines()) == n + 1
 
 
 @pytest.mark.parametrize("command", ["judge", "unmet"])

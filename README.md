@@ -117,7 +117,7 @@ a git checkout the commit reads "commit unknown (not a git checkout)".
 
 ## The core, `bgr_core`
 
-The core on main is the one signed off in issue 6. Its redesign (issue 7: cascoded mirror,
+The core on main is the one signed off before its redesign. The redesign (cascoded mirror,
 branch C at twice branch D's current, 32 + 32 npn instances, larger amplifier, ratio
 start-up) is on branch `issue7-redesign`, with its analysis, layout and record of steps in
 `blocks/bgr/docs/design.md` there; it stays off main until its RC extraction and extracted
