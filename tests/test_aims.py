@@ -25,6 +25,7 @@ from orvet import spec as S
 from orvet.block import BlockError, load_block
 from orvet.provenance import sha256
 from tests.faultlib import REPO, apply_fault
+from tests.test_judge import spec_limits   # the limits a datasheet equal to the specification gives a row
 
 CASES = Path(__file__).parent / "cases" / "aims"
 BLOCK = REPO / "blocks" / "bgr"
@@ -103,18 +104,6 @@ def row_sample(aim_id, value, cond):
         s["value"] = value / 100 * MEAN * 1e3
         s.update(mean=MEAN, sigma=s["value"] / 3e3, n=30)
     return s
-
-
-def spec_limits(row_id):
-    row = S.ROW_BY_ID[row_id]
-    entries = []
-    if row.lo is not None:
-        entries.append({"entry": "minimum", "calculation": "minimum", "limit": "above",
-                        "value": row.lo, "unit": row.unit, "line": 1})
-    if row.hi is not None:
-        entries.append({"entry": "maximum", "calculation": "maximum", "limit": "below",
-                        "value": row.hi, "unit": row.unit, "line": 1})
-    return {"lo": row.lo, "hi": row.hi, "entries": entries}
 
 
 def put_row(d, row_id, samples):
@@ -654,14 +643,20 @@ def test_missing_aims_file_names_the_block_declaration_and_line(tmp_path):
         A.load_aims(blk / "no_such_aims.yaml", load_block(BLOCK).datasheet)
 
 
-def test_bad_aims_file_stops_the_report(tmp_path, capsys):
-    blk = _block_copy(tmp_path, aims_text=(CASES / "garbled.yaml").read_text())
+def _report_cli(tmp_path, blk):
+    """`orvet report` of the block copy blk on the report cases; (exit code, datasheet path)."""
     res = _results_file(tmp_path, _report_doc())
     out = tmp_path / "ds" / "bgr_core_datasheet.md"
     cases = REPO / "tests" / "cases" / "report"
     rc = cli.main(["report", "--block", str(blk), "--results", str(res), "--built",
                    str(cases / "built.yaml"), "--met", str(cases / "met.yaml"),
                    "--out", str(out)])
+    return rc, out
+
+
+def test_bad_aims_file_stops_the_report(tmp_path, capsys):
+    blk = _block_copy(tmp_path, aims_text=(CASES / "garbled.yaml").read_text())
+    rc, out = _report_cli(tmp_path, blk)
     err = capsys.readouterr().err
     assert rc == 1 and f"{blk / 'aims.yaml'}:10:" in err and "YAML syntax error" in err
     assert not out.exists()
@@ -669,12 +664,7 @@ def test_bad_aims_file_stops_the_report(tmp_path, capsys):
 
 def test_report_cli_prints_the_blocks_aims(tmp_path, capsys):
     blk = _block_copy(tmp_path)
-    res = _results_file(tmp_path, _report_doc())
-    out = tmp_path / "ds" / "bgr_core_datasheet.md"
-    cases = REPO / "tests" / "cases" / "report"
-    rc = cli.main(["report", "--block", str(blk), "--results", str(res), "--built",
-                   str(cases / "built.yaml"), "--met", str(cases / "met.yaml"),
-                   "--out", str(out)])
+    rc, out = _report_cli(tmp_path, blk)
     assert rc == 0, capsys.readouterr().err
     assert "## Design aims (the block's own; they gate nothing)" in out.read_text()
 
