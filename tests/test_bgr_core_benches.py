@@ -247,7 +247,9 @@ def test_ac_bench_draws_the_transients_devices_at_a_monte_carlo_seed(runs):
     vref, idd, vref_op, op_gap, psrr, noise = result(runs, "ac_mc1", 6)
     tran = result(runs, "tran_mc1", 3)
     nominal = result(runs, "tran", 3)
-    assert abs(vref - nominal[0]) > 1e-3, "seed 1 should draw other devices than the nominal"
+    # seed 1 sits about 1 mV from the nominal VREF (sigma about 6 mV); the op below finds the
+    # transient's VREF again within 1 uV, so 0.3 mV tells another draw from the same one
+    assert abs(vref - nominal[0]) > 3e-4, "seed 1 should draw other devices than the nominal"
     assert abs(vref - tran[0]) < 2e-6, "the same seed gives the same transient in both benches"
     assert op_gap < 1e-6 and abs(vref_op - vref) < 1e-6, (vref, vref_op, op_gap)
 

@@ -176,7 +176,7 @@ def test_w_just_past_tolerance_fails(runs):
     assert r.port_order_problems == []
     dev = _device_problems(r)
     assert len(dev) == 1, dev  # only MP1 is flagged
-    assert "MP1" in dev[0] and "W=4 vs 4.00000404" in dev[0], dev[0]
+    assert "MP1" in dev[0] and "W=32 vs 32.00003232" in dev[0], dev[0]
 
 
 def test_w_just_inside_tolerance_passes(runs):
@@ -199,7 +199,7 @@ def test_port_swap_fails_by_both_checks(runs):
     assert any("Port mismatch 'VREF' vs. 'VDD'" in e for e in r.log_errors), r.log_errors
     # every pair inside the block still matches: only the port order is wrong
     block = r.counts[f"{CELL} / {CELL.upper()}"]
-    assert block["device"] == (27, 27) and block["net"] == (16, 16), block
+    assert block["device"] == (37, 37) and block["net"] == (23, 23), block
 
 
 # ---- F5: a short and an open in the layout --------------------------------------
@@ -223,7 +223,7 @@ def test_layout_short_fails(runs):
     pairs = _net_pairs(r)
     assert [s for lay, s, _ in pairs if lay == "()"] in (["NA"], ["NB"]), pairs
     assert [lay for lay, s, _ in pairs if s == "()"] == [], pairs
-    assert r.counts[f"{CELL} / {CELL.upper()}"]["net"][1] == 16  # the 16 schematic nets
+    assert r.counts[f"{CELL} / {CELL.upper()}"]["net"][1] == 23  # the 23 schematic nets
 
 
 def test_layout_open_fails(runs):
@@ -237,7 +237,7 @@ def test_layout_open_fails(runs):
     assert len([lay for lay, s, _ in pairs if s == "()"]) == 1, pairs
     assert [s for lay, s, _ in pairs if lay == "()"] == [], pairs
     assert any(s == "NE2" for _, s, _ in pairs), pairs
-    assert r.counts[f"{CELL} / {CELL.upper()}"]["net"][1] == 17  # 16 schematic nets + the cut-off piece
+    assert r.counts[f"{CELL} / {CELL.upper()}"]["net"][1] == 24  # 23 schematic nets + the cut-off piece
 
 
 # ---- F6: a spacing cut ----------------------------------------------------------
@@ -275,37 +275,37 @@ def test_spacing_cut_fails_naming_only_that_rule(runs):
 # metals, Ant.d and Ant.f on each of 6 via levels, Ant.g, Ant.h, Ant.i
 N_ANTENNA_RULES = 2 + 2 * 7 + 2 * 6 + 3
 # net na's wiring (Metal1 to Metal4 and the Metal5 strip to the plate), um2, and its gate
-# area (MPA, 2 fingers of 2 um x 2 um), as the patches give them
-NA_WIRING_AREA, NA_GATE_AREA = 21.8465, 8.0
+# area (MPA, 4 fingers of 4 um x 8 um), as the patches give them
+NA_WIRING_AREA, NA_GATE_AREA = 38.2325, 128.0
 
 
 def test_antenna_plate_past_limit_fails_naming_ant_b(runs):
     r = _outcome(runs, "antenna_past").result
     assert r is not None and not r.passed
     # Ant.b is cumulative: the Metal5 sum is carried to TopMetal1 and TopMetal2, layers na
-    # does not use; the deck reports each of MPA's two gate fingers. Nothing else, n1's
+    # does not use; the deck reports each of MPA's four gate fingers. Nothing else, n1's
     # plate included, is flagged.
-    assert r.counts == {"Ant.b_Metal5": 2, "Ant.b_TopMetal1": 2, "Ant.b_TopMetal2": 2}, r.counts
+    assert r.counts == {"Ant.b_Metal5": 4, "Ant.b_TopMetal1": 4, "Ant.b_TopMetal2": 4}, r.counts
     assert r.n_antenna_categories == N_ANTENNA_RULES
-    assert "Ant.b_Metal5: 2" in r.report.read_text()
+    assert "Ant.b_Metal5: 4" in r.report.read_text()
     items = _item_values(r.lyrdb, "Ant.b_Metal5")
-    ratio = (NA_WIRING_AREA + 28.0 * 56.365) / NA_GATE_AREA  # 200.0083, one step past 200
+    ratio = (NA_WIRING_AREA + 28.0 * 912.925) / NA_GATE_AREA  # 200.0010, one step past 200
     for item in items:
         assert float(item["has_diode"]) == 0, item
         assert abs(float(item["sum_m1_m5"]) - ratio) < 1e-4, item
-        # a 2 um x 2 um gate finger (MPA: W 4 um in 2 fingers, L 2 um)
+        # an 8 um (L, along x) x 4 um (W) gate finger (MPA: W 16 um in 4 fingers, L 8 um)
         xs = [float(v) for v in re.findall(r"\(?(-?[\d.]+),", item["polygon"])]
         ys = [float(v) for v in re.findall(r",(-?[\d.]+)[;)]", item["polygon"])]
-        assert abs(max(xs) - min(xs) - 2.0) < 1e-6 and abs(max(ys) - min(ys) - 2.0) < 1e-6, item
-    assert items[0]["polygon"] != items[1]["polygon"]
+        assert abs(max(xs) - min(xs) - 8.0) < 1e-6 and abs(max(ys) - min(ys) - 4.0) < 1e-6, item
+    assert len({item["polygon"] for item in items}) == 4
 
 
 def test_antenna_plate_inside_limit_passes(runs):
     r = _outcome(runs, "antenna_inside").result
     assert r is not None and r.passed, r and r.reasons
     assert r.n_items == 0 and r.n_antenna_categories == N_ANTENNA_RULES
-    # the copy differs from the failing one by one 5 nm step of the na plate: ratio 199.9908
-    assert (NA_WIRING_AREA + 28.0 * 56.360) / NA_GATE_AREA < 200.0
+    # the copy differs from the failing one by one 5 nm step of the na plate: ratio 199.99994
+    assert (NA_WIRING_AREA + 28.0 * 912.920) / NA_GATE_AREA < 200.0
 
 
 # ---- garbled inputs --------------------------------------------------------------
@@ -336,8 +336,8 @@ def test_schematic_with_a_cut_line_fails(runs):
 
 def test_schematic_with_a_noise_line_fails(work):
     # xschem skips the line and still writes a netlist; the netlister must refuse it and
-    # name the line (the patch inserts it as line 15)
+    # name the line (the patch inserts it as line 18)
     folder = work / "sch_noise_line"
     copy = _copy_and_patch("bgr_core_schematic_noise_line.patch", [SCH, SYM], folder)
-    with pytest.raises(F.SignoffError, match=r"bgr_core\.sch:15: .*xschem could not read"):
+    with pytest.raises(F.SignoffError, match=r"bgr_core\.sch:18: .*xschem could not read"):
         F.lvs_netlist(copy / SCH, folder / "netlist")

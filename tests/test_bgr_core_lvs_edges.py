@@ -5,8 +5,8 @@ tests/test_bgr_core_faults.py holds W just past the tolerance above the drawn
 value and its control just inside (F7); this file adds the other side, each
 on a copy of the schematic, plus a layout copy without one pin label:
 
-  MP1 W 3.99999596u against 4u drawn (1.01e-6 of the mean below) fails,
-  MP1 W 3.99999604u against 4u drawn (0.99e-6 of the mean below) passes,
+  MP1 W 31.99996768u against 32u drawn (1.01e-6 of the mean below) fails,
+  MP1 W 31.99996832u against 32u drawn (0.99e-6 of the mean below) passes,
   the VREF text label left out (pin shape and wiring kept) fails naming VREF.
 
 The clean GDS and LVS netlist are the sign-off run's (the session fixture
@@ -61,7 +61,7 @@ def test_w_just_below_tolerance_fails(edges):
     assert r.port_order_problems == [] and r.label_problems == []
     dev = _device_problems(r)
     assert len(dev) == 1, dev  # only MP1 is flagged
-    assert "MP1" in dev[0] and "W=4 vs 3.99999596" in dev[0], dev[0]
+    assert "MP1" in dev[0] and "W=32 vs 31.99996768" in dev[0], dev[0]
 
 
 def test_w_just_inside_tolerance_low_passes(edges):

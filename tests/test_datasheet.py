@@ -93,7 +93,7 @@ def test_bgr_core_datasheet_expansion():
     su = ds.expand("startup")
     assert sorted({p.conditions["corners"] for p in su}) == sorted(CORNER_SETS9 + ["mos_sf", "mos_fs"])
     for pname in ("tc_mc", "linereg_mc", "startup_mc", "startup_slow_mc", "startup_rest_mc",
-                  "psrr_mc", "loop_mc"):
+                  "psrr_mc"):
         pts = ds.expand(pname)
         assert {p.conditions["corners"] for p in pts} == {"mc"}
         assert sorted({int(p.conditions["iterations"]) for p in pts}) == list(range(1, 31))
@@ -112,7 +112,7 @@ def test_bgr_core_run_forms():
     ext, form = ds.for_run("extracted")
     assert not [p for p in ext.parameters if p.endswith("_mc")]
     assert set(form["skipped"]) == {"tc_mc", "linereg_mc", "startup_mc", "startup_slow_mc",
-                                    "startup_rest_mc", "psrr_mc", "loop", "loop_mc"}
+                                    "startup_rest_mc", "psrr_mc", "loop"}
     assert {p.conditions["corners"] for p in ext.expand("startup")} == {"mos_tt", "mos_ss", "mos_ff"}
 
 

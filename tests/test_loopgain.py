@@ -247,12 +247,14 @@ def test_bench_figures_agree_with_its_curve(tt_run):
     assert float(fields[4]) == pytest.approx(gm, abs=0.5)
 
 
-def test_bench_op_holds_the_same_monte_carlo_draws(tmp_path, templates, cell_netlist):
+def test_bench_op_holds_the_same_monte_carlo_draws(tmp_path, templates, cell_netlist, tt_run):
     # the second deck must draw every device as the transient's deck did: a sample
-    # whose VREF sits far from the nominal one, found again by the op within 1 uV
+    # whose VREF sits away from the nominal one (by far more than the op's 1 uV), found
+    # again by the op within 1 uV
     fields, _ = run_bench(tmp_path / "mc", templates, cell_netlist, "mc", 27, iterations=3)
     vref, op_gap = float(fields[0]), float(fields[1])
-    assert abs(vref - 0.60396) > 0.02 and op_gap < 1e-6
+    nominal = float(tt_run[0][0])
+    assert abs(vref - nominal) > 3e-4 and op_gap < 1e-6, (vref, nominal, op_gap)
     assert all(math.isfinite(float(x)) for x in fields[2:])
 
 

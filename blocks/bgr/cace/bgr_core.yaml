@@ -277,6 +277,10 @@ parameters:
       temperature: {enumerate: [-40, 27, 125]}
       vdd: {enumerate: [1.08, 1.2]}
       frequency: {enumerate: [100], unit: Hz}
+  # No Monte Carlo form of the loop gain: its op deck holds two cores (the bench's x1 and the
+  # opened copy, drawn in that order so that the transient and the op see the same sample), and
+  # for some samples at 125 C that op did not converge even at gmin 2e-11, minutes per run; the
+  # loop is printed only, and the design aim on phase margin is over the corner sets.
   loop:
     display: loop gain of the core (printed, gates nothing)
     description: Middlebrook double injection at the amplifier output vg, in a copy of the cell with its loop opened there (orvet.loopgain), at an op seeded from a settled transient
@@ -295,37 +299,18 @@ parameters:
     conditions:
       corners: {enumerate: [mos_tt, mos_ss, mos_ff, hbt_bcs, hbt_wcs, res_bcs, res_wcs, cap_bcs, cap_wcs]}
       temperature: {enumerate: [-40, 27, 125]}
-  loop_mc:
-    display: loop gain, Monte Carlo (printed, gates nothing)
-    description: as loop, for each Monte Carlo sample
-    spec:
-      vref: {display: VREF (settled transient), unit: V, typical: {value: any}}
-      op_gap: {display: VREF of the op minus the transient's, unit: V, typical: {value: any}}
-      ugf: {display: unity-gain frequency, unit: Hz, typical: {value: any}}
-      pm: {display: phase margin, unit: deg, typical: {value: any}}
-      gm: {display: gain margin, unit: dB, typical: {value: any}}
-    tool:
-      ngspice:
-        template: tb_bgr_core_loop.sch
-        format: ascii
-        suffix: .data
-        variables: [vref, op_gap, ugf, pm, gm]
-    conditions:
-      corners: {enumerate: [mc]}
-      iterations: {enumerate: [1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 26, 27, 28, 29, 30]}
-      temperature: {enumerate: [-40, 27, 125]}
 orvet:
   corner_sets: corners
   monte_carlo: iterations
-  # The working state of the core: settled VREF near 0.6 V and its current.  The second
-  # stable state seen on this core sits at VREF 0.25-0.35 V with both npn nearly off;
-  # a run outside these windows is a failed sample, never a figure.
+  # The working state of the core: settled VREF near 0.6 V and its current.  The core
+  # drawn before issue 7 had a second stable state at VREF 0.14-0.35 V with both npn
+  # nearly off; a run outside these windows is a failed sample, never a figure.
   working_state:
     vref: [0.45, 0.75]
     idd: [5.0e-6, null]
   # The loop-gain bench opens the core's loop at the amplifier output in a copy of the
-  # cell's netlist (orvet.loopgain): the gates of the mirror, the tail and the start-up
-  # sense device are its load side.
+  # cell's netlist (orvet.loopgain): the gates of the mirror, the amplifier's tail and the
+  # bias copy MP5 are its load side.
   loop_break: {net: vg, loads: [XMP1, XMP2, XMP3, XMPT, XMP5]}
   # The op check's difference may come out exactly 0; any other exact 0 is a failed run.
   may_be_zero: [op_gap]
@@ -334,7 +319,7 @@ orvet:
     extracted:
       conditions: {corners: [mos_tt, mos_ss, mos_ff]}
       # the loop is opened at a named net of the schematic: no such net in the extracted netlist
-      skip: [tc_mc, linereg_mc, startup_mc, startup_slow_mc, startup_rest_mc, psrr_mc, loop, loop_mc]
+      skip: [tc_mc, linereg_mc, startup_mc, startup_slow_mc, startup_rest_mc, psrr_mc, loop]
   results:
     vref: {row: R1, unit: V, parameter: [vref, tc_mc], variable: vref, at: {temperature: 27}}
     tc: {row: R2, unit: ppm/C, parameter: [tc, tc_mc], variable: tc, curve: vref}

@@ -4,16 +4,18 @@
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #     klayout -zz -rd out=build/layout/gds -r blocks/bgr/layout/bgr_core.py
 #
-# Circuit: the bgr_core schematic (9 npn13G2, 7 rppd, 17 MOS, 1 cmim); the
-# device tables below hold its sizes.
-# Each rppd with b bends is drawn as b+1 straight units (l=19u, b=0) in series,
-# because the kit's LVS extractor does not give back the schematic l for a
-# serpentine rppd (README.md, "Resistors").
+# Circuit: the bgr_core schematic (27 MOS, 169 rppd units in series chains,
+# 64 npn13G2, 2 cmim); the device tables below hold its sizes.  Every rppd is a
+# chain of straight units (w=1u, l=38u, b=0) drawn as one multi-segment PCell,
+# because the kit's LVS extractor does not give back the schematic l of a
+# serpentine rppd (README.md, "Resistors").  R2A is drawn as two chains (13 + 5
+# units) so that its tap r2a_[4] (the gate of MSB) is a node of the layout.
 #
 # Wiring scheme: devices keep their local wiring on Metal1 (Metal2 only for the
-# npn emitters).  Every terminal gets a via stack Metal1->Metal3 on its access
+# npn straps).  Every terminal gets a via stack Metal1->Metal3 on its access
 # bar, a vertical Metal3 wire to one horizontal Metal4 track per net, and a
-# Via3 there.  Metal3/Metal4 carry nothing else, so verticals may cross any
+# Via3 there.  Metal3/Metal4 carry nothing else (except the two Metal3 columns
+# of the npn array and the cmim access bars), so verticals may cross any
 # device; the only conflicts are between verticals of different nets, which the
 # placer below avoids and checks.
 import os
@@ -40,54 +42,91 @@ LAYERS = {
 # circuit (sizes as in the schematic blocks/bgr/xschem/bgr_core.sch)
 # name: (kind, d, g, s, b, w_total, l, ng)
 MOS = {
-    "MP1": ("pmos", "nc", "vg", "VDD", "VDD", 4.0, 4.0, 4),
-    "MP2": ("pmos", "nd", "vg", "VDD", "VDD", 4.0, 4.0, 4),
-    "MP3": ("pmos", "VREF", "vg", "VDD", "VDD", 4.0, 4.0, 4),
-    "MPT": ("pmos", "tail", "vg", "VDD", "VDD", 1.0, 4.0, 1),
-    "MPA": ("pmos", "n1", "na", "tail", "VDD", 4.0, 2.0, 2),
-    "MPB": ("pmos", "x", "nb", "tail", "VDD", 4.0, 2.0, 2),
-    "MNA": ("nmos", "n1", "n1", "VSS", "VSS", 1.0, 4.0, 1),
-    "MNB": ("nmos", "x", "n1", "VSS", "VSS", 1.0, 4.0, 1),
-    "MN2": ("nmos", "vg", "x", "VSS", "VSS", 2.0, 4.0, 2),
-    "MP4": ("pmos", "vg", "nbp", "VDD", "VDD", 1.0, 4.0, 1),
+    "MP1": ("pmos", "p1", "vg", "VDD", "VDD", 32.0, 8.0, 8),
+    "MP2": ("pmos", "p2", "vg", "VDD", "VDD", 16.0, 8.0, 4),
+    "MP3": ("pmos", "p3", "vg", "VDD", "VDD", 16.0, 8.0, 4),
+    "MC1": ("pmos", "nc", "vcas", "p1", "VDD", 16.0, 1.0, 4),
+    "MC2": ("pmos", "nd", "vcas", "p2", "VDD", 8.0, 1.0, 2),
+    "MC3": ("pmos", "VREF", "vcas", "p3", "VDD", 8.0, 1.0, 2),
+    "MPT": ("pmos", "tail", "vg", "VDD", "VDD", 4.0, 8.0, 1),
+    "MPA": ("pmos", "n1", "na", "tail", "VDD", 16.0, 8.0, 4),
+    "MPB": ("pmos", "x", "nb", "tail", "VDD", 16.0, 8.0, 4),
+    "MNA": ("nmos", "n1", "n1", "VSS", "VSS", 2.0, 25.0, 1),
+    "MNB": ("nmos", "x", "n1", "VSS", "VSS", 2.0, 25.0, 1),
+    "MN2": ("nmos", "vg", "x", "VSS", "VSS", 8.0, 25.0, 1),
+    "MP4": ("pmos", "vg", "nbp", "VDD", "VDD", 8.0, 8.0, 1),
     "MP5": ("pmos", "nbn", "vg", "VDD", "VDD", 1.0, 4.0, 1),
     "MN5": ("nmos", "nbn", "nbn", "VSS", "VSS", 1.0, 4.0, 1),
-    "MN6": ("nmos", "nbp", "nbn", "VSS", "VSS", 1.0, 4.0, 1),
     "MP6": ("pmos", "nbp", "nbp", "VDD", "VDD", 1.0, 4.0, 1),
-    "MS1": ("pmos", "ns", "VSS", "VDD", "VDD", 0.15, 10.0, 1),
-    "MS3": ("nmos", "ns", "VREF", "VSS", "VSS", 2.0, 1.0, 1),
-    "MS2": ("nmos", "vg", "ns", "VSS", "VSS", 0.3, 2.0, 1),
+    "MN6": ("nmos", "nbp", "nbn", "VSS", "VSS", 1.0, 4.0, 1),
+    "MPX": ("pmos", "vcas", "vcas", "VDD", "VDD", 1.0, 10.0, 1),
+    "MNX": ("nmos", "vcas", "nbn", "VSS", "VSS", 1.0, 4.0, 1),
+    "MSL": ("pmos", "st", "VSS", "VDD", "VDD", 0.45, 20.0, 1),
+    "MSA": ("pmos", "ns", "VREF", "st", "VDD", 2.0, 1.0, 1),
+    "MSB": ("pmos", "nsd", "r2a_[4]", "st", "VDD", 2.0, 1.0, 1),
+    "MSD": ("nmos", "nsd", "nsd", "VSS", "VSS", 2.0, 2.0, 1),
+    "MSM": ("nmos", "ns", "nsd", "VSS", "VSS", 1.0, 2.0, 1),
+    "MS2": ("nmos", "vg", "ns", "VSS", "VSS", 0.3, 16.0, 1),
 }
-# resistors: name: (terminal a, terminal b, bends) ; all w=0.5u, l=19u per stripe
+# resistors: series chains of straight rppd units w=1u l=38u (schematic names in
+# brackets).  name: (first terminal, last terminal, units, flip, mirror_x).
+# flip: first terminal on top (mirrored at the x axis); mirror_x: the chain runs
+# from east to west.  The VSS ends face the guard ring (bottom row down, top row up).
 RES = {
-    "R1A": ("nc", "na", 20), "R1B": ("na", "VSS", 13),
-    "R2A": ("nd", "nb", 20), "R2B": ("nb", "VSS", 13),
-    "R3": ("nd", "ne2", 4), "R4": ("VREF", "VSS", 19), "RZ": ("xc", "x", 1),
+    "R1B": ("na", "VSS", 25, True, True),          # R1B[24:0]
+    "R1B2": ("na", "VSS", 25, True, False),        # R1B2[24:0]
+    "RZ": ("xc", "x", 8, True, False),             # RZ[7:0]
+    "R1A": ("nc", "na", 18, True, True),           # R1A[17:0]
+    "R1A2": ("nc", "na", 18, True, False),         # R1A2[17:0]
+    "R2AH": ("nd", "r2a_[4]", 13, False, False),   # R2A[17:5]: nd down to the tap
+    "R2AL": ("r2a_[4]", "nb", 5, True, False),     # R2A[4:0]: the tap down to nb
+    "R3": ("nd", "ne2", 7, False, False),          # R3[6:0]
+    "R2B": ("nb", "VSS", 25, False, True),         # R2B[24:0]
+    "R4": ("VREF", "VSS", 25, False, False),       # R4[24:0]
 }
-RES_W, RES_L = "0.5u", "19u"
-RES_PITCH = 1.35         # unit pitch in a resistor row: SalBlock space 0.42 (Sal.b)
-NPN_PITCH = 7.5          # the *Recipes* page: 7.0 um broke pSD.b, 7.5 um passed
-# npn array: Q1 (net nc) in the centre, Q2..Q9 (net ne2) around it
-NPN_GRID = [["Q2", "Q3", "Q4"], ["Q5", "Q1", "Q6"], ["Q7", "Q8", "Q9"]]
-CAP = ("vg", "xc", 15.0)  # top plate, bottom plate, side (um)
-
+RES_ROWS = [["R1B", "R1B2", "RZ"],                       # bottom row
+            ["R1A", "R1A2", "R2AH", "R2AL", "R3"],       # middle row (half a pitch east)
+            ["R2B", "R4"]]                               # top row
+RES_W, RES_L, RES_LEN = "1u", "38u", 38.0
+RES_PITCH = 1.85         # unit pitch: SalBlock 1.4 wide, space 0.42 (Sal.b) plus margin
+# npn array: rows from bottom to top; D = dummy (Nx=1, every terminal on VSS),
+# 1 = Q1 unit (Nx=1, C=B=nc), 2 = Q2 unit (Nx=8, C=B=ne2).  Each row is
+# symmetric about the array's vertical axis and holds 4 Q1 and 4 Q2, rows A and B
+# alternate: Q1 and Q2 share their centroid (common centroid), and every active
+# unit has a neighbour on each side.
+_ROW_A = "D 1 2 1 2 2 1 2 1 D".split()
+_ROW_B = "D 2 1 2 1 1 2 1 2 D".split()
+_ROW_D = ["D"] * 17
+NPN_ROWS = [_ROW_D] + [_ROW_A, _ROW_B] * 4 + [_ROW_D]
+NPN_NX = {"D": 1, "1": 1, "2": 8}
+NPN_NET = {"1": "nc", "2": "ne2"}
+NPN_ROW_PITCH = 7.5      # the *Recipes* page: 7.0 um broke pSD.b, 7.5 um passed
+NPN_XGAP = 0.8           # cell bbox (pSD) to cell bbox, as at 7.5 um pitch for Nx=1
+NPN_STRAP_Y = {"nc": 2.3, "ne2": 3.2}   # Metal2 straps above each row (cell origin +)
+# cmim: name: (top plate net, bottom plate net, side um)
+# Dummies: True draws them as full npn13G2 cells (the kit's LVS then extracts
+# them: they must be in the schematic); False leaves out their emitter window
+# (-rd npn_dummies=full on the command line sets True).
+NPN_FULL_DUMMIES = globals().get("npn_dummies") == "full"
+CAPS = {"CC": ("vg", "xc", 42.0), "CV": ("vcas", "VDD", 10.0)}
 
 
 def circuit_nets():
-    nets = {"VSS", "nc", "ne2"} | set(CAP[:2])
+    nets = {"VSS", "nc", "ne2"}
+    for top, bot, _ in CAPS.values():
+        nets |= {top, bot}
     for kind, d, g, s, b, *_ in MOS.values():
         nets |= {d, g, s, b}
-    for a, b, _ in RES.values():
+    for a, b, *_ in RES.values():
         nets |= {a, b}
     return nets
 
 
-ROW_P1 = ["MP1", "MP2", "MP3"]
-ROW_P2 = ["MP5", "MP6", "MP4", "MPT", "MS1"]
-ROW_N = ["MN5", "MN6", "MNA", "MNB", "MN2", "MS3", "MS2"]
-PAIR = ["MPA", "MPB"]
-RES_ROW_TOP = ["R1A", "R2A", "R3"]      # drawn flipped: first terminal on top
-RES_ROW_BOT = ["R1B", "R2B", "R4", "RZ"]
+ROW_P1 = ["MP1", "MP2", "MP3"]                        # under the VDD rail
+ROW_MC = ["MC1", "MC2", "MC3"]                        # cascodes, own source bars
+ROW_P2 = ["MPT", "MP4", "MP5", "MP6", "MPX", "MSL"]   # above the VDD rail
+ROW_N = ["MNA", "MNB", "MN2", "MN5", "MN6", "MNX", "MSD", "MSM", "MS2"]
+PAIRS = [(["MPA", "MPB"], "tail"), (["MSA", "MSB"], "st")]   # in n+ guard rings
 
 # wiring dimensions (um)
 VSTK_W, VSTK_H = 0.29, 0.21   # Metal1 pad of the access via stack (via_m1_m3)
@@ -96,6 +135,8 @@ M3_SPACE = 0.25               # rule 0.21 plus margin
 M4_W = 0.30                   # horizontal Metal4 track
 TRACK_PITCH = 0.70
 DEV_GAP = 1.6                 # activ-to-activ gap between neighbouring MOS
+TAP_CONT_PITCH = 1.5          # contacts of rails and guard rings: every contact is a node
+                              # (and resistors) in the RC extraction
 
 
 class Gen:
@@ -109,7 +150,7 @@ class Gen:
         self.mos_cache = {}
         self.terms = []      # (net, kind, x1, y1, x2, y2, tag) kind 'm1' or 'm3'
         self.obst_m2 = []    # (net, box) Metal2 shapes other than access pads
-        self.obst_m3 = []    # (net, box) fixed Metal3 (access bars)
+        self.obst_m3 = []    # (net, box) fixed Metal3 (access bars, npn columns)
 
     # -- primitives ---------------------------------------------------------
     def rect(self, layer, x1, y1, x2, y2, cell=None):
@@ -141,15 +182,15 @@ class Gen:
             out.add((b.left * DBU, b.bottom * DBU, b.right * DBU, b.top * DBU))
         return sorted(out)
 
-    def conts_in(self, x1, y1, x2, y2, cell=None):
-        # a row/array of 0.16 contacts, pitch 0.36, centred in the box
-        n_x = max(1, int((x2 - x1 - 0.16) / 0.36 + 1e-9) + 1)
-        n_y = max(1, int((y2 - y1 - 0.16) / 0.36 + 1e-9) + 1)
-        x0 = (x1 + x2) / 2 - ((n_x - 1) * 0.36) / 2
-        y0 = (y1 + y2) / 2 - ((n_y - 1) * 0.36) / 2
+    def conts_in(self, x1, y1, x2, y2, cell=None, pitch=0.36):
+        # a row/array of 0.16 contacts (pitch 0.36 at the least), centred in the box
+        n_x = max(1, int((x2 - x1 - 0.16) / pitch + 1e-9) + 1)
+        n_y = max(1, int((y2 - y1 - 0.16) / pitch + 1e-9) + 1)
+        x0 = (x1 + x2) / 2 - ((n_x - 1) * pitch) / 2
+        y0 = (y1 + y2) / 2 - ((n_y - 1) * pitch) / 2
         for i in range(n_x):
             for j in range(n_y):
-                cx, cy = snap(x0 + i * 0.36), snap(y0 + j * 0.36)
+                cx, cy = snap(x0 + i * pitch), snap(y0 + j * pitch)
                 self.rect("Cont", cx - 0.08, cy - 0.08, cx + 0.08, cy + 0.08, cell)
 
     def term(self, net, kind, box, tag):
@@ -204,10 +245,12 @@ class Gen:
             ay2=ay2, ax2=ax2, psd_top=max([p[3] for p in self.shapes_of(pc, "pSD")] + [ay2])))
         return self.mos_cache[name]
 
-    def mos_row(self, names, x0, rail_y, side, gap=None):
+    def mos_row(self, names, x0, rail_y, side, gap=None, rail_net=None):
         """Row of MOS hanging on a supply rail.  side='below': devices under the
         rail (access bars point south); side='above': mirrored, above the rail
         (access bars point north).  rail_y is the rail edge facing the devices.
+        rail_net None: no rail; each device gets its own source bar (0.4 high)
+        where the rail would be, as an access bar of its source net.
         Returns (x_end, ymin, ymax) of the devices."""
         cells = [self.mos_cell(n) for n in names]
         top_ext = max(info["psd_top"] for _, info in cells)
@@ -229,11 +272,305 @@ class Gen:
                 self.rect("Metal1", *gl((m[0], m[3], m[2], yr)))
             self.term(info["d"], "m1", gl(info["dbar"]), n + ".D")
             self.term(info["g"], "m1", gl(info["gpad"]), n + ".G")
-            if info["s"] not in ("VDD", "VSS"):
-                raise RuntimeError(n + " source is not a rail net")
+            if rail_net is None:
+                ss = info["sstrips"]
+                sbar = gl((ss[0][0], yr, ss[-1][2], yr + 0.40))
+                self.rect("Metal1", *sbar)
+                self.term(info["s"], "m1", sbar, n + ".S")
+                ys.append(oy + sgn * (yr + 0.40))
+            elif info["s"] != rail_net:
+                raise RuntimeError(f"{n}: source {info['s']} is not the rail net {rail_net}")
             ys += [oy + sgn * -1.0, oy + sgn * yr]
             x += info["ax2"] + (DEV_GAP if gap is None else gap)
         return x, min(ys), max(ys)
+
+    # -- blocks -------------------------------------------------------------
+    def pair_block(self, names, tail_net, x0, y0):
+        """A PMOS pair inside an n+ guard ring (VDD) in NWell; sources on a
+        common tail bar north of the devices.  (x0, y0) = lower-left of the ring."""
+        cells = [self.mos_cell(n) for n in names]
+        yr = snap(max(i["psd_top"] for _, i in cells) + 0.30)
+        margin = 1.3
+        ring_w = 0.6
+        # device origins inside the ring
+        dy = y0 + ring_w + margin + 1.0
+        x = x0 + ring_w + margin
+        xs = []
+        for n, (cell, info) in zip(names, cells):
+            if info["s"] != tail_net:
+                raise RuntimeError(f"{n}: source {info['s']} is not the tail net {tail_net}")
+            x += 1.05
+            self.place(cell, x, dy)
+            self.term(info["d"], "m1", (x + info["dbar"][0], dy + info["dbar"][1],
+                                        x + info["dbar"][2], dy + info["dbar"][3]), n + ".D")
+            self.term(info["g"], "m1", (x + info["gpad"][0], dy + info["gpad"][1],
+                                        x + info["gpad"][2], dy + info["gpad"][3]), n + ".G")
+            for m in info["sstrips"]:
+                self.rect("Metal1", x + m[0], dy + m[3], x + m[2], dy + yr)
+            xs.append((x, x + info["ax2"]))
+            x += info["ax2"] + DEV_GAP
+        tail = (xs[0][0], dy + yr, xs[-1][1], dy + yr + 0.40)
+        self.rect("Metal1", *tail)
+        self.term(tail_net, "m1", tail, "/".join(names) + ".S")
+        x2 = xs[-1][1] + margin + ring_w
+        y2 = tail[3] + margin + ring_w
+        self.ring(x0, y0, x2, y2, "n")
+        self.rect("NWell", x0 - 0.5, y0 - 0.5, x2 + 0.5, y2 + 0.5)
+        self.term("VDD", "m1", (x0 + 0.6, y2 - 0.6, x2 - 0.6, y2), "/".join(names) + " ring")
+        return x2, y2
+
+    def npn_block(self, x0, y0):
+        """npn13G2 array (NPN_ROWS) in a p+ guard ring (VSS).  Per unit, collector
+        and base are joined on Metal1 east of the emitters.  Per row, a Metal2
+        strap over the emitters lands with Via1 on the ring at both ends (VSS);
+        above each row two Metal2 straps (nc, ne2) take the C/B pads of the
+        row's Q1 and Q2 units and end on a Metal3 column over the ring (nc west,
+        ne2 east).  Dummies: C/B joined to the emitter strap by a Via1.
+        (x0, y0) = lower-left of the ring.  Returns the upper-right corner."""
+        cells = {k: self.pcell("npn13G2", {"Nx": nx}) for k, nx in NPN_NX.items()}
+        if not NPN_FULL_DUMMIES:
+            cells["D"] = self.dummy_npn(cells["D"])
+        ext = {}
+        for k, pc in cells.items():
+            bb = pc.bbox()
+            ext[k] = (bb.left * DBU, bb.bottom * DBU, bb.right * DBU, bb.top * DBU)
+        by1, by2 = ext["D"][1], ext["D"][3]
+
+        def row_width(row):
+            return sum(ext[k][2] - ext[k][0] for k in row) + NPN_XGAP * (len(row) - 1)
+        width = max(row_width(r) for r in NPN_ROWS)
+        gap, ring_w = 0.9, 0.8
+        ix0 = x0 + ring_w + gap
+        cy0 = y0 + ring_w + gap - by1
+        nrows = len(NPN_ROWS)
+        x2 = ix0 + width + gap + ring_w
+        y2 = cy0 + (nrows - 1) * NPN_ROW_PITCH + by2 + gap + ring_w
+        self.ring(x0, y0, x2, y2, "p", width=ring_w)
+        col = {"nc": x0 + ring_w / 2, "ne2": x2 - ring_w / 2}
+        strap_ys = {"nc": [], "ne2": []}
+        count = {"1": 0, "2": 0}
+        for r, row in enumerate(NPN_ROWS):
+            cy = cy0 + r * NPN_ROW_PITCH
+            x = ix0 + (width - row_width(row)) / 2
+            units = {"nc": [], "ne2": []}
+            for k in row:
+                ox = x - ext[k][0]
+                self.place(cells[k], ox, cy)
+                nx = NPN_NX[k]
+                xe = ox + 1.85 * (nx - 1)          # centre of the last emitter
+                # collector strip (top) joined to the base strip (bottom) east of
+                # the last emitter
+                ctop = 1.25 if nx == 1 else 1.46
+                self.rect("Metal1", xe + 0.625, cy - 1.26, xe + 0.925, cy + ctop)
+                xc = ox + 1.85 * (nx - 1) / 2      # centre of the unit
+                if k == "D":
+                    # dummy: C/B on the emitter Metal2 (VSS)
+                    self.rect("Via1", xe + 0.68, cy - 0.095, xe + 0.87, cy + 0.095)
+                else:
+                    net = NPN_NET[k]
+                    count[k] += 1
+                    ys = cy + NPN_STRAP_Y[net]
+                    hw = 0.3 if nx == 1 else 0.45
+                    self.rect("Metal1", xc - hw, cy + 1.01, xc + hw, ys + 0.2)
+                    vxs = [xc] if nx == 1 else [xc - 0.25, xc + 0.25]
+                    for vx in vxs:
+                        self.rect("Via1", vx - 0.095, ys - 0.095, vx + 0.095, ys + 0.095)
+                    units[net].append(xc)
+                x += ext[k][2] - ext[k][0] + NPN_XGAP
+            # emitter strap across the row on Metal2, onto the ring at both ends
+            self.rect("Metal2", x0 + 0.1, cy - 0.35, x2 - 0.1, cy + 0.35)
+            self.obst_m2.append(("VSS", (x0 + 0.1, cy - 0.35, x2 - 0.1, cy + 0.35)))
+            for xe in (x0 + ring_w / 2, x2 - ring_w / 2):
+                self.rect("Via1", xe - 0.095, cy - 0.305, xe + 0.095, cy - 0.115)
+                self.rect("Via1", xe - 0.095, cy + 0.115, xe + 0.095, cy + 0.305)
+            # C/B straps of the row's Q1 (nc, to the west column) and Q2 (ne2, east)
+            for net, xs in units.items():
+                if not xs:
+                    continue
+                ys = cy + NPN_STRAP_Y[net]
+                if net == "nc":
+                    box = (col[net] - 0.2, ys - 0.2, max(xs) + 0.5, ys + 0.2)
+                else:
+                    box = (min(xs) - 0.5, ys - 0.2, col[net] + 0.2, ys + 0.2)
+                self.rect("Metal2", *box)
+                self.obst_m2.append((net, box))
+                self.rect("Via2", col[net] - 0.095, ys - 0.095, col[net] + 0.095, ys + 0.095)
+                strap_ys[net].append(ys)
+        if count != {"1": 32, "2": 32}:
+            raise RuntimeError(f"npn array holds {count} Q1/Q2 units, the schematic 32/32")
+        # Metal3 columns over the ring, up past the ring; their top is the access point
+        ytop = y2 + 1.0
+        for net, xc in col.items():
+            box = (xc - 0.2, min(strap_ys[net]) - 0.2, xc + 0.2, ytop)
+            self.rect("Metal3", *box)
+            self.obst_m3.append((net, box))
+            self.term(net, "m3", (xc - 0.15, ytop - 0.4, xc + 0.15, ytop), f"npn {net} column")
+        self.term("VSS", "m1", (x0 + 2.0, y2 - ring_w, x2 - 2.0, y2), "npn ring")
+        return x2, y2
+
+    def dummy_npn(self, unit):
+        """A dummy npn unit: every shape of the npn13G2 Nx=1 cell except the
+        emitter window EmWind (33/0), the emitter Via1s, the base contact and the
+        cell's text.  Without EmWind the kit's LVS deck (and kpex's) extracts no
+        device from it (its npn13G2 is recognised by the emitter window); the
+        rest of the cell (TRANS, Activ, Activ.mask, nSD.block, pSD, collector
+        contact, Metal1, Metal2) is drawn as in the active units."""
+        cell = self.ly.create_cell("npn13G2_dummy")
+
+        def reg(layer):
+            li = self.ly.find_layer(*layer)
+            return pya.Region() if li is None else pya.Region(unit.begin_shapes_rec(li))
+        # The dummy's emitter Via1s are left out too: each via is a node and a
+        # resistor in the RC extraction (the dummy's Metal1 emitter pad floats;
+        # its Metal2 lies under the row's VSS strap).
+        # Without the emitter window the deck checks the cell as plain layout:
+        # the base contact inside nSD.block breaks nSDB.e and the cell's 0.04 um
+        # Metal1 end cover of its contact bars breaks CntB.h1.  The dummy
+        # therefore has no base contact (its base is tied to nothing) and a
+        # 0.05 um Metal1 cover around its collector contact bar.
+        cont = reg((6, 0))
+        cont = cont - cont.interacting(reg((7, 21)))
+        for li in self.ly.layer_indexes():
+            info = self.ly.get_info(li)
+            key = (info.layer, info.datatype)
+            if key in ((33, 0), (63, 0), (19, 0)):
+                continue
+            r = reg(key)
+            if key == (6, 0):
+                r = cont
+            elif key == (8, 0):
+                r = (r + cont.sized(nm(0.05))).merged()
+            if not r.is_empty():
+                cell.shapes(li).insert(r)
+        return cell
+
+    def res_block(self, x0, y0):
+        """Rows of straight rppd chains (RES_ROWS, bottom to top) in a p+ guard
+        ring (VSS).  Odd rows are shifted by half a pitch, so that the pins of two
+        neighbouring rows alternate in the lane between them.  Each signal end is
+        brought on Metal1 to a short horizontal bar in a lane next to its row
+        (neighbouring ends of the same net share one bar), so that the router can
+        choose the column of its vertical; VSS ends go straight onto the ring.
+        Returns the upper-right corner of the ring."""
+        ring_w = 0.6
+        gap = 1.4
+        row_gap = 2.6
+        p = RES_PITCH
+        unit = self.pcell("rppd", {"w": RES_W, "l": RES_L, "b": "0"})
+        bb = unit.bbox()
+        ux1, uy1, ux2, uy2 = bb.left * DBU, bb.bottom * DBU, bb.right * DBU, bb.top * DBU
+        pins = self.shapes_of(unit, "Metal1.pin")
+        pin_bot = [q for q in pins if q[1] < 0][0]
+        pin_top = [q for q in pins if q[1] > 0][0]
+        nrows = len(RES_ROWS)
+        row_h = uy2 - uy1
+        yb = [y0 + ring_w + gap - uy1 + k * (row_h + row_gap) for k in range(nrows)]
+        lanes = ([yb[0] + uy1 - gap / 2]
+                 + [yb[k] + uy2 + row_gap / 2 for k in range(nrows - 1)]
+                 + [yb[-1] + uy2 + gap / 2])
+        y2 = yb[-1] + uy2 + gap + ring_w
+        reqs = [[] for _ in lanes]     # (centre x, pin box, net, tag)
+        fixed = [[] for _ in lanes]    # VSS leads crossing a lane (x1, x2)
+        xs0 = x0 + ring_w + gap - ux1
+        x_ends = []
+        placed = set()
+        for k, row in enumerate(RES_ROWS):
+            x = xs0 + (p / 2 if k % 2 else 0.0)
+            for name in row:
+                a, b, n, flip, mx = RES[name]
+                placed.add(name)
+                pc = self.pcell("rppd", {"w": RES_W, "l": RES_L, "b": "0",
+                                         "NumberOfSegments": n, "SegmentConnection": "Serial",
+                                         "SegmentSpacing": f"{p}u"})
+                code = {(False, False): pya.DTrans.R0, (True, False): pya.DTrans.M0,
+                        (False, True): pya.DTrans.M90, (True, True): pya.DTrans.R180}[(flip, mx)]
+                t = pya.DTrans(code, x + ((n - 1) * p + 1.0 if mx else 0.0),
+                               yb[k] + (RES_LEN if flip else 0.0))
+                self.top.insert(pya.DCellInstArray(pc.cell_index(), t))
+                lp = pin_top if n % 2 == 1 else pin_bot
+                first = t * pya.DBox(*pin_bot)
+                last = t * pya.DBox(lp[0] + (n - 1) * p, lp[1], lp[2] + (n - 1) * p, lp[3])
+                for net, box, tag in ((a, first, name + ".a"), (b, last, name + ".b")):
+                    lane = k if box.center().y < yb[k] + RES_LEN / 2 else k + 1
+                    cx = box.center().x
+                    if net == "VSS":
+                        if lane == 0:
+                            self.rect("Metal1", box.left, y0 + 0.1, box.right, box.top)
+                        elif lane == nrows:
+                            self.rect("Metal1", box.left, box.bottom, box.right, y2 - 0.1)
+                        else:
+                            raise RuntimeError(tag + ": a VSS end must face the ring")
+                        fixed[lane].append((box.left, box.right))
+                    else:
+                        reqs[lane].append((cx, (box.left, box.bottom, box.right, box.top), net, tag))
+                x += n * p
+            x_ends.append(x)
+        if placed != set(RES):
+            raise RuntimeError(f"resistors not placed: {sorted(set(RES) - placed)}")
+        x2 = max(x_ends) - p + ux2 + gap + ring_w
+        inner = (x0 + ring_w + 0.4, x2 - ring_w - 0.4)
+        for lane, lst in enumerate(reqs):
+            ly = lanes[lane]
+            lst.sort(key=lambda r: r[0])
+            groups = []
+            for r in lst:
+                prev = groups[-1][-1] if groups else None
+                if (prev is not None and prev[2] == r[2] and r[0] - prev[0] < 2 * p + 0.01
+                        and not any(prev[0] < (f1 + f2) / 2 < r[0] for f1, f2 in fixed[lane])):
+                    groups[-1].append(r)
+                else:
+                    groups.append([r])
+            for gi, grp in enumerate(groups):
+                c1, c2 = grp[0][0], grp[-1][0]
+                lo, hi = max(inner[0], c1 - 2.5), min(inner[1], c2 + 2.5)
+                if gi > 0:
+                    lo = max(lo, (groups[gi - 1][-1][0] + c1) / 2 + 0.15)
+                if gi + 1 < len(groups):
+                    hi = min(hi, (c2 + groups[gi + 1][0][0]) / 2 - 0.15)
+                for f1, f2 in fixed[lane]:
+                    if f2 < c1:
+                        lo = max(lo, f2 + 0.3)
+                    elif f1 > c2:
+                        hi = min(hi, f1 - 0.3)
+                bar = (snap(lo), snap(ly - 0.15), snap(hi), snap(ly + 0.15))
+                self.rect("Metal1", *bar)
+                for cx, box, net, tag in grp:
+                    self.rect("Metal1", snap(cx - 0.15), min(box[1], bar[1]),
+                              snap(cx + 0.15), max(box[3], bar[3]))
+                self.term(grp[0][2], "m1", bar, "/".join(r[3] for r in grp))
+        self.ring(x0, y0, x2, y2, "p", width=ring_w)
+        self.term("VSS", "m1", (x0, y2 - ring_w, x2, y2), "res ring")
+        return x2, y2
+
+    def cap_block(self, name, x0, y0):
+        """cmim; its bottom plate (Metal5) brought out north, its top plate
+        (TopMetal1) brought out east to a TopVia1 on a Metal5 island; both go
+        down to a Metal3 access bar.  (x0, y0) = lower-left of the Metal5
+        plate.  Returns the upper-right corner of the block."""
+        top_net, bot_net, side = CAPS[name]
+        pc = self.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
+        bb = pc.bbox()
+        ox, oy = x0 - bb.left * DBU, y0 - bb.bottom * DBU
+        self.place(pc, ox, oy)
+        plate_top = y0 + bb.height() * DBU
+        # bottom plate tab (north)
+        tx = x0 + 3.0
+        self.rect("Metal5", tx - 0.5, plate_top - 0.1, tx + 0.5, plate_top + 1.7)
+        self.via_m3_m5(tx, plate_top + 1.2)
+        self.m3_bar(bot_net, tx, plate_top + 1.2, tx - 2.0, tx + 2.0, name + ".bot")
+        # top plate tab (east): TopMetal1 to a TopVia1 on a Metal5 island
+        ex = ox + side + 0.6 + 1.4
+        tm = self.shapes_of(pc, "TopMetal1")
+        ey = oy + max(q[3] for q in tm) - 1.5   # the tab inside the plate's TopMetal1
+        # the tab starts 1 um inside the plate's own TopMetal1 (the PCell insets
+        # it by 0.51 um at 30 um); a tab abutting the MIM edge breaks MIM.e
+        self.rect("TopMetal1", ox + max(q[2] for q in tm) - 1.0, ey - 0.9, ex + 0.9, ey + 0.9)
+        tv = self.pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1",
+                                      "vn_columns": 1, "vn_rows": 1})
+        self.place(tv, ex, ey)
+        self.via_m3_m5(ex, ey)
+        self.m3_bar(top_net, ex, ey, ex - 0.6, ex + 1.5, name + ".top")
+        return ex + 1.5, plate_top + 1.7
 
     def rail(self, x1, x2, y1, y2, kind):
         """Supply rail: Metal1 over a contacted tap (n+ in NWell for 'n', p+ for 'p')."""
@@ -242,7 +579,7 @@ class Gen:
         self.rect("Activ", x1 + 0.1, ym - 0.15, x2 - 0.1, ym + 0.15)
         if kind == "p":
             self.rect("pSD", x1, ym - 0.30, x2, ym + 0.30)
-        self.conts_in(x1 + 0.1 + 0.07, ym - 0.08, x2 - 0.1 - 0.07, ym + 0.08)
+        self.conts_in(x1 + 0.1 + 0.07, ym - 0.08, x2 - 0.1 - 0.07, ym + 0.08, pitch=TAP_CONT_PITCH)
 
     def ring(self, x1, y1, x2, y2, kind, width=0.6):
         """Closed guard ring: Activ + Cont + Metal1 (+pSD for a p+ ring); the
@@ -257,201 +594,10 @@ class Gen:
                 self.rect("pSD", sx1, sy1, sx2, sy2)
         c = w / 2
         # contacts: horizontal sides over the full length, vertical sides between
-        self.conts_in(x1 + c - 0.08 + 0.3, y1 + c - 0.08, x2 - c + 0.08 - 0.3, y1 + c + 0.08)
-        self.conts_in(x1 + c - 0.08 + 0.3, y2 - c - 0.08, x2 - c + 0.08 - 0.3, y2 - c + 0.08)
-        self.conts_in(x1 + c - 0.08, y1 + w + 0.3, x1 + c + 0.08, y2 - w - 0.3)
-        self.conts_in(x2 - c - 0.08, y1 + w + 0.3, x2 - c + 0.08, y2 - w - 0.3)
-
-    # -- blocks -------------------------------------------------------------
-    def pair_block(self, x0, y0):
-        """MPA/MPB inside an n+ guard ring (VDD) in NWell; sources on a common
-        tail bar north of the devices.  (x0, y0) = lower-left of the ring."""
-        cells = [self.mos_cell(n) for n in PAIR]
-        yr = snap(max(i["psd_top"] for _, i in cells) + 0.30)
-        margin = 1.3
-        ring_w = 0.6
-        # device origins inside the ring
-        dy = y0 + ring_w + margin + 1.0
-        x = x0 + ring_w + margin
-        xs = []
-        for n, (cell, info) in zip(PAIR, cells):
-            x += 1.05
-            self.place(cell, x, dy)
-            self.term(info["d"], "m1", (x + info["dbar"][0], dy + info["dbar"][1],
-                                        x + info["dbar"][2], dy + info["dbar"][3]), n + ".D")
-            self.term(info["g"], "m1", (x + info["gpad"][0], dy + info["gpad"][1],
-                                        x + info["gpad"][2], dy + info["gpad"][3]), n + ".G")
-            for m in info["sstrips"]:
-                self.rect("Metal1", x + m[0], dy + m[3], x + m[2], dy + yr)
-            xs.append((x, x + info["ax2"]))
-            x += info["ax2"] + DEV_GAP
-        tail = (xs[0][0], dy + yr, xs[-1][1], dy + yr + 0.40)
-        self.rect("Metal1", *tail)
-        self.term("tail", "m1", tail, "MPA/MPB.S")
-        x2 = xs[-1][1] + margin + ring_w
-        y2 = tail[3] + margin + ring_w
-        self.ring(x0, y0, x2, y2, "n")
-        self.rect("NWell", x0 - 0.5, y0 - 0.5, x2 + 0.5, y2 + 0.5)
-        self.term("VDD", "m1", (x0 + 0.6, y2 - 0.6, x2 - 0.6, y2), "pair ring")
-        return x2, y2
-
-    def npn_block(self, x0, y0):
-        """3x3 npn13G2 array, C and B joined on Metal1 per unit, emitters on
-        Metal2 straps to a p+ guard ring (VSS).  (x0, y0) = lower-left of ring."""
-        pc = self.pcell("npn13G2", {"Nx": 1})
-        bb = pc.bbox()
-        bx1, by1, bx2, by2 = bb.left * DBU, bb.bottom * DBU, bb.right * DBU, bb.top * DBU
-        gap = 0.9           # cell bbox (its own pSD ring) to guard ring
-        ring_w = 0.8
-        cx0 = x0 + ring_w + gap - bx1
-        cy0 = y0 + ring_w + gap - by1
-        x2 = cx0 + 2 * NPN_PITCH + bx2 + gap + ring_w
-        y2 = cy0 + 2 * NPN_PITCH + by2 + gap + ring_w
-        self.ring(x0, y0, x2, y2, "p", width=ring_w)
-        for r, row in enumerate(NPN_GRID):          # r = 0 is the top row
-            cy = cy0 + (2 - r) * NPN_PITCH
-            for c, q in enumerate(row):
-                cx = cx0 + c * NPN_PITCH
-                self.place(pc, cx, cy)
-                net = "nc" if q == "Q1" else "ne2"
-                # collector pin (top) joined to the base pin (bottom) east of the emitter
-                self.rect("Metal1", cx + 0.625, cy - 1.26, cx + 0.925, cy + 1.25)
-                pad = (cx - 0.925, cy + 1.01, cx + 0.925, cy + 1.80)
-                self.rect("Metal1", *pad)
-                self.term(net, "m1", (pad[0], pad[1] + 0.35, pad[2], pad[3]), q + ".CB")
-            # emitter strap across the row on Metal2, onto the ring at both ends
-            self.rect("Metal2", x0 + 0.1, cy - 0.35, x2 - 0.1, cy + 0.35)
-            self.obst_m2.append(("VSS", (x0 + 0.1, cy - 0.35, x2 - 0.1, cy + 0.35)))
-            for xe in (x0 + ring_w / 2, x2 - ring_w / 2):
-                self.rect("Via1", xe - 0.095, cy - 0.305, xe + 0.095, cy - 0.115)
-                self.rect("Via1", xe - 0.095, cy + 0.115, xe + 0.095, cy + 0.305)
-        for r in range(3):
-            for c in range(3):
-                cx = cx0 + c * NPN_PITCH
-                cy = cy0 + (2 - r) * NPN_PITCH
-                self.obst_m2.append(("VSS", (cx - 0.925, cy - 0.785, cx + 0.925, cy + 0.77)))
-        self.term("VSS", "m1", (x0, y2 - ring_w, x2, y2), "npn ring")
-        return x2, y2
-
-    def res_block(self, x0, y0):
-        """Two rows of straight rppd units in a p+ guard ring (VSS).
-        Bottom row unflipped (pins PLUS at the bottom), top row flipped and
-        shifted by half a pitch.  Each signal end is brought on Metal1 to a
-        short horizontal bar in a lane next to its row (below the bottom row,
-        between the rows, above the top row) so that the router can choose
-        the column of its vertical."""
-        ring_w = 0.6
-        gap = 1.4
-        units = {}
-        for nme in RES_ROW_TOP + RES_ROW_BOT:
-            n = RES[nme][2] + 1
-            pc = self.pcell("rppd", {"w": RES_W, "l": RES_L, "b": "0",
-                                     "NumberOfSegments": n, "SegmentConnection": "Serial",
-                                     "SegmentSpacing": f"{RES_PITCH}u"})
-            units[nme] = (pc, n)
-        pc0 = units[RES_ROW_BOT[0]][0]
-        bb = pc0.bbox()
-        ux1, uy1, uy2 = bb.left * DBU, bb.bottom * DBU, bb.top * DBU
-        row_h = uy2 - uy1
-        pins = self.shapes_of(pc0, "Metal1.pin")
-        pin_bot = [p for p in pins if p[1] < 0][0]
-        pin_top = [p for p in pins if p[1] > 0][0]
-        row_gap = 2.6
-        yb = y0 + ring_w + gap - uy1                 # PCell origin y of the bottom row
-        yt = yb + row_h + row_gap + (uy2 + uy1)      # top row mirrored: y -> yt - y
-        lanes = {"bot": yb + uy1 - gap / 2,          # lane centre lines
-                 "mid": yb + uy2 + row_gap / 2,
-                 "top": yt - uy1 + gap / 2}
-        reqs = {"bot": [], "mid": [], "top": []}     # (centre x, pin box, net, tag)
-        fixed = {"bot": [], "mid": [], "top": []}    # Metal1 crossing a lane (x1, x2)
-        x = x0 + ring_w + gap - ux1
-        xb_start = x
-        for nme in RES_ROW_BOT:
-            pc, n = units[nme]
-            self.place(pc, x, yb)
-            a, b, _ = RES[nme]
-            first = (x + pin_bot[0], yb + pin_bot[1], x + pin_bot[2], yb + pin_bot[3])
-            xl = x + (n - 1) * RES_PITCH
-            lp = pin_top if n % 2 == 1 else pin_bot
-            last = (xl + lp[0], yb + lp[1], xl + lp[2], yb + lp[3])
-            for net, box, t in ((a, first, nme + ".a"), (b, last, nme + ".b")):
-                lane = "bot" if box[1] < yb else "mid"
-                if net == "VSS":
-                    if lane != "bot":
-                        raise RuntimeError(t + ": VSS end must face the ring")
-                    self.rect("Metal1", box[0], y0 + 0.1, box[2], box[3])
-                    fixed["bot"].append((box[0], box[2]))
-                else:
-                    reqs[lane].append(((box[0] + box[2]) / 2, box, net, t))
-            x += n * RES_PITCH
-        xb_end = x
-        x = xb_start + RES_PITCH / 2
-        for nme in RES_ROW_TOP:
-            pc, n = units[nme]
-            self.place(pc, x, yt, mirror_y=True)
-            a, b, _ = RES[nme]
-            first = (x + pin_bot[0], yt - pin_bot[3], x + pin_bot[2], yt - pin_bot[1])
-            xl = x + (n - 1) * RES_PITCH
-            lp = pin_top if n % 2 == 1 else pin_bot
-            last = (xl + lp[0], yt - lp[3], xl + lp[2], yt - lp[1])
-            for net, box, t in ((a, first, nme + ".a"), (b, last, nme + ".b")):
-                if net == "VSS":
-                    raise RuntimeError(t + ": VSS ends belong in the bottom row")
-                lane = "top" if box[1] > yt else "mid"
-                reqs[lane].append(((box[0] + box[2]) / 2, box, net, t))
-            x += n * RES_PITCH
-        xt_end = x
-        x2 = max(xb_end, xt_end) + 0.5 + gap + ring_w
-        y2 = yt - uy1 + gap + ring_w
-        inner = (x0 + ring_w + 0.4, x2 - ring_w - 0.4)
-        for lane, lst in reqs.items():
-            ly = lanes[lane]
-            lst.sort()
-            for k, (cx, box, net, t) in enumerate(lst):
-                lo, hi = max(inner[0], cx - 2.5), min(inner[1], cx + 2.5)
-                if k > 0:
-                    lo = max(lo, (lst[k - 1][0] + cx) / 2 + 0.15)
-                if k + 1 < len(lst):
-                    hi = min(hi, (lst[k + 1][0] + cx) / 2 - 0.15)
-                for f1, f2 in fixed[lane]:
-                    if f2 < cx:
-                        lo = max(lo, f2 + 0.3)
-                    else:
-                        hi = min(hi, f1 - 0.3)
-                bar = (snap(lo), snap(ly - 0.15), snap(hi), snap(ly + 0.15))
-                self.rect("Metal1", *bar)
-                self.rect("Metal1", box[0], min(box[1], bar[1]), box[2], max(box[3], bar[3]))
-                self.term(net, "m1", bar, t)
-        self.ring(x0, y0, x2, y2, "p", width=ring_w)
-        self.term("VSS", "m1", (x0, y2 - ring_w, x2, y2), "res ring")
-        return x2, y2
-
-    def cap_block(self, x0, y0):
-        """cmim; its bottom plate (Metal5) brought out north, its top plate
-        (TopMetal1) brought out east to a TopVia1 on a Metal5 island; both go
-        down to a Metal3 access bar.  (x0, y0) = lower-left of the Metal5
-        plate.  Returns the upper-right corner of the block."""
-        top_net, bot_net, side = CAP
-        pc = self.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"})
-        bb = pc.bbox()
-        ox, oy = x0 - bb.left * DBU, y0 - bb.bottom * DBU
-        self.place(pc, ox, oy)
-        plate_top = y0 + bb.height() * DBU
-        # bottom plate tab (north)
-        tx = x0 + 3.0
-        self.rect("Metal5", tx - 0.5, plate_top - 0.1, tx + 0.5, plate_top + 1.7)
-        self.via_m3_m5(tx, plate_top + 1.2)
-        self.m3_bar(bot_net, tx, plate_top + 1.2, tx - 2.0, tx + 2.0, "CC.bot")
-        # top plate tab (east): TopMetal1 to a TopVia1 on a Metal5 island
-        ex = ox + side + 0.6 + 1.4
-        ey = plate_top - 1.5
-        self.rect("TopMetal1", ox + side, ey - 0.9, ex + 0.9, ey + 0.9)
-        tv = self.pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1",
-                                      "vn_columns": 1, "vn_rows": 1})
-        self.place(tv, ex, ey)
-        self.via_m3_m5(ex, ey)
-        self.m3_bar(top_net, ex, ey, ex - 0.6, ex + 1.5, "CC.top")
-        return ex + 1.5, plate_top + 1.7
+        self.conts_in(x1 + c - 0.08 + 0.3, y1 + c - 0.08, x2 - c + 0.08 - 0.3, y1 + c + 0.08, pitch=TAP_CONT_PITCH)
+        self.conts_in(x1 + c - 0.08 + 0.3, y2 - c - 0.08, x2 - c + 0.08 - 0.3, y2 - c + 0.08, pitch=TAP_CONT_PITCH)
+        self.conts_in(x1 + c - 0.08, y1 + w + 0.3, x1 + c + 0.08, y2 - w - 0.3, pitch=TAP_CONT_PITCH)
+        self.conts_in(x2 - c - 0.08, y1 + w + 0.3, x2 - c + 0.08, y2 - w - 0.3, pitch=TAP_CONT_PITCH)
 
     def m3_bar(self, net, x, y, x1, x2, tag):
         # horizontal Metal3 access bar through (x, y): the vertical may start
@@ -608,42 +754,46 @@ def snap(v, g=0.005):
 
 def build():
     g = Gen()
-    # ---- lower part: resistor block; above it the npn array (east) and the
-    # NMOS row (west, level with the top of the array) with the cmim under it
+    # ---- lower part: resistor block (west) and npn array (east) side by side;
+    # the two cmim above the array; over both the NMOS row on its VSS rail
     rx2, ry2 = g.res_block(0.0, 0.0)
-    npn_w = 2 * NPN_PITCH + 6.7 + 2 * (0.9 + 0.8)
-    nx2, ny2 = g.npn_block(rx2 - npn_w, ry2 + 2.0)
-    # NMOS row: VSS rail at the bottom, devices above it (mirrored); its
-    # access bars end about 1.0 above the device origin
-    n_infos = [g.mos_cell(n)[1] for n in ROW_N]
-    yr_n = snap(max(i["psd_top"] for i in n_infos) + 0.30)
-    rail_n = (snap(ny2 - yr_n - 1.0 - 0.6), snap(ny2 - yr_n - 1.0))
-    xn_end, n_ymin, n_ymax = g.mos_row(ROW_N, 0.5, rail_n[1], "above", gap=0.7)
+    nx0 = snap(rx2 + 2.0)
+    nx2, ny2 = g.npn_block(nx0, 0.0)
+    cap_y = snap(ny2 + 2.5)
+    cx2, cy2 = g.cap_block("CC", nx0 + 8.0, cap_y)
+    vx2, vy2 = g.cap_block("CV", cx2 + 6.0, cap_y)
+    if vx2 > nx2 - 4.0:
+        raise RuntimeError("cmim block runs past the npn array's east column")
+    lower_top = max(ry2, cy2, vy2, ny2 + 1.0)
+    # NMOS row: VSS rail at the bottom, devices above it (mirrored)
+    rail_n = (snap(lower_top + 1.2), snap(lower_top + 1.8))
+    xn_end, n_ymin, n_ymax = g.mos_row(ROW_N, 0.5, rail_n[1], "above", gap=0.7, rail_net="VSS")
     g.rail(0.0, xn_end, rail_n[0], rail_n[1], "p")
     g.term("VSS", "m1", (0.0, rail_n[0], xn_end, rail_n[1]), "N rail")
-    if xn_end > rx2 - npn_w - 1.0:
-        raise RuntimeError(f"NMOS row runs into the npn array: {xn_end:.2f} {rx2:.2f} {npn_w:.2f}")
-    cx2, cy2 = g.cap_block(2.0, ry2 + 1.5)
-    if cy2 > rail_n[0] - 0.8:
-        raise RuntimeError("cmim block runs into the NMOS row")
-    lower_top = max(n_ymax, ny2)
-    # ---- track band ------------------------------------------------------
+    # ---- track band --------------------------------------------------------
     n_nets = len(circuit_nets())
-    band = (lower_top + 0.6, lower_top + 0.6 + n_nets * TRACK_PITCH + 0.2)
-    # ---- upper part: P1 row under the VDD rail, P2 row above it ------------
+    band = (snap(n_ymax + 0.6), snap(n_ymax + 0.6 + n_nets * TRACK_PITCH + 0.2))
+    # ---- upper part: cascodes (own source bars), P1 row under the VDD rail,
+    # P2 row and the two guarded pairs above it
+    mc_infos = [g.mos_cell(n)[1] for n in ROW_MC]
+    yr_mc = snap(max(i["psd_top"] for i in mc_infos) + 0.30)
+    mc_line = snap(band[1] + 0.6 + 1.0 + yr_mc)
+    xmc_end, mc_ymin, mc_ymax = g.mos_row(ROW_MC, 0.5, mc_line, "below")
     p_infos = [g.mos_cell(n)[1] for n in ROW_P1]
     yr1 = snap(max(i["psd_top"] for i in p_infos) + 0.30)
-    rail_p0 = snap(band[1] + 0.6 + 1.0 + yr1)
+    rail_p0 = snap(mc_ymax + 0.8 + 1.0 + yr1)
     rail_p = (rail_p0, rail_p0 + 0.8)
-    xp1_end, p1_ymin, p1_ymax = g.mos_row(ROW_P1, 0.5, rail_p[0], "below")
-    xp2_end, p2_ymin, p2_ymax = g.mos_row(ROW_P2, 0.5, rail_p[1], "above")
-    # input pair in its own ring, east of the P2 row above the rail
-    px2, py2 = g.pair_block(xp2_end + 0.5, rail_p[1] + 1.2)
+    xp1_end, p1_ymin, p1_ymax = g.mos_row(ROW_P1, 0.5, rail_p[0], "below", rail_net="VDD")
+    xp2_end, p2_ymin, p2_ymax = g.mos_row(ROW_P2, 0.5, rail_p[1], "above", rail_net="VDD")
     x_rail_end = max(xp1_end, xp2_end)
     g.rail(0.0, x_rail_end, rail_p[0], rail_p[1], "n")
     g.term("VDD", "m1", (0.0, rail_p[0], x_rail_end, rail_p[1]), "P rail")
-    nw_x2 = max(x_rail_end, px2) + 0.4
-    g.rect("NWell", -0.3, p1_ymin - 0.4, nw_x2, max(p2_ymax, py2) + 0.4)
+    px, py_top = xp2_end + 0.5, p2_ymax
+    for names, tail in PAIRS:
+        px2, py2 = g.pair_block(names, tail, px, rail_p[1] + 1.2)
+        px, py_top = px2 + 1.5, max(py_top, py2)
+    nw_x2 = max(x_rail_end, px - 1.5) + 0.4
+    g.rect("NWell", -0.3, mc_ymin - 0.4, nw_x2, py_top + 0.4)
     # ---- route ------------------------------------------------------------
     g.route(*band)
     # ---- pins: labels on Metal1 with pin shapes --------------------------
@@ -651,7 +801,7 @@ def build():
                      ("VSS", (0.2, rail_n[0], 2.2, rail_n[1]))):
         g.rect("Metal1.pin", *box)
         g.label("Metal1.label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    vref = [t for t in g.terms if t[0] == "VREF" and t[6] == "MP3.D"][0]
+    vref = [t for t in g.terms if t[0] == "VREF" and t[6] == "MC3.D"][0]
     g.rect("Metal1.pin", vref[2], vref[3], vref[4], vref[5])
     g.label("Metal1.label", "VREF", (vref[2] + vref[4]) / 2, (vref[3] + vref[5]) / 2)
     return g
@@ -676,7 +826,7 @@ def main():
         print(f"bgr_core: wrote {png}")
 
 
-def write_png(gds, png, width=1000, height=1250):
+def write_png(gds, png, width=1250, height=900):
     """Picture of the layout with the kit's layer colours (-rd png=FILE)."""
     view = pya.LayoutView()
     view.load_layout(gds, "sg13g2", True)

@@ -54,7 +54,28 @@ echo x1 vdd vref 0 bgr_core >> ac.spice
 echo .temp CACE\{temperature\} >> ac.spice
 echo .end >> ac.spice
 source ac.spice
+* the op from the transient's node voltages, in three tries, each without ngspice's slow
+* transient-op fallback: at 125 C the npn13G2 self-heating model ran to NaN at this op for
+* some Monte Carlo samples, and which settings converge differs from sample to sample (seed 4
+* at 1.08 V converged at gmin 2e-11 S, seed 22 at 1.2 V with one gmin step); a failed op
+* leaves the const plot current, where v(vref) is not found.  The op gap below holds every
+* op to the transient's VREF whichever try gave it.
+setplot const
+let vop_try = 0
+option notransop
 op
+let vop_try = v(vref)
+if vop_try < 0.3
+  setplot const
+  option gmin=2e-11
+  op
+  let vop_try = v(vref)
+end
+if vop_try < 0.3
+  setplot const
+  option gmin=1e-12 gminsteps=1
+  op
+end
 let vref_op = v(vref)
 let op_gap = abs(vref_op - vref_t)
 set vref_op_s = $&vref_op

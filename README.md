@@ -117,35 +117,41 @@ a git checkout the commit reads "commit unknown (not a git checkout)".
 
 ## The core, `bgr_core`
 
-The core on main is the one signed off before its redesign. The redesign (cascoded mirror,
-branch C at twice branch D's current, 32 + 32 npn instances, larger amplifier, ratio
-start-up) is on branch `issue7-redesign`, with its analysis, layout and record of steps in
-`blocks/bgr/docs/design.md` there; it stays off main until its RC extraction and extracted
-view fit CI's hour (the extraction of its layout did not finish within 1800 s).
-
 The resistive-divided-VBE current-mode bandgap of *CMOS Voltage References*, Section 6.3.1
-(Leung and Mok): `VREF = (R4/R1)(VBE1 + (R1/R3) VT ln 8)`, `R1 = R1A + R1B`.
+(Leung and Mok), redrawn in issue 7 so that its rows hold over corners, temperature and
+Monte Carlo; `blocks/bgr/docs/design.md` gives each change, the reason and what it gave.
+`VREF = (R4/R1)(VBE1 + (R1/R3) VT ln 16)`, `R1 = R1A + R1B = R2A + R2B`.
 
-* npn13G2: Q1 alone at node C, Q2..Q9 (8 separate Nx=1 units) behind R3 at node D;
-  laid out as a 3x3 array with Q1 in the centre.
-* Every resistor is a series chain of identical straight rppd units (w=0.5u, l=19u):
-  R1A/R2A 21, R1B/R2B 14, R3 5, R4 20, RZ 2. Ratios are integers. (A serpentine rppd
-  extracts another `l` in the kit's LVS than the schematic's, so bends are not used.)
-* The amplifier inputs sit at 0.4 VBE (R1B/R1), so its PMOS input pair keeps headroom at
-  1.08 V (Section 6.2). Two stages: PMOS pair with NMOS mirror load, NMOS common source,
-  Miller cap_cmim (15u x 15u) with a series rppd; the second stage's load is biased by a
-  PMOS-NMOS chain from the mirror gate.
-* Start-up: a weak PMOS pull-up and an NMOS whose gate is VREF; while VREF is low (off, or
-  the low-current state in which both npn are nearly off, about 0.2 V) it pulls the mirror
-  gate down. Why VREF and not the bias current: in a design-time transient (a 1.32 to
-  1.08 V supply step in 1 us, mos_tt, 27 C; a scratch deck, not one of the committed
-  benches) a start-up that sensed the bias current left the core in the low-current
-  state (VREF 0.17 V); sensing VREF, the same step recovered to 0.6048 V.
-* `blocks/bgr/sizing/bgr_core_sizing.py` simulates dVBE/dT of one npn13G2 under the core's
-  PTAT bias (-1.31 mV/K) and gives R1/R3 = 7.32 from the first-order condition; the core
-  has 7.00 (35:5 units), tuned for the box method over -40..125 C. `tests/test_sizing.py`
-  holds the drawn values within 8 % (ratio) and 3 % (R4) of the equations, the branch
-  currents within their ranges and the divider at 0.4 VBE, with cases just past each side.
+* Branch C (Q1) carries twice branch D's current (MP1/MC1 twice MP2/MC2, its divider two
+  strings of branch D's in parallel): Q1 runs at 2 x 8 the current density of Q2, so every
+  error that reaches VREF through R4/R3 falls by ln 8 / ln 16.
+* npn13G2: Q1 32 instances of Nx=1, Q2 32 instances of Nx=8 (emitter area 1:8, the
+  specification's ratio); the kit draws each instance's area with a 10 % sigma whatever its
+  Nx, so the instance count averages it. Laid out common-centroid in a ring of dummies.
+* PMOS mirror MP1-MP3 (16u x 8u per unit) cascoded by MC1-MC3, gates at vcas, held by
+  MPX/MNX one PMOS VSG plus about 0.2 V below VDD and by a cmim to VDD: the mirror devices
+  see the same VDS whatever VREF and VBE do.
+* Every resistor is a series chain of identical straight rppd units (w=1u, l=38u):
+  R1A/R1A2/R2A 18, R1B/R1B2/R2B 25, R3 7, R4 25, RZ 8; a tap of R2A (r2a_[4], 30/43 of nd)
+  feeds the start-up. (A serpentine rppd extracts another `l` in the kit's LVS than the
+  schematic's, so bends are not used.)
+* The amplifier inputs sit at 25/43 of VBE1, so its PMOS input pair (16u x 8u) keeps
+  headroom at 1.08 V (Section 6.2). Two stages: PMOS pair with NMOS mirror load (2u x 25u,
+  strong inversion), NMOS common source (8u x 25u) with a PMOS load biased from a copy of
+  the core current, Miller cap_cmim 42u x 42u with 8 rppd units in series (phase margin
+  68 deg at -40 C by the loop bench's method).
+* Start-up: a PMOS comparator weighs VREF against the R2A tap and pulls the mirror gate down
+  while VREF/nd is below 30/43: the npn-off state has VREF/nd = 25/43, the working state at
+  least 0.86. In the working state its output sits at VSS, so it takes no current from the
+  loop at any temperature.
+* `blocks/bgr/sizing/bgr_core_sizing.py` simulates dVBE/dT of one npn13G2 at Q1's per-unit
+  PTAT bias and gives R1/R3 from the first-order condition; the drawn ratio (43:7) sits
+  below it, set for the box method over -40..125 C and the centre of the Monte Carlo
+  curves. Its analysis gives the offset gain (6.1), the predicted sigma of VREF from the
+  kit's matching data per device group, the 5-bit trim step, the mirror's error over supply
+  and temperature with and without the cascode, and the start-up's ratio margins.
+  `tests/test_sizing.py` holds the drawn values to the equations with cases just past each
+  tolerance, and the predicted sigma within a factor of 1.5 of a 30-seed Monte Carlo run.
 
 ## How figures are measured, and why
 

@@ -27,13 +27,16 @@ Start-up: the same bench; the settling time is the last time VREF crosses either
 the +-1 % band around its final value (10 us ramp, the R6 figure). Two harder starts are
 run beside it at every corner set and Monte Carlo sample and reported: a 1 ms ramp, and
 release from rest (VDD held at 1.2 V from t = 0, every node at 0 V). A run of any start that
-ends outside the working state (VREF 0.45-0.75 V and at least 5 uA: the second stable state
-of this core sits at VREF 0.14-0.35 V with both npn nearly off) is a failed sample of R6,
-named with its conditions.
+ends outside the working state (VREF 0.45-0.75 V and at least 5 uA) is a failed sample of R6,
+named with its conditions. The core drawn before issue 7 had a second stable state at VREF
+0.14-0.35 V with both npn nearly off; the present core's start-up holds until VREF/nd passes
+30/43 (`docs/design.md`), and no start of the exploration's 30 samples stopped short of the
+working state.
 
 PSRR at 100 Hz and output noise (`tb_bgr_core_ac.sch`): a settled transient first; its node
 voltages are written (`wrnodev`) and turned into `.nodeset` lines for a second deck with the
-same models, seed and DC supply; `op`, then `ac` with 1 V on VDD (PSRR = -20 log10 |VREF|,
+same models, seed and DC supply; `op` (where it fails, once more at gmin 2e-11 S: at 125 C
+the npn13G2 self-heating model ran to NaN at this op for a Monte Carlo sample), then `ac` with 1 V on VDD (PSRR = -20 log10 |VREF|,
 at VDD 1.08 and 1.2 V) and `noise` integrated over 0.1-10 Hz. An AC source on the ramped
 supply would take its operating point at the ramp's first value (0 V) and read a PSRR about
 40 dB too good; so the op's VREF must equal the transient's within 0.1 mV, else the sample
@@ -43,7 +46,10 @@ Loop gain (`tb_bgr_core_loop.sch`, printed, gates nothing): the loop is opened a
 amplifier output `vg` in a copy of the cell's netlist written for the bench
 (`orvet/loopgain.py`: the gates of MP1-MP3, MPT and MP5 on the load side); Middlebrook's
 double injection (voltage and current) at that point, at an op seeded from a settled
-transient as above; unity-gain frequency, phase and gain margins.
+transient as above; unity-gain frequency, phase and gain margins, at every corner set and
+temperature. No Monte Carlo form: the op deck holds the bench's own instance of the cell
+besides the opened copy, and for some samples at 125 C that op did not converge even at gmin
+2e-11 S, minutes per run.
 
 A failed sample is never a figure: a run that wrote no data, a field that is not a number,
 a measurement of exactly 0 (what `meas` leaves after ngspice stopped), or a run outside the

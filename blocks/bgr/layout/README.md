@@ -2,7 +2,10 @@
 
 `bgr_core.py` draws the whole cell `bgr_core` with KLayout's Python API and
 the kit's `SG13_dev` PCells. It writes GDS only to the folder given on the
-command line, never into the repository.
+command line, never into the repository. It draws the redesigned core of
+a9070e1 with the sizes of 934532d (`blocks/bgr/xschem/bgr_core.sch`: MN2 and
+MP4 8 um wide, CC 42 x 42 um): 27 MOS, 169 rppd units in ten chains,
+32 + 32 npn13G2 with dummies, two cmim.
 
 ## Run
 
@@ -10,75 +13,116 @@ command line, never into the repository.
 export PDK_ROOT=/opt/pdk PDK=ihp-sg13g2   # your kit location
 export KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout
 klayout -zz -rd out=build/layout/gds -r blocks/bgr/layout/bgr_core.py
-#   -> build/layout/gds/bgr_core.gds  (about 6 s)
+#   -> build/layout/gds/bgr_core.gds  (about 4 s)
 klayout -zz -rd out=build/layout/gds -rd png=blocks/bgr/docs/bgr_core_layout.png \
         -r blocks/bgr/layout/bgr_core.py
 #   also writes the picture (kit layer colours, marker layers hidden)
+klayout -zz -rd out=build/layout/gds -rd npn_dummies=full -r blocks/bgr/layout/bgr_core.py
+#   draws the 50 dummy npn units as full npn13G2 cells (see "npn dummies")
 ```
 
 If `out` is not given, the script stops with an error. It also stops with an
-error if a PCell does not load (for example when `KLAYOUT_PATH` is not set) or
-if the router cannot find a free column for a terminal. The GDS is written
-without timestamps, so two runs give the same bytes.
+error if a PCell does not load (for example when `KLAYOUT_PATH` is not set),
+if the router cannot find a free column for a terminal, if a net has a single
+access point, or if the npn array does not hold 32 Q1 and 32 Q2 units. The
+GDS is written without timestamps, so two runs give the same bytes.
 
-Checks as they were run on this layout while it was drawn (KLayout 0.30.8; the
-run times below are from those runs). `make signoff` runs the same checks through
-the gates, the DRC now with the antenna rules in the same run (`--antenna`); the
-figures of its last run are in the top README under "Figures".
+Size: **249.72 um x 180.16 um** (44 990 um2).
 
-```sh
-$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
-  --path=build/layout/gds/bgr_core.gds --topcell=bgr_core \
-  --run_dir=build/layout/drc --run_mode=deep --no_density --antenna
-$PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
-  --layout=build/layout/gds/bgr_core.gds --netlist=<schematic CDL> \
-  --topcell=bgr_core --run_dir=build/layout/lvs --run_mode=deep
-```
+## Checks as run (2026-12-18, KLayout 0.30.8, this machine)
 
-* DRC, full deck (main plus `sg13g2_maximal`, density left out because this is a block):
-  0 items in the `.lyrdb` (862 rule categories); about 43 s, without `--antenna`.
-  The antenna deck (`--antenna_only`) also gave 0 items, in about 6 s. With `--antenna`
-  in one run (as the gate runs it): 0 items over 893 rule categories, 31 of them
-  antenna rules, about 21 s (a later run on a less loaded machine).
-* LVS: "Congratulations! Netlists match." against the xschem LVS netlist of
-  `blocks/bgr/xschem/bgr_core.sch` as committed in c52c1f7. That netlist has
-  97 rppd units, 17 MOS, 9 npn and 1 cmim. The same verdict came against a CDL
-  written from the design SPICE with every rppd as series units. Each run took
-  about 10 to 15 s.
-* Size: 72.50 um x 100.05 um.
+`make signoff` (or `.venv/bin/python -m orvet signoff --block blocks/bgr`) runs
+the same checks through the gates; these are the figures of the runs made while
+the layout was drawn (`--run-dir build/lay7/so4` and after).
+
+* **DRC**, kit full deck with the antenna rules (`--antenna`), density left out
+  (`--no_density`): **0 items over 893 rule categories (31 antenna)**, 34 to 48 s
+  per run, also with CC at 42 x 42 um. Runs on the way: the first draft gave V1.b (32, the two Via1 on
+  each Q2 pad 0.21 apart), TM1.b/MIM.e (the cmim top-plate tab: the 30 um PCell
+  insets its TopMetal1 by 0.51 um, so a tab drawn from the plate edge left a
+  0.51 um gap), and, with the dummies drawn without emitter window, CntB.h1
+  (4) and nSDB.e (1) inside the dummy cell (the same shapes pass in the
+  active units); all fixed in the script.
+* **LVS**, kit `run_lvs.py` through the gate (the block as an instance), at
+  aa3af79 (whose `lvs_netlist` writes the npn lines as `Nx=<n> m=1`):
+  **"Congratulations! Netlists match."**, 23/23 nets, 3/3 pins, 37/37 devices
+  (after the deck's series and parallel reduction), about 6 s. Before aa3af79
+  the flow's netlist carried the kit symbol's form (`sg13g2_pr/npn13G2.sym`,
+  `lvs_format ... le=900e-9 we=70.0n m=@Nx`): Q2 (32 x npn13G2 Nx=8) then read
+  `Nx=1 m=256` against the layout's `Nx=8 m=32`, and the kit said "ERROR :
+  Netlists don't match" on that pair only.
+* **RC extraction** (KLayout-PEX 0.6.12, 2.5D, RC, through the gate in the
+  `make test` run of tests/test_bgr_core_flow.py at a6f7fe6): **did not
+  finish**: the gate's kpex run stopped at its 1800 s timeout (`kpex extract
+  timed out`), so the gate reports no element count and no dead-device check.
+  What kpex had written by then: the 2.5D capacitance part in about 20 s, then
+  the resistance network for 23.1 min (05:12:33 to 05:35:39), whose element
+  list held **6952 R and 14488 C** (`bgr_core_k25d_pex_netlist.csv`); it was
+  still writing the expanded SPICE netlist when the timeout hit (an earlier
+  run with CC 30 x 30 um: 6826 R, 14406 C, 22.6 min, same timeout). On
+  cut-outs of the npn array alone kpex took 47 s for two rows (824 R) and about
+  3.5 min for four rows (1659 R, 2659 C), so its time grows faster than the
+  element count. Most of the network sits on VSS: every emitter Via1 of the
+  npn13G2 PCells is a node (8 per emitter: 256 for Q1, 2048 for Q2), plus the
+  Metal2 straps and rails. Leaving out the dummies' emitter Via1s and
+  contacting rails and rings at 1.5 um did not bring the run under the timeout.
+* **Tests** (ORVET_JOBS=2, tests/test_bgr_core_faults.py,
+  tests/test_bgr_core_lvs_edges.py and the four sign-off tests of
+  tests/test_bgr_core_flow.py, 2026-12-18, 33 min, most of it the kpex
+  timeout), run before aa3af79: 10 passed, 8 failed. Passed: the short, the
+  open, the M1.b cut, both antenna plates, the layout syntax error, the cut and
+  the noisy schematic line, the missing VREF label, DRC clean. Failed: the four
+  MP1 W cases, the port swap and "layout matches" (all on the Q2 Nx pair, in
+  the clean netlist), and the two RC extraction tests (timeout). In a scratch
+  copy whose `lvs_netlist` already wrote `Nx=<n> m=1` (as aa3af79 now does):
+  16 passed, only the two RC extraction tests failed.
 
 ## What it draws
 
-From bottom to top:
+From bottom to top (see `blocks/bgr/docs/bgr_core_layout.png`):
 
-* **Resistor block**: all seven resistors as straight `rppd` units
-  (w=0.5u, l=19u, b=0). Each resistor is one PCell with `NumberOfSegments` =
-  b+1 and `SegmentConnection=Serial`, at a unit pitch of 1.35 um. That pitch is
-  the smallest that keeps the SalBlock space rule (Sal.b, 0.42 um); at
-  1.1 um the deck reported Sal.b, EXTB.b, EXTB.c and pSD.b errors.
-  Top row: R1A (21 units), R2A (21), R3 (5), mirrored so that R1A and R2A
-  start at the top. Bottom row: R1B (14), R2B (14), R4 (20), RZ (2).
-  The matched pairs R1A/R2A and R1B/R2B lie side by side. The top row is
-  shifted by half a pitch. The block has a p+ guard ring (Activ + Cont +
-  Metal1 + pSD, VSS). The VSS ends of R1B, R2B and R4 go straight down onto
-  that ring on Metal1.
-* **npn array**: 3 x 3 `npn13G2` (Nx=1, le=0.9u, we=0.07u) at 7.5 um pitch,
-  with Q1 (net nc) in the centre and Q2..Q9 (net ne2) around it. Each unit's
-  collector and base are joined on Metal1 east of the emitter. The emitters
-  (Metal2 in the PCell) are tied along each row by a Metal2 strap that lands
-  with Via1 on the p+ guard ring (VSS) around the array.
-  The ring therefore carries the emitter current. Deleting the ring also
-  disconnects the emitters.
-* **NMOS row** (MN5, MN6, MNA, MNB, MN2, MS3, MS2) above a Metal1 VSS rail
-  over a contacted p+ tap. It is level with the top of the npn array.
-* **cmim** 15 x 15 um under the NMOS row. The bottom plate (Metal5, net xc) is
-  brought out north. The top plate (TopMetal1, net vg) is brought out east to
-  a TopVia1 on a Metal5 island. Both go down to Metal3 through Via4 and Via3.
-* **Track band**: one horizontal Metal4 track per net (16 nets).
-* **PMOS rows** sharing one Metal1 VDD rail over a contacted n+ tap, all in
-  one NWell. Below the rail: the mirrors MP1, MP2, MP3 side by side. Above it:
-  MP5, MP6, MP4, MPT, MS1. MPA/MPB sit in their own n+ guard ring (VDD)
-  inside NWell, with their sources on a common tail bar.
+* **Resistor block** (west, 117.3 x 126.9 um): ten chains of straight `rppd`
+  units (w=1u, l=38u, b=0), each one PCell with `NumberOfSegments` = units and
+  `SegmentConnection=Serial`, at a unit pitch of 1.85 um (SalBlock 1.4 um wide,
+  Sal.b space 0.42 um). Three rows: bottom R1B, R1B2 (25 units each, VSS ends
+  down onto the ring) and RZ (8); middle R1A, R1A2 (18 each), R2A as two chains
+  R2A[17:5] (13 units, nd to the tap) and R2A[4:0] (5 units, tap to nb), and R3
+  (7); top R2B and R4 (25 each, VSS ends up onto the ring). The middle row is
+  shifted by half a pitch so that the pins of neighbouring rows alternate in
+  the lane between them. Chains are flipped or run east to west so that the
+  ends of the same net meet: R1A and R1A2 share one nc bar, R1B and R1B2 one
+  na bar, the two R2A chains one bar on the tap r2a_[4] (the gate of MSB).
+  The block has a p+ guard ring (VSS).
+* **npn array** (east, 130.1 x 78.0 um): ten rows at 7.5 um pitch. Rows 2-9
+  each hold, from west to east, `D 1 2 1 2 2 1 2 1 D` or `D 2 1 2 1 1 2 1 2 D`
+  (alternating), where 1 is a Q1 unit (npn13G2 Nx=1, C=B=nc), 2 a Q2 unit
+  (Nx=8, C=B=ne2) and D a dummy; rows 1 and 10 are 17 dummies each. Every row
+  is mirror-symmetric and holds 4 Q1 and 4 Q2, so Q1 and Q2 have the same
+  centroid in x and y (common centroid), and each Q1 sits between Q2 units
+  and the reverse. The cells are 0.8 um apart (cell bbox, i.e. pSD, to cell
+  bbox): 7.5 um pitch for Nx=1 as on the *Recipes* page and 20.45 um for the
+  19.65 um wide Nx=8 cell, which passed the full deck; a smaller gap was not
+  tried. Per unit, C and B are joined on Metal1 east of the last emitter.
+  The emitters of a row are tied by a Metal2 strap that lands with Via1 on the
+  p+ guard ring (VSS) at both ends. Above each row two Metal2 straps take the
+  C/B pads of the row's Q1 (nc) and Q2 (ne2) units to a Metal3 column over the
+  west (nc) or east (ne2) side of the ring; the columns are the array's access
+  points for the router.
+* **cmim** above the array: CC 42 x 42 um (top plate TopMetal1 = vg, bottom
+  plate Metal5 = xc) and CV 10 x 10 um (top vcas, bottom VDD). Each bottom
+  plate is brought out north, each top plate east to a TopVia1 on a Metal5
+  island; both go down to Metal3 through Via4 and Via3.
+* **NMOS row** (MNA, MNB, MN2, MN5, MN6, MNX, MSD, MSM, MS2) above a Metal1
+  VSS rail over a contacted p+ tap.
+* **Track band**: one horizontal Metal4 track per net (23 nets).
+* **PMOS area**, all in one NWell: the cascodes MC1-MC3 (sources p1-p3 on their
+  own Metal1 source bars), the mirror MP1, MP2, MP3 under the VDD rail (Metal1
+  over a contacted n+ tap), MPT, MP4, MP5, MP6, MPX, MSL above it, and the two
+  pairs MPA/MPB (source bar tail) and MSA/MSB (source bar st), each in its own
+  n+ guard ring (VDD).
+
+Rails and guard rings are contacted at 1.5 um pitch: every contact is a node
+(and resistors) of the RC extraction.
 
 Each MOS keeps the PCell untouched and adds some shapes around it:
 
@@ -86,32 +130,47 @@ Each MOS keeps the PCell untouched and adds some shapes around it:
   at the west end and a Metal1 gate pad. PMOS straps are covered by pSD like
   the gates;
 * the drain strips are taken across the strap to a Metal1 drain bar;
-* the source strips are extended to the rail (or to the tail bar).
+* the source strips are extended to the rail, to the pair's tail bar, or to the
+  device's own source bar.
 
 **Wiring.** Every terminal has a Metal1 access bar (gate pad, drain bar,
-resistor lane bar, npn pad, rail, ring), or a Metal3 bar for the cmim. On
-that bar sits a via stack Via1/Via2, with a 0.3 x 0.5 Metal2 pad for the
-minimum area. From there a vertical Metal3 line runs to the net's Metal4
-track, with one Via3. Metal3 and Metal4 carry nothing else, so verticals may
-cross devices. The script picks the columns so that verticals of different
-nets, and their Metal2 pads, keep 0.25 um apart. Verticals of the same net
-sit on one column or at least one Metal3 space apart. Columns are placed
-greedily with rip-up and retry. The resulting connectivity is the one that
-LVS checks.
-
-This goes past a routing plan of Metal1/Metal2 (Metal3 if needed): the global
-wiring uses Metal3 and Metal4. Metal2 holds the npn emitter straps across the
-array, so Metal2 verticals could not cross the array. Metal5 and TopMetal1 are
-used only by the cmim.
+source bar, resistor lane bar, rail, ring), or a Metal3 bar or column (cmim,
+npn array). On a Metal1 bar sits a via stack Via1/Via2, with a 0.3 x 0.5 Metal2
+pad for the minimum area. From there a vertical Metal3 line runs to the net's
+Metal4 track, with one Via3. Metal3 and Metal4 carry nothing else but the npn
+columns and the cmim bars, so verticals may cross devices. The script picks the
+columns so that verticals of different nets, and their Metal2 pads, keep
+0.25 um apart. Verticals of the same net sit on one column or at least one
+Metal3 space apart. Columns are placed greedily with rip-up and retry. Metal5
+and TopMetal1 are used only by the cmim.
 
 **Pins.** VDD and VSS are text labels on Metal1 (8/25) with pin shapes (8/2)
-on the rails. VREF has the same on MP3's drain bar.
+on the rails. VREF has the same on MC3's drain bar.
+
+## npn dummies
+
+The kit's LVS extracts a full npn13G2 dummy cell with every terminal on VSS
+as a device: with the 50 dummies drawn as full cells, the extracted netlist
+held `Q VSS VSS VSS VSS npn13G2 Nx=1 m=50` (the deck's simplify does not purge
+it), and LVS failed on it. kpex's deck would extract it too, and the RC gate
+counts devices by model. Full dummies therefore have to be in the schematic
+(50 instances npn13G2 Nx=1 with C, B, E and the substrate on VSS); the
+schematic is not this folder's, so the default draws them without their
+emitter window EmWind (33/0), the layer by which both decks recognise the
+device (`bjt_derivations.lvs`: the emitter pin is EmWind over Activ.mask and
+nSD.block). Without it the deck checks the dummy as plain layout, so the dummy
+also leaves out its base contact (nSDB.e) and gets 0.05 um of Metal1 around its
+collector contact (CntB.h1), and its emitter Via1s are left out (fewer nodes in
+the RC extraction). TRANS, Activ, Activ.mask, nSD.block, pSD, the collector
+contact, Metal1 and Metal2 are as in the active units; C and B are tied to the
+row's VSS strap. `-rd npn_dummies=full` draws them as full npn13G2 cells (for
+a schematic that holds them).
 
 ## Resistors: why straight units
 
 The kit's LVS extractor (`rule_decks/custom_extractor.lvs`, `calc_res_params`)
-does not give back the schematic `l` of a serpentine rppd. Here is what it
-extracted from the kit PCell with w=0.5u, l=19u, ps=0.18u (default):
+does not give back the schematic `l` of a serpentine rppd. On the earlier
+layout of this cell (kit PCell w=0.5u, l=19u, ps=0.18u) it extracted:
 
 | b | extracted l | extracted ps |
 |---|-------------|--------------|
@@ -121,25 +180,12 @@ extracted from the kit PCell with w=0.5u, l=19u, ps=0.18u (default):
 | 13 | 20.095u | 0.18u |
 | 20 | 20.13u | 0.18u |
 
-The schematic keeps l=19u. A CDL with the bent resistors (b=20, 13, 4, 19, 1)
-gave "Netlists don't match" against this layout. The kit's own issue tracker has
-this as an open report on serpentine rppd extraction.
-
-Straight units (b=0) extract as l=19u. The deck's series reduction then joins
-a chain into one device on both sides (for example R1A: l=399u), so the
-schematic has to hold the same units. The kit model
-(`resistors_mod.lib`, res_typ, 27 C, ngspice) gives these values for a
-serpentine and for b+1 units:
-
-| resistor | bent | units | change |
-|----------|------|-------|--------|
-| R1A, R2A (b=20) | 210.14k | 205.56k | -2.18 % |
-| R1B, R2B (b=13) | 140.02k | 137.04k | -2.13 % |
-| R3 (b=4) | 49.86k | 48.94k | -1.84 % |
-| R4 (b=19) | 200.12k | 195.77k | -2.18 % |
-| RZ (b=1) | 19.81k | 19.58k | -1.16 % |
-
-R4/R3 moves from 4.014 to 4.000.
+Straight units (b=0) extract with the schematic l, and the schematic now
+draws every resistor as a chain of straight units (w=1u, l=38u, b=0). The
+deck's series reduction joins a chain into one device on both sides, and the
+two parallel strings R1A/R1A2 (and R1B/R1B2) into one; a node that reaches
+anything else stays, which is why R2A is drawn as two chains that meet at its
+tap r2a_[4] (the netlist's R2A[17:5] and R2A[4:0]).
 
 ## Taps
 
@@ -167,13 +213,15 @@ spread over several lines. The kit's SPICE reader then took that text as the
 model name, and LVS failed on an earlier version of the schematic. The LVS
 reader ignores the value of a poly resistor.
 
+The npn13G2 lines come out as `Q... npn13G2 le=900e-9 we=70.0n m=<Nx>` (the
+kit symbol's `lvs_format`); for LVS against this layout they have to read
+`Nx=<Nx> m=1`, which `orvet/signoff/flow.py` writes since aa3af79.
+
 ## Not done
 
-* No dummy devices: no dummy npn units around the array and no dummy
-  resistor units at the row ends. A dummy would be extracted as a device and
-  would have to appear in the schematic too. Specification item L2 asks for
-  npn dummies.
-* RC extraction of this layout runs in `orvet signoff` (KLayout-PEX; see the top
-  README); this file describes only the drawing and its DRC and LVS set-up.
-* The resistor rows are not interdigitated. R1A/R2A and R1B/R2B are side by
-  side as blocks.
+* RC extraction does not finish within the gate's 1800 s (see "Checks as run").
+* Full dummy npn cells (with emitter window) need 50 schematic instances; the
+  default dummies leave the emitter window out (see "npn dummies").
+* No dummy resistor units at the row ends, and the resistor rows are not
+  interdigitated: R1 (two strings) and R2 lie side by side as blocks.
+* The area above the cmim, east of the PMOS area, is empty.
