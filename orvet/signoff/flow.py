@@ -240,7 +240,8 @@ def _signoff(s: Signoff, block, jobs: int, timeout_s: float) -> None:
         s.drc, s.lvs = fd.result(), fl.result()
     s.times_s["drc_and_lvs"] = time.monotonic() - t1
     t2 = time.monotonic()
-    s.pex = P.extract_rc(s.gds, cell, s.cdl, run_dir / "pex", timeout_s=timeout_s)
+    s.pex = P.extract_rc(s.gds, cell, s.cdl, run_dir / "pex", timeout_s=timeout_s,
+                         ground_pin=str(block.rawsweep.get("ground") or "VSS"))
     s.times_s["pex"] = time.monotonic() - t2
     if s.pex.ok and s.pex.netlist is not None:
         try:

@@ -6,11 +6,16 @@ Flow (see extract_rc):
      joins the npn13G2 emitter to Metal1 through EmWind (33/0), a layer kpex's tech data
      lacks, and kpex's RC mode stops on it; the copy joins the emitter pin to Metal1 directly.
   3. `klayout -b -r sg13g2.lvs ...` writes the LVS database; `kpex extract --lvsdb ...
-     --2.5D --mode RC --blackbox true` extracts wire R and C from it.
+     --2.5D --mode RC --blackbox true --reduce ticer` extracts wire R and C from it, run
+     through orvet/signoff/kpex_pruned.py (kpex with its capacitance distribution pruned and
+     computed once: an hour on the bandgap core otherwise; the module says what it replaces).
+     kpex writes the full netlist and, with --reduce ticer, a reduced one beside it.
   4. convert_kpex_netlist(): kpex's SPICE file -> an ngspice subcircuit with plain names,
      ports in the schematic's order, kit device calls (X lines) checked against the kit's
      subcircuit pin counts.
-  5. check_rc_netlist(): our own reading of the converted netlist: every device terminal
+  5. ground_small_couplings(): the reduced netlist's coupling capacitors below
+     COUPLING_TO_GROUND_F are moved to ground at both ends (what the benches simulate).
+  6. check_rc_netlist(), on the full and on the reduced netlist: our own reading of the converted netlist: every device terminal
      reaches another device's terminal or a port through the resistor network (a floating
      npn emitter simulates without an error, so only this check catches it), device counts
      by kit model equal the schematic's, so do the device sizes (MOS w per finger and l,
@@ -19,7 +24,7 @@ Flow (see extract_rc):
      device share a source/drain diffusion node in the extraction, see RcNetlist.mos_splits),
      and any line it can't read is a failure naming the file and line.
 
-Command line: python -m orvet.signoff.pex GDS CELL SCHEMATIC RUN_DIR [--timeout S]
+Command line: python -m orvet.signoff.pex GDS CELL SCHEMATIC RUN_DIR [--timeout S] [--ground PIN]
 (exit 0 only when the extraction ran and every check passed).
 """
 from __future__ import annotations
@@ -39,6 +44,14 @@ from pathlib import Path
 from orvet.netlist import spice_number
 
 KPEX_VERSION = "0.6.12"
+# kpex run through this entry (see its docstring); it prints PATCH_MARK when the patch is in.
+KPEX_PRUNED = Path(__file__).resolve().with_name("kpex_pruned.py")
+# The simulation netlist: kpex's TICER reduction (exact at DC; it eliminates the nodes whose
+# time constant is at most kpex's default 0.1 ps), then coupling capacitors below this value
+# moved to ground at both ends. On the bandgap core this leaves 794 of 4415 nodes and 2385 of
+# 14487 capacitors, and every figure of the extracted view the same as the full netlist's.
+REDUCE_MODE = "ticer"
+COUPLING_TO_GROUND_F = 0.1e-15
 REPO_ROOT = Path(__file__).resolve().parents[2]
 KPEX_VENV = REPO_ROOT / ".venv-kpex"
 KPEX_REQUIREMENTS = Path(__file__).resolve().parent / "kpex-requirements.txt"
@@ -96,6 +109,10 @@ LEFT_OUT = [
     "ptap1/ntap1 lines carry no size, so the kit subcircuit's default R (262.8 ohm) applies",
     "MOS fingers come out as separate ng=1 devices (the deck runs without combining devices); the "
     "finger check joins them again by their shared source/drain diffusion node",
+    "in the simulated (reduced) netlist: the nodes TICER eliminates (time constant at most 0.1 ps; "
+    "exact at DC, the error grows with frequency), and the coupling between nets of every "
+    f"capacitor below {COUPLING_TO_GROUND_F * 1e15:g} fF (moved to ground at both ends, so each node "
+    "keeps its total capacitance); the supply nets keep their resistance",
 ]
 
 # How the deck measures devices, as found by running it; printed with every report.
@@ -149,6 +166,11 @@ def _python312() -> str:
 
 def kpex_exe(venv: Path = KPEX_VENV) -> Path:
     return venv / "bin" / "kpex"
+
+
+def kpex_python(venv: Path = KPEX_VENV) -> Path:
+    """The kpex venv's interpreter, which runs KPEX_PRUNED."""
+    return venv / "bin" / "python"
 
 
 def kpex_version(venv: Path = KPEX_VENV) -> str:
@@ -835,6 +857,144 @@ def convert_kpex_netlist(raw: Path, out: Path, cell: str, port_order: list[str])
 
 
 # --------------------------------------------------------------------------------------
+# The pruned kpex run and the reduced netlist
+# --------------------------------------------------------------------------------------
+
+def patch_record(kpex_output: str, returncode: int, log: Path) -> dict:
+    """What kpex_pruned.py printed of itself: {"ran": bool, "stats": {...}}.
+
+    A patch it refused (another kpex version or source) is a PexError naming what differs:
+    the extraction is not run unpatched in its place.
+    """
+    from orvet.signoff import kpex_pruned as KP
+    refused = [line.strip() for line in kpex_output.split("\n") if "orvet kpex_pruned: not applied" in line]
+    if refused or returncode == KP.EXIT_NOT_PATCHABLE:
+        raise PexError(f"{KPEX_PRUNED.name} refused to patch kpex (see {log}): " + "; ".join(refused or ["no reason printed"]))
+    ran = any(line.strip() == KP.PATCH_MARK for line in kpex_output.split("\n"))
+    stats: dict[str, int] = {}
+    for line in kpex_output.split("\n"):
+        if line.startswith(KP.STATS_PREFIX + " "):
+            for word in line[len(KP.STATS_PREFIX) + 1:].split():
+                key, _, value = word.partition("=")
+                if not value.isdigit():
+                    raise PexError(f"{log}: unreadable patch statistics '{line.strip()}'")
+                stats[key] = int(value)
+    if ran and returncode == 0 and set(stats) != set(KP.STATS):
+        raise PexError(f"{log}: kpex finished but the patch printed no statistics line ({KP.STATS_PREFIX} ...)")
+    return {"ran": ran, "entry": KPEX_PRUNED.name, "patched_for": KP.PATCHED_FOR, "stats": stats}
+
+
+def ground_small_couplings(src: Path, dst: Path, ground_pin: str, threshold_f: float) -> dict:
+    """Write the converted netlist `src` to `dst` with every coupling capacitor (neither node
+    the substrate sub!, node 0 or the ground pin) below `threshold_f` farad moved to ground at
+    both ends: its value is added, at each of its two nodes, to one new capacitor from that
+    node to the cell's ground pin (named Cgnd<k>, one a node, in the order the nodes are first
+    met). The ground pin, not sub!: a layout whose substrate ties are on the ground net has no
+    sub! port, and a capacitor to an unconnected sub! would float. Resistors, devices and the
+    other capacitors are written as they are. Returns what was moved."""
+    src, dst = Path(src), Path(dst)
+    ground = {SUBSTRATE_NET, "0", ground_pin}
+    to_ground: dict[str, float] = {}
+    out: list[str] = []
+    moved = kept = 0
+    moved_f = 0.0
+    ended = False
+    for number, line in enumerate(src.read_text().split("\n"), start=1):
+        tokens = line.split()
+        if tokens and tokens[0].lower() == ".ends":
+            out += [f"Cgnd{k} {node} {ground_pin} {value * 1e15:.9g}f"
+                    for k, (node, value) in enumerate(to_ground.items(), start=1)]
+            ended = True
+        elif tokens and tokens[0][0] in "cC" and not any("=" in t for t in tokens):
+            if len(tokens) != 4:
+                raise PexError(f"{src}:{number}: expected '{tokens[0]} node node value', read '{line[:80]}'")
+            try:
+                value = spice_number(tokens[3])
+            except ValueError:
+                raise PexError(f"{src}:{number}: value '{tokens[3]}' of {tokens[0]} is not a number")
+            if tokens[1] not in ground and tokens[2] not in ground and value < threshold_f:
+                for node in tokens[1:3]:
+                    to_ground[node] = to_ground.get(node, 0.0) + value
+                moved += 1
+                moved_f += value
+                continue
+            kept += 1
+        out.append(line)
+    if not ended:
+        raise PexError(f"{src}: no .ends in the netlist (cut short?)")
+    dst.write_text("\n".join(out))
+    return {"couplings_moved": moved, "couplings_moved_f": moved_f, "capacitors_kept": kept,
+            "ground_capacitors_added": len(to_ground)}
+
+
+# Terminal names of the kit subcircuits, in their pin order ($PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models).
+TERMINALS = {**{m: ("d", "g", "s", "b") for m in MOS_MODELS}, **{m: ("c", "b", "e", "bn") for m in NPN_MODELS},
+             "rppd": ("1", "2", "bn"), "rsil": ("1", "2", "bn"), "rhigh": ("1", "2", "bn"),
+             "cap_cmim": ("plus", "minus"), "ptap1": ("1", "2"), "ntap1": ("1", "2")}
+
+
+def pin_resistances(netlist: RcNetlist, pin: str) -> list[tuple[str, str, str, float]]:
+    """The DC resistance from port `pin` to each device terminal on its net, through the extracted
+    resistor network: (device, model, terminal name, ohm) in netlist order. Every terminal the
+    network joins to the pin is listed; a terminal on the pin node itself reads 0.
+
+    The effective resistance between the pin and node t is the t-th diagonal entry of the
+    inverse of the network's conductance matrix with the pin node grounded."""
+    import numpy as np
+    if pin not in netlist.ports:
+        raise PexError(f"{netlist.path}: {pin} is not a port of {netlist.cell} ({netlist.ports})")
+    neighbours: dict[str, list[tuple[str, float]]] = collections.defaultdict(list)
+    for a, b, ohm, _ in netlist.resistors:
+        neighbours[a].append((b, ohm))
+        neighbours[b].append((a, ohm))
+    net, todo = {pin}, [pin]
+    while todo:
+        for other, _ in neighbours[todo.pop()]:
+            if other not in net:
+                net.add(other)
+                todo.append(other)
+    inner = sorted(net - {pin})
+    index = {node: k for k, node in enumerate(inner)}
+    conductance = np.zeros((len(inner), len(inner)))
+    for a, b, ohm, _ in netlist.resistors:
+        if a not in net or a == b:
+            continue
+        for x, y in ((a, b), (b, a)):
+            if x in index:
+                conductance[index[x], index[x]] += 1.0 / ohm
+                if y in index:
+                    conductance[index[x], index[y]] -= 1.0 / ohm
+    diagonal = np.diag(np.linalg.inv(conductance)) if inner else np.zeros(0)
+    out = []
+    for device in netlist.devices:
+        names = TERMINALS.get(device.model, tuple(str(k + 1) for k in range(len(device.nodes))))
+        for name, node in zip(names, device.nodes):
+            if node == pin:
+                out.append((device.name, device.model, name, 0.0))
+            elif node in index:
+                out.append((device.name, device.model, name, float(diagonal[index[node]])))
+    return out
+
+
+def pin_resistance_summary(resistances: list[tuple[str, str, str, float]]) -> dict[str, dict]:
+    """pin_resistances grouped by model and terminal: {"npn13g2 e": {"n", "min", "max", "mean"}}."""
+    groups: dict[str, list[float]] = collections.defaultdict(list)
+    for _, model, terminal, ohm in resistances:
+        groups[f"{model} {terminal}"].append(ohm)
+    return {key: {"n": len(v), "min": min(v), "max": max(v), "mean": sum(v) / len(v)}
+            for key, v in sorted(groups.items())}
+
+
+def netlist_counts(netlist: RcNetlist | None) -> dict[str, int]:
+    """R, C and node counts of a read extracted netlist (nodes: every node an element touches)."""
+    if netlist is None:
+        return {}
+    nodes = {n for a, b, _, _ in netlist.resistors + netlist.capacitors for n in (a, b)}
+    nodes |= {n for d in netlist.devices for n in d.nodes}
+    return {"R": len(netlist.resistors), "C": len(netlist.capacitors), "nodes": len(nodes)}
+
+
+# --------------------------------------------------------------------------------------
 # The run
 # --------------------------------------------------------------------------------------
 
@@ -842,8 +1002,11 @@ def convert_kpex_netlist(raw: Path, out: Path, cell: str, port_order: list[str])
 class ExtractResult:
     ok: bool
     cell: str
-    netlist: Path | None                 # the converted ngspice subcircuit
+    netlist: Path | None                 # the converted ngspice subcircuit (full)
     raw_netlist: Path | None             # kpex's own SPICE output
+    reduced_netlist: Path | None         # TICER + small couplings to ground: what benches simulate
+    patch: dict                          # patch_record(): the pruned distribution ran, its stats
+    reduction: dict                      # what the reduction did (counts before and after)
     ports: list[str]
     n_res: int
     n_cap_coupling: int
@@ -891,11 +1054,13 @@ def _kpex_warnings(log_text: str) -> list[str]:
     return [" ".join(b) for b in blocks]
 
 
-def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, timeout_s: float = 600) -> ExtractResult:
+def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, timeout_s: float = 600,
+               ground_pin: str = "VSS") -> ExtractResult:
     """RC-extract `cell` of `gds` with KLayout-PEX and check the result (see module docstring).
 
     Everything is written under run_dir (build/ only). Never raises for a failed extraction:
-    the result has ok=False and problems naming what failed.
+    the result has ok=False and problems naming what failed. `ground_pin`: the cell's ground
+    port, where the reduction moves small coupling capacitors.
     """
     gds, schematic_netlist, run_dir = Path(gds).resolve(), Path(schematic_netlist).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -907,6 +1072,10 @@ def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, tim
     raw = out = None
     ports: list[str] = []
     check = RcCheck(ok=False, problems=[])
+    reduced_check = RcCheck(ok=False, problems=[])
+    reduced_out = None
+    patch: dict = {}
+    reduction: dict = {}
     warnings: list[str] = []
     # COLUMNS: kpex logs through rich, which wraps at 80 columns without a terminal
     env = dict(os.environ, PDK="ihp-sg13g2", COLUMNS="160")
@@ -916,7 +1085,7 @@ def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, tim
         if not os.environ.get("PDK_ROOT"):
             raise PexError("PDK_ROOT is not set")
         schematic_ports, _ = schematic_devices(schematic_netlist, cell)
-        exe = ensure_kpex(timeout_s=max(60.0, deadline - time.monotonic()))
+        ensure_kpex(timeout_s=max(60.0, deadline - time.monotonic()))
         times["kpex_install_or_check"] = time.monotonic() - start
         version = kpex_version()
         if shutil.which("klayout") is None:
@@ -952,28 +1121,50 @@ def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, tim
         kpex_out = run_dir / "kpex"
         if kpex_out.exists():
             shutil.rmtree(kpex_out)
-        cmd = [str(exe), "extract", "--pdk", "ihp-sg13g2", "--lvsdb", str(lvsdb), "--cell", cell,
-               "--2.5D", "--mode", "RC", "--blackbox", "true", "--out-dir", str(kpex_out), "--threads", "2"]
+        cmd = [str(kpex_python()), str(KPEX_PRUNED), "extract", "--pdk", "ihp-sg13g2", "--lvsdb", str(lvsdb),
+               "--cell", cell, "--2.5D", "--mode", "RC", "--blackbox", "true", "--reduce", REDUCE_MODE,
+               "--out-dir", str(kpex_out), "--threads", "2"]
         kpex = _run(cmd, run_dir / "kpex_extract.log", deadline, env, "kpex extract", run_dir)
         times["kpex_extract"] = time.monotonic() - t0
-        warnings = _kpex_warnings(kpex.stdout + kpex.stderr)
+        kpex_text = kpex.stdout + kpex.stderr
+        warnings = _kpex_warnings(kpex_text)
+        patch = patch_record(kpex_text, kpex.returncode, run_dir / "kpex_extract.log")
         found = sorted(kpex_out.glob(f"*/{cell}_k25d_pex_netlist.spice"))
+        found_reduced = sorted(kpex_out.glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"))
         if kpex.returncode != 0:
             raise PexError(f"kpex extract failed (exit {kpex.returncode}); see {run_dir / 'kpex_extract.log'}: "
-                           f"{(kpex.stdout + kpex.stderr).strip()[-800:]}")
-        if len(found) != 1:
-            raise PexError(f"{kpex_out}: expected one */{cell}_k25d_pex_netlist.spice, found {[str(f) for f in found]}")
-        raw = found[0]
+                           f"{kpex_text.strip()[-800:]}")
+        if len(found) != 1 or len(found_reduced) != 1:
+            raise PexError(f"{kpex_out}: expected one */{cell}_k25d_pex_netlist.spice and one "
+                           f"*_reduced.spice, found {[str(f) for f in found + found_reduced]}")
+        raw, raw_reduced = found[0], found_reduced[0]
         out = run_dir / f"{cell}_rc.spice"
-        out.unlink(missing_ok=True)
+        reduced_converted = run_dir / f"{cell}_rc_ticer.spice"
+        reduced_out = run_dir / f"{cell}_rc_reduced.spice"
+        for stale in (out, reduced_converted, reduced_out):
+            stale.unlink(missing_ok=True)
         ports = convert_kpex_netlist(raw, out, cell, schematic_ports)
         check = check_rc_netlist(out, cell, schematic_netlist)
         problems += check.problems
+        reduced_ports = convert_kpex_netlist(raw_reduced, reduced_converted, cell, schematic_ports)
+        if reduced_ports != ports:
+            raise PexError(f"{raw_reduced}: ports {reduced_ports}, the full netlist's are {ports}")
+        if ground_pin not in schematic_ports:
+            raise PexError(f"ground pin {ground_pin!r} is not a port of {cell} ({schematic_ports})")
+        moved = ground_small_couplings(reduced_converted, reduced_out, ground_pin, COUPLING_TO_GROUND_F)
+        reduced_check = check_rc_netlist(reduced_out, cell, schematic_netlist)
+        problems += [f"reduced netlist: {p}" for p in reduced_check.problems]
+        reduction = {"mode": REDUCE_MODE, "coupling_to_ground_f": COUPLING_TO_GROUND_F, **moved,
+                     "full": netlist_counts(check.netlist), "reduced": netlist_counts(reduced_check.netlist)}
     except PexError as exc:
         problems.append(str(exc))
     times["total"] = time.monotonic() - start
-    ok = not problems and check.ok
+    ok = not problems and check.ok and reduced_check.ok and bool(patch.get("ran"))
+    if not patch.get("ran") and not problems:
+        problems.append("kpex ran without orvet's pruned capacitance distribution")
     result = ExtractResult(ok=ok, cell=cell, netlist=out if out and out.is_file() else None, raw_netlist=raw,
+                           reduced_netlist=reduced_out if reduced_out and reduced_out.is_file() else None,
+                           patch=patch, reduction=reduction,
                            ports=ports, n_res=check.n_res, n_cap_coupling=check.n_cap_coupling,
                            n_cap_ground=check.n_cap_ground, devices=check.devices,
                            schematic_devices=check.schematic_devices, problems=problems, lvs_match=lvs_match,
@@ -984,10 +1175,26 @@ def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, tim
     return result
 
 
+def _counts(counts: dict) -> str:
+    return f"{counts.get('nodes', 0)} nodes, {counts.get('R', 0)} R, {counts.get('C', 0)} C"
+
+
 def format_report(result: ExtractResult, gds: Path, schematic: Path, deck_patch: str, warnings: list[str]) -> str:
     lines = [f"RC extraction of {result.cell}: {'PASS' if result.ok else 'FAIL'}",
              f"tool: KLayout-PEX {result.kpex_version or '(not run)'}, engine 2.5D, --mode RC, --blackbox true "
              f"(cap_cmim kept as the kit device), PDK ihp-sg13g2",
+             "patch: " + (f"{result.patch.get('entry')} ran (kpex {result.patch.get('patched_for')}: capacitance "
+                          f"distribution pruned by distance and summarized once); "
+                          + ", ".join(f"{k} {v}" for k, v in result.patch.get("stats", {}).items())
+                          if result.patch.get("ran") else "(did not run)"),
+             "reduction: " + (f"kpex --reduce {result.reduction['mode']} (TICER, exact at DC), then "
+                              f"{result.reduction['couplings_moved']} coupling capacitors below "
+                              f"{result.reduction['coupling_to_ground_f'] * 1e15:g} fF "
+                              f"({result.reduction['couplings_moved_f'] * 1e15:.3g} fF in all) moved to ground at "
+                              f"both ends; full {_counts(result.reduction['full'])} -> simulated "
+                              f"{_counts(result.reduction['reduced'])}; supply-net resistance kept"
+                              if result.reduction else "(not reached)"),
+             f"simulated netlist: {result.reduced_netlist or '(none)'}",
              f"layout: {gds}", f"schematic: {schematic}",
              f"LVS deck: kpex's own, copied and patched: {deck_patch or '(not reached)'}",
              "PEX-LVS comparison (informational; the deck runs without combining MOS fingers, so ng>1 "
@@ -1014,8 +1221,10 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("schematic")
     parser.add_argument("run_dir")
     parser.add_argument("--timeout", type=float, default=600)
+    parser.add_argument("--ground", default="VSS", help="the cell's ground port (default VSS)")
     args = parser.parse_args(argv)
-    result = extract_rc(Path(args.gds), args.cell, Path(args.schematic), Path(args.run_dir), args.timeout)
+    result = extract_rc(Path(args.gds), args.cell, Path(args.schematic), Path(args.run_dir), args.timeout,
+                        ground_pin=args.ground)
     sys.stdout.write(result.report)
     return 0 if result.ok else 1
 
