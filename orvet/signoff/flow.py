@@ -53,7 +53,8 @@ class Signoff:
     drc: D.DrcResult | None = None
     lvs: L.LvsResult | None = None
     pex: P.ExtractResult | None = None
-    rc_netlist: Path | None = None
+    rc_netlist: Path | None = None          # bench-ready, reduced: what the extracted view simulates
+    rc_netlist_full: Path | None = None     # bench-ready, unreduced
     area_um2: float | None = None
     bbox_um: tuple[float, float] | None = None
     times_s: dict[str, float] = field(default_factory=dict)
@@ -243,13 +244,16 @@ def _signoff(s: Signoff, block, jobs: int, timeout_s: float) -> None:
     s.pex = P.extract_rc(s.gds, cell, s.cdl, run_dir / "pex", timeout_s=timeout_s,
                          ground_pin=str(block.rawsweep.get("ground") or "VSS"))
     s.times_s["pex"] = time.monotonic() - t2
-    if s.pex.ok and s.pex.netlist is not None:
+    if s.pex.ok and s.pex.netlist is not None and s.pex.reduced_netlist is not None:
         try:
             pins = L.read_symbol_pins(block.symbol)
             ground = str(block.rawsweep.get("ground") or "VSS")
-            # beside the extraction's own netlist, never over it
-            s.rc_netlist = bench_ready_rc(s.pex.netlist, cell, pins,
+            # beside the extraction's own netlists, never over them: the benches simulate the
+            # reduced one; the full one stays for comparisons
+            s.rc_netlist = bench_ready_rc(s.pex.reduced_netlist, cell, pins,
                                           run_dir / "pex" / f"{cell}_rc_bench.spice", ground)
+            s.rc_netlist_full = bench_ready_rc(s.pex.netlist, cell, pins,
+                                               run_dir / "pex" / f"{cell}_rc_full_bench.spice", ground)
         except (SignoffError, OSError) as e:
             s.problems.append(str(e))
     for name, gate in (("DRC", s.drc), ("LVS", s.lvs)):

@@ -1054,6 +1054,61 @@ def _kpex_warnings(log_text: str) -> list[str]:
     return [" ".join(b) for b in blocks]
 
 
+def pex_lvs(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, deadline: float,
+            env: dict) -> tuple[str, Path, bool]:
+    """kpex's own LVS deck (copied into run_dir and patched, patch_kpex_deck) on `gds`: the LVS
+    database kpex extracts from. Returns (the deck change, the database, the comparison's
+    verdict). A failed run or a log without a verdict line is a PexError."""
+    gds, schematic_netlist, run_dir = Path(gds).resolve(), Path(schematic_netlist).resolve(), Path(run_dir).resolve()
+    if shutil.which("klayout") is None:
+        raise PexError("klayout is not on PATH")
+    deck = run_dir / "kpex_deck"
+    deck_patch = patch_kpex_deck(kpex_deck_dir(), deck)
+    lvsdb = run_dir / f"{cell}.lvsdb.gz"
+    lvs_netlist = run_dir / f"{cell}_lvs_extracted.cir"
+    for stale in (lvsdb, lvs_netlist):
+        stale.unlink(missing_ok=True)
+    cmd = ["klayout", "-b", "-r", str(deck / "sg13g2.lvs"),
+           "-rd", f"input={gds}", "-rd", f"topcell={cell}", "-rd", f"report={lvsdb}",
+           "-rd", f"target_netlist={lvs_netlist}", "-rd", f"schematic={schematic_netlist}",
+           "-rd", "thr=2"]
+    for name, value in DECK_PARAMETERS.items():
+        cmd += ["-rd", f"{name}={value}"]
+    lvs = _run(cmd, run_dir / "pex_lvs.log", deadline, env, "PEX LVS (klayout)", run_dir)
+    lvs_text = lvs.stdout + lvs.stderr
+    if lvs.returncode != 0 or not lvsdb.is_file():
+        raise PexError(f"PEX LVS failed (exit {lvs.returncode}, database {'written' if lvsdb.is_file() else 'missing'}); "
+                       f"see {run_dir / 'pex_lvs.log'}: {lvs_text.strip()[-600:]}")
+    if "Congratulations! Netlists match." in lvs_text:
+        return deck_patch, lvsdb, True
+    if "Netlists don't match" in lvs_text:
+        return deck_patch, lvsdb, False
+    raise PexError(f"PEX LVS log holds no verdict line; see {run_dir / 'pex_lvs.log'}")
+
+
+def kpex_command(lvsdb: Path, cell: str, out_dir: Path, entry: list[str] | None = None) -> list[str]:
+    """The extraction's kpex command line; `entry` (default: the kpex venv's Python running
+    KPEX_PRUNED) is what runs kpex's `extract` subcommand."""
+    entry = entry if entry is not None else [str(kpex_python()), str(KPEX_PRUNED)]
+    return [*entry, "extract", "--pdk", "ihp-sg13g2", "--lvsdb", str(lvsdb), "--cell", cell, "--2.5D",
+            "--mode", "RC", "--blackbox", "true", "--reduce", REDUCE_MODE, "--out-dir", str(out_dir),
+            "--threads", "2"]
+
+
+def run_kpex(lvsdb: Path, cell: str, run_dir: Path, deadline: float, env: dict,
+             entry: list[str] | None = None, name: str = "kpex") -> tuple[subprocess.CompletedProcess, Path | None, Path | None]:
+    """Run kpex_command into run_dir/<name> (log run_dir/<name>_extract.log); returns the run and
+    kpex's full and reduced SPICE netlists (None where kpex wrote not exactly one)."""
+    kpex_out = run_dir / name
+    if kpex_out.exists():
+        shutil.rmtree(kpex_out)
+    run = _run(kpex_command(lvsdb, cell, kpex_out, entry), run_dir / f"{name}_extract.log", deadline, env,
+               "kpex extract", run_dir)
+    found = sorted(kpex_out.glob(f"*/{cell}_k25d_pex_netlist.spice"))
+    found_reduced = sorted(kpex_out.glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"))
+    return run, (found[0] if len(found) == 1 else None), (found_reduced[0] if len(found_reduced) == 1 else None)
+
+
 def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, timeout_s: float = 600,
                ground_pin: str = "VSS") -> ExtractResult:
     """RC-extract `cell` of `gds` with KLayout-PEX and check the result (see module docstring).
@@ -1088,56 +1143,23 @@ def extract_rc(gds: Path, cell: str, schematic_netlist: Path, run_dir: Path, tim
         ensure_kpex(timeout_s=max(60.0, deadline - time.monotonic()))
         times["kpex_install_or_check"] = time.monotonic() - start
         version = kpex_version()
-        if shutil.which("klayout") is None:
-            raise PexError("klayout is not on PATH")
 
         t0 = time.monotonic()
-        deck = run_dir / "kpex_deck"
-        deck_patch = patch_kpex_deck(kpex_deck_dir(), deck)
-        lvsdb = run_dir / f"{cell}.lvsdb.gz"
-        lvs_netlist = run_dir / f"{cell}_lvs_extracted.cir"
-        for stale in (lvsdb, lvs_netlist):
-            stale.unlink(missing_ok=True)
-        cmd = ["klayout", "-b", "-r", str(deck / "sg13g2.lvs"),
-               "-rd", f"input={gds}", "-rd", f"topcell={cell}", "-rd", f"report={lvsdb}",
-               "-rd", f"target_netlist={lvs_netlist}", "-rd", f"schematic={schematic_netlist}",
-               "-rd", "thr=2"]
-        for name, value in DECK_PARAMETERS.items():
-            cmd += ["-rd", f"{name}={value}"]
-        lvs = _run(cmd, run_dir / "pex_lvs.log", deadline, env, "PEX LVS (klayout)", run_dir)
+        deck_patch, lvsdb, lvs_match = pex_lvs(gds, cell, schematic_netlist, run_dir, deadline, env)
         times["pex_lvs"] = time.monotonic() - t0
-        lvs_text = lvs.stdout + lvs.stderr
-        if lvs.returncode != 0 or not lvsdb.is_file():
-            raise PexError(f"PEX LVS failed (exit {lvs.returncode}, database {'written' if lvsdb.is_file() else 'missing'}); "
-                           f"see {run_dir / 'pex_lvs.log'}: {lvs_text.strip()[-600:]}")
-        if "Congratulations! Netlists match." in lvs_text:
-            lvs_match = True
-        elif "Netlists don't match" in lvs_text:
-            lvs_match = False
-        else:
-            raise PexError(f"PEX LVS log holds no verdict line; see {run_dir / 'pex_lvs.log'}")
 
         t0 = time.monotonic()
-        kpex_out = run_dir / "kpex"
-        if kpex_out.exists():
-            shutil.rmtree(kpex_out)
-        cmd = [str(kpex_python()), str(KPEX_PRUNED), "extract", "--pdk", "ihp-sg13g2", "--lvsdb", str(lvsdb),
-               "--cell", cell, "--2.5D", "--mode", "RC", "--blackbox", "true", "--reduce", REDUCE_MODE,
-               "--out-dir", str(kpex_out), "--threads", "2"]
-        kpex = _run(cmd, run_dir / "kpex_extract.log", deadline, env, "kpex extract", run_dir)
+        kpex, raw, raw_reduced = run_kpex(lvsdb, cell, run_dir, deadline, env)
         times["kpex_extract"] = time.monotonic() - t0
         kpex_text = kpex.stdout + kpex.stderr
         warnings = _kpex_warnings(kpex_text)
         patch = patch_record(kpex_text, kpex.returncode, run_dir / "kpex_extract.log")
-        found = sorted(kpex_out.glob(f"*/{cell}_k25d_pex_netlist.spice"))
-        found_reduced = sorted(kpex_out.glob(f"*/{cell}_k25d_pex_netlist_reduced.spice"))
         if kpex.returncode != 0:
             raise PexError(f"kpex extract failed (exit {kpex.returncode}); see {run_dir / 'kpex_extract.log'}: "
                            f"{kpex_text.strip()[-800:]}")
-        if len(found) != 1 or len(found_reduced) != 1:
-            raise PexError(f"{kpex_out}: expected one */{cell}_k25d_pex_netlist.spice and one "
-                           f"*_reduced.spice, found {[str(f) for f in found + found_reduced]}")
-        raw, raw_reduced = found[0], found_reduced[0]
+        if raw is None or raw_reduced is None:
+            raise PexError(f"{run_dir / 'kpex'}: expected one */{cell}_k25d_pex_netlist.spice and one "
+                           f"*_reduced.spice from kpex; see {run_dir / 'kpex_extract.log'}")
         out = run_dir / f"{cell}_rc.spice"
         reduced_converted = run_dir / f"{cell}_rc_ticer.spice"
         reduced_out = run_dir / f"{cell}_rc_reduced.spice"
