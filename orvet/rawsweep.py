@@ -199,6 +199,19 @@ def _corner_lines(corner: str) -> list[str]:
             ".lib cornerRES.lib res_typ", ".lib cornerCAP.lib cap_typ"]
 
 
+def _settled_lines(t) -> list[str]:
+    """The control lines of one settled transient at temperature t (a RAWSWEEP line)."""
+    t_from = T_SETTLE - T_AVG
+    return [
+        f"option temp={t}",
+        f"tran 0.2u {T_SETTLE} 0 0.1u",
+        f"meas tran rs_v avg v(vref) from={t_from} to={T_SETTLE}",
+        f"meas tran rs_i avg i(Vsupply) from={t_from} to={T_SETTLE}",
+        f'echo "RAWSWEEP T={t} V=$&rs_v I=$&rs_i"',
+        "destroy all",
+    ]
+
+
 def _deck(core_netlist: Path, corner: str, temps, target: Target) -> str:
     CELL, VDD = target.cell, target.vdd  # noqa: N806 (read as the deck's constants)
     lines = [
@@ -211,16 +224,8 @@ def _deck(core_netlist: Path, corner: str, temps, target: Target) -> str:
         "set num_threads=1",
         "option method=gear",
     ]
-    t_from = T_SETTLE - T_AVG
     for t in temps:
-        lines += [
-            f"option temp={t}",
-            f"tran 0.2u {T_SETTLE} 0 0.1u",
-            f"meas tran rs_v avg v(vref) from={t_from} to={T_SETTLE}",
-            f"meas tran rs_i avg i(Vsupply) from={t_from} to={T_SETTLE}",
-            f'echo "RAWSWEEP T={t} V=$&rs_v I=$&rs_i"',
-            "destroy all",
-        ]
+        lines += _settled_lines(t)
     # The DC comparison: a DC temperature sweep from an op at 27 C, reported only.
     # Its step divides every gap of the grid, so that the sweep lands on each
     # transient's temperature (-40, 27, 125 C with a step of 67 C would end at 94 C).
@@ -392,6 +397,28 @@ def sweep(run_dir: Path, target: Target, core_netlist: Path | None = None, corne
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as ex:
         found = list(ex.map(lambda c: _corner_run(su, c, temps), corners))
     return {s.corner: s for s in found}
+
+
+def settled_point(run_dir: Path, target: Target, core_netlist: Path | None = None,
+                  corner: str = POINT_CORNER, temp: float = T_NOM, timeout_s: float = 900) -> dict:
+    """VREF and supply current of one settled transient (the supply ramped to target.vdd in
+    RAMP, averaged over the last T_AVG of T_SETTLE) at one corner and temperature, for the
+    sign-off's comparison of a netlist with the schematic: {"vref": V, "idd_ua": uA}.
+    A run that stops or prints no value is a RawSweepError naming its output file."""
+    su = prepare(run_dir, target, core_netlist, timeout_s)
+    cdir = su.folder(f"settled_{corner}_{temp:g}C")
+    deck = "\n".join([
+        f"* orvet settled point of {target.cell}, corner {corner}, {temp} C (written by orvet/rawsweep.py)",
+        *_corner_lines(corner), f".include {su.core}", f"Vsupply vdd 0 pwl(0 0 {RAMP} {target.vdd})",
+        target.instance(), ".control", "set num_threads=1", "option method=gear",
+        *_settled_lines(temp), ".endc", ".end"]) + "\n"
+    out, where = su.ngspice(cdir / "settled.spice", deck)
+    found = parse_output(out, corner, [temp], where)
+    if not found.vref[0] or not found.idd_ua[0]:
+        raise RawSweepError(f"{where}: VREF {found.vref[0]} V, current {found.idd_ua[0]} uA: exactly 0, "
+                            f"the transient did not run to the end")
+    return {"vref": found.vref[0], "idd_ua": found.idd_ua[0], "corner": corner, "temperature": float(temp),
+            "netlist": str(su.core)}
 
 
 # --- the points: line regulation, start-up, op, noise and PSRR -----------------------------

@@ -7,11 +7,16 @@ the cell, schematic, symbol and layout script its block.yaml declares:
 2. xschem writes the LVS netlist of the cell's schematic (M/Q/R/C form);
 3. DRC: the kit's full KLayout deck without density/fill (block level);
 4. LVS: the kit's KLayout LVS, the block checked as an instance;
-5. RC extraction with KLayout-PEX, the dead-device, count and size checks, and an
-   ngspice-ready netlist ``<cell>_rc_bench.spice`` (beside the extraction's own
-   ``<cell>_rc.spice``) whose ports are the symbol's: kpex's
-   substrate node ``sub!`` is tied to the ground pin there, so the benches see the
-   same pins.
+5. RC extraction with KLayout-PEX, the dead-device, count and size checks, and
+   ngspice-ready netlists whose ports are the symbol's (kpex's substrate node ``sub!``
+   tied to the ground pin, so the benches see the same pins): ``<cell>_rc_bench.spice``
+   from the reduced extraction (what the extracted view simulates) and
+   ``<cell>_rc_full_bench.spice`` from the full one, beside the extraction's own files;
+6. what the extraction changes, printed in the report: the DC resistance from the ground
+   pin to every device terminal on the ground net (pex.pin_resistances, on the full
+   extraction), and VREF of one settled transient at mos_tt, 27 C and the block's supply
+   on the schematic and on the simulated extraction (rawsweep.settled_point), with the
+   shift between them.
 
 DRC and LVS run side by side (two jobs), then the extraction.  The run writes
 ``signoff.json`` and ``signoff_report.txt`` in its folder; nothing in the repo.
@@ -55,6 +60,8 @@ class Signoff:
     pex: P.ExtractResult | None = None
     rc_netlist: Path | None = None          # bench-ready, reduced: what the extracted view simulates
     rc_netlist_full: Path | None = None     # bench-ready, unreduced
+    ground_resistance: dict | None = None   # pex.pin_resistance_summary from the ground pin
+    vref_shift: dict | None = None          # settled VREF, schematic and extracted
     area_um2: float | None = None
     bbox_um: tuple[float, float] | None = None
     times_s: dict[str, float] = field(default_factory=dict)
@@ -64,7 +71,8 @@ class Signoff:
     def passed(self) -> bool:
         return (not self.problems and self.drc is not None and self.drc.passed
                 and self.lvs is not None and self.lvs.passed
-                and self.pex is not None and self.pex.ok and self.rc_netlist is not None)
+                and self.pex is not None and self.pex.ok and self.rc_netlist is not None
+                and self.ground_resistance is not None and self.vref_shift is not None)
 
 
 def build_gds(out_dir: Path, script: Path, cell: str | None = None,
@@ -256,12 +264,42 @@ def _signoff(s: Signoff, block, jobs: int, timeout_s: float) -> None:
                                                run_dir / "pex" / f"{cell}_rc_full_bench.spice", ground)
         except (SignoffError, OSError) as e:
             s.problems.append(str(e))
+    if s.rc_netlist is not None:
+        t3 = time.monotonic()
+        try:
+            extraction_effect(s, block, jobs, timeout_s)
+        except (P.PexError, SignoffError, OSError) as e:
+            s.problems.append(f"extraction effect not measured: {e}")
+        s.times_s["extraction_effect"] = time.monotonic() - t3
     for name, gate in (("DRC", s.drc), ("LVS", s.lvs)):
         if not gate.passed:
             s.problems.append(f"{name} failed: " + "; ".join(gate.reasons[:5]))
     if not s.pex.ok:
         s.problems.append("RC extraction failed: " + "; ".join(s.pex.problems[:5]))
     s.times_s["total"] = time.monotonic() - t0
+
+
+def extraction_effect(s: Signoff, block, jobs: int, timeout_s: float) -> None:
+    """Step 6: the ground pin's resistance to every device terminal (full extraction) and the
+    VREF shift (schematic against the simulated extraction), into s.ground_resistance and
+    s.vref_shift. A measurement that cannot be made raises (the sign-off then fails)."""
+    from orvet import rawsweep as RS
+    ground = str(block.rawsweep.get("ground") or "VSS")
+    full = P.read_rc_netlist(s.pex.netlist, s.cell)
+    s.ground_resistance = {"pin": ground, "groups": P.pin_resistance_summary(P.pin_resistances(full, ground))}
+    try:
+        target = RS.target_of(block)
+        work = s.run_dir / "effect"
+        with cf.ThreadPoolExecutor(max_workers=max(1, min(2, jobs))) as ex:
+            sch = ex.submit(RS.settled_point, work / "schematic", target, None, timeout_s=timeout_s)
+            ext = ex.submit(RS.settled_point, work / "extracted", target, s.rc_netlist, timeout_s=timeout_s)
+            sch, ext = sch.result(), ext.result()
+    except RS.RawSweepError as e:
+        raise SignoffError(str(e)) from e
+    s.vref_shift = {"corner": sch["corner"], "temperature": sch["temperature"], "vdd": target.vdd,
+                    "schematic_v": sch["vref"], "extracted_v": ext["vref"],
+                    "shift_mv": (ext["vref"] - sch["vref"]) * 1e3,
+                    "schematic_idd_ua": sch["idd_ua"], "extracted_idd_ua": ext["idd_ua"]}
 
 
 def summary(s: Signoff) -> dict:
@@ -278,7 +316,11 @@ def summary(s: Signoff) -> dict:
             "ok": s.pex.ok, "tool": f"KLayout-PEX {s.pex.kpex_version} (2.5D, RC)",
             "n_res": s.pex.n_res, "n_cap_coupling": s.pex.n_cap_coupling,
             "n_cap_ground": s.pex.n_cap_ground, "devices": s.pex.devices,
-            "problems": s.pex.problems, "netlist": str(s.rc_netlist) if s.rc_netlist else None},
+            "problems": s.pex.problems, "netlist": str(s.rc_netlist) if s.rc_netlist else None,
+            "full_netlist": str(s.rc_netlist_full) if s.rc_netlist_full else None,
+            "kpex_version": s.pex.kpex_version, "patch": s.pex.patch, "reduction": s.pex.reduction,
+            "times_s": s.pex.times_s},
+        "ground_resistance": s.ground_resistance, "vref_shift": s.vref_shift,
         "times_s": s.times_s,
     }
 
@@ -298,7 +340,34 @@ def write(s: Signoff) -> None:
     if s.pex:
         lines.append(f"RC extraction (KLayout-PEX {s.pex.kpex_version}, 2.5D, RC): "
                      f"{'PASS' if s.pex.ok else 'FAIL'}, {s.pex.n_res} R, {s.pex.n_cap_coupling} "
-                     f"coupling C, {s.pex.n_cap_ground} C to substrate")
+                     f"coupling C, {s.pex.n_cap_ground} C to substrate, "
+                     f"{s.pex.times_s.get('kpex_extract', 0):.0f} s in kpex")
+        patch, red = s.pex.patch, s.pex.reduction
+        lines.append("  kpex patch: " + (f"{patch['entry']} ran (kpex {s.pex.kpex_version}, compared for "
+                                         f"{patch['patched_for']}): " + ", ".join(
+                                             f"{k} {v}" for k, v in patch.get("stats", {}).items())
+                                         if patch.get("ran") else "did not run"))
+        if red:
+            lines.append(f"  simulated netlist: kpex --reduce {red['mode']} (TICER, exact at DC), then "
+                         f"{red['couplings_moved']} coupling capacitors below "
+                         f"{red['coupling_to_ground_f'] * 1e15:g} fF moved to ground at both ends: "
+                         f"{red['full'].get('nodes')} nodes, {red['full'].get('R')} R, {red['full'].get('C')} C "
+                         f"-> {red['reduced'].get('nodes')} nodes, {red['reduced'].get('R')} R, "
+                         f"{red['reduced'].get('C')} C; supply-net resistance kept")
+        lines.append("  left out by the extraction:")
+        lines += [f"    - {item}" for item in P.LEFT_OUT]
+    if s.ground_resistance:
+        lines.append(f"{s.ground_resistance['pin']} pin to the device terminals on its net (DC, full extraction):")
+        for key, g in s.ground_resistance["groups"].items():
+            lines.append(f"  {key}: {g['min']:.2f} .. {g['max']:.2f} ohm (mean {g['mean']:.2f}, {g['n']} terminals)")
+    if s.vref_shift:
+        v = s.vref_shift
+        lines.append(f"VREF after extraction ({v['corner']}, {v['temperature']:g} C, {v['vdd']:g} V, settled "
+                     f"transient): schematic {v['schematic_v']:.6f} V, extracted {v['extracted_v']:.6f} V, "
+                     f"shift {v['shift_mv']:+.3f} mV; supply current {v['schematic_idd_ua']:.3f} / "
+                     f"{v['extracted_idd_ua']:.3f} uA")
+    if s.times_s:
+        lines.append("times: " + ", ".join(f"{k} {v:.0f} s" for k, v in s.times_s.items()))
     lines += [f"problem: {p}" for p in s.problems]
     (s.run_dir / REPORT).write_text("\n".join(lines) + "\n")
 
