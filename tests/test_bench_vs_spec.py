@@ -10,6 +10,8 @@ temperature end moved, a limit moved just past the specification's on either
 side, a unit changed) must fail the same comparison, naming file and line.
 """
 
+import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -318,3 +320,46 @@ def test_datasheet_row_with_both_result_and_not_built_fails(tmp_path):
     path = _garbled(tmp_path, lambda d: d["orvet"]["rows"]["R2"].update(not_built="x"))
     with pytest.raises(DatasheetError, match=r"bgr_core\.yaml:\d+: row 'R2' needs exactly one"):
         load_datasheet(path)
+
+
+def extracted_view_problems(path: Path) -> list[str]:
+    """The extracted view (orvet.views of the datasheet) against the specification: every
+    binding row's own conditions and every corner-library set (the two extremes of
+    cornerMOSlv, cornerHBT, cornerRES and cornerCAP), at the row's temperatures, as the
+    schematic view runs them; only the Monte Carlo set is left to the schematic view."""
+    from orvet import judge as J
+    ds, _ = load_datasheet(path).for_run("extracted")
+    out = []
+    for fig, rid in FIGURES.items():
+        row = S.ROW_BY_ID[rid]
+        if not row.binding or (row.own is not None and row.own.depends_on) or fig not in ds.results:
+            continue
+        r = ds.results[fig]
+        r = replace(r, parameters=[p for p in r.parameters if p in ds.parameters])
+        planned = planned_samples(ds, r)
+        for cs in S.condition_sets(row):
+            if cs.name == "montecarlo":
+                continue
+            gaps = J.covered(cs, planned)
+            if gaps:
+                out.append(f"{path}: extracted view: {rid} {cs.name}: leaves out {gaps[:4]}"
+                           + (f" and {len(gaps) - 4} more" if len(gaps) > 4 else ""))
+    return out
+
+
+def test_extracted_view_runs_every_corner_set():
+    assert extracted_view_problems(DATASHEET) == []
+
+
+@pytest.mark.parametrize("keep,expect", [
+    (["mos_tt", "mos_ss", "mos_ff"], r"R2 cornerHBT: .*hbt_bcs"),
+    (["mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs", "hbt_bcs", "hbt_wcs", "res_bcs", "res_wcs", "cap_bcs"],
+     r"cornerCAP: .*cap_wcs"),
+    (["mos_ss", "mos_ff", "mos_sf", "mos_fs", "hbt_bcs", "hbt_wcs", "res_bcs", "res_wcs", "cap_bcs", "cap_wcs"],
+     r"R\d own: .*mos_tt"),
+])
+def test_an_extracted_view_short_of_a_corner_set_fails(tmp_path, keep, expect):
+    def edit(d):
+        d["orvet"]["views"]["extracted"]["conditions"]["corners"] = keep
+    found = extracted_view_problems(_garbled(tmp_path, edit))
+    assert any(re.search(expect, p) for p in found), found

@@ -102,8 +102,9 @@ def test_bgr_core_datasheet_expansion():
 
 
 def test_bgr_core_run_forms():
-    """CI's short form runs the first 5 seeds; the extracted view runs mos_tt and the two
-    MOS extremes and no Monte Carlo parameter."""
+    """CI's short form runs the first 5 seeds; the extracted view runs every corner set each
+    parameter declares (mos_tt and the extremes of the four libraries) and no Monte Carlo
+    parameter."""
     ds = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
     short, form = ds.for_run("schematic", 5)
     assert sorted({int(p.conditions["iterations"]) for p in short.expand("psrr_mc")}) == [1, 2, 3, 4, 5]
@@ -113,7 +114,12 @@ def test_bgr_core_run_forms():
     assert not [p for p in ext.parameters if p.endswith("_mc")]
     assert set(form["skipped"]) == {"tc_mc", "linereg_mc", "startup_mc", "startup_slow_mc",
                                     "startup_rest_mc", "psrr_mc", "loop"}
-    assert {p.conditions["corners"] for p in ext.expand("startup")} == {"mos_tt", "mos_ss", "mos_ff"}
+    assert {p.conditions["corners"] for p in ext.expand("startup")} == {
+        "mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs", "hbt_bcs", "hbt_wcs", "res_bcs", "res_wcs",
+        "cap_bcs", "cap_wcs"}
+    for name in ("tc", "linereg", "startup", "startup_slow", "startup_rest", "psrr"):
+        assert ext.expand(name) == ds.expand(name), name
+    assert not form["restricted"]
 
 
 def test_collate_expansion(tmp_path):

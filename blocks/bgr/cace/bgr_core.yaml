@@ -314,10 +314,12 @@ orvet:
   loop_break: {net: vg, loads: [XMP1, XMP2, XMP3, XMPT, XMP5]}
   # The op check's difference may come out exactly 0; any other exact 0 is a failed run.
   may_be_zero: [op_gap]
-  # The extracted view: mos_tt and the two MOS extremes, no Monte Carlo.
+  # The extracted view: every corner set each parameter declares (the two extremes of
+  # cornerMOSlv, cornerHBT, cornerRES and cornerCAP beside mos_tt, at -40/27/125 C and the
+  # TC sweep's temperatures), on the reduced extraction; no Monte Carlo.
   views:
     extracted:
-      conditions: {corners: [mos_tt, mos_ss, mos_ff]}
+      conditions: {corners: [mos_tt, mos_ss, mos_ff, mos_sf, mos_fs, hbt_bcs, hbt_wcs, res_bcs, res_wcs, cap_bcs, cap_wcs]}
       # the loop is opened at a named net of the schematic: no such net in the extracted netlist
       skip: [tc_mc, linereg_mc, startup_mc, startup_slow_mc, startup_rest_mc, psrr_mc, loop]
   results:
