@@ -55,6 +55,38 @@ def test_signoff_passes(signoff_run):
     assert signoff_run.passed, signoff_run.problems
 
 
+def test_extraction_is_patched_reduced_and_reported(signoff_run):
+    # the extraction ran through kpex_pruned (the pruning exercised on the npn array), the
+    # benches get the reduced netlist, and the report states both and what is left out
+    p = signoff_run.pex
+    assert p.patch["ran"] and p.patch["stats"]["max_candidates"] > 32
+    assert p.patch["stats"]["clips"] < p.patch["stats"]["clips_unpruned"]
+    red = p.reduction
+    assert red["reduced"]["nodes"] < red["full"]["nodes"] and red["reduced"]["C"] < red["full"]["C"]
+    assert signoff_run.rc_netlist.name.endswith("_rc_bench.spice")
+    assert "_reduced" in signoff_run.rc_netlist.read_text().split("\n")[0]
+    report = (FLOW / "signoff" / "signoff_report.txt").read_text()
+    for text in ("kpex patch: kpex_pruned.py ran", "kpex --reduce ticer", "0.1 fF", "left out by the extraction:",
+                 "VSS pin to the device terminals", "npn13g2 e:", "VREF after extraction"):
+        assert text in report, text
+
+
+def test_vref_shift_agrees_with_the_two_datasheet_views(signoff_run, schematic_run, extracted_run):
+    # the sign-off's own settled transients (rawsweep.settled_point, 200 us) against the
+    # datasheet's VREF bench at mos_tt, 27 C in both views (CACE and plain ngspice, 100 us):
+    # the same shift, sign and size
+    def vref(run):
+        got = [s["value"] for s in RS._samples(run, "vref")
+               if RS.corner_of(s["conditions"]) == "mos_tt" and float(s["conditions"]["temperature"]) == 27.0
+               and RS._num(s.get("value")) is not None]
+        assert len(got) == 1, f"{run['view']} results: mos_tt 27 C VREF samples {got}"
+        return got[0]
+    shift = signoff_run.vref_shift
+    assert abs(shift["schematic_v"] - vref(schematic_run)) < 50e-6
+    assert abs(shift["extracted_v"] - vref(extracted_run)) < 50e-6
+    assert abs(shift["shift_mv"] - (vref(extracted_run) - vref(schematic_run)) * 1e3) < 0.1
+
+
 # ---- extracted view and the judge ------------------------------------------------------
 
 def test_extracted_figures_name_their_path(extracted_run):

@@ -303,7 +303,7 @@ orvet:
   corner_sets: corners
   monte_carlo: iterations
   # The working state of the core: settled VREF near 0.6 V and its current.  The core
-  # drawn before issue 7 had a second stable state at VREF 0.14-0.35 V with both npn
+  # drawn before the redesign had a second stable state at VREF 0.14-0.35 V with both npn
   # nearly off; a run outside these windows is a failed sample, never a figure.
   working_state:
     vref: [0.45, 0.75]

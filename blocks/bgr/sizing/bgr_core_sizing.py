@@ -505,7 +505,8 @@ def mirror_error(mos: dict, i_d: float, s: dict, workdir: Path) -> dict:
 
 
 # The predicted sigma (mismatch only) and a Monte Carlo run's (process and mismatch)
-# agree when neither is more than SIGMA_FACTOR times the other (issue 7 asks 1.5).
+# agree when neither is more than SIGMA_FACTOR times the other (the redesign set out to predict
+# the Monte Carlo sigma within a factor of 1.5).
 SIGMA_FACTOR = 1.5
 
 

@@ -118,7 +118,7 @@ a git checkout the commit reads "commit unknown (not a git checkout)".
 ## The core, `bgr_core`
 
 The resistive-divided-VBE current-mode bandgap of *CMOS Voltage References*, Section 6.3.1
-(Leung and Mok), redrawn in issue 7 so that its rows hold over corners, temperature and
+(Leung and Mok), redrawn so that its rows hold over corners, temperature and
 Monte Carlo; `blocks/bgr/docs/design.md` gives each change, the reason and what it gave.
 `VREF = (R4/R1)(VBE1 + (R1/R3) VT ln 16)`, `R1 = R1A + R1B = R2A + R2B`.
 

@@ -1,4 +1,4 @@
-# bgr_core: the redesign of issue 7
+# bgr_core: the redesign
 
 What was changed in the core, why, and what each step gave.  The sizing script
 (`blocks/bgr/sizing/bgr_core_sizing.py`) holds the equations and the analysis; the
