@@ -11,12 +11,17 @@ data lines held against numbers found another way:
   settled VREF and the same settling time as the bench's ``meas`` lines;
 * the AC bench at a Monte Carlo seed: its op must find the transient's state
   (op_gap below 1 uV), which it can only do when its second deck draws the same
-  devices as the transient's.
+  devices as the transient's;
+* the AC bench's fallback, on a copy whose plain AC deck has VDD at 0 V (a plain op
+  outside the working state): the op seeded from the transient must then find the
+  transient's state (op_gap below 1 uV, at nominal and at a Monte Carlo seed) and
+  give the PSRR and noise of the unedited bench.
 
 Two planted bench bugs (tests/faults, applied to a copy) must show in the data
-line the way the kit reads it, with the datasheet's own windows: an AC deck whose
-op is taken at the ramp's first value (VDD = 0 V, as the *Recipes* page warns)
-gives an op_gap past the PSRR result's valid window (0.1 mV), an undecided sample;
+line the way the kit reads it, with the datasheet's own windows: AC decks whose
+op is taken at the ramp's first value (VDD = 0 V, as the *Recipes* page warns; the
+plain deck and the fallback's deck alike) give an op_gap past the PSRR result's
+valid window (0.1 mV), an undecided sample;
 a start-up bench that averages VREF during the ramp reads a VREF outside the
 working state, which orvet.run.run_failure makes a failed sample.
 """
@@ -51,6 +56,11 @@ NOMINAL = {"corners": "mos_tt", "temperature": "27", "vdd": "1.2"}
 DATASHEET = load_datasheet(REPO / "blocks" / "bgr" / "cace" / "bgr_core.yaml")
 WORKING = DATASHEET.working_state                        # variable -> (low, high)
 OP_GAP_MAX = DATASHEET.results["psrr"].valid["op_gap"][1]
+# the AC bench's plain AC deck, its VDD line as the bench writes it, and what the test
+# copy makes of it; the note the bench prints when it falls back to the seeded op
+PLAIN_VDD = r"echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> ac.spice"
+PLAIN_VDD_OFF = r"echo Vsup vdd 0 DC 0 AC 1 >> ac.spice"
+FALLBACK_NOTE = "orvet ac: plain op not in the working state"
 
 
 def failure(names, values):
@@ -126,6 +136,17 @@ echo $&onoise_total > {d}/noise.txt
                 "noise": float((d / "noise.txt").read_text())}
 
 
+def plain_op_unpowered(folder: Path) -> Path:
+    """A copy of the AC bench whose plain AC deck (ac.spice) has VDD at 0 V: its plain op
+    lands outside the working state, so the bench must take the op of its seeded deck."""
+    text = (REPO / AC).read_text()
+    assert text.count(PLAIN_VDD) == 1, f"{AC}: the plain AC deck's VDD line is not found once"
+    copy = folder / AC
+    copy.parent.mkdir(parents=True)
+    copy.write_text(text.replace(PLAIN_VDD, PLAIN_VDD_OFF))
+    return copy
+
+
 @pytest.fixture(scope="module")
 def runs(tmp_path_factory):
     """Every simulation of this file, at most JOBS at a time; name -> result (or the
@@ -134,6 +155,7 @@ def runs(tmp_path_factory):
     stage = Stage(root)
     fault_a = apply_fault("bench_ac_op_unseeded.patch", [AC], root / "fault_a") / AC
     fault_b = apply_fault("bench_startup_reads_dead.patch", [TRAN], root / "fault_b") / TRAN
+    fallback = plain_op_unpowered(root / "fallback")
     mc1 = {"corners": "mc", "iterations": "1", "temperature": "27"}
     todo = {
         "tran": lambda: stage.bench(REPO / TRAN, NOMINAL, root / "tran"),
@@ -144,6 +166,8 @@ def runs(tmp_path_factory):
         "plain": lambda: stage.plain_dc_deck(root / "plain"),
         "fault_a": lambda: stage.bench(fault_a, NOMINAL, root / "fault_a_run"),
         "fault_b": lambda: stage.bench(fault_b, NOMINAL, root / "fault_b_run"),
+        "ac_fallback": lambda: stage.bench(fallback, NOMINAL, root / "ac_fallback"),
+        "ac_fallback_mc1": lambda: stage.bench(fallback, dict(NOMINAL, **mc1), root / "ac_fallback_mc1"),
     }
     out = {"folder": root}
     with cf.ThreadPoolExecutor(JOBS) as pool:
@@ -233,6 +257,8 @@ def test_ac_bench_at_nominal(runs):
     tran = result(runs, "tran", 3)
     assert abs(vref - tran[0]) < 2e-6 and idd == pytest.approx(tran[1], rel=1e-5)
     assert abs(vref_op - vref) < 1e-4 and 0 < op_gap < 1e-6
+    assert FALLBACK_NOTE not in (runs["folder"] / "ac" / "ngspice.stdout").read_text(), \
+        "at nominal the plain op must find the working state"
     assert failure(("vref", "idd", "vref_op", "op_gap", "psrr", "noise"),
                    (vref, idd, vref_op, op_gap, psrr, noise)) is None
     assert abs(vref_op - plain["vref"]) < 1e-4
@@ -251,6 +277,30 @@ def test_ac_bench_draws_the_transients_devices_at_a_monte_carlo_seed(runs):
     # transient's VREF again within 1 uV, so 0.3 mV tells another draw from the same one
     assert abs(vref - nominal[0]) > 3e-4, "seed 1 should draw other devices than the nominal"
     assert abs(vref - tran[0]) < 2e-6, "the same seed gives the same transient in both benches"
+    assert op_gap < 1e-6 and abs(vref_op - vref) < 1e-6, (vref, vref_op, op_gap)
+
+
+def test_ac_bench_falls_back_to_the_op_seeded_from_the_transient(runs):
+    vref, idd, vref_op, op_gap, psrr, noise = result(runs, "ac_fallback", 6)
+    folder = runs["folder"] / "ac_fallback"
+    assert FALLBACK_NOTE in (folder / "ngspice.stdout").read_text(), "the fallback was not taken"
+    seeded = (folder / "ac_seeded.spice").read_text().splitlines()
+    assert ".include state.ic" in seeded and ".include ac_body.spice" in seeded, seeded
+    assert sum(line.startswith(".nodeset v(") for line in
+               (folder / "state.ic").read_text().splitlines()) > 20
+    ac = result(runs, "ac", 6)
+    assert abs(vref - ac[0]) < 2e-6 and idd == pytest.approx(ac[1], rel=1e-5)
+    assert op_gap < 1e-6 and abs(vref_op - vref) < 1e-6, (vref, vref_op, op_gap)
+    assert failure(("vref", "idd", "vref_op", "op_gap", "psrr", "noise"),
+                   (vref, idd, vref_op, op_gap, psrr, noise)) is None
+    # the AC and noise of the seeded deck's op, not of the unpowered plain deck
+    assert abs(psrr - ac[4]) < 0.01, (psrr, ac[4])
+    assert noise == pytest.approx(ac[5], rel=0.01)
+    # at a Monte Carlo seed the seeded deck draws the transient's devices as well
+    vref, idd, vref_op, op_gap, psrr, noise = result(runs, "ac_fallback_mc1", 6)
+    assert FALLBACK_NOTE in (runs["folder"] / "ac_fallback_mc1" / "ngspice.stdout").read_text()
+    mc = result(runs, "ac_mc1", 6)
+    assert abs(vref - mc[0]) < 2e-6
     assert op_gap < 1e-6 and abs(vref_op - vref) < 1e-6, (vref, vref_op, op_gap)
 
 

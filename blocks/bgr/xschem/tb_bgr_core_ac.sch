@@ -4,15 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {tb_bgr_core_ac: PSRR at 100 Hz and output noise 0.1-10 Hz of bgr_core, at an op seeded from a settled transient.} -400 -620 0 0 0.4 0.4 {}
+T {tb_bgr_core_ac: PSRR at 100 Hz and output noise 0.1-10 Hz of bgr_core, at the op of the transient's state.} -400 -620 0 0 0.4 0.4 {}
 T {1. VDD ramps 0 to vdd in 10 us, all nodes from 0 V (uic); vref and idd (current drawn from VDD) are} -400 -590 0 0 0.3 0.3 {}
-T {averaged over 90-100 us. 2. wrnodev writes every node voltage at 100 us; turned into .nodeset lines,} -400 -565 0 0 0.3 0.3 {}
-T {they seed the op of a second deck (ac.spice) with VDD a DC vdd source carrying AC 1: an AC source on the} -400 -540 0 0 0.3 0.3 {}
-T {ramp's PWL would take its op at the PWL's first value, VDD = 0 V, an unpowered core. The second deck loads} -400 -515 0 0 0.3 0.3 {}
-T {the same model section with the same seed and the same instance x1, so a Monte Carlo sample draws the same} -400 -490 0 0 0.3 0.3 {}
-T {devices; op_gap = |vref_op - vref| checks the op found the transient's state. 3. ac: psrr = -dB of v(vref)} -400 -465 0 0 0.3 0.3 {}
-T {per volt on VDD at 100 Hz (psrr_curve.txt: frequency, PSRR dB); noise: total output noise 0.1-10 Hz, V rms.} -400 -440 0 0 0.3 0.3 {}
-T {Result: vref (V) idd (A) vref_op (V) op_gap (V) psrr (dB) noise (V rms), one line.} -400 -415 0 0 0.3 0.3 {}
+T {averaged over 90-100 us. 2. A second deck (ac.spice) holds VDD as a DC vdd source carrying AC 1: an AC source} -400 -565 0 0 0.3 0.3 {}
+T {on the ramp's PWL would take its op at the PWL's first value, VDD = 0 V, an unpowered core. It loads the same} -400 -540 0 0 0.3 0.3 {}
+T {model section with the same seed and the same instance x1, so a Monte Carlo sample draws the same devices. Its} -400 -515 0 0 0.3 0.3 {}
+T {op is a plain op; where that is not in the working state (VREF 0.45-0.75 V), the op of ac_seeded.spice, the same} -400 -490 0 0 0.3 0.3 {}
+T {deck with every node voltage at 100 us (wrnodev) as .nodeset. op_gap = |vref_op - vref| checks the op found the} -400 -465 0 0 0.3 0.3 {}
+T {transient's state. 3. ac: psrr = -dB of v(vref) per volt on VDD at 100 Hz (psrr_curve.txt: frequency, PSRR dB);} -400 -440 0 0 0.3 0.3 {}
+T {noise: total output noise 0.1-10 Hz, V rms.} -400 -415 0 0 0.3 0.3 {}
+T {Result: vref (V) idd (A) vref_op (V) op_gap (V) psrr (dB) noise (V rms), one line.} -400 -390 0 0 0.3 0.3 {}
 C {bgr_core.sym} 0 0 0 0 {name=x1}
 C {devices/vsource.sym} -200 0 0 0 {name=Vsup value="PWL(0 0 10u CACE\{vdd\})" savecurrent=false}
 C {devices/gnd.sym} -200 30 0 0 {name=l1 lab=GND}
@@ -39,57 +40,131 @@ setplot const
 let vref_t = \{$tranplot\}.vref_avg
 let idd_t = -\{$tranplot\}.isup_avg
 setplot $tranplot
-* state.ic and ac.spice in ngspice's working folder (the run's folder): ngspice lowercases
+* state.ic and the ac decks in ngspice's working folder (the run's folder): ngspice lowercases
 * the path given to wrnodev, so an absolute path with capitals would point elsewhere
 wrnodev state.ic
 * ngspice's shell drops quotes, ^ and redirections: an in-place sed with no spaces
 shell sed -i -e s/.ic/.nodeset/ state.ic
+* the second deck's circuit, in ac_body.spice: the same model section with the same seed and
+* the same instance x1 as the transient (a Monte Carlo sample draws the same devices)
+echo .lib CACE\{templates\}/orvet_models.lib CACE\{corners\} > ac_body.spice
+echo .option seed=CACE\{iterations=1\} >> ac_body.spice
+echo .include CACE\{DUT_path\} >> ac_body.spice
+echo x1 vdd vref 0 bgr_core >> ac_body.spice
+echo .temp CACE\{temperature\} >> ac_body.spice
+* ac.spice: that circuit with VDD a DC vdd source carrying AC 1, no nodeset
 echo orvet ac deck of tb_bgr_core_ac > ac.spice
-echo .lib CACE\{templates\}/orvet_models.lib CACE\{corners\} >> ac.spice
-echo .option seed=CACE\{iterations=1\} >> ac.spice
-echo .include CACE\{DUT_path\} >> ac.spice
-echo .include state.ic >> ac.spice
+echo .include ac_body.spice >> ac.spice
 echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> ac.spice
-echo x1 vdd vref 0 bgr_core >> ac.spice
-echo .temp CACE\{temperature\} >> ac.spice
 echo .end >> ac.spice
-source ac.spice
-* the op from the transient's node voltages, in three tries, each without ngspice's slow
-* transient-op fallback: at 125 C the npn13G2 self-heating model ran to NaN at this op for
-* some Monte Carlo samples, and which settings converge differs from sample to sample (seed 4
-* at 1.08 V converged at gmin 2e-11 S, seed 22 at 1.2 V with one gmin step); a failed op
-* leaves the const plot current, where v(vref) is not found.  The op gap below holds every
-* op to the transient's VREF whichever try gave it.
+* ac_seeded.spice: the same with the transient's node voltages as .nodeset, for the fallback
+echo orvet ac deck of tb_bgr_core_ac seeded from the transient > ac_seeded.spice
+echo .include ac_body.spice >> ac_seeded.spice
+echo .include state.ic >> ac_seeded.spice
+echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> ac_seeded.spice
+echo .end >> ac_seeded.spice
+* The op.  ngspice's ac and noise each find their own op; with keepopinfo each leaves it
+* in a plot just before its results, and VREF is read there, so the op gap below holds the
+* ops the figures were taken at.  None of them falls back to ngspice's transient op (optran
+* with a zero step deselects it: an op that fails after gmin and source stepping fails).
+* First ac.spice, unseeded: an op seeded with the .nodeset lines is biased (on the
+* RC-extracted core at mos_tt, -40 C, 1.08 V it came out 0.106 mV below the transient's VREF
+* at every reltol from 1e-3 to 1e-6, and as far when seeded with the plain op's own node
+* voltages, where the plain op found the transient's VREF within 1 uV).  An analysis that
+* fails leaves the const plot current, and its VREF at 0.
 setplot const
-let vop_try = 0
-option notransop
-op
-let vop_try = v(vref)
-if vop_try < 0.3
+let vop_ac = 0
+let vop_noise = 0
+source ac.spice
+optran 1 1 1 0 10u 0
+option keepopinfo
+setplot const
+ac dec 10 0.1 10Meg
+strcmp ac_none $curplot const
+if $ac_none ne 0
+  set acplot = $curplot
+  setplot previous
+  set acop = $curplot
   setplot const
-  option gmin=2e-11
+  let vop_ac = \{$acop\}.v(vref)
+end
+* A plain op outside the working state (VREF 0.45-0.75 V, the datasheet's), or failed,
+* falls back to ac_seeded.spice: its op in three tries first, as at 125 C the npn13G2
+* self-heating model ran to NaN at the seeded op for some Monte Carlo samples and which
+* settings converge differs from sample to sample (when every op here was seeded, seed 4
+* at 1.08 V converged at gmin 2e-11 S, seed 22 at 1.2 V with one gmin step); then ac and
+* noise on that circuit with the settings of the last try.
+let op_plain_ok = (vop_ac ge 0.45) & (vop_ac le 0.75)
+if not op_plain_ok
+  echo orvet ac: plain op not in the working state so the op is seeded from the transient
+  source ac_seeded.spice
+  optran 1 1 1 0 10u 0
+  option keepopinfo
+  setplot const
+  let vop_try = 0
   op
   let vop_try = v(vref)
-end
-if vop_try < 0.3
+  if vop_try < 0.3
+    setplot const
+    option gmin=2e-11
+    op
+    let vop_try = v(vref)
+  end
+  if vop_try < 0.3
+    setplot const
+    option gmin=1e-12 gminsteps=1
+    op
+  end
   setplot const
-  option gmin=1e-12 gminsteps=1
-  op
+  let vop_ac = 0
+  ac dec 10 0.1 10Meg
+  strcmp ac_none $curplot const
+  if $ac_none ne 0
+    set acplot = $curplot
+    setplot previous
+    set acop = $curplot
+    setplot const
+    let vop_ac = \{$acop\}.v(vref)
+  end
 end
-let vref_op = v(vref)
-let op_gap = abs(vref_op - vref_t)
-set vref_op_s = $&vref_op
-set op_gap_s = $&op_gap
-ac dec 10 0.1 10Meg
+setplot $acplot
 meas ac vdb_f find vdb(vref) at=CACE\{frequency=100\}
 let psrr = -vdb_f
 set psrr_s = $&psrr
 let psrr_db = -vdb(vref)
 set wr_singlescale
 wrdata CACE\{simpath\}/psrr_curve.txt psrr_db
+* noise on ac.spice read afresh where the plain op held (a second analysis on the same
+* circuit starts from the first one's state, and its gmin and source stepping did not
+* always repeat: one Monte Carlo sample's at -40 C failed), else on the seeded circuit
+if op_plain_ok
+  source ac.spice
+  option keepopinfo
+end
+setplot const
 noise v(vref) Vsup dec 10 0.1 10
-print all
-set noise_s = $&onoise_total
+strcmp noise_none $curplot const
+if $noise_none ne 0
+  set noiseplot = $curplot
+  setplot previous
+  setplot previous
+  set noiseop = $curplot
+  setplot const
+  let vop_noise = \{$noiseop\}.v(vref)
+  setplot $noiseplot
+  print all
+  set noise_s = $&onoise_total
+end
+* the op gap: the farther from the transient's VREF of the ac's op and the noise's op
+setplot const
+let vref_op = vop_ac
+if abs(vop_noise - vref_t) gt abs(vop_ac - vref_t)
+  let vref_op = vop_noise
+end
+let op_gap = abs(vref_op - vref_t)
+echo orvet ac: VREF at the op of ac $&vop_ac and of noise $&vop_noise
+set vref_op_s = $&vref_op
+set op_gap_s = $&op_gap
 echo $&vref_t $&idd_t $vref_op_s $op_gap_s $psrr_s $noise_s > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}

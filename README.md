@@ -189,13 +189,26 @@ each tolerance is one a factor of 2, a swapped sign or min-for-max cannot pass).
   wrapper cell, because the kit matches a top cell's ports by name (a swap in the
   `.subckt` line passes a plain run); the port order is also compared with the symbol.
 * RC extraction: KLayout-PEX 0.6.12 (2.5D, `--mode RC`) with the kit deck copied at run
-  time and its two EmWind connect lines replaced (the npn emitter). It leaves out
+  time and its two EmWind connect lines replaced (the npn emitter). kpex runs through
+  `orvet/signoff/kpex_pruned.py`, which replaces kpex's capacitance distribution (each
+  area clipped against the bisector of every other candidate node, computed three times:
+  about an hour on this core, 85 million clips) by clips in order of distance that stop
+  where no farther node can cut the cell, computed once (about 100 s, 0.6 million
+  clips); `tests/test_kpex_pruned.py` holds its CSV and netlists byte-identical to
+  unpatched kpex on two layouts of our own, and the entry refuses any other kpex version
+  or source until that comparison is run again. The benches simulate a reduced netlist:
+  kpex's own TICER (`--reduce ticer`, exact at DC), then every coupling capacitor below
+  0.1 fF moved to ground at both ends (`tests/test_pex_reduced.py` holds its figures to
+  the full netlist's); the supply nets keep their resistance. The extraction leaves out
   diffusion and well resistance, the substrate (one ideal node, tied to VSS), the npn
   contact resistance and inductance. Every extracted device terminal must reach another
   device or a port (a floating npn emitter simulates without an error), and the device
-  counts and sizes must equal the schematic's. The same benches then run on the extracted
-  core; CACE 2.13.0 takes no supplied extracted netlist, so that view runs through plain
-  ngspice and says so.
+  counts and sizes must equal the schematic's, in the full and the reduced netlist. The
+  report prints what the extraction changes: the DC resistance from the ground pin to
+  every device terminal on its net, and VREF of a settled transient (mos_tt, 27 C) on the
+  schematic and on the extraction, with the shift. The same benches then run on the
+  extracted core at every corner set; CACE 2.13.0 takes no supplied extracted netlist, so
+  that view runs through plain ngspice and says so.
 
 ## Figures
 

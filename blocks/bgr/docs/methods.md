@@ -28,19 +28,26 @@ the +-1 % band around its final value (10 us ramp, the R6 figure). Two harder st
 run beside it at every corner set and Monte Carlo sample and reported: a 1 ms ramp, and
 release from rest (VDD held at 1.2 V from t = 0, every node at 0 V). A run of any start that
 ends outside the working state (VREF 0.45-0.75 V and at least 5 uA) is a failed sample of R6,
-named with its conditions. The core drawn before issue 7 had a second stable state at VREF
+named with its conditions. The core drawn before the redesign (`docs/design.md`) had a second stable state at VREF
 0.14-0.35 V with both npn nearly off; the present core's start-up holds until VREF/nd passes
 30/43 (`docs/design.md`), and no start of the exploration's 30 samples stopped short of the
 working state.
 
-PSRR at 100 Hz and output noise (`tb_bgr_core_ac.sch`): a settled transient first; its node
-voltages are written (`wrnodev`) and turned into `.nodeset` lines for a second deck with the
-same models, seed and DC supply; `op` (where it fails, once more at gmin 2e-11 S: at 125 C
-the npn13G2 self-heating model ran to NaN at this op for a Monte Carlo sample), then `ac` with 1 V on VDD (PSRR = -20 log10 |VREF|,
-at VDD 1.08 and 1.2 V) and `noise` integrated over 0.1-10 Hz. An AC source on the ramped
-supply would take its operating point at the ramp's first value (0 V) and read a PSRR about
-40 dB too good; so the op's VREF must equal the transient's within 0.1 mV, else the sample
-is undecided and gives no figure.
+PSRR at 100 Hz and output noise (`tb_bgr_core_ac.sch`): a settled transient first, then a
+second deck with the same models, seed and instance (a Monte Carlo sample draws the same
+devices) and VDD a DC source carrying AC 1 V; `ac` (PSRR = -20 log10 |VREF| at 100 Hz, at VDD
+1.08 and 1.2 V) and `noise` integrated over 0.1-10 Hz, each at its own op, read from the plot
+ngspice keeps of it (`keepopinfo`). The op is a plain op. Only where it lands outside the
+working state (VREF 0.45-0.75 V) or fails does the bench take the op of the same deck seeded
+with the transient's node voltages (`wrnodev` turned into `.nodeset` lines; where that op
+fails, once more at gmin 2e-11 S and then with one gmin step: at 125 C the npn13G2
+self-heating model ran to NaN at the seeded op for some Monte Carlo samples). The seeded op
+is the fallback, not the rule: on the RC-extracted core at mos_tt, -40 C, 1.08 V it came out
+0.106 mV below the transient's VREF at every reltol from 1e-3 to 1e-6, where the plain op found
+it within 1 uV. An AC source on the ramped supply would take its operating point at the
+ramp's first value (0 V) and read a PSRR about 40 dB too good; so the VREF at the ops of `ac`
+and `noise` must both equal the transient's within 0.1 mV (op_gap, the larger of the two),
+else the sample is undecided and gives no figure.
 
 Loop gain (`tb_bgr_core_loop.sch`, printed, gates nothing): the loop is opened at the
 amplifier output `vg` in a copy of the cell's netlist written for the bench
