@@ -17,7 +17,11 @@
 # Via3 there.  Metal3/Metal4 carry nothing else (except the two Metal3 columns
 # of the npn array and the cmim access bars), so verticals may cross any
 # device; the only conflicts are between verticals of different nets, which the
-# placer below avoids and checks.
+# placer below avoids and checks.  VSS is the exception: the npn emitters, the
+# resistor chains' VSS ends and the NMOS rail reach the VSS pin through a wide
+# Metal2 plane (Metal3 over the npn array) drawn after the router around the
+# other nets' shapes (Gen.vss_plane); through the router VSS only reaches MSL's
+# gate.
 import os
 
 import pya
@@ -135,8 +139,13 @@ M3_SPACE = 0.25               # rule 0.21 plus margin
 M4_W = 0.30                   # horizontal Metal4 track
 TRACK_PITCH = 0.70
 DEV_GAP = 1.6                 # activ-to-activ gap between neighbouring MOS
-TAP_CONT_PITCH = 1.5          # contacts of rails and guard rings: every contact is a node
-                              # (and resistors) in the RC extraction
+# VSS plane (Gen.vss_plane): least spacing (x, y) of the vias in its grids, um.
+# leads: the Metal1 leads of the resistor chains' VSS ends (as dense as V1.b1
+# allows); rail: the NMOS rail and the resistor ring's top side (Via1); array:
+# Metal2 rows to the Metal3 sheet over the npn array; corner: Metal3 to Metal2
+# west of the cmim (Via2).
+VSS_PITCH = {"leads": (0.48, 0.48), "rail": (4.0, 0.6), "array": (10.0, 4.0), "corner": (3.0, 3.0)}
+TAP_CONT_PITCH = 1.5          # contacts of rails and guard rings
 
 
 class Gen:
@@ -151,6 +160,7 @@ class Gen:
         self.terms = []      # (net, kind, x1, y1, x2, y2, tag) kind 'm1' or 'm3'
         self.obst_m2 = []    # (net, box) Metal2 shapes other than access pads
         self.obst_m3 = []    # (net, box) fixed Metal3 (access bars, npn columns)
+        self.vss_leads = []  # Metal1 leads of the resistor chains' VSS ends
 
     # -- primitives ---------------------------------------------------------
     def rect(self, layer, x1, y1, x2, y2, cell=None):
@@ -349,6 +359,7 @@ class Gen:
         col = {"nc": x0 + ring_w / 2, "ne2": x2 - ring_w / 2}
         strap_ys = {"nc": [], "ne2": []}
         count = {"1": 0, "2": 0}
+        rows = []        # (centre y, holds C/B straps)
         for r, row in enumerate(NPN_ROWS):
             cy = cy0 + r * NPN_ROW_PITCH
             x = ix0 + (width - row_width(row)) / 2
@@ -377,9 +388,10 @@ class Gen:
                         self.rect("Via1", vx - 0.095, ys - 0.095, vx + 0.095, ys + 0.095)
                     units[net].append(xc)
                 x += ext[k][2] - ext[k][0] + NPN_XGAP
-            # emitter strap across the row on Metal2, onto the ring at both ends
-            self.rect("Metal2", x0 + 0.1, cy - 0.35, x2 - 0.1, cy + 0.35)
-            self.obst_m2.append(("VSS", (x0 + 0.1, cy - 0.35, x2 - 0.1, cy + 0.35)))
+            # the emitter strap across the row (Metal2) is drawn with the VSS plane
+            # (vss_plane), as wide as the C/B straps around it allow; here its Via1s
+            # onto the ring at both ends
+            rows.append((cy, any(units.values())))
             for xe in (x0 + ring_w / 2, x2 - ring_w / 2):
                 self.rect("Via1", xe - 0.095, cy - 0.305, xe + 0.095, cy - 0.115)
                 self.rect("Via1", xe - 0.095, cy + 0.115, xe + 0.095, cy + 0.305)
@@ -405,7 +417,8 @@ class Gen:
             self.rect("Metal3", *box)
             self.obst_m3.append((net, box))
             self.term(net, "m3", (xc - 0.15, ytop - 0.4, xc + 0.15, ytop), f"npn {net} column")
-        self.term("VSS", "m1", (x0 + 2.0, y2 - ring_w, x2 - 2.0, y2), "npn ring")
+        # VSS leaves the array through the VSS plane (vss_plane), not the router
+        self.npn = dict(x0=x0, y0=y0, x2=x2, y2=y2, ring_w=ring_w, rows=rows, col=col)
         return x2, y2
 
     def dummy_npn(self, unit):
@@ -495,11 +508,13 @@ class Gen:
                     cx = box.center().x
                     if net == "VSS":
                         if lane == 0:
-                            self.rect("Metal1", box.left, y0 + 0.1, box.right, box.top)
+                            lead = (box.left, y0 + 0.1, box.right, box.top)
                         elif lane == nrows:
-                            self.rect("Metal1", box.left, box.bottom, box.right, y2 - 0.1)
+                            lead = (box.left, box.bottom, box.right, y2 - 0.1)
                         else:
                             raise RuntimeError(tag + ": a VSS end must face the ring")
+                        self.rect("Metal1", *lead)
+                        self.vss_leads.append(lead)
                         fixed[lane].append((box.left, box.right))
                     else:
                         reqs[lane].append((cx, (box.left, box.bottom, box.right, box.top), net, tag))
@@ -539,7 +554,8 @@ class Gen:
                               snap(cx + 0.15), max(box[3], bar[3]))
                 self.term(grp[0][2], "m1", bar, "/".join(r[3] for r in grp))
         self.ring(x0, y0, x2, y2, "p", width=ring_w)
-        self.term("VSS", "m1", (x0, y2 - ring_w, x2, y2), "res ring")
+        # VSS leaves the block through the VSS plane (vss_plane), not the router
+        self.res = dict(x0=x0, y0=y0, x2=x2, y2=y2, ring_w=ring_w, lanes=lanes)
         return x2, y2
 
     def cap_block(self, name, x0, y0):
@@ -623,6 +639,203 @@ class Gen:
         self.rect("Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         self.rect("Metal2", x - 0.15, y - 0.25, x + 0.15, y + 0.25)
         self.rect("Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # -- VSS plane ----------------------------------------------------------
+    def vss_plane(self, rail, rail_x2, corner_x2):
+        """The core's ground: one Metal2 plane that joins the npn emitters, the
+        resistor chains' VSS ends, the NMOS rail and the VSS pin (a Metal2 pin on
+        it), so that the emitters reach the pin without changing layer; a Metal3
+        sheet over the npn array in parallel.  Drawn after the router, around
+        every shape of another net on Metal2 and Metal3.  It replaces the path VSS
+        used to take through the router (single-cut via stacks and a 0.3 um Metal4
+        track): the router now joins only the NMOS rail and MSL's gate, which
+        carries no current.
+
+          Metal1  fill between the resistor ring's top side and the NMOS rail, and
+                  between the two guard rings (the rings, the rail and the leads of
+                  the resistor ends are VSS Metal1 already)
+          Metal2  the npn rows' emitter straps, as wide as the C/B straps between
+                  them allow (5.6 um, 0.3 um from them), and buses: a spine between
+                  the two blocks, the corner west of the cmim up to the rail, two
+                  bands 1 um apart over the resistor block's top row (26 um and
+                  16 um high: no band wider than the kit's 30 um without a slit) and
+                  the rail to the pin, one band over its bottom row and one along its
+                  west side
+          Metal3  over the npn array, in strips tied together above the array's
+                  ring, and over the corner west of the cmim
+          Via1    arrays on the rail, on the ring's top side and on the leads of
+                  the resistor ends; Via2 arrays where Metal2 and Metal3 overlap
+
+        Each via is a node of the RC extraction, and the simulated (reduced)
+        netlist keeps the supply's resistors: the via grids are coarse where the
+        plane is wide (VSS_PITCH; README.md gives what denser grids gave: the
+        same VREF shift for three times the resistors).
+
+        rail: (y1, y2) of the NMOS rail, which runs from x 0 to rail_x2; corner_x2:
+        the plane stays west of it (the cmim plates)."""
+        R, N = self.res, self.npn
+        ry1, ry2 = rail
+
+        def reg(boxes):
+            r = pya.Region()
+            for b in boxes:
+                r.insert(pya.Box(nm(b[0]), nm(b[1]), nm(b[2]), nm(b[3])))
+            return r.merged()
+
+        def grown(boxes, d):
+            return reg([(b[0] - d, b[1] - d, b[2] + d, b[3] + d) for b in boxes])
+
+        def cleaned(r):
+            # no part narrower than 0.3 um (the cut-outs leave no slivers)
+            return (r.sized(-nm(0.15)).sized(nm(0.15)) & r).merged()
+
+        def plane(wanted, others):
+            # 0.3 um from every shape of another net, 0.6 um where the plane is
+            # wider than 9 um (Mn.f asks 0.6 um next to lines wider than 10 um)
+            r = cleaned(reg(wanted) - grown(others, 0.3))
+            wide = r.sized(-nm(4.5)).sized(nm(4.5))
+            return cleaned(r - (grown(others, 0.6) & wide))
+
+        def top_shapes(layer):
+            return pya.Region(self.top.shapes(self.li[layer])).merged()
+
+        old_vias, taken_vias = {}, {}
+
+        def via_grid(allowed, layer, px, py, enc=0.06):
+            """Via centres inside `allowed`, each via with `enc` of it around, in
+            columns and rows at least px and py apart (evenly spread over each
+            rectangle of the allowed area; one line along a narrow one), 0.29 um
+            (V*.b1) from each other and from every via already drawn on `layer`."""
+            inner = allowed.sized(-nm(enc + 0.095)).merged()
+            if layer not in old_vias:
+                old_vias[layer] = pya.Region(
+                    self.top.begin_shapes_rec(self.li[layer])).sized(nm(0.29 + 0.095))
+                taken_vias[layer] = {}
+            old, taken = old_vias[layer], taken_vias[layer]
+            step = nm(0.19 + 0.29)
+            out = []
+
+            def spread(a, b, p):
+                n = int((b - a) // nm(p)) + 1
+                if n == 1:
+                    return [(a + b) // 2]
+                return [a + (b - a) * k // (n - 1) for k in range(n)]
+            for poly in inner.each():
+                for piece in poly.decompose_trapezoids():
+                    if not piece.is_box():
+                        raise RuntimeError(f"VSS plane: {layer} area not Manhattan at {piece}")
+                    bb = piece.bbox()
+                    for x in spread(bb.left, bb.right, px):
+                        for y in spread(bb.bottom, bb.top, py):
+                            x, y = nm(snap(x * DBU)), nm(snap(y * DBU))
+                            if not bb.contains(pya.Point(x, y)):
+                                continue
+                            key = (x // step, y // step)
+                            near = [taken.get((key[0] + a, key[1] + b)) for a in (-1, 0, 1) for b in (-1, 0, 1)]
+                            if any(q is not None and abs(q.x - x) < step and abs(q.y - y) < step for q in near):
+                                continue
+                            dot = pya.Region(pya.Box(x - 1, y - 1, x + 1, y + 1))
+                            if not dot.interacting(old).is_empty():
+                                continue
+                            taken[key] = pya.Point(x, y)
+                            out.append(pya.Point(x, y))
+            return out
+
+        def draw_vias(layer, centres):
+            h = nm(0.095)
+            for c in centres:
+                self.top.shapes(self.li[layer]).insert(pya.Box(c.x - h, c.y - h, c.x + h, c.y + h))
+
+        # ---- shapes of other nets on Metal2 and Metal3, all accounted for
+        pads = {n: [] for n in ("VSS", "other")}
+        verts = {n: [] for n in ("VSS", "other")}
+        for net, xv, yc, yt, kind, tag in self.placed:
+            k = "VSS" if net == "VSS" else "other"
+            if kind == "m1":
+                pads[k].append((xv - 0.15, yc - 0.25, xv + 0.15, yc + 0.25))
+            verts[k].append(vert_box(xv, yc, yt))
+        other_m2 = [b for n, b in self.obst_m2 if n != "VSS"] + pads["other"]
+        other_m3 = [b for n, b in self.obst_m3 if n != "VSS"] + verts["other"]
+        for layer, known in (("Metal2", other_m2 + pads["VSS"]),
+                             ("Metal3", other_m3 + verts["VSS"])):
+            left = top_shapes(layer) - reg(known)
+            if not left.is_empty():
+                raise RuntimeError(f"VSS plane: {layer} shapes of unknown net at {left.bbox()}")
+        for ci in self.top.called_cells():
+            c = self.ly.cell(ci)
+            if not c.shapes(self.li["Metal2"]).is_empty() and not c.name.startswith("npn13G2"):
+                raise RuntimeError(f"VSS plane: cell {c.name} holds Metal2 the plane does not know")
+
+        # ---- Metal1: rail to the resistor ring's top side, ring to ring
+        m1_fill = [(R["x0"], R["y2"] - R["ring_w"], R["x2"], ry2),
+                   (R["x2"] - R["ring_w"], N["y0"], N["x0"] + N["ring_w"], N["y2"])]
+        for b in m1_fill:
+            self.rect("Metal1", *b)
+        nw = N["ring_w"]
+        m1_leads = reg(self.vss_leads)
+        m1_rail = reg(m1_fill[:1] + [(R["x0"], ry1, rail_x2, ry2)]) - m1_leads
+
+        # ---- Metal2
+        spine_x1 = R["x2"] - 10.0
+        rows = N["rows"]
+        strap = []
+        for r, (cy, cb) in enumerate(rows):
+            lo = cy - 3.8 if r > 0 else N["y0"] + 0.1
+            if cb:
+                hi = cy + 1.8
+            elif r + 1 < len(rows):
+                hi = rows[r + 1][0] - 3.8
+            else:
+                hi = N["y2"] + 2.3
+            strap.append((spine_x1, lo, N["x2"] - 0.1, hi))
+        buses = [
+            (spine_x1, R["y0"] + 0.1, N["x0"] + nw, N["y2"] + 2.3),          # spine
+            (spine_x1, N["y2"], corner_x2, ry2),                               # corner
+            (R["x0"] + 0.1, ry2 - 26.0, corner_x2, ry2),                       # top bus
+            (R["x0"] + 0.1, R["lanes"][-2] + 1.5, corner_x2, ry2 - 27.0),      # and below it
+            (R["x0"] + 0.1, ry1, rail_x2, ry2),                                # on the rail
+            (R["x0"] + 0.1, R["y0"] + 0.1, spine_x1 + 1.0, R["y0"] + 20.0),    # bottom bus
+            (R["x0"] + 0.1, R["y0"] + 0.1, R["x0"] + 3.0, ry2),                # west side
+        ]
+        m2 = plane(strap + buses, other_m2)
+        seed = reg(strap)
+        via1 = []
+        kept = pya.Region()
+        for poly in m2.each():
+            p = pya.Region(poly)
+            v = (via_grid(p & m1_leads, "Via1", *VSS_PITCH["leads"])
+                 + via_grid(p & m1_rail, "Via1", *VSS_PITCH["rail"]))
+            if p.interacting(seed).is_empty() and len(v) < 2:
+                continue      # an island the cut-outs left: not drawn
+            kept.insert(poly)
+            via1 += v
+        self.top.shapes(self.li["Metal2"]).insert(kept)
+        draw_vias("Via1", via1)
+        m2 = kept
+
+        # ---- Metal3
+        ax1, ax2 = N["x0"] + nw + 0.1, N["x2"] - nw - 0.1
+        n_strips = max(1, int((ax2 - ax1 + 1.0) // 21.0) + 1)
+        sw = (ax2 - ax1 - (n_strips - 1) * 1.0) / n_strips
+        m3_boxes = [(snap(ax1 + k * (sw + 1.0)), N["y0"] + 0.1,
+                     snap(ax1 + k * (sw + 1.0) + sw), N["y2"] + 2.3) for k in range(n_strips)]
+        m3_boxes += [(ax1, N["y2"], ax2, N["y2"] + 2.3),                      # strips tied at the top
+                     (ax1, N["y2"], corner_x2, ry2)]                            # corner
+        m3 = plane(m3_boxes, other_m3)
+        array = reg([(ax1 - 1.0, N["y0"], ax2 + 1.0, N["y2"])])
+        via2 = []
+        kept = pya.Region()
+        for poly in m3.each():
+            p = pya.Region(poly) & m2
+            v = (via_grid(p & array, "Via2", *VSS_PITCH["array"])
+                 + via_grid(p - array, "Via2", *VSS_PITCH["corner"]))
+            if len(v) < 4:
+                continue
+            kept.insert(poly)
+            via2 += v
+        self.top.shapes(self.li["Metal3"]).insert(kept)
+        draw_vias("Via2", via2)
+        self.vss_counts = dict(via1=len(via1), via2=len(via2))
 
     # -- routing ------------------------------------------------------------
     def route(self, band_y1, band_y2):
@@ -796,11 +1009,14 @@ def build():
     g.rect("NWell", -0.3, mc_ymin - 0.4, nw_x2, py_top + 0.4)
     # ---- route ------------------------------------------------------------
     g.route(*band)
-    # ---- pins: labels on Metal1 with pin shapes --------------------------
-    for net, box in (("VDD", (0.2, rail_p[0], 2.2, rail_p[1])),
-                     ("VSS", (0.2, rail_n[0], 2.2, rail_n[1]))):
-        g.rect("Metal1.pin", *box)
-        g.label("Metal1.label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    # ---- VSS plane: west of the cmim plates ------------------------------
+    g.vss_plane(rail_n, xn_end, snap(nx0 + 8.0 - 0.4))
+    # ---- pins: labels with pin shapes; VDD on the rail (Metal1), VSS on the
+    # VSS plane over the NMOS rail (Metal2), VREF on MC3's drain bar (Metal1)
+    for net, box, layer in (("VDD", (0.2, rail_p[0], 2.2, rail_p[1]), "Metal1"),
+                            ("VSS", (0.2, rail_n[0], 2.2, rail_n[1]), "Metal2")):
+        g.rect(layer + ".pin", *box)
+        g.label(layer + ".label", net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     vref = [t for t in g.terms if t[0] == "VREF" and t[6] == "MC3.D"][0]
     g.rect("Metal1.pin", vref[2], vref[3], vref[4], vref[5])
     g.label("Metal1.label", "VREF", (vref[2] + vref[4]) / 2, (vref[3] + vref[5]) / 2)
@@ -819,7 +1035,8 @@ def main():
     opt.gds2_write_timestamps = False     # same input, same bytes
     g.ly.write(path, opt)
     bb = g.top.bbox()
-    print(f"bgr_core: wrote {path}; bbox {bb.width() * DBU:.2f} x {bb.height() * DBU:.2f} um")
+    print(f"bgr_core: wrote {path}; bbox {bb.width() * DBU:.2f} x {bb.height() * DBU:.2f} um; "
+          f"VSS plane {g.vss_counts['via1']} Via1, {g.vss_counts['via2']} Via2")
     png = globals().get("png")
     if png:
         write_png(path, png)

@@ -5,7 +5,9 @@ the kit's `SG13_dev` PCells. It writes GDS only to the folder given on the
 command line, never into the repository. It draws the redesigned core of
 a9070e1 with the sizes of 934532d (`blocks/bgr/xschem/bgr_core.sch`: MN2 and
 MP4 8 um wide, CC 42 x 42 um): 27 MOS, 169 rppd units in ten chains,
-32 + 32 npn13G2 with dummies, two cmim.
+32 + 32 npn13G2 with dummies, two cmim, and a VSS plane that joins the
+npn emitters, the resistor chains' VSS ends and the NMOS rail to the VSS pin
+(see "Ground").
 
 ## Run
 
@@ -51,31 +53,27 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
   `lvs_format ... le=900e-9 we=70.0n m=@Nx`): Q2 (32 x npn13G2 Nx=8) then read
   `Nx=1 m=256` against the layout's `Nx=8 m=32`, and the kit said "ERROR :
   Netlists don't match" on that pair only.
-* **RC extraction** (KLayout-PEX 0.6.12, 2.5D, RC, through the gate in the
-  `make test` run of tests/test_bgr_core_flow.py at a6f7fe6): **did not
-  finish**: the gate's kpex run stopped at its 1800 s timeout (`kpex extract
-  timed out`), so the gate reports no element count and no dead-device check.
-  What kpex had written by then: the 2.5D capacitance part in about 20 s, then
-  the resistance network for 23.1 min (05:12:33 to 05:35:39), whose element
-  list held **6952 R and 14488 C** (`bgr_core_k25d_pex_netlist.csv`); it was
-  still writing the expanded SPICE netlist when the timeout hit (an earlier
-  run with CC 30 x 30 um: 6826 R, 14406 C, 22.6 min, same timeout). On
-  cut-outs of the npn array alone kpex took 47 s for two rows (824 R) and about
-  3.5 min for four rows (1659 R, 2659 C), so its time grows faster than the
-  element count. Most of the network sits on VSS: every emitter Via1 of the
-  npn13G2 PCells is a node (8 per emitter: 256 for Q1, 2048 for Q2), plus the
-  Metal2 straps and rails. Leaving out the dummies' emitter Via1s and
-  contacting rails and rings at 1.5 um did not bring the run under the timeout.
-* **Tests** (ORVET_JOBS=2, tests/test_bgr_core_faults.py,
-  tests/test_bgr_core_lvs_edges.py and the four sign-off tests of
-  tests/test_bgr_core_flow.py, 2026-12-18, 33 min, most of it the kpex
-  timeout), run before aa3af79: 10 passed, 8 failed. Passed: the short, the
-  open, the M1.b cut, both antenna plates, the layout syntax error, the cut and
-  the noisy schematic line, the missing VREF label, DRC clean. Failed: the four
-  MP1 W cases, the port swap and "layout matches" (all on the Q2 Nx pair, in
-  the clean netlist), and the two RC extraction tests (timeout). In a scratch
-  copy whose `lvs_netlist` already wrote `Nx=<n> m=1` (as aa3af79 now does):
-  16 passed, only the two RC extraction tests failed.
+* **RC extraction** (KLayout-PEX 0.6.12 through `orvet/signoff/kpex_pruned.py`,
+  2.5D, RC), with the VSS plane: **8211 R and 17750 coupling C, 102 s in kpex**
+  (90319 cells, at most 2955 candidate nodes for one area, 0.59 million clips
+  where unpatched kpex would make 110 million); the reduced netlist the benches
+  simulate holds 1106 nodes, 1901 R and 3830 C (from 5155 nodes). VSS pin to
+  the npn emitters **1.57-2.12 ohm** (64 terminals), to the resistor chains'
+  VSS ends 3.26-4.24 ohm, to the NMOS sources 2.65-23.26 ohm; VREF at mos_tt,
+  27 C, 1.2 V: 0.608761 V schematic, 0.608775 V extracted, **+0.014 mV**.
+  Whole sign-off 159 s (`orvet signoff --block blocks/bgr --run-dir
+  build/me/so --jobs 4`, on the tree committed as the "VSS plane" commit that
+  follows 2bf6673). Before the plane, VSS reached the emitters through the
+  router's single-cut via stacks and a 0.3 um Metal4 track: 135.34-139.23 ohm
+  and a shift of +1.185 mV, with 4415 nodes, 6952 R and 14487 C (kpex 83 s).
+  The earlier note here that the resistance network took 23 minutes was wrong:
+  KLayout builds the network in about a second; the time went into kpex's
+  capacitance distribution (clipping every area against every candidate node,
+  three times over), which `kpex_pruned.py` replaces.
+* **Tests** with the VSS plane (ORVET_JOBS=2, 2026-12-18):
+  tests/test_bgr_core_faults.py 11 passed (264 s),
+  tests/test_bgr_core_lvs_edges.py 3 passed (67 s); the layout fault patches
+  were regenerated against the new script (their context lines only).
 
 ## What it draws
 
@@ -103,8 +101,8 @@ From bottom to top (see `blocks/bgr/docs/bgr_core_layout.png`):
   bbox): 7.5 um pitch for Nx=1 as on the *Recipes* page and 20.45 um for the
   19.65 um wide Nx=8 cell, which passed the full deck; a smaller gap was not
   tried. Per unit, C and B are joined on Metal1 east of the last emitter.
-  The emitters of a row are tied by a Metal2 strap that lands with Via1 on the
-  p+ guard ring (VSS) at both ends. Above each row two Metal2 straps take the
+  The emitters of a row are tied by a Metal2 strap, part of the VSS plane,
+  that also lands with Via1 on the p+ guard ring (VSS) at both ends. Above each row two Metal2 straps take the
   C/B pads of the row's Q1 (nc) and Q2 (ne2) units to a Metal3 column over the
   west (nc) or east (ne2) side of the ring; the columns are the array's access
   points for the router.
@@ -121,8 +119,9 @@ From bottom to top (see `blocks/bgr/docs/bgr_core_layout.png`):
   pairs MPA/MPB (source bar tail) and MSA/MSB (source bar st), each in its own
   n+ guard ring (VDD).
 
-Rails and guard rings are contacted at 1.5 um pitch: every contact is a node
-(and resistors) of the RC extraction.
+Rails and guard rings are contacted at 1.5 um pitch. Contacts over taps are
+not nodes of the RC extraction's network, so their pitch does not change its
+size (the earlier note here said the opposite).
 
 Each MOS keeps the PCell untouched and adds some shapes around it:
 
@@ -138,14 +137,33 @@ source bar, resistor lane bar, rail, ring), or a Metal3 bar or column (cmim,
 npn array). On a Metal1 bar sits a via stack Via1/Via2, with a 0.3 x 0.5 Metal2
 pad for the minimum area. From there a vertical Metal3 line runs to the net's
 Metal4 track, with one Via3. Metal3 and Metal4 carry nothing else but the npn
-columns and the cmim bars, so verticals may cross devices. The script picks the
+columns, the cmim bars and the VSS plane's Metal3 (drawn after the router,
+around the verticals), so verticals may cross devices. The script picks the
 columns so that verticals of different nets, and their Metal2 pads, keep
 0.25 um apart. Verticals of the same net sit on one column or at least one
 Metal3 space apart. Columns are placed greedily with rip-up and retry. Metal5
 and TopMetal1 are used only by the cmim.
 
-**Pins.** VDD and VSS are text labels on Metal1 (8/25) with pin shapes (8/2)
-on the rails. VREF has the same on MC3's drain bar.
+**Pins.** VDD is a text label on Metal1 (8/25) with a pin shape (8/2) on the
+VDD rail; VSS the same on Metal2 (10/25, 10/2) on the VSS plane over the NMOS
+rail. VREF is on Metal1 on MC3's drain bar.
+
+**Ground.** `Gen.vss_plane` draws, after the router, one Metal2 plane around
+every shape of another net (0.3 um from it, 0.6 um where the plane is wider
+than 9 um): the npn rows' emitter straps (5.6 um wide), a spine between the
+resistor block and the npn array, the corner west of the cmim up to the rail,
+bands over the resistor block's top and bottom rows and along its west side,
+and the NMOS rail to the pin. A Metal3 sheet in strips lies over the npn array
+with Via2 grids onto the straps; Metal1 fills the gap between the resistor
+ring's top side and the NMOS rail and between the two guard rings. Via grids
+(VSS_PITCH) are coarse where the plane is wide: every via is a node of the RC
+extraction, and the simulated netlist keeps the supply's resistors. Grids about
+four times denser (VSS_PITCH rail (1.0, 0.6), array (2.5, 1.0), corner (1.0,
+1.0) um, on a scratch copy, `orvet signoff --block <copy> --jobs 2`, 2026-12-18)
+gave the emitters 1.52-1.69 ohm and the same VREF shift (+0.015 mV) for a reduced
+netlist of 1922 nodes and 5815 R (against 1106 and 1901) and 247 s in kpex: the
+drop left is in the plane, not in its vias. Through the
+router VSS now only reaches MSL's gate, which carries no current.
 
 ## npn dummies
 
@@ -219,7 +237,6 @@ kit symbol's `lvs_format`); for LVS against this layout they have to read
 
 ## Not done
 
-* RC extraction does not finish within the gate's 1800 s (see "Checks as run").
 * Full dummy npn cells (with emitter window) need 50 schematic instances; the
   default dummies leave the emitter window out (see "npn dummies").
 * No dummy resistor units at the row ends, and the resistor rows are not
