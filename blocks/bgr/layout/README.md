@@ -62,8 +62,7 @@ the layout was drawn (`--run-dir build/lay7/so4` and after).
   VSS ends 3.26-4.24 ohm, to the NMOS sources 2.65-23.26 ohm; VREF at mos_tt,
   27 C, 1.2 V: 0.608761 V schematic, 0.608775 V extracted, **+0.014 mV**.
   Whole sign-off 159 s (`orvet signoff --block blocks/bgr --run-dir
-  build/me/so --jobs 4`, on the tree committed as the "VSS plane" commit that
-  follows 2bf6673). Before the plane, VSS reached the emitters through the
+  build/me/so --jobs 4`, on the tree committed as 787a77f). Before the plane, VSS reached the emitters through the
   router's single-cut via stacks and a 0.3 um Metal4 track: 135.34-139.23 ohm
   and a shift of +1.185 mV, with 4415 nodes, 6952 R and 14487 C (kpex 83 s).
   The earlier note here that the resistance network took 23 minutes was wrong:
