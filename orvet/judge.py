@@ -991,6 +991,7 @@ def figure_verdict(f: Figure, view: str = "schematic") -> FigureVerdict:
     """One datasheet figure against its own limits, as CACE 2.13.0 evaluates it
     (parameter.py, evaluate_result), but strict: no values, or a value that is not
     a finite number, leaves the figure undecided, never passed."""
+    from .datasheet import unit_scale
     if f.not_run:
         return FigureVerdict(view, f, "not run", {}, f.not_run)
     values = [s.value for s in f.samples]
@@ -1005,7 +1006,9 @@ def figure_verdict(f: Figure, view: str = "schematic") -> FigureVerdict:
             continue
         bad = {"above": x < e.si, "below": x > e.si, "exact": x != e.si}[e.limit]
         if bad:
-            missed.append(f"{e.calculation} {x:.6g} not {e.limit} {e.value} {e.unit or ''} "
+            # x is SI; the limit is written in the datasheet's unit, so x is printed in it
+            shown = x / unit_scale(e.unit) if e.unit else x
+            missed.append(f"{e.calculation} {shown:.6g} not {e.limit} {e.value} {e.unit or ''} "
                           f"(line {e.line})".replace("  ", " "))
     judged = any(e.fail and e.si is not None for e in f.limits)
     if missed:

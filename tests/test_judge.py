@@ -1508,21 +1508,21 @@ def test_per_view_sets_a_miss_in_the_extracted_view_still_fails():
 
 
 def test_committed_per_view_sets_judge_rows_inside_in_both_views_without_failure():
-    # the block's declaration: R3-R5 extracted over [own, cornerMOSlv], R6 over
-    # [cornerMOSlv]; every sample inside in both views must give no judge failure
+    # the block's declaration (blocks/bgr/built.yaml): R3-R6 extracted over their own
+    # conditions and the four corner-library sets, no Monte Carlo; every sample inside in
+    # both views must give no judge failure
     b = J.load_built()
     sch, ext = {}, {}
     for rid in ("R3", "R4", "R5", "R6"):
         sch[rid] = corner_samples(rid) + mc_samples(rid)
-        ext[rid] = [row_sample(rid, INSIDE[rid], **section_conditions(c), temperature=t)
-                    for c in ("mos_tt", "mos_ss", "mos_ff") for t in TEMPS]
+        ext[rid] = corner_samples(rid)
     j = J.judge([res(multi_doc(sch), "s.json"), res(multi_doc(ext, "extracted"), "e.json")],
                 b, [])
     for rid in ("R3", "R4", "R5", "R6"):
         assert j.verdict(rid, "schematic").met, j.verdict(rid, "schematic").reason
         e = j.verdict(rid, "extracted")
         assert e.met and e.sets_judged == b.sets(rid, "extracted"), (rid, e.reason)
-    assert j.verdict("R6", "extracted").sets_judged == ("cornerMOSlv",)
+        assert "montecarlo" not in e.sets_judged and "cornerCAP" in e.sets_judged
     assert j.failures == []
 
 
@@ -1606,3 +1606,9 @@ def test_met_record_leaves_monte_carlo_samples_to_their_set(tmp_path):
     # and one no longer declared over a recorded set fails
     j = J.judge([res(short)], built({"R3": ["own", "montecarlo"]}), met)
     assert any("no longer judged over cornerMOSlv" in f for f in j.failures), j.failures
+
+
+def test_figure_miss_is_printed_in_the_limits_unit():
+    # the calculated value is SI; the reason prints it in the datasheet's unit beside the limit
+    v = J.figure_verdict(J._figure(fig([10e-6, 20.5e-6, 11e-6], MAX20), 0, _raise))
+    assert v.status == "fail" and "maximum 20.5 not below 20 uA" in v.reason, v.reason
