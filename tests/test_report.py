@@ -265,7 +265,9 @@ def test_loop_gain_figures_printed_gating_nothing(two_views):
     assert "  - least gain margin: 12.5 dB at mos_ff hbt_typ res_typ cap_typ 125 C" in sec
     assert "  - lowest unity-gain frequency: 41 kHz at mos_ss hbt_typ res_typ cap_typ -40 C" in sec
     assert "  - highest unity-gain frequency: 680 kHz at mc 125 C iterations=2" in sec
-    assert "- extracted: not run (its run leaves out loop, loop_mc)" in sec
+    # the extracted view skips the datasheet's loop parameter (loop_mc here is the
+    # schematic fixture's own)
+    assert "- extracted: not run (its run leaves out loop)" in sec
     # the run that ended outside the working state (res_wcs -40 C, 3 deg) gives no figure
     assert "res_wcs" not in sec and "3 deg" not in sec
 

@@ -481,12 +481,12 @@ def test_both_views_inside_every_limit_give_no_judge_failure(ds):
     b = J.load_built(BUILT)
     j = J.judge(out, b, [])
     assert j.failures == []
-    # each row is judged in the extracted view over the sets declared for it, R6 over the
-    # MOS extremes alone (its own set, every corner, is not run there)
+    # each row is judged in the extracted view over the sets declared for it: its own
+    # conditions and the four corner-library sets, no Monte Carlo
     for row in ("R2", "R3", "R4", "R5", "R6"):
         v = j.verdict(row, "extracted")
         assert v.status == "met" and v.sets_judged == b.sets(row, "extracted"), (row, v.reason)
-    assert j.verdict("R6", "extracted").sets_judged == ("cornerMOSlv",)
+        assert v.sets_judged == ("own", "cornerMOSlv", "cornerHBT", "cornerRES", "cornerCAP")
 
 
 def test_line_regulation_samples_carry_their_vdd_curve(clean_short_run):
