@@ -67,7 +67,8 @@ def test_extraction_is_patched_reduced_and_reported(signoff_run):
     assert "_reduced" in signoff_run.rc_netlist.read_text().split("\n")[0]
     report = (FLOW / "signoff" / "signoff_report.txt").read_text()
     for text in ("kpex patch: kpex_pruned.py ran", "kpex --reduce ticer", "0.1 fF", "left out by the extraction:",
-                 "VSS pin to the device terminals", "npn13g2 e:", "VREF after extraction"):
+                 "VSS pin to the device terminals", "npn13g2 e:", "VREF after extraction",
+                 "solver: the bench netlists ask for ngspice's KLU"):
         assert text in report, text
 
 
@@ -85,6 +86,23 @@ def test_vref_shift_agrees_with_the_two_datasheet_views(signoff_run, schematic_r
     assert abs(shift["schematic_v"] - vref(schematic_run)) < 50e-6
     assert abs(shift["extracted_v"] - vref(extracted_run)) < 50e-6
     assert abs(shift["shift_mv"] - (vref(extracted_run) - vref(schematic_run)) * 1e3) < 0.1
+
+
+def test_klu_gives_the_figures_of_sparse_on_the_extracted_core(signoff_run):
+    # the bench netlist asks for KLU (flow.SOLVER_LINES); a copy without that line is solved
+    # by ngspice's default Sparse 1.3: the same settled VREF and current at mos_tt, 27 C
+    from orvet.signoff import flow as F
+    klu = signoff_run.rc_netlist
+    text = klu.read_text()
+    assert text.count(F.SOLVER_LINES) == 1 and ".option klu" in text
+    sparse = FLOW / "solver" / "bgr_core_rc_sparse.spice"
+    sparse.parent.mkdir(parents=True, exist_ok=True)
+    sparse.write_text(text.replace(F.SOLVER_LINES, ""))
+    target = RS.target_of(block())
+    a = RS.settled_point(FLOW / "solver" / "klu", target, klu)
+    b = RS.settled_point(FLOW / "solver" / "sparse", target, sparse)
+    assert abs(a["vref"] - b["vref"]) < 2e-6, (a, b)
+    assert abs(a["idd_ua"] - b["idd_ua"]) < 1e-3 * b["idd_ua"], (a, b)
 
 
 # ---- extracted view and the judge ------------------------------------------------------

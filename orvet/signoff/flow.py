@@ -12,6 +12,7 @@ the cell, schematic, symbol and layout script its block.yaml declares:
    tied to the ground pin, so the benches see the same pins): ``<cell>_rc_bench.spice``
    from the reduced extraction (what the extracted view simulates) and
    ``<cell>_rc_full_bench.spice`` from the full one, beside the extraction's own files;
+   both ask for ngspice's KLU solver (SOLVER_LINES says why);
 6. what the extraction changes, printed in the report: the DC resistance from the ground
    pin to every device terminal on the ground net (pex.pin_resistances, on the full
    extraction), and VREF of one settled transient at mos_tt, 27 C and the block's supply
@@ -154,6 +155,17 @@ def npn_nx_as_nx(cdl: Path) -> None:
     cdl.write_text("\n".join(lines))
 
 
+# The deck that includes an extracted netlist solves it with ngspice's KLU.  On the
+# extracted core (a ground plane of sub-ohm resistors beside devices of megaohms) ngspice's
+# default Sparse 1.3 at its default pivot threshold (pivrel 1e-3) took 2.6 times as long
+# for the VREF transient (10.9 s against 4.2 s, same figures to the printed digit) and its
+# op did not converge at mos_tt, -40 C, 1.08 V, where KLU's op found the transient's VREF.
+# ngspice 45 runs no noise analysis with KLU: a deck that runs one switches to Sparse
+# (option sparse, with pivrel 0.5) before the circuit's first analysis.
+SOLVER_LINES = ("* solver: KLU (see orvet/signoff/flow.py, SOLVER_LINES)\n"
+                ".option klu\n")
+
+
 def bench_ready_rc(rc: Path, cell: str, ports: list[str], out: Path, ground: str = "VSS") -> Path:
     """Wrap the converted extraction (ports ``ports`` + ``sub!``) in a subcircuit
     named ``cell`` with the schematic's ports only; ``sub!`` is tied to ``ground``.
@@ -174,6 +186,7 @@ def bench_ready_rc(rc: Path, cell: str, ports: list[str], out: Path, ground: str
     out.write_text(
         f"* {cell} after RC extraction (KLayout-PEX, 2.5D, RC), from {rc.name}\n"
         f"* substrate (sub!) tied to {ground}: kpex models the substrate as one ideal node\n"
+        + SOLVER_LINES +
         f".subckt {cell} {' '.join(ports)}\n"
         f"Xrc {' '.join(tie)} {inner}\n"
         f".ends {cell}\n\n" + body)
@@ -354,6 +367,9 @@ def write(s: Signoff) -> None:
                          f"{red['full'].get('nodes')} nodes, {red['full'].get('R')} R, {red['full'].get('C')} C "
                          f"-> {red['reduced'].get('nodes')} nodes, {red['reduced'].get('R')} R, "
                          f"{red['reduced'].get('C')} C; supply-net resistance kept")
+        if s.rc_netlist is not None:
+            lines.append("  solver: the bench netlists ask for ngspice's KLU (.option klu); a deck that "
+                         "runs noise switches to Sparse at pivrel 0.5")
         lines.append("  left out by the extraction:")
         lines += [f"    - {item}" for item in P.LEFT_OUT]
     if s.ground_resistance:

@@ -12,7 +12,7 @@ T {model section with the same seed and the same instance x1, so a Monte Carlo s
 T {op is a plain op; where that is not in the working state (VREF 0.45-0.75 V), the op of ac_seeded.spice, the same} -400 -490 0 0 0.3 0.3 {}
 T {deck with every node voltage at 100 us (wrnodev) as .nodeset. op_gap = |vref_op - vref| checks the op found the} -400 -465 0 0 0.3 0.3 {}
 T {transient's state. 3. ac: psrr = -dB of v(vref) per volt on VDD at 100 Hz (psrr_curve.txt: frequency, PSRR dB);} -400 -440 0 0 0.3 0.3 {}
-T {noise: total output noise 0.1-10 Hz, V rms.} -400 -415 0 0 0.3 0.3 {}
+T {noise: total output noise 0.1-10 Hz, V rms, on Sparse, in a deck seeded with the ac's op (noise.spice).} -400 -415 0 0 0.3 0.3 {}
 T {Result: vref (V) idd (A) vref_op (V) op_gap (V) psrr (dB) noise (V rms), one line.} -400 -390 0 0 0.3 0.3 {}
 C {bgr_core.sym} 0 0 0 0 {name=x1}
 C {devices/vsource.sym} -200 0 0 0 {name=Vsup value="PWL(0 0 10u CACE\{vdd\})" savecurrent=false}
@@ -67,11 +67,17 @@ echo .end >> ac_seeded.spice
 * in a plot just before its results, and VREF is read there, so the op gap below holds the
 * ops the figures were taken at.  None of them falls back to ngspice's transient op (optran
 * with a zero step deselects it: an op that fails after gmin and source stepping fails).
-* First ac.spice, unseeded: an op seeded with the .nodeset lines is biased (on the
-* RC-extracted core at mos_tt, -40 C, 1.08 V it came out 0.106 mV below the transient's VREF
-* at every reltol from 1e-3 to 1e-6, and as far when seeded with the plain op's own node
-* voltages, where the plain op found the transient's VREF within 1 uV).  An analysis that
-* fails leaves the const plot current, and its VREF at 0.
+* First ac.spice, unseeded: an op seeded with the .nodeset lines landed off the transient's
+* state (on an earlier RC extraction of the core at mos_tt, -40 C, 1.08 V, 0.106 mV below its
+* VREF at every reltol from 1e-3 to 1e-6, where the plain op found it within 1 uV; on the
+* present one, solved with Sparse at pivrel 0.1, 20 uV).  An analysis that fails leaves the
+* const plot current, and its VREF at 0.
+* The solver: the extracted netlists ask for KLU (orvet/signoff/flow.py, SOLVER_LINES), with
+* which ngspice 45 runs no noise analysis; the noise runs on Sparse (ngspice's default) at
+* pivrel 0.5, set before its circuit's first analysis.  On the extracted core Sparse's op did
+* not converge at the default pivrel (1e-3) at mos_tt, -40 C, 1.08 V, nor at pivrel 0.1 at
+* hbt_wcs, -40 C, 1.08 V and at three corner sets at 125 C, 1.2 V, where KLU's op found the
+* transient's VREF; at pivrel 0.5 it did at those two conditions.
 setplot const
 let vop_ac = 0
 let vop_noise = 0
@@ -92,8 +98,8 @@ end
 * falls back to ac_seeded.spice: its op in three tries first, as at 125 C the npn13G2
 * self-heating model ran to NaN at the seeded op for some Monte Carlo samples and which
 * settings converge differs from sample to sample (when every op here was seeded, seed 4
-* at 1.08 V converged at gmin 2e-11 S, seed 22 at 1.2 V with one gmin step); then ac and
-* noise on that circuit with the settings of the last try.
+* at 1.08 V converged at gmin 2e-11 S, seed 22 at 1.2 V with one gmin step); then the ac on
+* that circuit with the settings of the last try.
 let op_plain_ok = (vop_ac ge 0.45) & (vop_ac le 0.75)
 if not op_plain_ok
   echo orvet ac: plain op not in the working state so the op is seeded from the transient
@@ -134,26 +140,56 @@ set psrr_s = $&psrr
 let psrr_db = -vdb(vref)
 set wr_singlescale
 wrdata CACE\{simpath\}/psrr_curve.txt psrr_db
-* noise on ac.spice read afresh where the plain op held (a second analysis on the same
-* circuit starts from the first one's state, and its gmin and source stepping did not
-* always repeat: one Monte Carlo sample's at -40 C failed), else on the seeded circuit
-if op_plain_ok
-  source ac.spice
-  option keepopinfo
-end
+* noise on noise.spice, the circuit of ac.spice read afresh (a second analysis on the same
+* circuit starts from the first one's state, and its gmin and source stepping did not always
+* repeat: one Monte Carlo sample's at -40 C failed), on Sparse.  Where its op is outside the
+* working state or fails, on noise_seeded.spice: the same with the node voltages of the op the
+* ac was taken at (the ac circuit's last solution, wrnodev) as .nodeset (slower: on the
+* extracted core at res_bcs, 27 C it took 80 s where the unseeded noise took 15 s).
+wrnodev acop.ic
+shell sed -i -e s/.ic/.nodeset/ acop.ic
+echo orvet noise deck of tb_bgr_core_ac > noise.spice
+echo .include ac_body.spice >> noise.spice
+echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> noise.spice
+echo .end >> noise.spice
+echo orvet noise deck of tb_bgr_core_ac seeded from the ac op > noise_seeded.spice
+echo .include ac_body.spice >> noise_seeded.spice
+echo .include acop.ic >> noise_seeded.spice
+echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> noise_seeded.spice
+echo .end >> noise_seeded.spice
+* the loop's counter in the const plot, which every circuit's plots see
 setplot const
-noise v(vref) Vsup dec 10 0.1 10
-strcmp noise_none $curplot const
-if $noise_none ne 0
-  set noiseplot = $curplot
-  setplot previous
-  setplot previous
-  set noiseop = $curplot
+let noise_try = 0
+while noise_try lt 2
+  if noise_try eq 0
+    source noise.spice
+  else
+    echo orvet ac: noise op not in the working state so it is seeded from the ac op
+    source noise_seeded.spice
+  end
+  option sparse
+  option pivrel=0.5
+  option keepopinfo
   setplot const
-  let vop_noise = \{$noiseop\}.v(vref)
-  setplot $noiseplot
-  print all
-  set noise_s = $&onoise_total
+  let vop_noise = 0
+  noise v(vref) Vsup dec 10 0.1 10
+  strcmp noise_none $curplot const
+  if $noise_none ne 0
+    set noiseplot = $curplot
+    setplot previous
+    setplot previous
+    set noiseop = $curplot
+    setplot const
+    let vop_noise = \{$noiseop\}.v(vref)
+  end
+  setplot const
+  let noise_try = noise_try + 1
+  if (vop_noise ge 0.45) & (vop_noise le 0.75)
+    let noise_try = 2
+    setplot $noiseplot
+    print all
+    set noise_s = $&onoise_total
+  end
 end
 * the op gap: the farther from the transient's VREF of the ac's op and the noise's op
 setplot const

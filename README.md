@@ -199,7 +199,11 @@ each tolerance is one a factor of 2, a swapped sign or min-for-max cannot pass).
   or source until that comparison is run again. The benches simulate a reduced netlist:
   kpex's own TICER (`--reduce ticer`, exact at DC), then every coupling capacitor below
   0.1 fF moved to ground at both ends (`tests/test_pex_reduced.py` holds its figures to
-  the full netlist's); the supply nets keep their resistance. The extraction leaves out
+  the full netlist's); the supply nets keep their resistance. The bench netlists ask for
+  ngspice's KLU solver (`.option klu`: 2.6 times as fast as the default Sparse 1.3 on the
+  extracted core, and its op converges where Sparse's did not; the noise analysis, which
+  ngspice 45 does not run with KLU, runs on Sparse at pivrel 0.5).
+  The extraction leaves out
   diffusion and well resistance, the substrate (one ideal node, tied to VSS), the npn
   contact resistance and inductance. Every extracted device terminal must reach another
   device or a port (a floating npn emitter simulates without an error), and the device
