@@ -273,6 +273,17 @@ def _logical_lines(path: Path) -> list[tuple[int, str]]:
     return out
 
 
+def _element_value(tokens: list[str], line: str, where: str) -> float:
+    """The value of an R or C line of the form 'name node node value' (PexError naming
+    ``where`` otherwise)."""
+    if len(tokens) != 4:
+        raise PexError(f"{where}: expected '{tokens[0]} node node value', read '{line[:80]}'")
+    try:
+        return spice_number(tokens[3])
+    except ValueError:
+        raise PexError(f"{where}: value '{tokens[3]}' of {tokens[0]} is not a number")
+
+
 def _params(tokens: list[str]) -> dict[str, str]:
     params = {}
     for token in tokens:
@@ -564,12 +575,7 @@ def read_rc_netlist(path: Path, cell: str) -> RcNetlist:
             ended = True
             continue
         if head[0] in "rc" and not any("=" in t for t in tokens):
-            if len(tokens) != 4:
-                raise PexError(f"{where}: expected '{tokens[0]} node node value', read '{line[:80]}'")
-            try:
-                value = spice_number(tokens[3])
-            except ValueError:
-                raise PexError(f"{where}: value '{tokens[3]}' of {tokens[0]} is not a number")
+            value = _element_value(tokens, line, where)
             if not value > 0:
                 raise PexError(f"{where}: {tokens[0]} has a value {value} that is not positive")
             element = (tokens[1], tokens[2], value, number)
@@ -906,12 +912,7 @@ def ground_small_couplings(src: Path, dst: Path, ground_pin: str, threshold_f: f
                     for k, (node, value) in enumerate(to_ground.items(), start=1)]
             ended = True
         elif tokens and tokens[0][0] in "cC" and not any("=" in t for t in tokens):
-            if len(tokens) != 4:
-                raise PexError(f"{src}:{number}: expected '{tokens[0]} node node value', read '{line[:80]}'")
-            try:
-                value = spice_number(tokens[3])
-            except ValueError:
-                raise PexError(f"{src}:{number}: value '{tokens[3]}' of {tokens[0]} is not a number")
+            value = _element_value(tokens, line, f"{src}:{number}")
             if tokens[1] not in ground and tokens[2] not in ground and value < threshold_f:
                 for node in tokens[1:3]:
                     to_ground[node] = to_ground.get(node, 0.0) + value
