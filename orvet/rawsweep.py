@@ -542,11 +542,12 @@ def _op_deck(core: Path, target: Target, temp: float, nodeset: dict[str, float],
              f"Vsupply vdd 0 dc {vdd} ac 1 sin({vdd} {PSRR_AMP} {PSRR_FREQ} 0)",
              target.instance()]
     lines += [f".nodeset v({n})={v:.9g}" for n, v in nodeset.items()]
-    # Sparse at pivrel 0.5 for every analysis of this deck: ngspice 45 runs no noise with
-    # KLU, which an extracted netlist asks for (orvet/signoff/flow.py, SOLVER_LINES), and the
-    # solver cannot change once the circuit's matrix is set up
-    lines += [".control", "set num_threads=1", "set numdgt=12", "option sparse", "option pivrel=0.5",
-              "option method=gear", f"option temp={temp}"]
+    # Sparse for every analysis of this deck: ngspice 45 runs no noise with KLU, which an
+    # extracted netlist asks for (orvet/signoff/flow.py, SOLVER_LINES; .option klu also sets
+    # the variable klu), and the solver cannot change once the circuit's matrix is set up.
+    # There at pivrel 0.5, as the datasheet's AC bench does (its comments say why).
+    lines += [".control", "set num_threads=1", "set numdgt=12", "option sparse",
+              "if $?klu", "  option pivrel=0.5", "end", "option method=gear", f"option temp={temp}"]
     if ac_check:
         lines += [f"ac lin 1 {PSRR_FREQ} {PSRR_FREQ}", "let ac_db = vdb(vref)", "print ac_db"]
     if noise:

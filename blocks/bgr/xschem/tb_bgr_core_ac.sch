@@ -72,12 +72,15 @@ echo .end >> ac_seeded.spice
 * VREF at every reltol from 1e-3 to 1e-6, where the plain op found it within 1 uV; on the
 * present one, solved with Sparse at pivrel 0.1, 20 uV).  An analysis that fails leaves the
 * const plot current, and its VREF at 0.
-* The solver: the extracted netlists ask for KLU (orvet/signoff/flow.py, SOLVER_LINES), with
-* which ngspice 45 runs no noise analysis; the noise runs on Sparse (ngspice's default) at
-* pivrel 0.5, set before its circuit's first analysis.  On the extracted core Sparse's op did
-* not converge at the default pivrel (1e-3) at mos_tt, -40 C, 1.08 V, nor at pivrel 0.1 at
-* hbt_wcs, -40 C, 1.08 V and at three corner sets at 125 C, 1.2 V, where KLU's op found the
-* transient's VREF; at pivrel 0.5 it did at those two conditions.
+* The solver: the extracted netlists ask for KLU (.option klu, which also sets the variable
+* klu; orvet/signoff/flow.py, SOLVER_LINES), with which ngspice 45 runs no noise analysis; the
+* noise runs on Sparse (ngspice's default), set before its circuit's first analysis, at
+* pivrel 0.5 where the netlist asked for KLU and at Sparse's default (1e-3) elsewhere.  On
+* the extracted core Sparse's op did not converge at the default pivrel at mos_tt, -40 C,
+* 1.08 V, nor at pivrel 0.1 at hbt_wcs, -40 C, 1.08 V and at three corner sets at 125 C,
+* 1.2 V, where KLU's op found the transient's VREF; at pivrel 0.5 it did at those two
+* conditions.  On the schematic, pivrel 0.5 found no op for Monte Carlo seed 12 at 125 C,
+* 1.2 V (singular matrix), where the default pivrel found it from the ac's op.
 setplot const
 let vop_ac = 0
 let vop_noise = 0
@@ -157,9 +160,13 @@ echo .include ac_body.spice >> noise_seeded.spice
 echo .include acop.ic >> noise_seeded.spice
 echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> noise_seeded.spice
 echo .end >> noise_seeded.spice
-* the loop's counter in the const plot, which every circuit's plots see
+* the loop's counter and the pivot threshold in the const plot, which every circuit's plots see
 setplot const
 let noise_try = 0
+let noise_pivrel = 1e-3
+if $?klu
+  let noise_pivrel = 0.5
+end
 while noise_try lt 2
   if noise_try eq 0
     source noise.spice
@@ -168,7 +175,7 @@ while noise_try lt 2
     source noise_seeded.spice
   end
   option sparse
-  option pivrel=0.5
+  option pivrel=$&noise_pivrel
   option keepopinfo
   setplot const
   let vop_noise = 0
