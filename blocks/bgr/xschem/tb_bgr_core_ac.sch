@@ -72,15 +72,8 @@ echo .end >> ac_seeded.spice
 * VREF at every reltol from 1e-3 to 1e-6, where the plain op found it within 1 uV; on the
 * present one, solved with Sparse at pivrel 0.1, 20 uV).  An analysis that fails leaves the
 * const plot current, and its VREF at 0.
-* The solver: the extracted netlists ask for KLU (.option klu, which also sets the variable
-* klu; orvet/signoff/flow.py, SOLVER_LINES), with which ngspice 45 runs no noise analysis; the
-* noise runs on Sparse (ngspice's default), set before its circuit's first analysis, at
-* pivrel 0.5 where the netlist asked for KLU and at Sparse's default (1e-3) elsewhere.  On
-* the extracted core Sparse's op did not converge at the default pivrel at mos_tt, -40 C,
-* 1.08 V, nor at pivrel 0.1 at hbt_wcs, -40 C, 1.08 V and at three corner sets at 125 C,
-* 1.2 V, where KLU's op found the transient's VREF; at pivrel 0.5 it did at those two
-* conditions.  On the schematic, pivrel 0.5 found no op for Monte Carlo seed 12 at 125 C,
-* 1.2 V (singular matrix), where the default pivrel found it from the ac's op.
+* The solver: the extracted netlists ask for KLU (orvet/signoff/flow.py, SOLVER_LINES); the
+* noise below says how it copes.
 setplot const
 let vop_ac = 0
 let vop_noise = 0
@@ -143,12 +136,23 @@ set psrr_s = $&psrr
 let psrr_db = -vdb(vref)
 set wr_singlescale
 wrdata CACE\{simpath\}/psrr_curve.txt psrr_db
-* noise on noise.spice, the circuit of ac.spice read afresh (a second analysis on the same
-* circuit starts from the first one's state, and its gmin and source stepping did not always
-* repeat: one Monte Carlo sample's at -40 C failed), on Sparse.  Where its op is outside the
-* working state or fails, on noise_seeded.spice: the same with the node voltages of the op the
-* ac was taken at (the ac circuit's last solution, wrnodev) as .nodeset (slower: on the
-* extracted core at res_bcs, 27 C it took 80 s where the unseeded noise took 15 s).
+* The noise, in up to four tries, the first whose op lands in the working state giving the
+* figure (each try's op is read, so the op gap below holds the one the figure was taken at):
+*   0  on the circuit of the ac, from its op (not where the netlist asked for KLU: ngspice 45
+*      runs no noise analysis with KLU);
+*   1  on noise.spice, the circuit read afresh, on Sparse at the netlist's pivot threshold;
+*   2  on noise_seeded.spice, the same with the node voltages of the ac's op (the ac circuit's
+*      last solution, wrnodev) as .nodeset, at that threshold;
+*   3  the same at the other threshold.
+* Sparse's threshold: 0.5 where the netlist asked for KLU (.option klu also sets the variable
+* klu), its default 1e-3 elsewhere.  Why the tries: on the schematic, Monte Carlo samples at
+* 125 C found no noise op, from scratch or seeded, at pivrel 1e-3 (seeds 2 and 25) or 0.5 (seed 12) where
+* the ac's op was found, and a second analysis on the circuit of the ac did not always find
+* its op again (one Monte Carlo sample at -40 C); on the extracted core Sparse's op from
+* scratch did not converge at pivrel 1e-3 (mos_tt, -40 C, 1.08 V) nor at 0.1 (hbt_wcs, -40 C,
+* 1.08 V; three corner sets at 125 C, 1.2 V) and did at 0.5, except at mos_ss, 27 C, 1.08 V,
+* where the seeded deck found it (in 80 s, where the unseeded noise takes about 15 s).  A bench
+* that ends without a noise figure also makes ngspice exit 1, and CACE then drops every run.
 wrnodev acop.ic
 shell sed -i -e s/.ic/.nodeset/ acop.ic
 echo orvet noise deck of tb_bgr_core_ac > noise.spice
@@ -160,22 +164,33 @@ echo .include ac_body.spice >> noise_seeded.spice
 echo .include acop.ic >> noise_seeded.spice
 echo Vsup vdd 0 DC CACE\{vdd\} AC 1 >> noise_seeded.spice
 echo .end >> noise_seeded.spice
-* the loop's counter and the pivot threshold in the const plot, which every circuit's plots see
+* the loop's counter and the thresholds in the const plot, which every circuit's plots see
 setplot const
 let noise_try = 0
-let noise_pivrel = 1e-3
+let pivrel_main = 1e-3
+let pivrel_other = 0.5
 if $?klu
-  let noise_pivrel = 0.5
+  let noise_try = 1
+  let pivrel_main = 0.5
+  let pivrel_other = 1e-3
 end
-while noise_try lt 2
-  if noise_try eq 0
+while noise_try lt 4
+  if noise_try eq 1
     source noise.spice
-  else
+    option sparse
+    option pivrel=$&pivrel_main
+  end
+  if noise_try eq 2
     echo orvet ac: noise op not in the working state so it is seeded from the ac op
     source noise_seeded.spice
+    option sparse
+    option pivrel=$&pivrel_main
   end
-  option sparse
-  option pivrel=$&noise_pivrel
+  if noise_try eq 3
+    source noise_seeded.spice
+    option sparse
+    option pivrel=$&pivrel_other
+  end
   option keepopinfo
   setplot const
   let vop_noise = 0
@@ -192,7 +207,7 @@ while noise_try lt 2
   setplot const
   let noise_try = noise_try + 1
   if (vop_noise ge 0.45) & (vop_noise le 0.75)
-    let noise_try = 2
+    let noise_try = 4
     setplot $noiseplot
     print all
     set noise_s = $&onoise_total

@@ -202,7 +202,7 @@ each tolerance is one a factor of 2, a swapped sign or min-for-max cannot pass).
   the full netlist's); the supply nets keep their resistance. The bench netlists ask for
   ngspice's KLU solver (`.option klu`: 2.6 times as fast as the default Sparse 1.3 on the
   extracted core, and its op converges where Sparse's did not; the noise analysis, which
-  ngspice 45 does not run with KLU, runs on Sparse, at pivrel 0.5 on the extracted netlists).
+  ngspice 45 does not run with KLU, runs on Sparse there, at pivrel 0.5).
   The extraction leaves out
   diffusion and well resistance, the substrate (one ideal node, tied to VSS), the npn
   contact resistance and inductance. Every extracted device terminal must reach another

@@ -36,13 +36,13 @@ working state.
 PSRR at 100 Hz and output noise (`tb_bgr_core_ac.sch`): a settled transient first, then a
 second deck with the same models, seed and instance (a Monte Carlo sample draws the same
 devices) and VDD a DC source carrying AC 1 V; `ac` (PSRR = -20 log10 |VREF| at 100 Hz, at VDD
-1.08 and 1.2 V), then `noise` integrated over 0.1-10 Hz on the same circuit read afresh
-(where its op is outside the working state, once more seeded (`.nodeset`) with the node
-voltages of the op the `ac` was taken at); each analysis's VREF is read at its own op, from
-the plot ngspice keeps of it (`keepopinfo`). The extracted netlists ask for ngspice's KLU
-solver, with which ngspice 45 runs no noise analysis, so the noise runs on Sparse, on an extracted netlist at
-pivrel 0.5 (`orvet/signoff/flow.py`, SOLVER_LINES, and the bench's comments give the
-measurements behind that). The op is a plain op. Only where it lands outside the
+1.08 and 1.2 V), then `noise` integrated over 0.1-10 Hz, on the circuit of the `ac` from its
+op; where that op is not found again, on the circuit read afresh, then seeded (`.nodeset`)
+with the node voltages of the `ac`'s op. Each analysis's VREF is read at its own op, from the
+plot ngspice keeps of it (`keepopinfo`). The extracted netlists ask for ngspice's KLU solver,
+with which ngspice 45 runs no noise analysis, so there the noise starts on the circuit read
+afresh, on Sparse at pivrel 0.5 (`orvet/signoff/flow.py`, SOLVER_LINES, and the bench's
+comments give the measurements behind each try). The op is a plain op. Only where it lands outside the
 working state (VREF 0.45-0.75 V) or fails does the bench take the op of the same deck seeded
 with the transient's node voltages (`wrnodev` turned into `.nodeset` lines; where that op
 fails, once more at gmin 2e-11 S and then with one gmin step: at 125 C the npn13G2
