@@ -221,35 +221,32 @@ PSRR, start-up, Monte Carlo and TC plots) gives every figure with the command an
 the run that made it, every limit of the CACE datasheet with Orvet's verdict and CACE's,
 the start-up table of every start, the loop-gain figures and the unmet list. CI prints the
 same tables and list at the end of `make test` (from the 5-seed short form). The figures
-below come from `make datasheet JOBS=6` then `make docs` in this checkout (`taskset -c 2-7`,
-while a 2-core CI run shared the machine): 15 min 35 s wall (58 min of CPU), `build/bgr`
-then held 139 MB (the 30-seed CACE run folders). The schematic view ran through CACE at
-099da39 (1294 simulations, 30 seeds); the extracted view through plain ngspice at fde94e0
-(a test-only commit made while the flow ran; 97 simulations at mos_tt/ss/ff).
+below come from `taskset -c 0-5 make datasheet JOBS=6` then `make docs` in this checkout
+(2026-12-18, while a 2-core test run shared the machine): 28 min wall (101 min of CPU),
+`build/bgr` then held 197 MB. The schematic view ran through CACE at 457b635 (1204
+simulations, 30 seeds, 12 min 54 s); the sign-off (239 s, of it 179 s in kpex) and the
+extracted view (plain ngspice, 307 simulations at every corner set, 6 min) at 93beddf,
+whose product files are those of 457b635. Both raw sweeps agreed with the datasheet.
 
-Worst figure of each row and the condition that gave it (corner sets, and the Monte
-Carlo set apart); "failed" counts samples that are no figure (a run outside the working
-state, or a stopped simulation):
+Worst figure of each row and the condition that gave it; "corner sets" are the row's own
+conditions and the four corner-library sets (MOS, HBT, resistor, capacitor extremes), at
+-40, 27 and 125 C:
 
-| row | limit | schematic, corner sets | schematic, Monte Carlo (30 seeds) | after RC extraction | verdict (sch / ext) |
+| row | limit | schematic, corner sets | schematic, Monte Carlo (30 seeds) | after RC extraction, corner sets | verdict (sch / ext) |
 |---|---|---|---|---|---|
-| R1 untrimmed VREF, 27 C (after trim not built) | 0.600 V +-0.5 % after trim | 0.603959 V (mos_tt) | 0.5275 .. 0.6444 V | 0.604485 V (mos_tt) | not built |
-| R2 TC, box, -40..125 C | <= 60 ppm/C | 30.16 ppm/C (hbt_wcs) | 222.4 ppm/C (seed 3), 1 failed | 12.44 ppm/C (mos_ff) | missed / met |
-| R3 supply current | <= 20 uA | 14.91 uA (res_bcs, -40 C, 1.32 V) | 14.58 uA (seed 27), 5 failed | 13.66 uA (mos_ff, -40 C, 1.32 V) | missed / met |
-| R4 line regulation | <= 3 mV/V | 14.12 mV/V (res_bcs, -40 C) | 15.41 mV/V (seed 27, -40 C) | 12.89 mV/V (mos_ff, -40 C) | missed / missed |
-| R5 PSRR at 100 Hz | >= 50 dB | 31.63 dB (res_bcs, -40 C, 1.08 V) | 30.18 dB (seed 27, -40 C, 1.08 V) | 32.88 dB (mos_ff, -40 C, 1.08 V) | missed / missed |
-| R6 start-up, 10 us ramp | 50 us | 10.56 us (cap_wcs, 125 C) | 10.70 us (seed 10, 125 C); 59 failed | 10.46 us (mos_ss, 125 C) | missed / met |
-| S1 noise 0.1-10 Hz | measured | 497.4 uV rms (mos_ss, 125 C) | 508.9 uV rms (seed 20, 125 C) | 497.8 uV rms | undecided (failed samples) / measured |
-| S2 untrimmed 3-sigma spread | measured | - | 90.0 mV (mean 594.0 mV, sigma 30.0 mV, n = 30) | - | measured |
+| R1 untrimmed VREF, 27 C (after trim not built) | 0.600 V +-0.5 % after trim | 0.608761 V (mos_tt) | 0.598186 .. 0.617117 V (seeds 7, 24) | 0.608775 V (mos_tt) | not built |
+| R2 TC, box, -40..125 C | <= 60 ppm/C | 35.15 ppm/C (hbt_wcs) | 51.02 ppm/C (seed 13) | 34.17 ppm/C (hbt_wcs) | met / met |
+| R3 supply current | <= 20 uA | 15.51 uA (res_bcs, -40 C, 1.32 V) | 15.12 uA | 15.50 uA (res_bcs, -40 C, 1.32 V) | met / met |
+| R4 line regulation | <= 3 mV/V | 2.058 mV/V (mos_ss, -40 C) | 4.125 mV/V (seed 23, -40 C) | 2.025 mV/V (mos_ss, -40 C) | missed / met |
+| R5 PSRR at 100 Hz | >= 50 dB | 50.06 dB (hbt_wcs, -40 C, 1.08 V) | 45.20 dB (seed 23, -40 C, 1.08 V) | 50.14 dB (hbt_wcs, -40 C, 1.08 V) | missed / met |
+| R6 start-up, 10 us ramp | 50 us | 13.15 us (cap_wcs, 125 C) | 13.10 us | 13.02 us (cap_bcs, 125 C) | met / met |
+| S1 noise 0.1-10 Hz | measured | - | 89.0 uV rms (seed 6, 125 C) | 88.9 uV rms (mos_ss, 125 C) | measured |
+| S2 untrimmed 3-sigma spread | measured | - | 17.3 mV (2.85 % of the mean) | - | measured |
 
-Dead samples (Monte Carlo seeds with a run ending outside the working state, of 30): 10 us
-ramp 1 (seed 20 at -40 C), 1 ms ramp 16 (37 runs outside the working state, and 6 runs that
-ngspice stopped with "timestep too small" on the npn13G2 self-heating node), release from
-rest 15; no corner run of any start is dead. PSRR is above 50 dB only at 27 C and VDD
-1.2 V; the second stable state sits at VREF 0.14-0.35 V. Loop gain (printed, gates
-nothing): phase margin at least 70.4 deg, gain margin at least 37.1 dB, unity-gain
-frequency 0.63 to 1.71 MHz over the corner sets and seeds. Same run: the raw sweep agreed
-with both views (PSRR as a 100 Hz transient 42.67 / 58.32 / 47.38 dB at -40 / 27 / 125 C,
-mos_tt); sign-off gave 0 DRC items over 893 rules, an LVS match; the layout is 72.50 um x
-100.05 um. The sizing figures in "The core" come from
-`python blocks/bgr/sizing/bgr_core_sizing.py` at commit 9bcde21.
+No run of any start (10 us ramp, 1 ms ramp, release from rest) at any corner set or seed
+ended outside the working state, in either view. R4 and R5 miss only in the Monte Carlo set
+(seed 23 at -40 C and 1.08 V); the extracted view runs no Monte Carlo. Loop gain (printed,
+gates nothing): phase margin at least 62.8 deg (cap_bcs, -40 C). Sign-off: 0 DRC items over
+893 rules, LVS match, 249.73 um x 180.16 um; after extraction VSS from the pin to the npn
+emitters is 1.57-2.12 ohm and VREF moves by +0.014 mV (mos_tt, 27 C). The sizing figures in
+"The core" come from `python blocks/bgr/sizing/bgr_core_sizing.py` at commit 9bcde21.

@@ -99,36 +99,42 @@ what the mismatch sets.  The analysis predicts sigma(VREF) = 4.5 mV from mismatc
 (amplifier 3.1, npn 2.5, mirror 1.8, resistors 0.9 mV); the Monte Carlo runs, process and
 mismatch together, gave 5.8 mV (tests/test_sizing.py holds the two within a factor of 1.5).
 
-## Where the redesign stands (branch issue7-redesign)
+## Where the redesign stands
 
-Schematic view, `orvet run --block blocks/bgr --view schematic --jobs 5` at commit 2596f31
-(CACE 2.13.0 path, 1204 simulations: every corner set, -40/27/125 C, 30 Monte Carlo seeds,
-three starts), judged by `orvet judge` (worst figure and where; before the redesign in
-brackets, from the datasheet of 099da39):
+`taskset -c 0-5 make datasheet JOBS=6` (2026-12-18): the schematic view through CACE at
+457b635 (1204 simulations: every corner set, -40/27/125 C, 30 Monte Carlo seeds, three
+starts), the sign-off and the extracted view (every corner set on the reduced RC extraction,
+307 simulations) at 93beddf, whose product files are 457b635's; judged by `orvet judge`
+(worst figure and where; the old core's in brackets, from the datasheet of 099da39):
 
-| row / aim | worst, schematic | limit or aim | verdict |
-|---|---|---|---|
-| R2 TC | 51.0 ppm/C (Monte Carlo seed 13); 35.2 ppm/C over the corner sets (hbt_wcs) [222.4] | <= 60 ppm/C | met |
-| R3 supply current | 15.51 uA (res_bcs, -40 C, 1.32 V) [14.91] | <= 20 uA | met |
-| R4 line regulation | 4.13 mV/V (seed 23, -40 C); 2.06 mV/V over the corner sets [15.41] | <= 3 mV/V | missed |
-| R5 PSRR 100 Hz | 45.2 dB (seed 23, -40 C, 1.08 V); 50.06 dB over the corner sets [30.18] | >= 50 dB | missed |
-| R6 start-up | 13.1 us (cap_wcs, 125 C) [10.70 us, 59 failed] | 50 us | met, 0 failed samples in any start |
-| S1 noise 0.1-10 Hz | 89.0 uV rms (seed 6, 125 C) [508.9] | measured | - |
-| S2 3-sigma | 17.3 mV = 2.85 % [90.0 mV] | measured | - |
-| aims | line regulation 1.5 mV/V missed; PSRR 60 dB missed; no second state met (0 of 30, all starts); 3-sigma 4 % met; noise 150 uV met; current 15 uA missed (15.51); TC 30 ppm/C at the corner sets missed (35.2, hbt_wcs); phase margin 45 deg met (62.8 deg, cap_bcs, -40 C) | | |
+| row / aim | schematic | after RC extraction (corner sets) | limit or aim | verdict (sch / ext) |
+|---|---|---|---|---|
+| R2 TC | 51.0 ppm/C (Monte Carlo seed 13); 35.2 ppm/C over the corner sets (hbt_wcs) [222.4] | 34.2 ppm/C (hbt_wcs) | <= 60 ppm/C | met / met |
+| R3 supply current | 15.51 uA (res_bcs, -40 C, 1.32 V) [14.91] | 15.50 uA (res_bcs, -40 C, 1.32 V) | <= 20 uA | met / met |
+| R4 line regulation | 4.13 mV/V (seed 23, -40 C); 2.06 mV/V over the corner sets (mos_ss, -40 C) [15.41] | 2.03 mV/V (mos_ss, -40 C) | <= 3 mV/V | missed / met |
+| R5 PSRR 100 Hz | 45.2 dB (seed 23, -40 C, 1.08 V); 50.06 dB over the corner sets (hbt_wcs, -40 C, 1.08 V) [30.18] | 50.14 dB (hbt_wcs, -40 C, 1.08 V) | >= 50 dB | missed / met |
+| R6 start-up | 13.1 us (cap_wcs, 125 C) [10.70 us, 59 failed] | 13.0 us (cap_bcs, 125 C) | 50 us | met / met, 0 failed samples in any start |
+| S1 noise 0.1-10 Hz | 89.0 uV rms (seed 6, 125 C) [508.9] | 88.9 uV rms (mos_ss, 125 C) | measured | - |
+| S2 3-sigma | 17.3 mV = 2.85 % [90.0 mV] | - | measured | - |
+| aims | line regulation 1.5 mV/V missed (2.03 after extraction); PSRR 60 dB missed; no second state met (all starts, both views); 3-sigma 4 % met; noise 150 uV met; current 15 uA missed (15.51); TC 30 ppm/C at the corner sets missed (35.2, hbt_wcs); phase margin 45 deg met (62.8 deg, cap_bcs, -40 C) | | | |
+
+The layout (`layout/README.md`): 249.73 um x 180.16 um, DRC 0 items on the full deck with
+the antenna rules, LVS match. Its ground is a Metal2 plane from the npn emitters, the
+resistor ends and the NMOS rail to the VSS pin (with Metal3 over the npn array): VSS from the
+pin to the emitters 1.57-2.12 ohm in the full extraction, where the router's single-cut via
+stacks and 0.3 um Metal4 track had given 135-139 ohm; VREF after extraction moves by
++0.014 mV at mos_tt, 27 C (it moved by +1.185 mV before the plane, 0.76 mV of it the drop on
+VSS). The extraction runs through `orvet/signoff/kpex_pruned.py` (179 s in kpex in that run,
+where unpatched kpex would clip 110 million times against 0.6 million); the benches simulate
+kpex's TICER reduction with couplings below 0.1 fF moved to ground (1106 nodes, 1901 R and
+3830 C from 5155 nodes, 8211 R and 17750 C), solved with ngspice's KLU.
 
 Not done, and why:
 * R4 and R5 miss in the Monte Carlo set at -40 C, 1.08 V (seed 23): the corner sets hold
-  them (2.06 mV/V, 50.06 dB) with little margin at -40 C and 1.08 V, where VBE1 is highest
-  and the cascodes and mirror devices share the least headroom; the next step is the vcas
-  margin at -40 C (MPX/MNX) and the amplifier's supply rejection, analysed per device at
-  that corner.
-* Layout: DRC 0 items (full deck with antenna rules) and LVS match (with the npn LVS lines
-  written as Nx=<n> m=1, aa3af79), but the RC extraction (KLayout-PEX, 2.5D, RC) did not
-  finish within 1800 s: the resistance network alone took 23 min, mostly VSS (every emitter
-  Via1 inside the 32 Nx=8 PCells is a node), with 6952 R and 14488 C written before it was
-  stopped.  Even finished, an extracted netlist of that size would make the extracted
-  view's 97 CI simulations far longer than CI's hour.  The dummy npn units are drawn without
-  their emitter window (so neither LVS deck sees them); drawing them whole needs 50 dummy
-  instances in the schematic.
-* The extracted view, the met-row record and the regenerated datasheet wait on both.
+  them with little margin at -40 C and 1.08 V (R5 by 0.06 dB at schematic level, 0.14 dB
+  after extraction), where VBE1 is highest and the cascodes and mirror devices share the
+  least headroom; the next step is the vcas margin at -40 C (MPX/MNX) and the amplifier's
+  supply rejection, analysed per device at that corner.
+* The extracted view runs no Monte Carlo (the judge holds its rows over the corner sets).
+* The dummy npn units are drawn without their emitter window (so neither LVS deck sees
+  them); drawing them whole needs 50 dummy instances in the schematic.
